@@ -1,0 +1,67 @@
+* idle: channel power between pulses, gate-level sequencer clocked at 15 MHz
+.param code=1023 high_range=1 t_phase=100 t_gap=50 t_dis=20
+.options method=gear reltol=1e-3
+.include circuits/stim_analog.sp
+.include benches/setting_pins.inc
+.include build/sequencer_cells.sp
+
+* Supplies and reference
+vdd  VDD  0 {vdd}
+vddl VDDL 0 {vdd_logic}
+iref IREF 0 250n
+
+* Electrode load
+rload OUT RET 1k
+rret  RET mid 100
+vmid  mid 0 {vdd/2}
+
+* Clock and reset through real sources
+* The clock is an analog source here, because the logic's own supply current is the point.
+vclk  clk_s 0 pulse(0 {vdd_logic} 0 2n 2n 31.33n 66.667n)
+rclk  clk_s clk 100
+vrst  rst_s 0 pwl(0 0 1u 0 1.005u {vdd_logic})
+rrst  rst_s RST_N 1k
+rtrig TRIG 0 1k
+
+* Static settings
+xpins 0 RANGE
++ CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
++ T_PHASE7 T_PHASE6 T_PHASE5 T_PHASE4 T_PHASE3 T_PHASE2 T_PHASE1 T_PHASE0
++ T_GAP7 T_GAP6 T_GAP5 T_GAP4 T_GAP3 T_GAP2 T_GAP1 T_GAP0
++ T_DIS7 T_DIS6 T_DIS5 T_DIS4 T_DIS3 T_DIS2 T_DIS1 T_DIS0 setting_pins
++ code={code} high_range={high_range} t_phase={t_phase} t_gap={t_gap} t_dis={t_dis}
+
+* Gate-level sequencer on VDDL
+xseq VDDL 0 clk RST_N TRIG
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 RANGE
++ T_PHASE0 T_PHASE1 T_PHASE2 T_PHASE3 T_PHASE4 T_PHASE5 T_PHASE6 T_PHASE7
++ T_GAP0 T_GAP1 T_GAP2 T_GAP3 T_GAP4 T_GAP5 T_GAP6 T_GAP7
++ T_DIS0 T_DIS1 T_DIS2 T_DIS3 T_DIS4 T_DIS5 T_DIS6 T_DIS7
++ BUSY chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_sink rm_out rm_run sk_out sk_run dis_off
++ sequencer_cells
+
+* Analog channel
+xana VDD VDDL 0 IREF OUT RET
++ chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_sink rm_out rm_run sk_out sk_run dis_off stim_analog
+
+* Supplies as nodes for the measurement
+vpvdd  pvdd  0 {vdd}
+vpvddl pvddl 0 {vdd_logic}
+
+.tran 5n 20u
+
+.control
+save vdd#branch vddl#branch v(pvdd) v(pvddl) v(out) v(ret)
+run
+let p_analog = -v(pvdd)*vdd#branch
+let p_logic = -v(pvddl)*vddl#branch
+meas tran pa avg p_analog from=10u to=20u
+meas tran pl avg p_logic from=10u to=20u
+let power_uw = 1e6*(pa + pl)
+let analog_uw = 1e6*pa
+let logic_uw = 1e6*pl
+echo "power_uw = $&power_uw"
+echo "analog_uw = $&analog_uw"
+echo "logic_uw = $&logic_uw"
+.endc
+.end

@@ -1,0 +1,37 @@
+* settle: cathodic current against its final value, code 16 after idle, then code 1023
+.param high_range=1 t_phase=20 t_gap=5 t_dis=5
+.param code_a=16 code_b=1023
+.options method=gear reltol=1e-3
+.include circuits/stim_analog.sp
+.include circuits/stim_channel.sp
+.include benches/setting_pins.inc
+.include benches/channel_rig.inc
+
+* Electrode load, RET held at VDD/2 through 100 Ohm
+rload OUT RET 1k
+rret  RET mid 100
+vmid  mid 0 {vdd/2}
+
+* Two cycles, the second triggered when the first has ended
+.param t_cycle_a={12u + 2*code_a/15e6 + 2*t_phase*1u + t_gap*1u + t_dis*1u}
+.param t_trig_b={3u + t_cycle_a}
+xrig OUT RET BUSY 0 channel_rig
++ code={code_a} code2={code_b} code3={code_b} t_trig2={t_trig_b} t_trig3=1
++ high_range={high_range} t_phase={t_phase} t_gap={t_gap} t_dis={t_dis}
+
+* Settings as nodes for the measurements below
+vpa  pa  0 {code_a}
+vpb  pb  0 {code_b}
+vpphase pphase 0 {t_phase}
+vphr phr 0 {high_range}
+
+.tran 0.05u {t_trig_b + 12u + 2*code_b/15e6 + t_phase*1u + 2u}
+
+.control
+save v(out) v(ret) v(busy) v(pa) v(pb) v(pphase) v(phr)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(out) v(ret) v(busy) v(pa) v(pb) v(pphase) v(phr)
+.endc
+.end

@@ -1,0 +1,124 @@
+* ----------------------------------------------------------------------------
+* range_mirror.sp  x7 / x70 PMOS range mirror with steering
+* ----------------------------------------------------------------------------
+
+.subckt range_mirror VDD VSS id out sink_in hi hi_b rm_sink rm_sink_b rm_out rm_out_b
++ rm_run rm_run_b
+
+* ---- cascode bias ---------------------------------------------------------
+* One fixed bias serves the input cascode and every output cascode. It is
+* kept off the diode node and decoupled, because the steering node swings
+* about 2 V at the anodic edge and couples in through the cascode overlap.
+* Charge on the diode node would come back 70 times larger at the output.
+xbp1   vb1       vb1       VDD       VDD       sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u  $ two stacked diodes put vcasp about 1.7 V below VDD
+xbp2   vcasp     vcasp     vb1       VDD       sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u  $ and track the PMOS threshold
+xbn    vcasp     vcasp     VSS       VSS       sg13_hv_nmos w=0.5u l=60u as=0.25p ad=0.25p ps=2u pd=2u  $ long L holds the branch near 0.5 uA
+xcb    vcasp     VDD       cap_cmim w=60u l=60u  $ about 5 pF, over 20 times the cascode overlap
+
+* ---- input side -----------------------------------------------------------
+xmd    dd        id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u  $ unit: L for matching, W/L 2.5 for headroom at 8.4 uA
+xci    id        vcasp     dd        VDD       sg13_hv_pmos w=4u l=0.45u as=2p ad=2p ps=9u pd=9u  $ cascode unit, short L for low VGS
+
+* ---- x7 units, always on ---------------------------------------------------
+xml1   d7        id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u  $ same unit as xmd
+xml2   d7        id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xml3   d7        id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xml4   d7        id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xml5   d7        id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xml6   d7        id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xml7   d7        id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xc7    m         vcasp     d7        VDD       sg13_hv_pmos w=28u l=0.45u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u  $ 7 cascode units, same density as xci
+
+* ---- x63 units, high range -------------------------------------------------
+xmh1   d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u  $ same unit as xmd
+xmh2   d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh3   d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh4   d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh5   d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh6   d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh7   d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh8   d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh9   d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh10  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh11  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh12  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh13  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh14  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh15  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh16  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh17  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh18  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh19  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh20  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh21  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh22  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh23  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh24  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh25  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh26  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh27  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh28  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh29  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh30  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh31  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh32  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh33  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh34  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh35  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh36  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh37  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh38  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh39  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh40  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh41  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh42  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh43  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh44  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh45  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh46  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh47  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh48  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh49  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh50  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh51  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh52  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh53  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh54  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh55  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh56  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh57  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh58  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh59  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh60  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh61  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh62  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh63  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xc63   m         g63       d63       VDD       sg13_hv_pmos w=252u l=0.45u ng=12 as=54.2p ad=47.9p ps=299.2u pd=256.6u  $ 63 cascode units, same density as xci
+
+* ---- high range select -----------------------------------------------------
+* Gates and cascode of the x63 group go to VDD in the low range, which keeps
+* their leakage off the output and their gate capacitance off the diode.
+xhg    idh       hi_b      id        VDD       sg13_hv_pmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u  $ static switches, minimum size
+xhgu   idh       hi        VDD       VDD       sg13_hv_pmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+xhp    g63       hi_b      vcasp     VDD       sg13_hv_pmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+xhu    g63       hi        VDD       VDD       sg13_hv_pmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+
+* ---- steering -------------------------------------------------------------
+* Exactly one path is closed at a time, the dump whenever rm_run is low.
+xson   m         rm_out    out       VSS       sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ NMOS half helps at low OUT
+xsop   m         rm_out_b  out       VDD       sg13_hv_pmos w=160u l=0.45u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u  $ about 30 mV drop at 585 uA
+xssn   m         rm_sink   sink_in   VSS       sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xssp   m         rm_sink_b sink_in   VDD       sg13_hv_pmos w=160u l=0.45u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u
+xsd    m         rm_run_b  VSS       VSS       sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ dump, full gate drive
+
+* ---- wire loads -----------------------------------------------------------
+xwid   id        VSS       cparasitic c=5f
+xwidh  idh       VSS       cparasitic c=5f
+xwvcasp vcasp     VSS       cparasitic c=5f
+xwdd   dd        VSS       cparasitic c=5f
+xwd7   d7        VSS       cparasitic c=5f
+xwd63  d63       VSS       cparasitic c=5f
+xwg63  g63       VSS       cparasitic c=5f
+xwm    m         VSS       cparasitic c=5f
+
+.ends range_mirror

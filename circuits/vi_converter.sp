@@ -1,0 +1,58 @@
+* ----------------------------------------------------------------------------
+* vi_converter.sp  hold voltage to current converter
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Two-stage Miller OTA
+* ----------------------------------------------------------------------------
+* The input pair has its bulk on VDD on purpose. The body effect lifts the
+* common source by about 0.7 V, so the pair stays saturated with both inputs
+* at 0 V above NMOS loads that sit near 0.65 V.
+.subckt vi_ota VDD VSS IREF inp inm out
+
+* sources from the 3u/10u IREF diode
+xtail  tail   IREF   VDD  VDD sg13_hv_pmos w=12u l=10u ng=2 as=6p ad=3p  ps=26u pd=13u ; x4, 1.0 uA
+xsrc2  out    IREF   VDD  VDD sg13_hv_pmos w=18u l=10u ng=2 as=9p ad=4.5p ps=38u pd=19u ; x6, 1.5 uA
+
+* input pair
+xinm   mirror inm    tail VDD sg13_hv_pmos w=20u l=2u ng=2 as=10p ad=5p  ps=42u pd=21u ; weak inversion for gm, area for offset
+xinp   first  inp    tail VDD sg13_hv_pmos w=20u l=2u ng=2 as=10p ad=5p  ps=42u pd=21u
+
+* first-stage load
+xload1 mirror mirror VSS  VSS sg13_hv_nmos w=4u  l=4u       as=2p  ad=2p  ps=9u  pd=9u  ; long L for gain
+xload2 first  mirror VSS  VSS sg13_hv_nmos w=4u  l=4u       as=2p  ad=2p  ps=9u  pd=9u
+
+* second stage
+xgain2 out    first  VSS  VSS sg13_hv_nmos w=12u l=4u ng=2 as=6p  ad=3p  ps=26u pd=13u ; 3x load density, no systematic offset
+
+* compensation
+xrz    first  zero   VSS      rppd w=1u l=200u b=0                                      ; 51 kOhm, zero into the left half plane
+xcc    zero   out             cap_cmim w=26u l=26u                                      ; 1.0 pF, 1.1 MHz loop crossover
+.ends vi_ota
+
+* ----------------------------------------------------------------------------
+* M1, Rf and enable clamp
+* ----------------------------------------------------------------------------
+* Only en_b is used. The clamp alone holds the gate at VSS, and the OTA is
+* left running into it so that it needs no start-up when en rises.
+.subckt vi_follower VSS gate fb id en en_b
+
+xm1    id     gate   fb   VSS sg13_hv_nmos w=40u l=1u ng=4 as=15p ad=10p ps=63u pd=42u ; wide for gm at 107 nA and a low VDSAT
+xrf    fb     VSS    VSS      rppd w=1u l=389u b=0                                      ; 100 kOhm at tt
+
+* disable clamp
+xclamp gate   en_b   VSS  VSS sg13_hv_nmos w=1u  l=0.45u    as=0.5p ad=0.5p ps=3u pd=3u
+
+* wire loads
+xcw1   gate   VSS    cparasitic c=5f
+xcw2   fb     VSS    cparasitic c=5f
+xcw3   id     VSS    cparasitic c=5f
+.ends vi_follower
+
+* ----------------------------------------------------------------------------
+* Converter
+* ----------------------------------------------------------------------------
+.subckt vi_converter VDD VSS IREF vhold id en en_b
+xota   VDD VSS IREF vhold fb gate vi_ota
+xfol   VSS gate fb id en en_b vi_follower
+.ends vi_converter

@@ -1,0 +1,220 @@
+// ----------------------------------------------------------------------------
+// sequencer.sv  stimulation cycle controller for the channel
+// ----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module sequencer (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       trig,
+    input  logic [9:0] code,
+    input  logic       range,
+    input  logic [7:0] t_phase,
+    input  logic [7:0] t_gap,
+    input  logic [7:0] t_dis,
+    output logic       busy,
+    output logic       chg1,
+    output logic       chg2,
+    output logic       cs_run,
+    output logic       rel1,
+    output logic       rel2,
+    output logic       reli,
+    output logic       sel1,
+    output logic       sel2,
+    output logic       en,
+    output logic       hi,
+    output logic       rm_sink,
+    output logic       rm_out,
+    output logic       rm_run,
+    output logic       sk_out,
+    output logic       sk_run,
+    output logic       dis_off
+);
+
+    typedef enum logic [3:0] {
+        IDLE      = 4'd0,
+        RESET     = 4'd1,
+        LOAD1     = 4'd2,
+        SPACE     = 4'd3,
+        LOAD2     = 4'd4,
+        SETTLE    = 4'd5,
+        CATHODIC  = 4'd6,
+        GAP       = 4'd7,
+        ANODIC    = 4'd8,
+        DISCHARGE = 4'd9
+    } state_t;
+
+    localparam int TICK_CLOCKS = 15;
+    localparam int RESET_US    = 1;
+    localparam int SETTLE_US   = 5;
+    localparam int GAP_MIN_US  = 5;
+
+    // Reset synchroniser on the free-running clock
+    logic [1:0] rst_sync;
+    logic       rst_n_sync;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) rst_sync <= 2'b00;
+        else        rst_sync <= {rst_sync[0], 1'b1};
+
+    assign rst_n_sync = rst_sync[1];
+
+    // Trigger synchroniser and edge detector
+    // trig_last resets high, so a TRIG held high through reset is not an edge.
+    logic [1:0] trig_sync;
+    logic       trig_last;
+    logic       start;
+    state_t     state;
+
+    always_ff @(posedge clk or negedge rst_n_sync)
+        if (!rst_n_sync) begin
+            trig_sync <= 2'b11;
+            trig_last <= 1'b1;
+        end else begin
+            trig_sync <= {trig_sync[0], trig};
+            trig_last <= trig_sync[1];
+        end
+
+    assign start = trig_sync[1] & ~trig_last & (state == IDLE);
+
+    // Clock gate, closed in IDLE
+    logic gclk;
+
+    sg13g2_lgcp_1 clock_gate (
+        .CLK  (clk),
+        .GATE (start | (state != IDLE)),
+        .GCLK (gclk)
+    );
+
+    // Settings sampled at the trigger
+    logic [9:0] code_q;
+    logic       range_q;
+    logic [7:0] phase_q, gap_q, dis_q;
+
+    always_ff @(posedge gclk or negedge rst_n_sync)
+        if (!rst_n_sync) begin
+            code_q  <= '0;
+            range_q <= 1'b0;
+            phase_q <= '0;
+            gap_q   <= '0;
+            dis_q   <= '0;
+        end else if (start) begin
+            code_q  <= code;
+            range_q <= range;
+            phase_q <= t_phase;
+            gap_q   <= (t_gap < 8'(GAP_MIN_US)) ? 8'(GAP_MIN_US) : t_gap;
+            dis_q   <= t_dis;
+        end
+
+    // State timing
+    // CODE = 0 or T_PHASE = 0 runs RESET and DISCHARGE only, so no current reaches OUT.
+    // T_DIS = 0 gives a one-clock DISCHARGE, which the steering needs to close its dumps.
+    // The prescaler restarts at every state entry, so a state of N us is exactly 15 N clocks.
+    logic [3:0] sub;
+    logic [7:0] usec;
+    logic [9:0] clocks;
+    logic [1:0] age;
+    state_t     state_next;
+
+    function automatic logic us_done(input logic [3:0] s, input logic [7:0] u, input logic [7:0] n);
+        return (s == 4'(TICK_CLOCKS - 1)) && (u == n - 8'd1);
+    endfunction
+
+    always_comb begin
+        state_next = state;
+        case (state)
+            IDLE:      if (start) state_next = RESET;
+            RESET:     if (us_done(sub, usec, 8'(RESET_US))) begin
+                           if (code_q == '0 || phase_q == '0) state_next = DISCHARGE;
+                           else                               state_next = LOAD1;
+                       end
+            LOAD1:     if (clocks == code_q - 10'd1) state_next = SPACE;
+            SPACE:     state_next = LOAD2;
+            LOAD2:     if (clocks == code_q - 10'd1) state_next = SETTLE;
+            SETTLE:    if (us_done(sub, usec, 8'(SETTLE_US))) state_next = CATHODIC;
+            CATHODIC:  if (us_done(sub, usec, phase_q)) state_next = GAP;
+            GAP:       if (us_done(sub, usec, gap_q)) state_next = ANODIC;
+            ANODIC:    if (us_done(sub, usec, phase_q)) state_next = DISCHARGE;
+            DISCHARGE: if (dis_q == '0 || us_done(sub, usec, dis_q)) state_next = IDLE;
+            default:   state_next = IDLE;
+        endcase
+    end
+
+    always_ff @(posedge gclk or negedge rst_n_sync)
+        if (!rst_n_sync) begin
+            state  <= IDLE;
+            sub    <= '0;
+            usec   <= '0;
+            clocks <= '0;
+            age    <= '0;
+        end else if (state_next != state) begin
+            state  <= state_next;
+            sub    <= '0;
+            usec   <= '0;
+            clocks <= '0;
+            age    <= '0;
+        end else begin
+            clocks <= clocks + 10'd1;
+            if (age != 2'd3) age <= age + 2'd1;
+            if (sub == 4'(TICK_CLOCKS - 1)) begin
+                sub  <= '0;
+                usec <= usec + 8'd1;
+            end else begin
+                sub <= sub + 4'd1;
+            end
+        end
+
+    // Control decode of the next state
+    // Outputs are registered from the next state, so they change with the state and never glitch.
+    // Steering is break-before-make: a dump opens one clock before its current reaches OUT
+    // and closes one clock after, so OUT is never joined to a dump. Each phase therefore
+    // drives OUT for one clock less than its state, and both phases lose the same clock.
+    state_t     after;
+    logic [1:0] age_next;
+    logic       leaving_cathodic, leaving_anodic;
+    logic       busy_d, chg1_d, chg2_d, cs_run_d, rel1_d, rel2_d, reli_d, sel1_d, sel2_d;
+    logic       en_d, hi_d, rm_sink_d, rm_out_d, rm_run_d, sk_out_d, sk_run_d, dis_off_d;
+
+    assign after            = state_next;
+    assign age_next         = (state_next != state) ? 2'd0 : ((age == 2'd3) ? age : age + 2'd1);
+    assign leaving_cathodic = (state == CATHODIC) && (after != CATHODIC);
+    assign leaving_anodic   = (state == ANODIC) && (after != ANODIC);
+
+    always_comb begin
+        busy_d    = (after != IDLE);
+        chg1_d    = (after == LOAD1);
+        chg2_d    = (after == LOAD2);
+        cs_run_d  = chg1_d | chg2_d;
+        rel1_d    = (after == LOAD1) || (after == SPACE) || (after == LOAD2) ||
+                    (after == SETTLE) || (after == CATHODIC);
+        rel2_d    = (after == LOAD2) || (after == SETTLE) || (after == CATHODIC) ||
+                    (after == GAP) || (after == ANODIC);
+        en_d      = (after == SETTLE) || (after == CATHODIC) || (after == GAP) || (after == ANODIC);
+        hi_d      = en_d & range_q;
+        dis_off_d = en_d;
+
+        // The OTA input is released one clock before a capacitor is selected, and held
+        // in reset for the first clock of GAP, between C1 and C2.
+        reli_d    = en_d & ~(after == GAP && age_next == 2'd0);
+        sel1_d    = (after == SETTLE && age_next != 2'd0) || (after == CATHODIC);
+        sel2_d    = (after == GAP && age_next >= 2'd2) || (after == ANODIC);
+
+        rm_sink_d = (after == SETTLE) || (after == CATHODIC);
+        rm_out_d  = (after == ANODIC) && (age_next != 2'd0);
+        rm_run_d  = rm_sink_d || (after == ANODIC) || leaving_anodic;
+        sk_out_d  = (after == CATHODIC) && (age_next != 2'd0);
+        sk_run_d  = (after == CATHODIC) || leaving_cathodic;
+    end
+
+    always_ff @(posedge gclk or negedge rst_n_sync)
+        if (!rst_n_sync) begin
+            {busy, chg1, chg2, cs_run, rel1, rel2, reli, sel1, sel2}     <= '0;
+            {en, hi, rm_sink, rm_out, rm_run, sk_out, sk_run, dis_off}   <= '0;
+        end else begin
+            {busy, chg1, chg2, cs_run, rel1, rel2, reli, sel1, sel2} <=
+                {busy_d, chg1_d, chg2_d, cs_run_d, rel1_d, rel2_d, reli_d, sel1_d, sel2_d};
+            {en, hi, rm_sink, rm_out, rm_run, sk_out, sk_run, dis_off} <=
+                {en_d, hi_d, rm_sink_d, rm_out_d, rm_run_d, sk_out_d, sk_run_d, dis_off_d};
+        end
+
+endmodule

@@ -1,0 +1,42 @@
+// ----------------------------------------------------------------------------
+// sequencer_cosim.sv  vector ports for the ngspice d_cosim bridge
+// ----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+// The Icarus bridge passes at most 32 bits on one port, so the pins are split
+// into control and timing vectors.
+module sequencer_cosim (
+    input  logic [13:0] ctl_in,
+    input  logic [23:0] time_in,
+    output logic [16:0] ctl_out
+);
+
+    sequencer core (
+        .clk     (ctl_in[13]),
+        .rst_n   (ctl_in[12]),
+        .trig    (ctl_in[11]),
+        .range   (ctl_in[10]),
+        .code    (ctl_in[9:0]),
+        .t_phase (time_in[23:16]),
+        .t_gap   (time_in[15:8]),
+        .t_dis   (time_in[7:0]),
+        .busy    (ctl_out[16]),
+        .chg1    (ctl_out[15]),
+        .chg2    (ctl_out[14]),
+        .cs_run  (ctl_out[13]),
+        .rel1    (ctl_out[12]),
+        .rel2    (ctl_out[11]),
+        .reli    (ctl_out[10]),
+        .sel1    (ctl_out[9]),
+        .sel2    (ctl_out[8]),
+        .en      (ctl_out[7]),
+        .hi      (ctl_out[6]),
+        .rm_sink (ctl_out[5]),
+        .rm_out  (ctl_out[4]),
+        .rm_run  (ctl_out[3]),
+        .sk_out  (ctl_out[2]),
+        .sk_run  (ctl_out[1]),
+        .dis_off (ctl_out[0])
+    );
+
+endmodule
