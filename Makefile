@@ -10,13 +10,24 @@ PYTHON     ?= python3
 RTL        := rtl/sequencer.sv
 COSIM_RTL  := rtl/sequencer_cosim.sv $(RTL)
 KIT_VLOG   := $(KIT)/verilog/sg13g2_stdcell.v $(KIT)/verilog/sg13g2_udp.v
+VLNGGEN    ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
 
 .PHONY: all cosim cells pulse check signoff unit bench clean
 
 all: cosim cells
 
 # Sequencer for d_cosim
-cosim: build/sequencer.vvp
+# The channel benches load the Verilator build, because the Icarus bridge reports
+# an error whenever ngspice steps back in time. Icarus runs the RTL tests.
+cosim: build/sequencer_cosim.so build/sequencer.vvp
+
+build/sequencer_cosim.so: $(COSIM_RTL) rtl/sim/sg13g2_lgcp_1.v | build
+	rm -rf build/vl && mkdir -p build/vl
+	cp rtl/sim/sg13g2_lgcp_1.v $(COSIM_RTL) build/vl/
+	cd build/vl && ngspice -- $(VLNGGEN) --top-module sequencer_cosim -Wno-fatal \
+	    sg13g2_lgcp_1.v sequencer.sv sequencer_cosim.sv > vlnggen.log 2>&1 < /dev/null
+	test -f build/vl/sg13g2_lgcp_1.so
+	cp build/vl/sg13g2_lgcp_1.so $@
 
 build/sequencer.vvp: $(COSIM_RTL) | build
 	iverilog -g2012 -gno-specify -s sequencer_cosim -o $@ $(COSIM_RTL) $(KIT_VLOG)

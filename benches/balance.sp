@@ -20,7 +20,7 @@ vpcode  pcode  0 {code}
 vpphase pphase 0 {t_phase}
 vpgap   pgap   0 {t_gap}
 
-.tran 0.05u {3u + 1u + (2*code + 1)/15e6 + 5u + 2*t_phase*1u + t_gap*1u + 3u}
+.tran 0.1u {3u + 1u + (2*code + 1)/15e6 + 15u + 2*t_phase*1u + t_gap*1u + 3u}
 
 .control
 save v(out) v(ret) v(busy) v(pcode) v(pphase) v(pgap)

@@ -20,7 +20,7 @@ vpcode  pcode  0 {code}
 vpphase pphase 0 {t_phase}
 vpgap   pgap   0 {t_gap}
 
-.tran 0.05u {12u + 2*code/15e6 + 2*t_phase*1u + t_gap*1u + 25u}
+.tran 0.1u {22u + 2*code/15e6 + 2*t_phase*1u + t_gap*1u + 25u}
 
 .control
 save v(out) v(ret) v(busy) v(pcode) v(pphase) v(pgap)

@@ -8,7 +8,7 @@
 
 * OUT swept from VSS to VDD in each phase through 10 Ohm, at VDD/2 elsewhere
 * The plateau of each phase starts 5 us after its nominal edge.
-.param t_cat={3.2u + 1u + (2*code + 1)/15e6 + 5u}
+.param t_cat={3.2u + 1u + (2*code + 1)/15e6 + 15u}
 .param t_ano={t_cat + t_phase*1u + t_gap*1u}
 vsweep drive 0 pwl(0 {vdd/2}
 + {t_cat+2u} {vdd/2} {t_cat+4u} 0 {t_cat+5u} 0 {t_cat+90u} {vdd} {t_cat+92u} {vdd/2}
@@ -26,7 +26,7 @@ vpcat pcat 0 {t_cat}
 vpano pano 0 {t_ano}
 vpmid pmid 0 {vdd/2}
 
-.tran 0.05u {t_ano + t_phase*1u + 5u}
+.tran 0.1u {t_ano + t_phase*1u + 5u}
 
 .control
 save v(out) v(drive) v(pcat) v(pano) v(pmid)

@@ -73,7 +73,7 @@ ren_b     high_s     en_b     1k
 x    VDD 0 IREF vhold chg1 chg1_b chg2 chg2_b cs_run cs_run_b
 +    rel1 rel1_b rel2 rel2_b reli reli_b sel1 sel1_b sel2 sel2_b ctdac_core
 
-xvi  VDD 0 IREF vhold id en en_b vi_converter
+xvi  VDD 0 IREF vhold id en en_b vi_gate vi_gate vi_converter
 rid  VDD id 10k
 
 * ----------------------------------------------------------------------------

@@ -1,6 +1,6 @@
 * idle: channel power between pulses, gate-level sequencer clocked at 15 MHz
 .param code=1023 high_range=1 t_phase=100 t_gap=50 t_dis=20
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 .include circuits/stim_analog.sp
 .include benches/setting_pins.inc
 .include build/sequencer_cells.sp
@@ -16,6 +16,7 @@ rret  RET mid 100
 vmid  mid 0 {vdd/2}
 
 * Clock and reset through real sources
+* KLU finds the operating point of the gate-level netlist, where Sparse 1.3 fails.
 * The clock is an analog source here, because the logic's own supply current is the point.
 vclk  clk_s 0 pulse(0 {vdd_logic} 0 2n 2n 31.33n 66.667n)
 rclk  clk_s clk 100
@@ -48,15 +49,15 @@ xana VDD VDDL 0 IREF OUT RET
 vpvdd  pvdd  0 {vdd}
 vpvddl pvddl 0 {vdd_logic}
 
-.tran 5n 20u
+.tran 5n 3u
 
 .control
 save vdd#branch vddl#branch v(pvdd) v(pvddl) v(out) v(ret)
 run
 let p_analog = -v(pvdd)*vdd#branch
 let p_logic = -v(pvddl)*vddl#branch
-meas tran pa avg p_analog from=10u to=20u
-meas tran pl avg p_logic from=10u to=20u
+meas tran pa avg p_analog from=1u to=3u
+meas tran pl avg p_logic from=1u to=3u
 let power_uw = 1e6*(pa + pl)
 let analog_uw = 1e6*pa
 let logic_uw = 1e6*pl

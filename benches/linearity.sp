@@ -13,8 +13,8 @@ rret  RET mid 100
 vmid  mid 0 {vdd/2}
 
 * Three cycles, one per code, each triggered when the last has ended
-.param t_cycle_a={12u + 2*code_a/15e6 + 2*t_phase*1u + t_gap*1u + t_dis*1u}
-.param t_cycle_b={12u + 2*code_b/15e6 + 2*t_phase*1u + t_gap*1u + t_dis*1u}
+.param t_cycle_a={22u + 2*code_a/15e6 + 2*t_phase*1u + t_gap*1u + t_dis*1u}
+.param t_cycle_b={22u + 2*code_b/15e6 + 2*t_phase*1u + t_gap*1u + t_dis*1u}
 .param t_trig_b={3u + t_cycle_a}
 .param t_trig_c={3u + t_cycle_a + t_cycle_b}
 xrig OUT RET BUSY 0 channel_rig
@@ -27,7 +27,7 @@ vpb  pb  0 {code_b}
 vpc  pc  0 {code_c}
 vpphase pphase 0 {t_phase}
 
-.tran 0.05u {t_trig_c + 12u + 2*code_c/15e6 + 2*t_phase*1u + t_gap*1u + t_dis*1u}
+.tran 0.1u {t_trig_c + 22u + 2*code_c/15e6 + 2*t_phase*1u + t_gap*1u + t_dis*1u}
 
 .control
 save v(out) v(ret) v(busy) v(pa) v(pb) v(pc) v(pphase)

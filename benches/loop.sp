@@ -34,9 +34,8 @@ rcode    code_s vhold 10k
 * ----------------------------------------------------------------------------
 * The series source sits on the M1 gate side, which is a high impedance, so
 * T = -v(ota)/v(gate).
-xota     VDD VSS IREF vhold fb ota vi_ota
+xvi      VDD VSS IREF vhold id high low ota gate vi_converter
 vinject  gate   ota   dc 0 ac 1
-xfollow  VSS gate fb id high low vi_follower
 
 * ----------------------------------------------------------------------------
 * Range mirror load, current into the sink input
@@ -44,7 +43,9 @@ xfollow  VSS gate fb id high low vi_follower
 xmirror  VDD VSS id out sink_in hi hi_b high low low high high low range_mirror
 vmid     mid_s  0     {vdd/2}
 rout     mid_s  out   1k
-rsink    sink_in VSS  1k
+xbias    VDD VSS IREF vbnc bias_gen
+xout     VDD VSS vbnc sink_in out ret low high low high low high output_stage
+rret     mid_s  ret   100
 
 .ac dec 20 0.1 1g
 

@@ -13,7 +13,7 @@ rret  RET mid 100
 vmid  mid 0 {vdd/2}
 
 * Two cycles, the second triggered when the first has ended
-.param t_cycle_a={12u + 2*code_a/15e6 + 2*t_phase*1u + t_gap*1u + t_dis*1u}
+.param t_cycle_a={22u + 2*code_a/15e6 + 2*t_phase*1u + t_gap*1u + t_dis*1u}
 .param t_trig_b={3u + t_cycle_a}
 xrig OUT RET BUSY 0 channel_rig
 + code={code_a} code2={code_b} code3={code_b} t_trig2={t_trig_b} t_trig3=1
@@ -25,7 +25,7 @@ vpb  pb  0 {code_b}
 vpphase pphase 0 {t_phase}
 vphr phr 0 {high_range}
 
-.tran 0.05u {t_trig_b + 12u + 2*code_b/15e6 + t_phase*1u + 2u}
+.tran 0.1u {t_trig_b + 22u + 2*code_b/15e6 + t_phase*1u + 2u}
 
 .control
 save v(out) v(ret) v(busy) v(pa) v(pb) v(pphase) v(phr)

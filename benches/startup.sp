@@ -1,6 +1,6 @@
 * startup: output current while the supplies ramp with reset held, both orders
 .param t_ramp=50u
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-4
 .include circuits/stim_analog.sp
 
 .subckt ramped_channel OUT RET t_vdd=10u t_vddl=10u
@@ -47,7 +47,7 @@ xana VDD VDDL 0 IREF OUT RET
 xvdd_first  OUT_a RET_a ramped_channel t_vdd=10u  t_vddl=160u
 xvddl_first OUT_b RET_b ramped_channel t_vdd=160u t_vddl=10u
 
-.tran 0.5u 300u
+.tran 0.1u 300u
 
 .control
 save v(out_a) v(ret_a) v(out_b) v(ret_b)

@@ -6,7 +6,7 @@
 
 xmp    vbnc      IREF      VDD       VDD       sg13_hv_pmos w=8u l=8u as=4p ad=4p ps=17u pd=17u  $ 2x the 4u/8u reference diode
 xmn    vbnc      vbnc      VSS       VSS       sg13_hv_nmos w=1u l=36u as=0.5p ad=0.5p ps=3u pd=3u  $ long diode puts vbnc near 1.2 V at 0.5 uA
-xcd    vbnc      VSS       cap_cmim w=60u l=60u  $ about 5 pF against edges coupled through the cascodes
+xcd    vbnc      VSS       cap_cmim w=100u l=100u  $ about 15 pF, ten times the two sink cascode gates
 xwvb   vbnc      VSS       cparasitic c=5f
 
 .ends bias_gen

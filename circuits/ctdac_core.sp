@@ -100,6 +100,11 @@ xw_c1     c1     VSS cparasitic c=10f
 xw_c2     c2     VSS cparasitic c=10f
 xw_casc   casc   VSS cparasitic c=5f
 
+* Cascode bias decoupling
+* The bias branch runs at 125 nA, so edges coupled in through the OTA and sink
+* turn-on would otherwise move casc for microseconds.
+xcasc_dc  casc   VDD cap_cmim w=26u l=26u $ about 1 pF
+
 xw_chg1    chg1     VSS cparasitic c=5f
 xw_chg1_b  chg1_b   VSS cparasitic c=5f
 xw_chg2    chg2     VSS cparasitic c=5f

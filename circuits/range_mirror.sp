@@ -27,7 +27,7 @@ xml4   d7        id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad
 xml5   d7        id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
 xml6   d7        id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
 xml7   d7        id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xc7    m         vcasp     d7        VDD       sg13_hv_pmos w=28u l=0.45u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u  $ 7 cascode units, same density as xci
+xc7    m         vcasp     d7        VDD       sg13_hv_pmos w=28u l=0.45u ng=3 as=9.52p ad=5.32p ps=57.36u pd=28.76u  $ 7 cascode units, same density as xci
 
 * ---- x63 units, high range -------------------------------------------------
 xmh1   d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u  $ same unit as xmd
@@ -93,7 +93,7 @@ xmh60  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad
 xmh61  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
 xmh62  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
 xmh63  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xc63   m         g63       d63       VDD       sg13_hv_pmos w=252u l=0.45u ng=12 as=54.2p ad=47.9p ps=299.2u pd=256.6u  $ 63 cascode units, same density as xci
+xc63   m         g63       d63       VDD       sg13_hv_pmos w=252u l=0.45u ng=26 as=54.2p ad=47.9p ps=299.2u pd=256.6u  $ 63 cascode units, same density as xci
 
 * ---- high range select -----------------------------------------------------
 * Gates and cascode of the x63 group go to VDD in the low range, which keeps
@@ -106,9 +106,9 @@ xhu    g63       hi        VDD       VDD       sg13_hv_pmos w=1u l=0.45u as=0.5p
 * ---- steering -------------------------------------------------------------
 * Exactly one path is closed at a time, the dump whenever rm_run is low.
 xson   m         rm_out    out       VSS       sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ NMOS half helps at low OUT
-xsop   m         rm_out_b  out       VDD       sg13_hv_pmos w=160u l=0.45u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u  $ about 30 mV drop at 585 uA
+xsop   m         rm_out_b  out       VDD       sg13_hv_pmos w=160u l=0.45u ng=16 as=36.4p ad=30.4p ps=203.6u pd=163u  $ about 30 mV drop at 585 uA
 xssn   m         rm_sink   sink_in   VSS       sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xssp   m         rm_sink_b sink_in   VDD       sg13_hv_pmos w=160u l=0.45u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u
+xssp   m         rm_sink_b sink_in   VDD       sg13_hv_pmos w=160u l=0.45u ng=16 as=36.4p ad=30.4p ps=203.6u pd=163u
 xsd    m         rm_run_b  VSS       VSS       sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ dump, full gate drive
 
 * ---- wire loads -----------------------------------------------------------

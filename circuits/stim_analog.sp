@@ -33,7 +33,7 @@ xcore VDD VSS IREF vhold chg1_h chg1_hb chg2_h chg2_hb cs_run_h cs_run_hb
 xbias VDD VSS IREF vbnc bias_gen
 
 * V-to-I converter
-xvi VDD VSS IREF vhold id en_h en_hb vi_converter
+xvi VDD VSS IREF vhold id en_h en_hb vi_gate vi_gate vi_converter
 
 * Range mirror and output stage
 xrm VDD VSS id OUT sink_in hi_h hi_hb rm_sink_h rm_sink_hb rm_out_h rm_out_hb

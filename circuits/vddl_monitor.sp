@@ -16,6 +16,11 @@ xn1 detb det VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.
 xp2 force detb VDD VDD sg13_hv_pmos w=4u l=0.45u as=2p ad=2p ps=9u pd=9u           ; drives 15 force gates
 xn2 force detb VSS VSS sg13_hv_nmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
 
+* Power-on kick
+* The pull-up is in weak inversion below about 1 V of VDD, so a capacitor from VDD
+* carries det up with the ramp and force leads the latches.
+xkick det VDD cap_cmim w=12u l=12u $ about 0.2 pF, 13 nA at a 50 us ramp
+
 xcw1 det   VSS cparasitic c=2f
 xcw2 force VSS cparasitic c=40f
 

@@ -52,7 +52,9 @@ xcw3   id     VSS    cparasitic c=5f
 * ----------------------------------------------------------------------------
 * Converter
 * ----------------------------------------------------------------------------
-.subckt vi_converter VDD VSS IREF vhold id en en_b
-xota   VDD VSS IREF vhold fb gate vi_ota
+.subckt vi_converter VDD VSS IREF vhold id en en_b ota gate
+* ota and gate are one net in the channel. They are separate ports so that the
+* loop bench can break the loop between the OTA output and M1's gate.
+xota   VDD VSS IREF vhold fb ota vi_ota
 xfol   VSS gate fb id en en_b vi_follower
 .ends vi_converter

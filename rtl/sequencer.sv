@@ -46,7 +46,7 @@ module sequencer (
 
     localparam int TICK_CLOCKS = 15;
     localparam int RESET_US    = 1;
-    localparam int SETTLE_US   = 5;
+    localparam int SETTLE_US   = 15;
     localparam int GAP_MIN_US  = 5;
 
     // Reset synchroniser on the free-running clock
@@ -166,19 +166,19 @@ module sequencer (
 
     // Control decode of the next state
     // Outputs are registered from the next state, so they change with the state and never glitch.
-    // Steering is break-before-make: a dump opens one clock before its current reaches OUT
-    // and closes one clock after, so OUT is never joined to a dump. Each phase therefore
-    // drives OUT for one clock less than its state, and both phases lose the same clock.
+    // The sink is steered break-before-make: its dump at VDD opens one clock before the
+    // sink reaches OUT and closes one clock after, so OUT is never joined to VDD. The
+    // range mirror swaps its dump at VSS and OUT on one edge, one clock into ANODIC, so
+    // its output never floats. Each phase drives OUT for one clock less than its state.
     state_t     after;
     logic [1:0] age_next;
-    logic       leaving_cathodic, leaving_anodic;
+    logic       leaving_cathodic;
     logic       busy_d, chg1_d, chg2_d, cs_run_d, rel1_d, rel2_d, reli_d, sel1_d, sel2_d;
     logic       en_d, hi_d, rm_sink_d, rm_out_d, rm_run_d, sk_out_d, sk_run_d, dis_off_d;
 
     assign after            = state_next;
     assign age_next         = (state_next != state) ? 2'd0 : ((age == 2'd3) ? age : age + 2'd1);
     assign leaving_cathodic = (state == CATHODIC) && (after != CATHODIC);
-    assign leaving_anodic   = (state == ANODIC) && (after != ANODIC);
 
     always_comb begin
         busy_d    = (after != IDLE);
@@ -201,7 +201,7 @@ module sequencer (
 
         rm_sink_d = (after == SETTLE) || (after == CATHODIC);
         rm_out_d  = (after == ANODIC) && (age_next != 2'd0);
-        rm_run_d  = rm_sink_d || (after == ANODIC) || leaving_anodic;
+        rm_run_d  = rm_sink_d || rm_out_d;
         sk_out_d  = (after == CATHODIC) && (age_next != 2'd0);
         sk_run_d  = (after == CATHODIC) || leaving_cathodic;
     end

@@ -16,7 +16,7 @@ import numpy as np
 
 CLOCK_HZ = 15e6
 RESET_S = 1e-6
-SETTLE_S = 5e-6
+SETTLE_S = 15e-6
 FULL_SCALE_I1_A = 6.82e-6
 
 
