@@ -1,6 +1,7 @@
 * idle: channel power between pulses, gate-level sequencer clocked at 15 MHz
 .param code=1023 high_range=1 t_phase=100 t_gap=50 t_dis=20
 .options method=gear reltol=1e-3 klu
+.nodeset v(xana.xmon.det)=0 v(xana.force)=0
 .include circuits/stim_analog.sp
 .include benches/setting_pins.inc
 .include build/sequencer_cells.sp
@@ -16,7 +17,8 @@ rret  RET mid 100
 vmid  mid 0 {vdd/2}
 
 * Clock and reset through real sources
-* KLU finds the operating point of the gate-level netlist, where Sparse 1.3 fails.
+* KLU, and the supply monitor's state as a starting guess, find the operating point
+* of the gate-level netlist, where Sparse 1.3 fails.
 * The clock is an analog source here, because the logic's own supply current is the point.
 vclk  clk_s 0 pulse(0 {vdd_logic} 0 2n 2n 31.33n 66.667n)
 rclk  clk_s clk 100

@@ -102,15 +102,21 @@ def iout_of(waves):
     return (need(waves, "v(ret)") - need(waves, "v(out)")) / 1000.0
 
 
-# ---------------------------------------------------------------------------
-# Bench figures
-# ---------------------------------------------------------------------------
-def channel(waves):
+def single_pulse(waves):
+    """Time, current, phase and gap widths and the nominal cathodic start of one cycle."""
     t, i = need(waves, "time"), iout_of(waves)
     code = setting(waves, "v(pcode)")
     phase = setting(waves, "v(pphase)") * 1e-6
     gap = setting(waves, "v(pgap)") * 1e-6
     start = cathodic_start(first_rise(t, need(waves, "v(busy)"), 0.5), code)
+    return t, i, phase, gap, start
+
+
+# ---------------------------------------------------------------------------
+# Bench figures
+# ---------------------------------------------------------------------------
+def channel(waves):
+    t, i, phase, gap, start = single_pulse(waves)
     anodic = start + phase + gap
 
     i_cat = average(t, i, start + 5e-6, start + phase - 5e-6)
@@ -131,11 +137,7 @@ def channel(waves):
 
 
 def balance(waves):
-    t, i = need(waves, "time"), iout_of(waves)
-    code = setting(waves, "v(pcode)")
-    phase = setting(waves, "v(pphase)") * 1e-6
-    gap = setting(waves, "v(pgap)") * 1e-6
-    start = cathodic_start(first_rise(t, need(waves, "v(busy)"), 0.5), code)
+    t, i, phase, gap, start = single_pulse(waves)
     split = start + phase + gap / 2
     stop = min(t[-1], start + 2 * phase + gap + 2e-6)
     if stop < start + 2 * phase + gap:

@@ -1,0 +1,85 @@
+.. --------------------------------------------------------------------------
+.. design_review.rst  findings against the channel plan and their cover
+.. --------------------------------------------------------------------------
+
+===========================
+Channel design review table
+===========================
+
+The plan was worked through by reviewers who had only the specification and the
+plan, and each fault was shown with a failing case. The table below keeps each
+finding, its severity, the fix taken or the reason for none, and the test or run
+that covers it. Figures name their run; all are from the schematic.
+
+1. First review
+===============
+
+The findings of the first review are listed in the following table.
+
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| Id  | Failing case                             | Severity | Fix                                       | Covered by                                     |
++=====+==========================================+==========+===========================================+================================================+
+| R1  | Idle at 15 MHz: about 50 flip-flops add  | serious  | Clock gated in IDLE with sg13g2_lgcp_1;   | idle bench, idle_power row at tt (signoff sim  |
+|     | 19 to 28 uW, invisible through d_cosim   |          | idle bench runs the synthesised sequencer | idle, see the README for the figure)           |
+|     |                                          |          | as kit-cell transistors                   |                                                |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| R2  | A 15 MHz analog clock costs about 400    | serious  | Clock generated in the event domain;      | CI wall time printed by .ci/run; channel deck  |
+|     | time points a microsecond                |          | balance ends with ANODIC; linearity with  | CPU per simulated us in the README             |
+|     |                                          |          | T_PHASE = 20                              |                                                |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| R3  | Code 16 after code 1023: the OTA input   | serious  | Reset switch on the OTA input, released   | linearity bench at tt, high range, in both     |
+|     | node carries the last level onto C1      |          | only to select, reset again between C1    | code orders: 0.038 LSB (16, 512, 1023, sign-off|
+|     |                                          |          | and C2; one dump clock between the loads  | run) and 0.0054 LSB (1023, 512, 16, run once by|
+|     |                                          |          |                                           | hand); the reverse low-range run stopped       |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| R4  | VDD up before VDDL: latches settle on    | serious  | vddl_monitor forces every shifter safe    | startup bench, both ramp orders: 0.042 uA and  |
+|     | mismatch and switches turn on            |          | until VDDL is valid; kick capacitor so it | 0.022 uA at tt against 0.47 uA                 |
+|     |                                          |          | leads the latches from low VDD            |                                                |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| R5  | Each phase starts by slewing M1's gate,  | serious  | Every phase edge is a steering edge after | channel bench, pulse_timing: 0.070 us at tt    |
+|     | phases about 2.8 us short at ss          |          | SETTLE and GAP                            | (one clock of break-before-make)               |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| R6  | Budget arithmetic for the source and the | moderate | Budgets restated (1.3 GOhm, 0.5 LSB)      | ctdac_core DC check at ff: 45 GOhm; droop      |
+|     | droop                                    |          |                                           | bench at ff: 0.057 mV                          |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| R7  | Sink cascode gates charged from zero at  | moderate | Sink cascodes biased at all times, output | channel and balance benches                    |
+|     | the cathodic edge                        |          | steered to a dump                         |                                                |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| R8  | Free-running prescaler makes CATHODIC    | moderate | Prescaler restarts at every state entry   | tests/cases/sequencer_smoke_tb.sv: both phases |
+|     | and ANODIC differ by up to 0.4 us        |          |                                           | drive OUT for 1499 clocks                      |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| R9  | Sink sigma 0.7 % at the low full scale   | moderate | Sink sized for 0.35 % at both scales      | balance bench, 10 mismatch samples per range   |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| R10 | Compliance at ff, 70 C and 3.0 V         | moderate | Headroom budget 0.8 V at 585 uA           | block check at that crossing: 0.49 V source,   |
+|     |                                          |          |                                           | 0.41 V sink; compliance bench at ss            |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| R11 | Reset at the end of CATHODIC leaves the  | moderate | Discharge switch closed in IDLE and under | tests/cases/sequencer_smoke_tb.sv, reset       |
+|     | charge on the electrode                  |          | reset                                     | mid-CATHODIC (RTL only; no analog bench yet)   |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| R12 | LOAD2 right after LOAD1 carries C1's     | moderate | One dump clock (SPACE) between the loads  | linearity and balance benches                  |
+|     | level onto C2                            |          |                                           |                                                |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+
+2. Second review
+================
+
+The cases of the second review are listed in the following table. Each was
+checked against the design as built.
+
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| Id  | Failing case                             | Severity | Fix                                       | Covered by                                     |
++=====+==========================================+==========+===========================================+================================================+
+| S1  | Code 16 after a long idle: the range     | serious  | SETTLE lengthened from 5 us to 15 us;     | settle bench at tt, code 16 first after power- |
+|     | mirror needs 8 to 9 us, so CATHODIC      |          | the hold grows by 10 us, inside the droop | up: 0.008 us; linearity high range at tt       |
+|     | starts about 16 LSB low                  |          | budget                                    |                                                |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| S2  | T_PHASE or T_GAP of 0 has no meaning;    | moderate | T_PHASE = 0 (and CODE = 0) runs RESET and | smoke bench case T_PHASE = 0; T_GAP and T_DIS  |
+|     | T_GAP = 0 skips the change to C2         |          | DISCHARGE only; T_GAP below 5 runs 5;     | cases wait for the sequencer bench (pending)   |
+|     |                                          |          | T_DIS = 0 runs one DISCHARGE clock        |                                                |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| S3  | Droop judged without the extracted core  | moderate | Droop bench prints the largest absolute   | droop bench at ff, code 1023 only; extracted   |
+|     | and without upward drift                 |          | change; extracted core not drawn yet      | core and code 16 pending                       |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| S4  | Reset released with TRIG high starts a   | moderate | Edge detector resets high, so a level     | smoke bench case of TRIG held through reset    |
+|     | cycle                                    |          | held through reset is not an edge         |                                                |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+

@@ -1,0 +1,26 @@
+# ----------------------------------------------------------------------------
+# test_sequencer_rtl.py  runs the sequencer smoke bench in Icarus
+# ----------------------------------------------------------------------------
+import os
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog")
+
+
+def test_sequencer_smoke(tmp_path):
+    assert shutil.which("iverilog"), "iverilog is missing"
+    binary = tmp_path / "smoke.vvp"
+    subprocess.run(
+        ["iverilog", "-g2012", "-gno-specify", "-s", "sequencer_smoke_tb", "-o", str(binary),
+         os.path.join(ROOT, "tests", "cases", "sequencer_smoke_tb.sv"),
+         os.path.join(ROOT, "rtl", "sequencer.sv"),
+         os.path.join(KIT, "sg13g2_stdcell.v"), os.path.join(KIT, "sg13g2_udp.v")],
+        check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True, timeout=300)
+    print(result.stdout)
+    assert "FAIL" not in result.stdout
+    assert "5 passed, 0 failed" in result.stdout
