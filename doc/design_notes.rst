@@ -133,3 +133,15 @@ The rated pulse at tt (doc/pulse.png, ``make pulse``) shows spikes of up to abou
 steering nodes settling onto OUT. Their net charge is inside the balance figure
 of 0.79 %, but they are not yet reduced. Dummy half-switches on the steering
 switches and slower steering edges are the next step.
+
+14. Operating point by transient fallback
+=========================================
+
+The sign-off run notes that the balance and loop benches reach their operating
+point only through ngspice's transient fallback. Gmin and source stepping fail,
+and ngspice names the OTA's compensation node (between Rz and Cc) as singular.
+That node has a DC path only through the rppd Rz, and M1's gate is clamped in the
+safe state, so the OTA output sits at a rail. The loop figures agree with the
+helper's block runs, which converged directly, but a clean operating point is not
+reached yet. A .nodeset on the OTA output and the compensation node is the next
+step.
