@@ -9,14 +9,16 @@
 * Reference diode and charging source
 * ----------------------------------------------------------------------------
 
-* reference diode, two halves for a common-centroid quad with the source
-xref_a    IREF   IREF  VDD VDD sg13_hv_pmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u $ W/L 0.3 in all, moderate inversion and 30 um2 for matching
-xref_b    IREF   IREF  VDD VDD sg13_hv_pmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u $ second half of the diode
+* Junction areas are those drawn, with 0.34 um of diffusion at each side.
+
+* reference diode, two halves around the source pair and xbias_src
+xref_a    IREF   IREF  VDD VDD sg13_hv_pmos w=1.5u l=10u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ W/L 0.3 in all, moderate inversion and 30 um2 for matching
+xref_b    IREF   IREF  VDD VDD sg13_hv_pmos w=1.5u l=10u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ second half of the diode
 
 * 1:1 source
-xsource_a mirror IREF  VDD VDD sg13_hv_pmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u $ copies xref_a
-xsource_b mirror IREF  VDD VDD sg13_hv_pmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u $ copies xref_b
-xcascode  charge casc  mirror VDD sg13_hv_pmos w=3u l=3u as=1.5p ad=1.5p ps=7u pd=7u $ long L for gm*ro above 1.3 GOhm
+xsource_a mirror IREF  VDD VDD sg13_hv_pmos w=1.5u l=10u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ copies xref_a
+xsource_b mirror IREF  VDD VDD sg13_hv_pmos w=1.5u l=10u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ copies xref_b
+xcascode  charge casc  mirror VDD sg13_hv_pmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ long L for gm*ro above 1.3 GOhm
 
 * ----------------------------------------------------------------------------
 * Cascode bias
@@ -24,10 +26,10 @@ xcascode  charge casc  mirror VDD sg13_hv_pmos w=3u l=3u as=1.5p ad=1.5p ps=7u p
 
 * The stack puts casc two gate drops below VDD, so the source drain sits
 * at the reference diode voltage and the 1:1 ratio holds over the hold range.
-xbias_src  nbias  IREF  VDD   VDD sg13_hv_pmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u $ half a diode, 125 nA
+xbias_src  nbias  IREF  VDD   VDD sg13_hv_pmos w=1.5u l=10u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ half a diode, 125 nA
 xbias_diode nbias nbias VSS   VSS sg13_hv_nmos w=1u   l=10u as=0.5p  ad=0.5p  ps=3u pd=3u $ long L, low current density
 xbias_sink casc   nbias VSS   VSS sg13_hv_nmos w=1u   l=10u as=0.5p  ad=0.5p  ps=3u pd=3u $ same as xbias_diode, 125 nA
-xbias_top  stack  stack VDD   VDD sg13_hv_pmos w=1.5u l=10u as=0.75p ad=0.75p ps=4u pd=4u $ same current density as the reference diode
+xbias_top  stack  stack VDD   VDD sg13_hv_pmos w=1.5u l=10u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ same current density as the reference diode
 xbias_low  casc   casc  stack VDD sg13_hv_pmos w=1.5u l=3u  as=0.75p ad=0.75p ps=4u pd=4u $ same current density as xcascode
 
 * ----------------------------------------------------------------------------
@@ -36,14 +38,14 @@ xbias_low  casc   casc  stack VDD sg13_hv_pmos w=1.5u l=3u  as=0.75p ad=0.75p ps
 
 * The dump switch is weak on purpose. Its edge overlaps the falling charge
 * switch edge, and a strong dump would drain the held capacitor meanwhile.
-xdump      charge cs_run_b VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ about 110 kOhm, 27 mV at 250 nA
+xdump      charge cs_run_b VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 110 kOhm, 27 mV at 250 nA
 
 * Charge switches are NMOS, so every switch that touches a held node leaks
 * downward and the source node never drives a held capacitor through a well.
-xcharge1   charge chg1 c1 VSS sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u $ 250 nA only, small for leakage
-xcharge1_d c1 chg1_b c1 VSS sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ half width of xcharge1
-xcharge2   charge chg2 c2 VSS sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u $ as xcharge1
-xcharge2_d c2 chg2_b c2 VSS sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ half width of xcharge2
+xcharge1   charge chg1 c1 VSS sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 250 nA only, small for leakage
+xcharge1_d c1 chg1_b c1 VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ half width of xcharge1
+xcharge2   charge chg2 c2 VSS sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xcharge1
+xcharge2_d c2 chg2_b c2 VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ half width of xcharge2
 
 * ----------------------------------------------------------------------------
 * Hold capacitors
@@ -76,50 +78,25 @@ xc2_8 c2 VSS cap_cmim w=45.59u l=45.59u
 * on before the reset has let go. Both are kept weak so the overlap costs
 * the held capacitor little charge.
 
-xreset1    c1 rel1_b VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u $ about 1.6 kOhm, 25 pF cleared in 1 us at ss
-xreset1_d  c1 rel1   c1  VSS sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u $ half width of xreset1
-xselect1   c1 sel1 vhold VSS sg13_hv_nmos w=0.3u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ weak, see the note above
-xselect1_d c1 sel1_b c1  VSS sg13_hv_nmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ half the gate area of xselect1
+xreset1    c1 rel1_b VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 1.6 kOhm, 25 pF cleared in 1 us at ss
+xreset1_d  c1 rel1   c1  VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half width of xreset1
+xselect1   c1 sel1 vhold VSS sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, see the note above
+xselect1_d c1 sel1_b c1  VSS sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ half the gate area of xselect1
 
-xreset2    c2 rel2_b VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u $ as xreset1
-xreset2_d  c2 rel2   c2  VSS sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u $ half width of xreset2
-xselect2   c2 sel2 vhold VSS sg13_hv_nmos w=0.3u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ as xselect1
-xselect2_d c2 sel2_b c2  VSS sg13_hv_nmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ half the gate area of xselect2
+xreset2    c2 rel2_b VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xreset1
+xreset2_d  c2 rel2   c2  VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half width of xreset2
+xselect2   c2 sel2 vhold VSS sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xselect1
+xselect2_d c2 sel2_b c2  VSS sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ half the gate area of xselect2
 
-xreset_in   vhold reli_b VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ about 20 kOhm, clears the OTA input within one clock
-xreset_in_d vhold reli vhold VSS sg13_hv_nmos w=0.3u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ half the gate area of xreset_in
+xreset_in   vhold reli_b VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 20 kOhm, clears the OTA input within one clock
+xreset_in_d vhold reli vhold VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ half the gate area of xreset_in
 
 * ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-xw_iref   IREF   VSS cparasitic c=5f
-xw_vhold  vhold  VSS cparasitic c=5f
-xw_charge charge VSS cparasitic c=10f
-xw_c1     c1     VSS cparasitic c=10f
-xw_c2     c2     VSS cparasitic c=10f
-xw_casc   casc   VSS cparasitic c=5f
-
 * Cascode bias decoupling
+* ----------------------------------------------------------------------------
+
 * The bias branch runs at 125 nA, so edges coupled in through the OTA and sink
 * turn-on would otherwise move casc for microseconds.
 xcasc_dc  casc   VDD cap_cmim w=26u l=26u $ about 1 pF
-
-xw_chg1    chg1     VSS cparasitic c=5f
-xw_chg1_b  chg1_b   VSS cparasitic c=5f
-xw_chg2    chg2     VSS cparasitic c=5f
-xw_chg2_b  chg2_b   VSS cparasitic c=5f
-xw_run     cs_run   VSS cparasitic c=5f
-xw_run_b   cs_run_b VSS cparasitic c=5f
-xw_rel1    rel1     VSS cparasitic c=5f
-xw_rel1_b  rel1_b   VSS cparasitic c=5f
-xw_rel2    rel2     VSS cparasitic c=5f
-xw_rel2_b  rel2_b   VSS cparasitic c=5f
-xw_reli    reli     VSS cparasitic c=5f
-xw_reli_b  reli_b   VSS cparasitic c=5f
-xw_sel1    sel1     VSS cparasitic c=5f
-xw_sel1_b  sel1_b   VSS cparasitic c=5f
-xw_sel2    sel2     VSS cparasitic c=5f
-xw_sel2_b  sel2_b   VSS cparasitic c=5f
 
 .ends ctdac_core
