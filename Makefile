@@ -12,9 +12,9 @@ COSIM_RTL  := rtl/sequencer_cosim.sv $(RTL)
 KIT_VLOG   := $(KIT)/verilog/sg13g2_stdcell.v $(KIT)/verilog/sg13g2_udp.v
 VLNGGEN    ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
 
-.PHONY: all cosim cells pulse check signoff unit bench clean
+.PHONY: all cosim cells layout pulse check signoff unit bench crossings clean
 
-all: cosim cells
+all: cosim cells layout
 
 # Sequencer for d_cosim
 # The channel benches load the Verilator build, because the Icarus bridge reports
@@ -27,10 +27,10 @@ build/sequencer_cosim.so: $(COSIM_RTL) rtl/sim/sg13g2_lgcp_1.v | build
 	cd build/vl && ngspice -- $(VLNGGEN) --top-module sequencer_cosim -Wno-fatal \
 	    sg13g2_lgcp_1.v sequencer.sv sequencer_cosim.sv > vlnggen.log 2>&1 < /dev/null
 	test -f build/vl/sg13g2_lgcp_1.so
-	cp build/vl/sg13g2_lgcp_1.so $@
+	cp build/vl/sg13g2_lgcp_1.so $@.new && mv $@.new $@
 
 build/sequencer.vvp: $(COSIM_RTL) | build
-	iverilog -g2012 -gno-specify -s sequencer_cosim -o $@ $(COSIM_RTL) $(KIT_VLOG)
+	iverilog -g2012 -gno-specify -s sequencer_cosim -o $@.new $(COSIM_RTL) $(KIT_VLOG) && mv $@.new $@
 
 # Gate-level sequencer as kit-cell transistors, for the idle bench
 cells: build/sequencer_cells.sp
@@ -40,6 +40,17 @@ build/sequencer_cells.v: $(RTL) scripts/synth.tcl | build
 
 build/sequencer_cells.sp: build/sequencer_cells.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< $(KIT)/spice/sg13g2_stdcell.spice sequencer_cells $@
+
+# Drawn charging core and its picture
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: build/gds/ctdac_core.gds
+
+build/gds/ctdac_core.gds: scripts/layout_ctdac_core.py | build
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$@.new.gds -rd png=doc/ctdac_core.png \
+	    -r scripts/layout_ctdac_core.py
+	mv $@.new.gds $@
 
 build:
 	mkdir -p build
@@ -53,12 +64,30 @@ pulse: all
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# Crossings of the ranges, outside sign-off: make crossings
+# Each block's shortest bench runs once at each crossing corner, and its log
+# is kept in build/crossings for doc/crossings.rst.
+CROSSINGS        := benches/crossings.toml
+CROSSING_CORNERS := ff_hot_low ss_passives_bcs ff_passives_wcs
+CROSSING_BENCHES := droop loop startup compliance
+
+crossings: all
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	    for corner in $(CROSSING_CORNERS); do \
+	        signoff sim $(CROSSINGS) $$bench --corner $$corner \
+	            > build/crossings/$$bench.$$corner.log 2>&1; \
+	        echo "$$bench $$corner exit $$?"; \
+	    done; \
+	done | tee build/crossings/summary.txt
+
 # Tests
 unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run $(CONFIG)
+	signoff run signoff/ctdac_core.toml
 
 check: unit signoff
 

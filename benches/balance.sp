@@ -7,9 +7,7 @@
 .include benches/channel_rig.inc
 
 * Electrode load, RET held at VDD/2 through 100 Ohm
-* The 1 nA electrode leakage also keeps fewer runs from stopping at control edges.
 rload OUT RET 1k
-ileak OUT 0 1n
 rret  RET mid 100
 vmid  mid 0 {vdd/2}
 
@@ -22,7 +20,7 @@ vpcode  pcode  0 {code}
 vpphase pphase 0 {t_phase}
 vpgap   pgap   0 {t_gap}
 
-.tran 0.1u {3u + 1u + (2*code + 1)/15e6 + 15u + 2*t_phase*1u + t_gap*1u + 3u}
+.tran 1u {3u + 1u + (2*code + 1)/15e6 + 15u + 2*t_phase*1u + t_gap*1u + 3u}
 
 .control
 save v(out) v(ret) v(busy) v(pcode) v(pphase) v(pgap)

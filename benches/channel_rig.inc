@@ -12,7 +12,24 @@ rvdd  vdd_s  VDD  1
 rvddl vddl_s VDDL 1
 cvdd  VDD  VSS 1n
 cvddl VDDL VSS 1n
-iref  IREF VSS 250n
+
+* Reference sink
+* The shared reference is a cascoded NMOS sink, so IREF sees its output
+* impedance (about 1 GOhm) and 2 pF of pin and routing, not an ideal source.
+vref_top ref_top VSS {vdd}
+iref_in  ref_top ref_d 250n
+xref_d   ref_d  ref_d  VSS   VSS sg13_hv_nmos w=4u l=20u as=2p ad=2p ps=9u pd=9u
+xref_s   ref_s  ref_d  VSS   VSS sg13_hv_nmos w=4u l=20u as=2p ad=2p ps=9u pd=9u
+vref_c   ref_c  VSS 1.5
+xref_c   IREF   ref_c  ref_s VSS sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
+cref_pin IREF   VSS 2p
+
+* Electrode pads
+* OUT and RET leave the die through the kit's analog pad (sg13g2_IOPadAnalog),
+* whose clamps and diodes load each pin with 0.26 pF and 0.4 nA (tt, 1.65 V). The
+* clamp resistors return their bodies through the global substrate node.
+xpad_out VSS VDD VSS VDD OUT out_core sg13g2_IOPadAnalog
+xpad_ret VSS VDD VSS VDD RET ret_core sg13g2_IOPadAnalog
 
 * Clock in the event domain
 vctl ctl VSS 0.5
@@ -46,3 +63,8 @@ xdut VDD VDDL VSS IREF OUT RET BUSY clk RST_N TRIG RANGE
 + T_DIS7 T_DIS6 T_DIS5 T_DIS4 T_DIS3 T_DIS2 T_DIS1 T_DIS0 stim_channel
 
 .ends channel_rig
+
+* Substrate
+* The kit's pad cells tie their rppd bodies to the global node sub!.
+.global sub!
+vsubstrate sub! 0 0

@@ -26,7 +26,7 @@ vpcat pcat 0 {t_cat}
 vpano pano 0 {t_ano}
 vpmid pmid 0 {vdd/2}
 
-.tran 0.1u {t_ano + t_phase*1u + 5u}
+.tran 1u {t_ano + t_phase*1u + 5u}
 
 .control
 save v(out) v(drive) v(pcat) v(pano) v(pmid)

@@ -8,9 +8,7 @@
 .include benches/channel_rig.inc
 
 * Electrode load, RET held at VDD/2 through 100 Ohm
-* The 1 nA electrode leakage also keeps fewer runs from stopping at control edges.
 rload OUT RET 1k
-ileak OUT 0 1n
 rret  RET mid 100
 vmid  mid 0 {vdd/2}
 
@@ -29,7 +27,7 @@ vpb  pb  0 {code_b}
 vpc  pc  0 {code_c}
 vpphase pphase 0 {t_phase}
 
-.tran 0.1u {t_trig_c + 22u + 2*code_c/15e6 + 2*t_phase*1u + t_gap*1u + t_dis*1u}
+.tran 1u {t_trig_c + 22u + 2*code_c/15e6 + 2*t_phase*1u + t_gap*1u + t_dis*1u}
 
 .control
 save v(out) v(ret) v(busy) v(pa) v(pb) v(pc) v(pphase)

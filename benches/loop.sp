@@ -1,4 +1,4 @@
-* loop  V-to-I loop gain broken at the OTA output
+* loop  V-to-I loop gain by voltage and current injection at the M1 gate
 .param code=1023 high_range=1
 .options method=gear reltol=1e-4
 
@@ -32,36 +32,53 @@ rcode    code_s vhold 10k
 * ----------------------------------------------------------------------------
 * Loop under test
 * ----------------------------------------------------------------------------
-* The series source sits on the M1 gate side, which is a high impedance, so
-* T = -v(ota)/v(gate).
+* The probe sits between the OTA output (driver) and M1's gate (load). One run
+* drives the series source, the other the shunt current, and the two ratios are
+* combined, so the result holds whatever the two impedances are.
 xvi      VDD VSS IREF vhold id high low ota gate vi_converter
 vinject  gate   ota   dc 0 ac 1
+iinject  0      ota   dc 0 ac 0
 
 * ----------------------------------------------------------------------------
 * Range mirror load, current into the sink input
 * ----------------------------------------------------------------------------
-xmirror  VDD VSS id out sink_in hi hi_b high low low high high low range_mirror
+xmirror  VDD VSS id out sink_in hi hi_b high low low high high low low range_mirror
 vmid     mid_s  0     {vdd/2}
 rout     mid_s  out   1k
 xbias    VDD VSS IREF vbnc bias_gen
-xout     VDD VSS vbnc sink_in out ret low high low high low high output_stage
+xout     VDD VSS vbnc sink_in out ret low high low high low high high output_stage
 rret     mid_s  ret   100
 
-.ac dec 20 0.1 1g
+.ac dec 40 0.1 1g
 
 .control
+save v(ota) v(gate) i(vinject)
+
+* voltage injection
 run
-let loop_gain = -v(ota)/v(gate)
+let voltage_ratio = -v(ota)/v(gate)
+
+* current injection
+* The series source is shorted now. Of the 1 A injected at the OTA output,
+* -i(vinject) flows on into M1's gate and the rest into the OTA, and the ratio
+* is the OTA's share against the gate's.
+alter @vinject[acmag] = 0
+alter @iinject[acmag] = 1
+run
+let current_ratio = -(i(vinject) + 1)/i(vinject)
+
+* The two ratios combine as T = (Tv*Ti - 1)/(Tv + Ti + 2), after Middlebrook,
+* "Measurement of loop gain in feedback systems".
+let tv = ac1.voltage_ratio
+let loop_gain = (tv*current_ratio - 1)/(tv + current_ratio + 2)
 let gain_db = db(loop_gain)
 let phase_deg = cph(loop_gain)*180/pi
 meas ac dc_gain_db find gain_db at=0.1
-* The first 0 dB crossing is the one taken. Above about 10 MHz the gate is no
-* longer a high impedance against the OTA output, and this ratio rises again
-* while a two-injection (Tian) measurement of the same loop keeps falling.
 meas ac ugf_hz when gain_db=0
 meas ac phase_ugf find phase_deg at=$&ugf_hz
+let crossover_hz = ugf_hz
 let phase_margin_deg = 180 + phase_ugf
-print dc_gain_db ugf_hz phase_margin_deg
+print dc_gain_db crossover_hz phase_margin_deg
 .endc
 
 .end

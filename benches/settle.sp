@@ -8,9 +8,7 @@
 .include benches/channel_rig.inc
 
 * Electrode load, RET held at VDD/2 through 100 Ohm
-* The 1 nA electrode leakage also keeps fewer runs from stopping at control edges.
 rload OUT RET 1k
-ileak OUT 0 1n
 rret  RET mid 100
 vmid  mid 0 {vdd/2}
 

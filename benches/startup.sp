@@ -1,5 +1,5 @@
-* startup: output current while the supplies ramp with reset held, both orders
-.param t_ramp=50u
+* startup: output current and bias start-up while the supplies ramp with reset held, both orders
+.param t_ramp=50u t_first=10u t_second=160u
 .options method=gear reltol=1e-4
 .include circuits/stim_analog.sp
 
@@ -44,16 +44,31 @@ xana VDD VDDL 0 IREF OUT RET
 .ends ramped_channel
 
 * VDD first, and VDDL first
-xvdd_first  OUT_a RET_a ramped_channel t_vdd=10u  t_vddl=160u
-xvddl_first OUT_b RET_b ramped_channel t_vdd=160u t_vddl=10u
+xvdd_first  OUT_a RET_a ramped_channel t_vdd={t_first}  t_vddl={t_second}
+xvddl_first OUT_b RET_b ramped_channel t_vdd={t_second} t_vddl={t_first}
+
+* Ramp starts as nodes for the measurements below
+vpvdd_a  pvdd_a  0 {t_first}
+vpvddl_a pvddl_a 0 {t_second}
+vpvdd_b  pvdd_b  0 {t_second}
+vpvddl_b pvddl_b 0 {t_first}
 
 .tran 0.1u 300u
 
 .control
-save v(out_a) v(ret_a) v(out_b) v(ret_b)
+save v(out_a) v(ret_a) v(out_b) v(ret_b) v(pvdd_a) v(pvddl_a) v(pvdd_b) v(pvddl_b)
++ v(xvdd_first.xana.xrm.vcasp) v(xvdd_first.xana.xcore.casc) v(xvdd_first.xana.force)
++ v(xvddl_first.xana.xrm.vcasp) v(xvddl_first.xana.xcore.casc) v(xvddl_first.xana.force)
 run
+let vcasp_a = v(xvdd_first.xana.xrm.vcasp)
+let casc_a  = v(xvdd_first.xana.xcore.casc)
+let force_a = v(xvdd_first.xana.force)
+let vcasp_b = v(xvddl_first.xana.xrm.vcasp)
+let casc_b  = v(xvddl_first.xana.xcore.casc)
+let force_b = v(xvddl_first.xana.force)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(out_a) v(ret_a) v(out_b) v(ret_b)
+wrdata waves.txt v(out_a) v(ret_a) v(out_b) v(ret_b) v(pvdd_a) v(pvddl_a) v(pvdd_b) v(pvddl_b)
++ vcasp_a casc_a force_a vcasp_b casc_b force_b
 .endc
 .end

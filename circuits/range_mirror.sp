@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt range_mirror VDD VSS id out sink_in hi hi_b rm_sink rm_sink_b rm_out rm_out_b
-+ rm_run rm_run_b
++ rm_run rm_run_b en_b
 
 * ---- cascode bias ---------------------------------------------------------
 * One fixed bias serves the input cascode and every output cascode. It is
@@ -102,14 +102,30 @@ xhg    idh       hi_b      id        VDD       sg13_hv_pmos w=1u l=0.45u as=0.5p
 xhgu   idh       hi        VDD       VDD       sg13_hv_pmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
 xhp    g63       hi_b      vcasp     VDD       sg13_hv_pmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
 xhu    g63       hi        VDD       VDD       sg13_hv_pmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+xhd    d63       hi        VDD       VDD       sg13_hv_pmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u  $ gives d63 a DC level while the group is off
 
 * ---- steering -------------------------------------------------------------
-* Exactly one path is closed at a time, the dump whenever rm_run is low.
+* m always has exactly one closed path, and every swap is made on one clock
+* edge, so m never floats. A few nanoseconds of overlap only split the current.
 xson   m         rm_out    out       VSS       sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ NMOS half helps at low OUT
 xsop   m         rm_out_b  out       VDD       sg13_hv_pmos w=160u l=0.45u ng=16 as=36.4p ad=30.4p ps=203.6u pd=163u  $ about 30 mV drop at 585 uA
 xssn   m         rm_sink   sink_in   VSS       sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xssp   m         rm_sink_b sink_in   VDD       sg13_hv_pmos w=160u l=0.45u ng=16 as=36.4p ad=30.4p ps=203.6u pd=163u
-xsd    m         rm_run_b  VSS       VSS       sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ dump, full gate drive
+xsdn   m         rm_run_b  dump      VSS       sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ carries the low currents, where the dump sits near 1 V
+xsdp   m         rm_run    dump      VDD       sg13_hv_pmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  $ carries full scale near 2 V, where the NMOS half has little drive at ss
+
+* ---- dump -----------------------------------------------------------------
+* Two stacked diodes carry the dumped current, so the dump sits near OUT's
+* level before the anodic edge and draws nothing when the mirror is off.
+xdd1   dump      dump      dmid      VSS       sg13_hv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  $ 1.9 V at 477 uA tt, 2.0 V at ss, leaving the cascodes 0.9 V
+xdd2   dmid      dmid      VSS       VSS       sg13_hv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  $ same as xdd1
+
+* ---- bleed ----------------------------------------------------------------
+* One more unit keeps the stack biased while the mirror runs elsewhere. The
+* unbiased stack would sag through a 100 us phase, and the end edge of a phase
+* would then meet another dump level than its start edge.
+xmb    db        id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u  $ same unit as xmd
+xbs    dump      en_b      db        VDD       sg13_hv_pmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u  $ bleed switch, on with en
 
 * ---- wire loads -----------------------------------------------------------
 xwid   id        VSS       cparasitic c=5f
@@ -120,5 +136,8 @@ xwd7   d7        VSS       cparasitic c=5f
 xwd63  d63       VSS       cparasitic c=5f
 xwg63  g63       VSS       cparasitic c=5f
 xwm    m         VSS       cparasitic c=5f
+xwdump dump      VSS       cparasitic c=5f
+xwdmid dmid      VSS       cparasitic c=2f
+xwdb   db        VSS       cparasitic c=2f
 
 .ends range_mirror

@@ -37,9 +37,9 @@ xvi VDD VSS IREF vhold id en_h en_hb vi_gate vi_gate vi_converter
 
 * Range mirror and output stage
 xrm VDD VSS id OUT sink_in hi_h hi_hb rm_sink_h rm_sink_hb rm_out_h rm_out_hb
-+ rm_run_h rm_run_hb range_mirror
++ rm_run_h rm_run_hb en_hb range_mirror
 xout VDD VSS vbnc sink_in OUT RET sk_out_h sk_out_hb
-+ sk_run_h sk_run_hb dis_off_h dis_off_hb output_stage
++ sk_run_h sk_run_hb dis_off_h dis_off_hb en_h output_stage
 
 * Wire loads
 xcw_vhold vhold VSS cparasitic c=20f

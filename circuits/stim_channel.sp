@@ -19,59 +19,59 @@ apins [RST_N TRIG RANGE CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1
 
 * Sequencer
 * Port order: ctl_in[13:0] then time_in[23:0], most significant bit first.
-.model sequencer_logic d_cosim(delay=5n simulation="$ROOT/build/sequencer_cosim.so")
+* Every output is registered, so the bridge gives them one fixed 60 ns
+* clock-to-output latency. The bridge cannot undo an accepted analog step. When
+* an output changed more than 60 ns before the end of a step, it cuts that step
+* back to just after the change, so the change still reaches the analog side
+* 60 ns after its clock edge (design notes, section 15).
+.model sequencer_logic d_cosim(delay=60n simulation="$ROOT/build/sequencer_cosim.so")
 aseq [clk rst_n_d trig_d range_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
 + t_phase7_d t_phase6_d t_phase5_d t_phase4_d t_phase3_d t_phase2_d t_phase1_d t_phase0_d t_gap7_d t_gap6_d t_gap5_d t_gap4_d t_gap3_d t_gap2_d t_gap1_d t_gap0_d t_dis7_d t_dis6_d t_dis5_d t_dis4_d t_dis3_d t_dis2_d t_dis1_d t_dis0_d]
 + [busy_d chg1_d chg2_d cs_run_d rel1_d rel2_d reli_d sel1_d sel2_d en_d hi_d rm_sink_d rm_out_d rm_run_d sk_out_d sk_run_d dis_off_d] sequencer_logic
 
-* Edge warning
-* The bridge cannot abandon a time step, and a control edge that lands on a long
-* analog step stalls ngspice with 'timestep too small'. A dummy bridge therefore
-* sees every output change 15 ns ahead of the real edge, and its breakpoints keep
-* the analog step short when the real edge arrives through an event-domain delay.
-awarn [busy_d chg1_d chg2_d cs_run_d rel1_d rel2_d reli_d sel1_d sel2_d
-+ en_d hi_d rm_sink_d rm_out_d rm_run_d sk_out_d sk_run_d dis_off_d]
-+ [busy_w chg1_w chg2_w cs_run_w rel1_w rel2_w reli_w sel1_w sel2_w
-+ en_w hi_w rm_sink_w rm_out_w rm_run_w sk_out_w sk_run_w dis_off_w] logic_out
-rwarn_busy     busy_w     VSS 1meg
-rwarn_chg1     chg1_w     VSS 1meg
-rwarn_chg2     chg2_w     VSS 1meg
-rwarn_cs_run   cs_run_w   VSS 1meg
-rwarn_rel1     rel1_w     VSS 1meg
-rwarn_rel2     rel2_w     VSS 1meg
-rwarn_reli     reli_w     VSS 1meg
-rwarn_sel1     sel1_w     VSS 1meg
-rwarn_sel2     sel2_w     VSS 1meg
-rwarn_en       en_w       VSS 1meg
-rwarn_hi       hi_w       VSS 1meg
-rwarn_rm_sink  rm_sink_w  VSS 1meg
-rwarn_rm_out   rm_out_w   VSS 1meg
-rwarn_rm_run   rm_run_w   VSS 1meg
-rwarn_sk_out   sk_out_w   VSS 1meg
-rwarn_sk_run   sk_run_w   VSS 1meg
-rwarn_dis_off  dis_off_w  VSS 1meg
-adly_busy     busy_d     busy_e     edge_delay
-adly_chg1     chg1_d     chg1_e     edge_delay
-adly_chg2     chg2_d     chg2_e     edge_delay
-adly_cs_run   cs_run_d   cs_run_e   edge_delay
-adly_rel1     rel1_d     rel1_e     edge_delay
-adly_rel2     rel2_d     rel2_e     edge_delay
-adly_reli     reli_d     reli_e     edge_delay
-adly_sel1     sel1_d     sel1_e     edge_delay
-adly_sel2     sel2_d     sel2_e     edge_delay
-adly_en       en_d       en_e       edge_delay
-adly_hi       hi_d       hi_e       edge_delay
-adly_rm_sink  rm_sink_d  rm_sink_e  edge_delay
-adly_rm_out   rm_out_d   rm_out_e   edge_delay
-adly_rm_run   rm_run_d   rm_run_e   edge_delay
-adly_sk_out   sk_out_d   sk_out_e   edge_delay
-adly_sk_run   sk_run_d   sk_run_e   edge_delay
-adly_dis_off  dis_off_d  dis_off_e  edge_delay
-.model edge_delay d_buffer(rise_delay=15n fall_delay=15n)
+* Output skew
+* Each registered output reaches its bridge with its own clock-to-output skew,
+* 20 ps apart. When all bridges changed at one instant they posted coincident
+* breakpoints, and ngspice then forced a minimum-size step that could not
+* converge (design notes, section 21).
+askew_busy     busy_d     busy_k     skew_busy
+askew_chg1     chg1_d     chg1_k     skew_chg1
+askew_chg2     chg2_d     chg2_k     skew_chg2
+askew_cs_run   cs_run_d   cs_run_k   skew_cs_run
+askew_rel1     rel1_d     rel1_k     skew_rel1
+askew_rel2     rel2_d     rel2_k     skew_rel2
+askew_reli     reli_d     reli_k     skew_reli
+askew_sel1     sel1_d     sel1_k     skew_sel1
+askew_sel2     sel2_d     sel2_k     skew_sel2
+askew_en       en_d       en_k       skew_en
+askew_hi       hi_d       hi_k       skew_hi
+askew_rm_sink  rm_sink_d  rm_sink_k  skew_rm_sink
+askew_rm_out   rm_out_d   rm_out_k   skew_rm_out
+askew_rm_run   rm_run_d   rm_run_k   skew_rm_run
+askew_sk_out   sk_out_d   sk_out_k   skew_sk_out
+askew_sk_run   sk_run_d   sk_run_k   skew_sk_run
+askew_dis_off  dis_off_d  dis_off_k  skew_dis_off
+.model skew_busy     d_buffer(rise_delay=10p fall_delay=10p)
+.model skew_chg1     d_buffer(rise_delay=30p fall_delay=30p)
+.model skew_chg2     d_buffer(rise_delay=50p fall_delay=50p)
+.model skew_cs_run   d_buffer(rise_delay=70p fall_delay=70p)
+.model skew_rel1     d_buffer(rise_delay=90p fall_delay=90p)
+.model skew_rel2     d_buffer(rise_delay=110p fall_delay=110p)
+.model skew_reli     d_buffer(rise_delay=130p fall_delay=130p)
+.model skew_sel1     d_buffer(rise_delay=150p fall_delay=150p)
+.model skew_sel2     d_buffer(rise_delay=170p fall_delay=170p)
+.model skew_en       d_buffer(rise_delay=190p fall_delay=190p)
+.model skew_hi       d_buffer(rise_delay=210p fall_delay=210p)
+.model skew_rm_sink  d_buffer(rise_delay=230p fall_delay=230p)
+.model skew_rm_out   d_buffer(rise_delay=250p fall_delay=250p)
+.model skew_rm_run   d_buffer(rise_delay=270p fall_delay=270p)
+.model skew_sk_out   d_buffer(rise_delay=290p fall_delay=290p)
+.model skew_sk_run   d_buffer(rise_delay=310p fall_delay=310p)
+.model skew_dis_off  d_buffer(rise_delay=330p fall_delay=330p)
 
 * Registered outputs through kit buffers on VDDL
-aout [busy_e chg1_e chg2_e cs_run_e rel1_e rel2_e reli_e sel1_e sel2_e
-+ en_e hi_e rm_sink_e rm_out_e rm_run_e sk_out_e sk_run_e dis_off_e]
+aout [busy_k chg1_k chg2_k cs_run_k rel1_k rel2_k reli_k sel1_k sel2_k
++ en_k hi_k rm_sink_k rm_out_k rm_run_k sk_out_k sk_run_k dis_off_k]
 + [busy_q chg1_q chg2_q cs_run_q rel1_q rel2_q reli_q sel1_q sel2_q
 + en_q hi_q rm_sink_q rm_out_q rm_run_q sk_out_q sk_run_q dis_off_q] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd_logic} t_rise=5n t_fall=5n)

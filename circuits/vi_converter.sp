@@ -8,7 +8,7 @@
 * The input pair has its bulk on VDD on purpose. The body effect lifts the
 * common source by about 0.7 V, so the pair stays saturated with both inputs
 * at 0 V above NMOS loads that sit near 0.65 V.
-.subckt vi_ota VDD VSS IREF inp inm out
+.subckt vi_ota VDD VSS IREF inp inm out en_b mirror
 
 * sources from the 3u/10u IREF diode
 xtail  tail   IREF   VDD  VDD sg13_hv_pmos w=12u l=10u ng=2 as=6p ad=3p  ps=26u pd=13u ; x4, 1.0 uA
@@ -24,6 +24,13 @@ xload2 first  mirror VSS  VSS sg13_hv_nmos w=4u  l=4u       as=2p  ad=2p  ps=9u 
 
 * second stage
 xgain2 out    first  VSS  VSS sg13_hv_nmos w=12u l=4u ng=2 as=6p  ad=3p  ps=26u pd=13u ; 3x load density, no systematic offset
+
+* disable short
+* While the gate is clamped the loop is open and both inputs sit at 0 V, so the
+* first-stage output would be set by offset alone and stand at either rail.
+* Shorting it to the mirror diode gives it a defined level, which is also its
+* level in operation, so the loop starts near balance when en rises.
+xshort first  en_b   mirror VSS sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u ; a few kOhm against the 70 kOhm diode
 
 * compensation
 xrz    first  zero   VSS      rppd w=1u l=200u b=0                                      ; 51 kOhm, zero into the left half plane
@@ -55,6 +62,15 @@ xcw3   id     VSS    cparasitic c=5f
 .subckt vi_converter VDD VSS IREF vhold id en en_b ota gate
 * ota and gate are one net in the channel. They are separate ports so that the
 * loop bench can break the loop between the OTA output and M1's gate.
-xota   VDD VSS IREF vhold fb ota vi_ota
+xota   VDD VSS IREF vhold fb ota en_b nbias vi_ota
 xfol   VSS gate fb id en en_b vi_follower
+
+* disable bleed
+* With M1 off, id and every current node after it would carry nothing, and
+* their levels would be set by leakage alone. A few nanoamperes from the OTA's
+* load mirror keep the range mirror and the path it is steered into biased,
+* and hold the mirror gate near its level at low codes.
+xbleed bleed  nbias  VSS  VSS sg13_hv_nmos w=0.3u l=30u  as=0.15p ad=0.15p ps=1.6u pd=1.6u ; 1/100 of xload1, about 3 nA at tt
+xbsw   id     en_b   bleed VSS sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; off when enabled, pA against the 6.7 nA LSB
+xcw4   bleed  VSS    cparasitic c=2f
 .ends vi_converter

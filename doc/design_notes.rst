@@ -126,22 +126,139 @@ the steering node at the anodic edge came back 70 times larger at the output
 (-0.36 % of anodic charge). The cascodes now share a fixed, decoupled bias.
 
 13. Current spikes at the phase edges
-=====================================
+====================================
 
-The rated pulse at tt (doc/pulse.png, ``make pulse``) shows spikes of up to about
-1.3 mA lasting tens of nanoseconds at each phase edge, from switch charge and the
-steering nodes settling onto OUT. Their net charge is inside the balance figure
-of 0.79 %, but they are not yet reduced. Dummy half-switches on the steering
-switches and slower steering edges are the next step.
+The rated pulse at tt showed spikes of up to 1.3 mA at every phase edge (peak
+2.8 times the phase current, 179 times at code 16). The sink output floated for
+one clock at each cathodic edge, because its dump opened a clock before OUT
+closed, so the full-scale sink pulled it to VSS. The range-mirror output sat at
+VSS in its NMOS dump, so the anodic edge joined OUT to a node about 1.6 V away.
+
+Each path now swaps between OUT and its dump on one clock edge, and each dump
+sits near mid-supply. The range mirror dumps through a transmission gate into
+two stacked NMOS diodes, and the sink dumps through a transmission gate from two
+stacked PMOS diodes at VDD. Both stacks carry only the dumped current, so they
+cost no idle current. While a path is on OUT, its stack keeps a bleed switched
+with en (one extra mirror unit into the NMOS stack, a 1/54 sink finger from the
+PMOS stack), so the end edge of a phase meets the dump level of its start edge.
+An NMOS dump switch alone would keep about 1.1 V of gate drive at ss with its
+source near 1.9 V, which is why every dump switch is a transmission gate. Note 2
+is superseded by this change.
+
+The channel bench (schematic, code 1023, high range) gives a peak of 1.30, 1.31
+and 1.26 times the phase current at tt, ss and ff, and a net edge charge of at
+most 0.0020 % of the phase charge. At code 16 the stacks sit 0.4 V to 1 V from
+OUT (2.84 V for the sink dump at ff), so each start edge shares 0.5 pC to 0.9 pC
+into OUT, up to 0.73 % of a low-range code-16 phase. That case is judged by the
+code-16 balance row.
 
 14. Operating point by transient fallback
 =========================================
 
-The sign-off run notes that the balance and loop benches reach their operating
-point only through ngspice's transient fallback. Gmin and source stepping fail,
-and ngspice names the OTA's compensation node (between Rz and Cc) as singular.
-That node has a DC path only through the rppd Rz, and M1's gate is clamped in the
-safe state, so the OTA output sits at a rail. The loop figures agree with the
-helper's block runs, which converged directly, but a clean operating point is not
-reached yet. A .nodeset on the OTA output and the compensation node is the next
-step.
+The balance and loop benches reached their operating point only through
+ngspice's transient fallback, whose result is no DC solution (vbnc sat at
+0.35 V to 0.45 V instead of 1.41 V, and casc at 2.1 V to 2.3 V instead of
+1.28 V). Two nodes had no DC level. In the low range, and in IDLE and RESET,
+d63 in the range mirror sat between 63 off mirror units and an off cascode,
+and with the V-to-I disabled the OTA's first stage ran open loop with both
+inputs at 0 V, so its output was set by offset (0.17 V to 1.26 V across
+mismatch seeds) and every node after M1 carried no current. A PMOS now ties d63
+to VDD while the x63 group is off. In the V-to-I a switch ties the first-stage
+output to the load diode while disabled, and a 3 nA bleed from the OTA's load
+mirror keeps the range mirror and its path biased. The operating point of every
+balance seed tried at tt (10 of 10) is now reached by gmin stepping. The plain
+first Newton attempt still fails in places, with ngspice naming the node
+between the rppd Rz and Cc; with an ideal resistor in place of Rz the block
+converged directly, so the kit's rppd model is the remaining cause.
+
+15. Accepted steps cut back by the logic bridge
+===============================================
+
+d_cosim runs the logic only after ngspice accepts a step. When an output of the
+logic changes more than the bridge delay before the end of that step, the bridge
+cuts the accepted step back to just after the change (``XSPICE time is behind
+vtime`` when a later step is then rejected). With a 5 ns delay and 100 ns steps
+this happened at most output edges, and it was first taken as a cause of the
+stops at control edges. Holding the step under a 60 ns delay (50 ns limit)
+removed every cut-back but took 10127 time points for the rated pulse against
+2016 with a 1 us limit, and the figures of the two runs agree to the last digit
+printed (channel bench, tt: 469.848 uA cathodic, 0.0678 us phase error, 0.00136 %
+edge charge). The stops had another cause (section 21). Every output is
+registered, so the bridge now gives them one fixed 60 ns clock-to-output
+latency, the whole-channel decks take steps of up to 1 us (0.1 us in the settle
+bench, which times its figure from the waveform), and the bridge's own cut-back
+places each output edge at its clock edge plus 60 ns. The dummy edge-warning
+bridges and the 1 nA electrode leakage were removed.
+
+16. Electrode pins without their next stage
+===========================================
+
+OUT carried only 100 fF of wire load, and with 1 kOhm to RET it was a
+sub-nanosecond node at every steering edge. OUT and RET now reach the bench load
+through the kit's analog pad cell (sg13g2_IOPadAnalog), and IREF is fed by a
+cascoded NMOS reference sink through 2 pF of pin and routing. The pad cell adds
+0.26 pF and 0.4 nA at 1.65 V (``.ac`` and ``.op`` of the cell alone at tt), not
+the 2 pF that the plan assumed. Its clamp resistors tie their bodies to the
+global node ``sub!``, which the rig ties to ground, because a floating
+substrate node made the operating point singular.
+
+17. Coupling between the hold capacitors
+========================================
+
+The first drawn core had 144 fF between C1 and C2, because each top-plate strap
+crossed the other capacitor's units. The straps now run in channels between the
+rows and reach each unit through a short tab, and a VSS shield runs between the
+C1 and C2 straps. The extraction gives 45 fF, mostly side coupling between
+neighbouring top plates. It is the same for both capacitors, so at equal codes
+it is a gain term of about 0.18 % and not a balance error.
+
+18. Unused steering port of the core
+====================================
+
+The charging-source dump is driven by cs_run_b alone, so the cs_run port of
+ctdac_core reached only an estimated wire load. With the wire loads replaced by
+the extraction it drives no device. The port is kept and labelled, because the
+level shifter drives both polarities, and LVS matches.
+
+19. Loop gain from one injection
+================================
+
+The loop bench broke the V-to-I loop with one series voltage source at M1's
+gate, which holds only while the gate impedance is far above the OTA's output
+impedance. Above 30 MHz that ratio rose to +8.8 dB while the loop kept falling,
+and the first 0 dB crossing was taken on trust. The bench now combines a
+series voltage and a shunt current injection at the gate (Middlebrook's
+method). The worst phase margin is 77.3 deg (ff, code 1023, low range). A 1 mV
+step at tt, code 1023, high range, rose in 257.4 ns against 257.7 ns predicted
+from the measured loop gain.
+
+20. Code 16 enabled too slowly at ss
+====================================
+
+The enable step at ss, code 16, high range, took 16.7 us to settle within
+0.5 LSB, past the 15 us SETTLE state, because the range mirror and the sink
+started from no current. The 3 nA bleed of note 14 keeps them biased, and the
+figure is now 10.72 us (2.62 us at code 1023).
+
+21. Minimum-size steps at control edges
+=======================================
+
+After notes 15 and 16, 7 of 17 balance runs at tt still stopped with
+``Timestep too small``, each at the instant a group of control lines changed
+(end of LOAD2, end of CATHODIC, end of ANODIC), with the step at ngspice's
+floor (6.25e-20 s) and nothing yet moving on OUT. ngspice named OUT, or a pad
+diode on OUT, as the trouble node. Up to 17 bridges changed at one event time,
+and each posts a breakpoint at the event and another at the end of its 5 ns
+ramp. Where ngspice merges two breakpoints closer than its minimum break it can
+leave two equal entries, and at such a pair it forces a step of its minimum
+size, at which Newton iteration cannot converge (the 1 nF supply capacitors
+alone give 2e9 S at that step).
+
+Each registered output now reaches its bridge with its own skew, 20 ps apart,
+which is more than the 2.5 ps minimum break at a 50 ns step limit. The 7 runs
+that had stopped all finish with the skew, and so do two short cases that
+stopped at the start of SETTLE. A tenfold chgtol, a tenfold gmin, 20 ns bridge
+edges and pads lumped as 0.26 pF each cleared some of those runs but not all,
+and none of them is kept. The cause is read from the simulator's source and
+fits every stop seen, but it was not traced inside ngspice, so the skew is
+recorded as a work-round whose cause is probable, not proven.

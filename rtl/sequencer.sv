@@ -166,19 +166,15 @@ module sequencer (
 
     // Control decode of the next state
     // Outputs are registered from the next state, so they change with the state and never glitch.
-    // The sink is steered break-before-make: its dump at VDD opens one clock before the
-    // sink reaches OUT and closes one clock after, so OUT is never joined to VDD. The
-    // range mirror swaps its dump at VSS and OUT on one edge, one clock into ANODIC, so
-    // its output never floats. Each phase drives OUT for one clock less than its state.
+    // Each current path swaps between OUT and its dump on one edge, one clock into its
+    // phase, so no output node floats. Each phase drives OUT for one clock less than its state.
     state_t     after;
     logic [1:0] age_next;
-    logic       leaving_cathodic;
     logic       busy_d, chg1_d, chg2_d, cs_run_d, rel1_d, rel2_d, reli_d, sel1_d, sel2_d;
     logic       en_d, hi_d, rm_sink_d, rm_out_d, rm_run_d, sk_out_d, sk_run_d, dis_off_d;
 
     assign after            = state_next;
     assign age_next         = (state_next != state) ? 2'd0 : ((age == 2'd3) ? age : age + 2'd1);
-    assign leaving_cathodic = (state == CATHODIC) && (after != CATHODIC);
 
     always_comb begin
         busy_d    = (after != IDLE);
@@ -203,7 +199,7 @@ module sequencer (
         rm_out_d  = (after == ANODIC) && (age_next != 2'd0);
         rm_run_d  = rm_sink_d || rm_out_d;
         sk_out_d  = (after == CATHODIC) && (age_next != 2'd0);
-        sk_run_d  = (after == CATHODIC) || leaving_cathodic;
+        sk_run_d  = sk_out_d;
     end
 
     always_ff @(posedge gclk or negedge rst_n_sync)

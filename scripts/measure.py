@@ -18,6 +18,7 @@ CLOCK_HZ = 15e6
 RESET_S = 1e-6
 SETTLE_S = 15e-6
 FULL_SCALE_I1_A = 6.82e-6
+EDGE_WINDOW_S = 2e-6
 
 
 # ---------------------------------------------------------------------------
@@ -115,6 +116,31 @@ def single_pulse(waves):
 # ---------------------------------------------------------------------------
 # Bench figures
 # ---------------------------------------------------------------------------
+def edge_figures(t, i, edges, plateaus, width):
+    """Peak current near each phase edge and the charge the edges add to each phase.
+
+    edges holds the nominal (on, off) times of each phase and plateaus its mean
+    current.  The edge charge of a phase is its charge from EDGE_WINDOW_S before
+    its first edge to EDGE_WINDOW_S after its last, less the plateau current times
+    width, and is signed in the sense of the phase (positive: more charge).
+    """
+    if t[0] > edges[0][0] - EDGE_WINDOW_S or t[-1] < edges[-1][1] + EDGE_WINDOW_S:
+        raise ValueError("run does not cover every phase edge")
+    peak, ratio, charge, share = 0.0, 0.0, [], []
+    for (on, off), plateau in zip(edges, plateaus):
+        for edge in (on, off):
+            window = (t >= edge - EDGE_WINDOW_S) & (t <= edge + EDGE_WINDOW_S)
+            if np.count_nonzero(window) < 3:
+                raise ValueError(f"too few points near the edge at {edge:.3e} s")
+            largest = float(np.max(np.abs(i[window])))
+            peak = max(peak, largest)
+            ratio = max(ratio, largest / abs(plateau))
+        extra = integral(t, i, on - EDGE_WINDOW_S, off + EDGE_WINDOW_S) - plateau * width
+        charge.append(math.copysign(1.0, plateau) * extra)
+        share.append(100 * abs(extra) / abs(plateau * width))
+    return peak, ratio, charge, share
+
+
 def channel(waves):
     t, i, phase, gap, start = single_pulse(waves)
     anodic = start + phase + gap
@@ -129,10 +155,21 @@ def channel(waves):
     ano_on = nearest_crossing(t, i, i_ano / 2, False, anodic)
     ano_off = nearest_crossing(t, i, i_ano / 2, True, anodic + phase)
     errors = [abs(cat_off - cat_on - phase), abs(ano_on - cat_off - gap), abs(ano_off - ano_on - phase)]
+
+    # Edges
+    # Each path reaches OUT from the second clock of its phase, so a phase
+    # drives OUT for one clock less than its state.
+    peak, ratio, charge, share = edge_figures(
+        t, i, [(start, start + phase), (anodic, anodic + phase)], [i_cat, i_ano],
+        phase - 1 / CLOCK_HZ)
     return {
         "cathodic_ua": 1e6 * i_cat,
         "anodic_ua": -1e6 * i_ano,
         "phase_error_us": 1e6 * max(errors),
+        "edge_peak_ua": 1e6 * peak,
+        "edge_peak_ratio": ratio,
+        "edge_charge_pc": [1e12 * q for q in charge],
+        "edge_charge_pct": share,
     }
 
 
@@ -245,12 +282,61 @@ def settle(waves):
     return {"settle_us": figures}
 
 
+def startup_time(t, v, start, stop):
+    """Time from start until v stays within 1 % (at least 10 mV) of its final value.
+
+    The final value is the average of the last 10 us before stop, and v must hold
+    it for the last 20 us. A node that is already at its final value when its
+    supply starts has not started, and fails like one that never settles.
+    """
+    final = average(t, v, stop - 10e-6, stop)
+    band = max(0.01 * abs(final), 0.01)
+    error = np.abs(v - final)
+    hold = (t >= stop - 20e-6) & (t <= stop)
+    if np.any(error[hold] > band):
+        raise ValueError(f"node does not settle to {final:.4g} V by {stop:.3e} s")
+    if float(np.interp(start, t, error)) <= band:
+        raise ValueError(f"node sits at its final value {final:.4g} V from {start:.3e} s, so it never started")
+    window = (t >= start) & (t <= stop)
+    times, errors = t[window], error[window]
+    last = np.nonzero(errors > band)[0][-1]
+    if last + 1 >= errors.size:
+        raise ValueError(f"node does not settle to {final:.4g} V by {stop:.3e} s")
+    e0, e1 = errors[last], errors[last + 1]
+    entry = times[last] + (e0 - band) / (e0 - e1) * (times[last + 1] - times[last])
+    return float(entry - start), final
+
+
 def startup(waves):
-    figures = []
+    t = need(waves, "time")
+    figures = {"glitch_ua": [], "startup_vcasp_us": [], "startup_casc_us": [], "startup_force_us": []}
+    finals = {"vcasp": [], "casc": []}
     for tag in ("a", "b"):
         i = (need(waves, f"v(ret_{tag})") - need(waves, f"v(out_{tag})")) / 1000.0
-        figures.append(1e6 * float(np.max(np.abs(i))))
-    return {"glitch_ua": figures}
+        figures["glitch_ua"].append(1e6 * float(np.max(np.abs(i))))
+
+        # VDD-domain biases, from the VDD ramp to the end of the run
+        vdd_start = setting(waves, f"v(pvdd_{tag})")
+        vddl_start = setting(waves, f"v(pvddl_{tag})")
+        for node in finals:
+            time, final = startup_time(t, need(waves, f"{node}_{tag}"), vdd_start, t[-1])
+            figures[f"startup_{node}_us"].append(1e6 * time)
+            finals[node].append(final)
+
+        # The monitor acts only while VDD is up and VDDL is not, so force is
+        # timed from the VDD ramp to the start of the VDDL ramp.
+        if vddl_start > vdd_start:
+            time, _ = startup_time(t, need(waves, f"force_{tag}"), vdd_start, vddl_start)
+            figures["startup_force_us"].append(1e6 * time)
+
+    # Both orders end on the same supplies, so a bias that started in one order
+    # only shows up as two final values.
+    for node, (first, second) in finals.items():
+        if abs(first - second) > max(0.01 * abs(first), 0.01):
+            raise ValueError(f"{node} ends at {first:.4g} V and {second:.4g} V in the two orders")
+    if not figures["startup_force_us"]:
+        raise ValueError("no run ramps VDD before VDDL, so force is not timed")
+    return figures
 
 
 BENCHES = {

@@ -58,6 +58,90 @@ def test_channel_swapped_phases_fail():
         measure.channel(pulse_waves(i_cat=-477e-6, i_ano=477e-6))
 
 
+# Channel edges
+CLOCK = 1 / 15e6
+
+
+def edge_waves(spikes=(), i_cat=477e-6, i_ano=-477e-6, phase=100, gap=50, code=1023, busy_at=3.2e-6, stop=470e-6):
+    """Pulse with 10 ns ramps and triangular spikes (edge index, peak, 40 ns base)."""
+    start = measure.cathodic_start(busy_at, code)
+    anodic = start + (phase + gap) * 1e-6
+    edges = [start + CLOCK, start + phase * 1e-6, anodic + CLOCK, anodic + phase * 1e-6]
+    levels = [i_cat, 0.0, i_ano, 0.0]
+    corners = [(0.0, 0.0)]
+    for edge, level, before in zip(edges, levels, [0.0] + levels[:-1]):
+        corners += [(edge - 5e-9, before), (edge + 5e-9, level)]
+    corners.append((stop, 0.0))
+    ct, ci = np.array(corners).T
+    spike_t = []
+    for index, peak in spikes:
+        spike_t += [edges[index] + 10e-9, edges[index] + 30e-9, edges[index] + 50e-9]
+    t = np.union1d(np.arange(0, stop, STEP), np.concatenate((ct, spike_t)))
+    i = np.interp(t, ct, ci)
+    for index, peak in spikes:
+        base = edges[index] + 10e-9
+        i += np.interp(t, [base, base + 20e-9, base + 40e-9], [0.0, peak, 0.0])
+    ret = np.full_like(t, 1.65)
+    return {
+        "time": t,
+        "v(ret)": ret,
+        "v(out)": ret - 1000.0 * i,
+        "v(busy)": np.where(t >= busy_at, 1.2, 0.0),
+        "v(pcode)": np.full_like(t, code),
+        "v(pphase)": np.full_like(t, phase),
+        "v(pgap)": np.full_like(t, gap),
+    }
+
+
+def phase_charge_pc(current):
+    return 1e12 * current * (100e-6 - CLOCK)
+
+
+def test_edges_clean_pulse():
+    figures = measure.channel(edge_waves())
+    assert figures["edge_peak_ua"] == pytest.approx(477, rel=1e-3)
+    assert figures["edge_peak_ratio"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["edge_charge_pc"] == pytest.approx([0, 0], abs=0.01)
+
+
+def test_edges_cathodic_start_spike():
+    figures = measure.channel(edge_waves(spikes=[(0, 600e-6)]))
+    assert figures["edge_peak_ua"] == pytest.approx(1077, rel=1e-3)
+    assert figures["edge_peak_ratio"] == pytest.approx(1077 / 477, rel=1e-3)
+    assert figures["edge_charge_pc"] == pytest.approx([12.0, 0.0], abs=0.01)
+    assert figures["edge_charge_pct"][0] == pytest.approx(100 * 12.0 / phase_charge_pc(477e-6), rel=1e-3)
+
+
+def test_edges_spike_against_the_phase():
+    figures = measure.channel(edge_waves(spikes=[(0, -600e-6)]))
+    assert figures["edge_peak_ua"] == pytest.approx(477, rel=1e-3)
+    assert figures["edge_charge_pc"] == pytest.approx([-12.0, 0.0], abs=0.01)
+
+
+def test_edges_spike_at_anodic_end():
+    figures = measure.channel(edge_waves(spikes=[(3, -600e-6)], i_ano=-400e-6))
+    assert figures["edge_peak_ua"] == pytest.approx(600, rel=1e-3)
+    assert figures["edge_peak_ratio"] == pytest.approx(600 / 400, rel=1e-3)
+    assert figures["edge_charge_pc"] == pytest.approx([0.0, 12.0], abs=0.01)
+    assert figures["edge_charge_pct"][1] == pytest.approx(100 * 12.0 / phase_charge_pc(400e-6), rel=1e-3)
+
+
+def test_edges_worst_either_order():
+    first = measure.channel(edge_waves(spikes=[(0, 300e-6), (3, -900e-6)], i_ano=-400e-6))
+    second = measure.channel(edge_waves(spikes=[(0, 900e-6), (3, -300e-6)], i_ano=-400e-6))
+    assert first["edge_peak_ua"] == pytest.approx(900, rel=1e-3)
+    assert first["edge_peak_ratio"] == pytest.approx(900 / 400, rel=1e-3)
+    assert second["edge_peak_ua"] == pytest.approx(1377, rel=1e-3)
+    assert second["edge_peak_ratio"] == pytest.approx(1377 / 477, rel=1e-3)
+
+
+def test_edges_run_too_short_fails():
+    waves = edge_waves()
+    cut = waves["time"] < 405e-6
+    with pytest.raises(ValueError):
+        measure.channel({name: values[cut] for name, values in waves.items()})
+
+
 # Balance
 def test_balance_known_mismatch_both_orders():
     low_anodic = measure.balance(pulse_waves(i_ano=-0.99 * 477e-6))
@@ -125,15 +209,90 @@ def test_settle_exponential():
 
 
 # Start-up
-def test_startup_peak_each_order():
-    t = np.linspace(0, 1e-3, 1001)
+START_T = np.arange(0, 300e-6, 0.05e-6)
+
+
+def settling_node(start, final, tau, t=START_T):
+    """A node that rests at 0 V until start, then settles exponentially."""
+    return np.where(t < start, 0.0, final * (1 - np.exp(-np.clip(t - start, 0, None) / tau)))
+
+
+def startup_waves(tau_a=5e-6, tau_b=5e-6, force_tau=3e-6, vcasp_b=1.55):
+    """Both ramp orders: VDD at 10 us then VDDL at 160 us, and the reverse."""
+    t = START_T
     ret = np.full_like(t, 1.65)
-    out_a = ret.copy()
-    out_a[500] -= 0.3e-3   # 0.3 uA sink in the first order
-    out_b = ret.copy()
-    out_b[200] += 0.9e-3   # 0.9 uA source in the second
-    waves = {"time": t, "v(ret_a)": ret, "v(out_a)": out_a, "v(ret_b)": ret, "v(out_b)": out_b}
+    waves = {"time": t, "v(ret_a)": ret, "v(out_a)": ret.copy(), "v(ret_b)": ret, "v(out_b)": ret.copy(),
+             "v(pvdd_a)": np.full_like(t, 10e-6), "v(pvddl_a)": np.full_like(t, 160e-6),
+             "v(pvdd_b)": np.full_like(t, 160e-6), "v(pvddl_b)": np.full_like(t, 10e-6)}
+    waves["vcasp_a"] = settling_node(10e-6, 1.55, tau_a)
+    waves["casc_a"] = settling_node(10e-6, 1.28, tau_a)
+    waves["vcasp_b"] = settling_node(160e-6, vcasp_b, tau_b)
+    waves["casc_b"] = settling_node(160e-6, 1.28, tau_b)
+    force_a = settling_node(10e-6, 3.3, force_tau)
+    waves["force_a"] = np.where(t < 165e-6, force_a, 0.0)
+    waves["force_b"] = np.zeros_like(t)
+    return waves
+
+
+def test_startup_peak_each_order():
+    waves = startup_waves()
+    waves["v(out_a)"][500] -= 0.3e-3   # 0.3 uA sink in the first order
+    waves["v(out_b)"][200] += 0.9e-3   # 0.9 uA source in the second
     assert measure.startup(waves)["glitch_ua"] == pytest.approx([0.3, 0.9], rel=1e-6)
+
+
+def test_startup_time_exponential():
+    t = START_T
+    time, final = measure.startup_time(t, settling_node(10e-6, 1.55, 5e-6), 10e-6, t[-1])
+    assert final == pytest.approx(1.55, rel=1e-4)
+    assert time == pytest.approx(5e-6 * np.log(100), rel=0.01)
+
+
+def test_startup_time_floor_of_10_mv():
+    t = START_T
+    time, _ = measure.startup_time(t, settling_node(10e-6, 0.5, 5e-6), 10e-6, t[-1])
+    assert time == pytest.approx(5e-6 * np.log(50), rel=0.01)
+
+
+def test_startup_time_falling_node():
+    t = START_T
+    v = 3.0 - settling_node(10e-6, 1.7, 4e-6)
+    time, final = measure.startup_time(t, v, 10e-6, t[-1])
+    assert final == pytest.approx(1.3, rel=1e-4)
+    assert time == pytest.approx(4e-6 * np.log(1.7 / 0.013), rel=0.01)
+
+
+@pytest.mark.parametrize("tau_a, tau_b", [(4e-6, 8e-6), (8e-6, 4e-6)])
+def test_startup_each_order(tau_a, tau_b):
+    figures = measure.startup(startup_waves(tau_a=tau_a, tau_b=tau_b, force_tau=2e-6))
+    assert figures["startup_vcasp_us"] == pytest.approx([1e6 * tau_a * np.log(100), 1e6 * tau_b * np.log(100)], rel=0.01)
+    assert figures["startup_casc_us"] == pytest.approx([1e6 * tau_a * np.log(100), 1e6 * tau_b * np.log(100)], rel=0.01)
+    assert figures["startup_force_us"] == pytest.approx([2 * np.log(100)], rel=0.01)
+
+
+def test_startup_node_that_never_settles_fails():
+    waves = startup_waves(tau_b=60e-6)
+    with pytest.raises(ValueError):
+        measure.startup(waves)
+
+
+def test_startup_node_that_never_starts_fails():
+    waves = startup_waves()
+    waves["casc_a"] = np.zeros_like(START_T)
+    with pytest.raises(ValueError):
+        measure.startup(waves)
+
+
+def test_startup_orders_that_disagree_fail():
+    with pytest.raises(ValueError):
+        measure.startup(startup_waves(vcasp_b=2.9))
+
+
+def test_startup_missing_node_fails():
+    waves = startup_waves()
+    del waves["force_a"]
+    with pytest.raises(ValueError):
+        measure.startup(waves)
 
 
 # Input files

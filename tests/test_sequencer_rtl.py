@@ -23,4 +23,4 @@ def test_sequencer_smoke(tmp_path):
     result = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True, timeout=300)
     print(result.stdout)
     assert "FAIL" not in result.stdout
-    assert "5 passed, 0 failed" in result.stdout
+    assert "7 passed, 0 failed" in result.stdout

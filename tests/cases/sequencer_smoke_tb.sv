@@ -29,7 +29,7 @@ module sequencer_smoke_tb;
     endfunction
 
     int cat_clocks, ano_clocks, busy_clocks, sel2_clocks;
-    bit overlap_sink, overlap_mirror, out_seen;
+    bit overlap_sink, overlap_mirror, out_seen, skewed;
 
     always @(posedge clk) begin
         if (sk_out) cat_clocks++;
@@ -38,11 +38,12 @@ module sequencer_smoke_tb;
         if (sk_out && !sk_run) overlap_sink = 1;
         if (rm_out && !rm_run) overlap_mirror = 1;
         if (sk_out || rm_out) out_seen = 1;
+        if (sk_run != sk_out || rm_run != (rm_sink | rm_out)) skewed = 1;
     end
 
     task automatic clear_counts();
         cat_clocks = 0; ano_clocks = 0; busy_clocks = 0;
-        overlap_sink = 0; overlap_mirror = 0; out_seen = 0;
+        overlap_sink = 0; overlap_mirror = 0; out_seen = 0; skewed = 0;
     endtask
 
     task automatic pulse_trig();
@@ -63,6 +64,10 @@ module sequencer_smoke_tb;
             $display("FAIL OUT joined while a dump was closed");
             errors++;
         end
+        if (skewed) begin
+            $display("FAIL a path and its dump switched on different edges");
+            errors++;
+        end else $display("ok   every path swaps with its dump on one edge");
 
         // T_PHASE = 0 runs no output phase
         t_phase = 8'd0;
@@ -98,7 +103,7 @@ module sequencer_smoke_tb;
         end else $display("ok   TRIG high through reset starts nothing");
         trig = 1'b0;
 
-        $display("%0d passed, %0d failed", 5 - errors, errors);
+        $display("%0d passed, %0d failed", 7 - errors, errors);
         $finish;
     end
 

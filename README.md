@@ -130,8 +130,8 @@ gated in IDLE.
 | SPACE | 1 clock | source to dump |
 | LOAD2 | CODE clocks | source into C2 |
 | SETTLE | 15 us | OTA input released, C1 selected a clock later, V-to-I on, current into the sink diode, sink to its dump |
-| CATHODIC | T_PHASE us | sink dump opened, sink on OUT from the second clock |
-| GAP | T_GAP us | sink off OUT, then its dump closed; OTA input reset for a clock; C2 selected |
+| CATHODIC | T_PHASE us | sink moved from its dump onto OUT on the second clock |
+| GAP | T_GAP us | sink moved back to its dump on the first clock, OTA input reset for a clock, C2 selected |
 | ANODIC | T_PHASE us | range mirror moved from its dump onto OUT on the second clock |
 | DISCHARGE | T_DIS us (one clock for 0) | V-to-I off, discharge switch closed |
 | IDLE | until TRIG | safe state, discharge switch closed |
