@@ -262,3 +262,15 @@ edges and pads lumped as 0.26 pF each cleared some of those runs but not all,
 and none of them is kept. The cause is read from the simulator's source and
 fits every stop seen, but it was not traced inside ngspice, so the skew is
 recorded as a work-round whose cause is probable, not proven.
+
+22. Idle bench stopped near the reset release
+=============================================
+
+With the dump stacks and the V-to-I bleed in place, the idle bench (gate-level
+sequencer, KLU) stopped with ``Timestep too small`` at 1.201 us, at a clock edge
+just after the reset release, with ngspice naming OUT while no node moved. A
+weak leaker on the sink's dump node moved the stop to 1.136 us at the TRIG pin.
+A 1 ns step limit and a tenfold gmin each passed that point, and the bench now
+runs with gmin at 1e-11 S, which adds about 33 pA for each junction at 3.3 V,
+well under 1 uW over the whole channel. The cause was not found, so this is a
+work-round.

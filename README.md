@@ -67,8 +67,9 @@ The project needs `signoff`, the sign-off command installed on this machine.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item is on the pending list. The other tools are
 ngspice 45 with XSPICE, Verilator (through ngspice's vlnggen), Icarus Verilog,
-Yosys, the IHP SG13G2 kit under $PDK_ROOT, GNU make, and Python 3 with numpy,
-matplotlib and pytest from PyPI.
+Yosys, KLayout with the kit's PCells, Magic and Netgen (which signoff runs for
+extraction and LVS), the IHP SG13G2 kit under $PDK_ROOT, GNU make, and Python 3
+with numpy, matplotlib and pytest from PyPI.
 
 The channel benches run the sequencer RTL through d_cosim built with Verilator,
 not Icarus. The Icarus bridge reports an error each time ngspice rejects a time
@@ -84,15 +85,18 @@ typical corner and writes doc/pulse.png:
 make pulse
 ```
 
-The tests install what they use, build everything from source and run the test
-command `make check` (unit tests, then `signoff run signoff/stim.toml`):
+The tests install what they use, build everything from source (the sequencer,
+its gate-level netlist and the drawn core) and run the test command `make check`
+(unit tests, then `signoff run` on signoff/stim.toml and signoff/ctdac_core.toml):
 
 ```
 bash .ci/run
 ```
 
 While designing, one bench runs at one corner with
-`make bench BENCH=loop CORNER=ss`.
+`make bench BENCH=loop CORNER=ss`. `make layout` draws ctdac_core into
+build/gds/ctdac_core.gds and doc/ctdac_core.png, and `make crossings` runs the
+block benches at the crossings of the ranges (doc/crossings.rst).
 
 ![Rated biphasic pulse at tt](doc/pulse.png)
 
@@ -149,8 +153,25 @@ whole-channel deck (channel, tt, 433 us simulated) took 45 s of CPU with
 CPU budget assumed. The whole sign-off run of this commit took 15 minutes on 8
 cores (80 CPU-minutes), and the idle bench alone about 7 CPU-minutes.
 
-## 8. Open items
+## 8. Layout
 
-signoff/pending lists every row not met yet and every part not built yet: the
-real-number model and its bench, the sequencer bench and flow, the drawn core,
-and three of the four planted faults. `.ci/run` prints the list.
+ctdac_core, the charging source and the hold-capacitor pair, is drawn by
+scripts/layout_ctdac_core.py from the kit's PCells. C1 and C2 are eight
+45.59 um cap_cmim units each, interleaved in a 4 x 4 common-centroid array
+(rows ABBA, BAAB, BAAB, ABBA) inside a ring of 20 dummy units whose plates are
+tied to VSS. The top plates reach TopMetal2 straps in channels between the rows,
+with a VSS shield between the C1 and C2 straps. The reference, source and
+cascode-bias PMOS devices share one NWell row with each pair centred on the bias
+source. The core measures 309.8 um by 397.8 um. `signoff run
+signoff/ctdac_core.toml` finds no DRC error in the kit's KLayout deck (antenna
+and density rules are not run) and an LVS match of 42 devices and 20 ports, and
+every bench of the channel simulates its C-only extraction (791 fF of wiring,
+45 fF from C1 to C2).
+
+![ctdac_core layout](doc/ctdac_core.png)
+
+## 9. Open items
+
+signoff/pending lists every part not built yet: the real-number model and its
+bench, the sequencer bench and flow, the logic fault and the second circuit
+fault, and the datasheet's supply-current curves. `.ci/run` prints the list.
