@@ -20,7 +20,8 @@ vpcode  pcode  0 {code}
 vpphase pphase 0 {t_phase}
 vpgap   pgap   0 {t_gap}
 
-.tran 1u {22u + 2*code/15e6 + 2*t_phase*1u + t_gap*1u + 25u}
+* Steps of up to 100 ns carry the ss turn-on in SETTLE (design notes, section 15).
+.tran 0.1u {22u + 2*code/15e6 + 2*t_phase*1u + t_gap*1u + 25u} 0 0.1u
 
 .control
 save v(out) v(ret) v(busy) v(pcode) v(pphase) v(pgap)

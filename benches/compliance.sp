@@ -26,7 +26,8 @@ vpcat pcat 0 {t_cat}
 vpano pano 0 {t_ano}
 vpmid pmid 0 {vdd/2}
 
-.tran 1u {t_ano + t_phase*1u + 5u}
+* Steps of up to 100 ns carry the ss turn-on in SETTLE (design notes, section 15).
+.tran 0.1u {t_ano + t_phase*1u + 5u} 0 0.1u
 
 .control
 save v(out) v(drive) v(pcat) v(pano) v(pmid)

@@ -1,8 +1,9 @@
 * idle: channel power between pulses, gate-level sequencer clocked at 15 MHz
 .param code=1023 high_range=1 t_phase=100 t_gap=50 t_dis=20
-* gmin is raised tenfold because the gate-level run stopped with 'timestep too
-* small' at quiet nodes near the reset release (design notes, section 22).
-.options method=gear reltol=1e-3 klu gmin=1e-11
+* Trapezoidal integration and a tenfold gmin, because the gate-level run stopped
+* with 'timestep too small' at quiet nodes near the reset release (design notes,
+* section 22).
+.options method=trap reltol=1e-3 klu gmin=1e-11
 .nodeset v(xana.xmon.det)=0 v(xana.force)=0
 .include circuits/stim_analog.sp
 .include benches/setting_pins.inc

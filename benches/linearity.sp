@@ -27,7 +27,8 @@ vpb  pb  0 {code_b}
 vpc  pc  0 {code_c}
 vpphase pphase 0 {t_phase}
 
-.tran 1u {t_trig_c + 22u + 2*code_c/15e6 + 2*t_phase*1u + t_gap*1u + t_dis*1u}
+* Steps of up to 100 ns carry the ss turn-on in SETTLE (design notes, section 15).
+.tran 0.1u {t_trig_c + 22u + 2*code_c/15e6 + 2*t_phase*1u + t_gap*1u + t_dis*1u} 0 0.1u
 
 .control
 save v(out) v(ret) v(busy) v(pa) v(pb) v(pc) v(pphase)

@@ -25,7 +25,7 @@ vpb  pb  0 {code_b}
 vpphase pphase 0 {t_phase}
 vphr phr 0 {high_range}
 
-.tran 0.1u {t_trig_b + 22u + 2*code_b/15e6 + t_phase*1u + 2u}
+.tran 0.1u {t_trig_b + 22u + 2*code_b/15e6 + t_phase*1u + 2u} 0 0.1u
 
 .control
 save v(out) v(ret) v(busy) v(pa) v(pb) v(pphase) v(phr)

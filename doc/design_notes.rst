@@ -126,7 +126,7 @@ the steering node at the anodic edge came back 70 times larger at the output
 (-0.36 % of anodic charge). The cascodes now share a fixed, decoupled bias.
 
 13. Current spikes at the phase edges
-====================================
+=====================================
 
 The rated pulse at tt showed spikes of up to 1.3 mA at every phase edge (peak
 2.8 times the phase current, 179 times at code 16). The sink output floated for
@@ -185,10 +185,16 @@ removed every cut-back but took 10127 time points for the rated pulse against
 printed (channel bench, tt: 469.848 uA cathodic, 0.0678 us phase error, 0.00136 %
 edge charge). The stops had another cause (section 21). Every output is
 registered, so the bridge now gives them one fixed 60 ns clock-to-output
-latency, the whole-channel decks take steps of up to 1 us (0.1 us in the settle
-bench, which times its figure from the waveform), and the bridge's own cut-back
-places each output edge at its clock edge plus 60 ns. The dummy edge-warning
-bridges and the 1 nA electrode leakage were removed.
+latency, and the bridge's own cut-back places each output edge at its clock
+edge plus 60 ns. The dummy edge-warning bridges and the 1 nA electrode leakage
+were removed.
+
+A 1 us step limit then stopped 7 of the 22 balance runs at ss, each about 1 us
+into SETTLE, where M1 starts to conduct and the mirror and sink gates charge in
+tens of nanoseconds, with ngspice naming OUT or a pad diode. With a 100 ns limit
+all 7 finish and agree with a 50 ns run within 0.0001 % of mismatch, while a
+200 ns limit still stopped one. The whole-channel decks therefore take steps of
+up to 100 ns.
 
 16. Electrode pins without their next stage
 ===========================================
@@ -270,7 +276,24 @@ With the dump stacks and the V-to-I bleed in place, the idle bench (gate-level
 sequencer, KLU) stopped with ``Timestep too small`` at 1.201 us, at a clock edge
 just after the reset release, with ngspice naming OUT while no node moved. A
 weak leaker on the sink's dump node moved the stop to 1.136 us at the TRIG pin.
-A 1 ns step limit and a tenfold gmin each passed that point, and the bench now
-runs with gmin at 1e-11 S, which adds about 33 pA for each junction at 3.3 V,
-well under 1 uW over the whole channel. The cause was not found, so this is a
-work-round.
+A tenfold gmin passed that point (section 23 gives the figure it then read),
+but after the fix of section 23 the run stopped again at 1.201 us, at the clock
+pin. Gear integration with gmin at 1e-10 S or a 2 ns step did not finish in the
+time given to them. Trapezoidal integration with gmin at 1e-11 S finishes, at
+17.995 uW (logic 2.82 uW), and the bench now runs that way. gmin adds about
+33 pA for each junction at 3.3 V, well under 1 uW over the whole channel. The
+cause of the stops was not found, so this is a work-round.
+
+23. Cycle started at reset release
+==================================
+
+With gmin raised and Gear integration (section 22) the idle bench finished but
+read 63.2 uW, of which 48.0 uW was the logic, against 18.6 uW for the previous sequencer netlist in the
+same bench. BUSY rose at 1.27 us, just after the reset release, so the
+transistor netlist of the sequencer had started a cycle with TRIG low, and its
+clock gate was open for the rest of the run. The RTL in Icarus, and the netlist
+in Icarus, stayed in IDLE. The edge detector's flops leave reset on the clock
+edge that releases the synchroniser, and a flop that captured at that edge
+most probably read as a rising TRIG. The detector is now armed two clocks after reset
+release, so such a capture cannot start a cycle. The idle bench then reads
+17.995 uW, with 2.82 uW of logic, so the clock gate stays closed (section 22).

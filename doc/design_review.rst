@@ -83,3 +83,66 @@ checked against the design as built.
 | S4  | Reset released with TRIG high starts a   | moderate | Edge detector resets high, so a level     | smoke bench case of TRIG held through reset    |
 |     | cycle                                    |          | held through reset is not an edge         |                                                |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+
+3. Review of the first channel and of the steering change
+=========================================================
+
+The first channel was read as built, and the steering change that followed was
+worked through by a further reviewer with the specification and the plan. The
+findings are listed in the following table. Figures are from the schematic, with
+ctdac_core simulated from its C-only extraction.
+
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| Id  | Failing case                             | Severity | Fix                                       | Covered by                                     |
++=====+==========================================+==========+===========================================+================================================+
+| F1  | Sign-off run of the first channel: 8 of  | serious  | OUT and RET loaded with the kit's analog  | Sign-off run of this commit: every run         |
+|     | 60 balance runs, 2 of 6 linearity runs   |          | pad cell, IREF with a cascoded reference  | finishes (section 2 of the README gives the    |
+|     | and the ff settle run stopped with       |          | sink and 2 pF; the bridge gives every     | counts). The stops were reproduced on the 7    |
+|     | 'timestep too small' at control edges    |          | control a 60 ns latency, and each control | balance runs and two short cases that had      |
+|     |                                          |          | a 20 ps skew from the next, because       | stopped; all finish with the skew              |
+|     |                                          |          | coincident bridge breakpoints forced      |                                                |
+|     |                                          |          | minimum-size steps (design notes,         |                                                |
+|     |                                          |          | sections 15, 16 and 21). The edge-warning |                                                |
+|     |                                          |          | bridges and the 1 nA leakage were removed |                                                |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| F2  | Rated pulse at tt: 1.3 mA spikes at      | serious  | Each path swaps between OUT and a dump    | channel bench, code 1023, high range: peak     |
+|     | every edge; the sink output floated and  |          | near mid-supply on one clock edge (design | 1.28, 1.28 and 1.23 times the phase current    |
+|     | the mirror output joined OUT from VSS    |          | notes, section 13)                        | and net edge charge at most 0.0022 % of the    |
+|     |                                          |          |                                           | phase charge at tt, ss and ff (edge_peak and   |
+|     |                                          |          |                                           | edge_charge rows)                              |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| F3  | Balance and loop benches reached their   | moderate | d63 tied while the x63 group is off; the  | Every whole-channel run log of this commit;    |
+|     | operating point only by transient        |          | disabled V-to-I has a defined first stage | the operating point is reached by dynamic gmin |
+|     | fallback                                 |          | and a 3 nA bleed (design notes, section   | stepping, never by the transient fallback      |
+|     |                                          |          | 14). The plain first Newton attempt still |                                                |
+|     |                                          |          | fails at the rppd Rz, so the point is     |                                                |
+|     |                                          |          | reached by gmin stepping                  |                                                |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| F4  | Loop gain from one voltage injection     | moderate | Middlebrook's two injections at the M1    | loop bench, 12 cases at each corner: worst     |
+|     | rose again above 30 MHz                  |          | gate (design notes, section 19)           | phase margin 77.3 deg (ff, code 1023, low      |
+|     |                                          |          |                                           | range); a 1 mV step at tt rose in 257.4 ns     |
+|     |                                          |          |                                           | against 257.7 ns predicted                     |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| F5  | ss, code 1023, high range: an NMOS dump  | serious  | Every dump switch is a transmission gate  | channel and balance benches at ss: 390.2 uA    |
+|     | switch near 1.9 V keeps 1.1 V of drive   |          |                                           | cathodic, 0.066 us phase error, edge peak 1.28 |
+|     | and the mirror output rises to VDD in    |          |                                           |                                                |
+|     | GAP                                      |          |                                           |                                                |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| F6  | End of CATHODIC: the idle PMOS stack     | serious  | A bleed into each stack while en is high  | balance_low_code row, code 16 in both ranges:  |
+|     | drifts about 1 V during the phase, so    |          | (one mirror unit, a 1/54 sink finger)     | 0.72 %, 0.89 % and 1.41 % at tt, ss and ff     |
+|     | start and end edges differ, about 1 % of |          |                                           |                                                |
+|     | a code-16 low-range phase                |          |                                           |                                                |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| F7  | CPU: a global step limit under the       | serious  | Steps of up to 1 us with the bridge's own | channel bench at tt, run beside the previous   |
+|     | bridge delay adds plateau steps, and the |          | cut-back placing each edge; the step      | commit: 160 s against 124 s of CPU (0.37 s     |
+|     | added runs pass the 30-minute CI budget  |          | limit was measured and not kept (design   | against 0.29 s a simulated microsecond on a    |
+|     |                                          |          | notes, section 15)                        | loaded machine); CI wall time in the README    |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| F8  | 47 nA to 585 uA over the corners moves   | moderate | Window restated; the stacks sit 0.4 V to  | balance_low_code row as for F6; channel bench  |
+|     | two stacked diodes by about 1 V, so the  |          | 1 V from OUT at code 16, and that edge    | at code 16 during design: 37.7 times the phase |
+|     | plan's dump window cannot hold           |          | charge is judged inside the code-16       | current at tt in the high range                |
+|     |                                          |          | balance row                               |                                                |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| F9  | SETTLE draws about 960 uA at tt full     | moderate | Budget restated; the supply-current       | not covered yet: the supply-current curves are |
+|     | scale, twice the budgeted pulse current  |          | curves belong to the datasheet            | listed in signoff/pending (supply_current)     |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+

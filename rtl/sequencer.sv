@@ -63,6 +63,7 @@ module sequencer (
     // trig_last resets high, so a TRIG held high through reset is not an edge.
     logic [1:0] trig_sync;
     logic       trig_last;
+    logic [1:0] armed;
     logic       start;
     state_t     state;
 
@@ -70,12 +71,16 @@ module sequencer (
         if (!rst_n_sync) begin
             trig_sync <= 2'b11;
             trig_last <= 1'b1;
+            armed     <= 2'b00;
         end else begin
             trig_sync <= {trig_sync[0], trig};
             trig_last <= trig_sync[1];
+            armed     <= {armed[0], 1'b1};
         end
 
-    assign start = trig_sync[1] & ~trig_last & (state == IDLE);
+    // The edge detector is armed two clocks after reset release. The transistor
+    // netlist started a cycle when a flop captured at the release edge itself.
+    assign start = trig_sync[1] & ~trig_last & armed[1] & (state == IDLE);
 
     // Clock gate, closed in IDLE
     logic gclk;

@@ -147,11 +147,20 @@ TRIG held high through reset does not start a cycle.
 ## 7. Benches and CPU time
 
 Each bench is a plain ngspice deck in benches/, and the whole-channel decks write
-their waveforms for scripts/measure.py, which has its own tests. The first
-whole-channel deck (channel, tt, 433 us simulated) took 45 s of CPU with
-`make pulse`, about 0.10 s a simulated microsecond, against the 0.15 s that the
-CPU budget assumed. The whole sign-off run of this commit took 15 minutes on 8
-cores (80 CPU-minutes), and the idle bench alone about 7 CPU-minutes.
+their waveforms for scripts/measure.py, which has its own tests. The
+whole-channel decks load OUT and RET with the kit's analog pad cell, feed IREF
+from a cascoded reference sink through 2 pF, and take steps of up to 100 ns. The
+logic bridge gives every control one 60 ns clock-to-output latency and a skew of
+20 ps from the next, which removed the stops at control edges (design notes,
+sections 15 and 21).
+
+The rated pulse (channel bench, tt, 433 us simulated) was run for this commit
+and for the previous one side by side on a loaded machine. It took 160 s of CPU
+against 124 s, 0.37 s against 0.29 s a simulated microsecond, with 5834 time
+points against 5763, because the pad cells, the extracted core and the dump
+stacks add devices. A 1 us step limit took 2016 points and 55 s against 81 s,
+with the same figures at tt, but stopped 7 of the 22 balance runs at ss. The
+whole sign-off run is timed in section 2.
 
 ## 8. Layout
 
