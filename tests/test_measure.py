@@ -13,16 +13,8 @@ import measure  # noqa: E402
 STEP = 20e-9
 
 
-def pulse_waves(code=1023, phase=100, gap=50, i_cat=477e-6, i_ano=-477e-6,
-                cat_width=None, ano_width=None, busy_at=3.2e-6):
-    """A clean biphasic pulse as the channel bench would write it."""
-    t = np.arange(0, 500e-6, STEP)
-    start = measure.cathodic_start(busy_at, code)
-    cat_end = start + (cat_width if cat_width is not None else phase * 1e-6)
-    ano_start = start + (phase + gap) * 1e-6
-    ano_end = ano_start + (ano_width if ano_width is not None else phase * 1e-6)
-    i = np.where((t >= start) & (t < cat_end), i_cat, 0.0)
-    i = np.where((t >= ano_start) & (t < ano_end), i_ano, i)
+def bench_waves(t, i, busy_at, code, phase, gap):
+    """The vectors of a channel deck for an OUT current i (positive: cathodic)."""
     ret = np.full_like(t, 1.65)
     return {
         "time": t,
@@ -33,6 +25,19 @@ def pulse_waves(code=1023, phase=100, gap=50, i_cat=477e-6, i_ano=-477e-6,
         "v(pphase)": np.full_like(t, phase),
         "v(pgap)": np.full_like(t, gap),
     }
+
+
+def pulse_waves(code=1023, phase=100, gap=50, i_cat=477e-6, i_ano=-477e-6,
+                cat_width=None, ano_width=None, busy_at=3.2e-6):
+    """A clean biphasic pulse as the channel bench would write it."""
+    t = np.arange(0, 500e-6, STEP)
+    start = measure.cathodic_start(busy_at, code)
+    cat_end = start + (cat_width if cat_width is not None else phase * 1e-6)
+    ano_start = start + (phase + gap) * 1e-6
+    ano_end = ano_start + (ano_width if ano_width is not None else phase * 1e-6)
+    i = np.where((t >= start) & (t < cat_end), i_cat, 0.0)
+    i = np.where((t >= ano_start) & (t < ano_end), i_ano, i)
+    return bench_waves(t, i, busy_at, code, phase, gap)
 
 
 # Channel
@@ -81,16 +86,7 @@ def edge_waves(spikes=(), i_cat=477e-6, i_ano=-477e-6, phase=100, gap=50, code=1
     for index, peak in spikes:
         base = edges[index] + 10e-9
         i += np.interp(t, [base, base + 20e-9, base + 40e-9], [0.0, peak, 0.0])
-    ret = np.full_like(t, 1.65)
-    return {
-        "time": t,
-        "v(ret)": ret,
-        "v(out)": ret - 1000.0 * i,
-        "v(busy)": np.where(t >= busy_at, 1.2, 0.0),
-        "v(pcode)": np.full_like(t, code),
-        "v(pphase)": np.full_like(t, phase),
-        "v(pgap)": np.full_like(t, gap),
-    }
+    return bench_waves(t, i, busy_at, code, phase, gap)
 
 
 def phase_charge_pc(current):

@@ -30,36 +30,49 @@ The blocks and their signal flow are shown below.
 
 ## 2. Results
 
-The following table gives every row of the specification with its latest figure.
-All figures are from the schematic (no block is drawn yet) and from the
-sign-off run `signoff run signoff/stim.toml` of this commit. A row whose status is open is listed with its reason in
-signoff/pending.
+The following table gives the worst figure of every built row at each corner
+where it is set. All figures come from `signoff run signoff/stim.toml` of
+commit 4a37edd on a clean clone (99 runs, none of them stopped). They are
+from the schematic, with ctdac_core simulated from its C-only extraction, and
+the idle bench runs the synthesised sequencer as kit-cell transistors. Rows
+marked as project rows are the project's own, not the specification's. A corner
+marked "not set" is one where the row is not judged.
 
-| Row | What | Figure (worst) | Limit | Status | View | Run |
-| --- | --- | --- | --- | --- | --- | --- |
-| pulse_typical | Full-scale cathodic current, high range, tt | 475.3 uA (tt) | 453.5 to 501.3 uA | met | schematic | signoff run |
-| pulse_corners | Full-scale cathodic current, every corner | 394.7 uA (ss) to 581.7 uA (ff) | 350 to 650 uA | met | schematic | signoff run |
-| pulse_timing | Worst phase-width error | 0.070 us (ss) | at most 1.0 us | met | schematic | signoff run |
-| endpoint_linearity | Code 512 against the line through 16 and 1023 | 1.12 LSB (ff, low range), 4 of 6 runs | at most 2.0 LSB | open: 2 runs stop | schematic | signoff run |
-| droop | Droop on C2 over 250 us, ff | 0.057 mV (ff) | at most 0.667 mV | met on the schematic; the drawn core is open | schematic | signoff run |
-| charge_balance | Anodic-to-cathodic charge mismatch, 10 samples | 0.79 % (ff, low range), 52 of 60 runs | at most 2.0 % | open: 8 runs stop | schematic | signoff run |
-| compliance_cathodic | Sink span within 1 %, ss | 2.65 V (ss) | at least 2.2 V | met | schematic | signoff run |
-| compliance_anodic | Source span within 1 %, ss | 2.61 V (ss) | at least 2.2 V | met | schematic | signoff run |
-| idle_power | Power between pulses, tt | 18.6 uW (tt) | at most 40 uW | met | schematic | signoff run |
-| phase_margin | V-to-I loop phase margin | 79.6 deg (ff, code 1023) | at least 55 deg | met | schematic | signoff run |
-| power_up | Output current while the supplies ramp | 0.061 uA (ss) | at most 0.47 uA | met | schematic | signoff run |
-| settling | Cathodic settling to 0.5 LSB (stretch) | 1.80 us (ss, code 16); the ff run stops | at most 5 us | stretch, printed only | schematic | signoff run |
-| inl | INL, model, high range | not built | at most 1.0 LSB | open: model | none | none |
-| dnl | DNL, model, high range | not built | at most 0.5 LSB | open: model | none | none |
-| inl_stretch | INL (stretch) | not built | at most 0.5 LSB | stretch, printed only | none | none |
-| model_agreement | Model against transistors at full scale | not built | at most 1.0 % | open: model | none | none |
-| logic_bench | Self-checking RTL bench failures | not built | 0 | open: sequencer bench | none | none |
-| logic_reset | Unknown outputs after reset, Icarus | not built | 0 | open: sequencer bench | none | none |
-| setup_slack_slow | Routed sequencer setup slack, slow | not built | at least 0 ns | open: flow | none | none |
-| setup_slack_fast | Routed sequencer setup slack, fast | not built | at least 0 ns | open: flow | none | none |
-| hold_slack_slow | Routed sequencer hold slack, slow | not built | at least 0 ns | open: flow | none | none |
-| hold_slack_fast | Routed sequencer hold slack, fast | not built | at least 0 ns | open: flow | none | none |
-| route_violations | Routed sequencer route violations | not built | 0 | open: flow | none | none |
+| Row | What | tt | ss | ff | Limit |
+| --- | --- | --- | --- | --- | --- |
+| pulse_typical | Full-scale cathodic current, high range | 469.8 uA | not set | not set | 453.5 to 501.3 uA |
+| pulse_corners | Full-scale cathodic current, every corner | 469.8 uA | 390.2 uA | 575 uA | 350 to 650 uA |
+| pulse_timing | Worst phase-width error | 0.06782 us | 0.06628 us | 0.06928 us | at most 1.0 us |
+| endpoint_linearity | Code 512 against the line through 16 and 1023, both ranges | 0.577 LSB | 0.07229 LSB | 1.114 LSB | at most 2.0 LSB |
+| droop | Droop on C2 over 250 us, code 1023 | not set | not set | 0.05517 mV | at most 0.667 mV |
+| droop_low_code | Droop on C2 over 250 us, code 16 (project row) | not set | not set | 0.01145 mV | at most 0.667 mV |
+| charge_balance | Anodic-to-cathodic charge mismatch, 10 samples a range | 0.4673 % | 0.4044 % | 0.6908 % | at most 2.0 % |
+| balance_low_code | Charge mismatch at code 16, both ranges (project row) | 0.8028 % | 0.8935 % | 1.413 % | at most 2.0 % |
+| compliance_cathodic | Sink span within 1 % | not set | 2.651 V | not set | at least 2.2 V |
+| compliance_anodic | Source span within 1 % | not set | 2.608 V | not set | at least 2.2 V |
+| idle_power | Power between pulses | 18 uW | not set | not set | at most 40 uW |
+| phase_margin | V-to-I loop phase margin, codes 16 and 1023, both ranges | 81.12 deg | 84.56 deg | 77.28 deg | at least 55 deg |
+| power_up | Output current while the supplies ramp | 0.05418 uA | 0.08266 uA | 0.0287 uA | at most 0.47 uA |
+| settling | Cathodic settling to 0.5 LSB (stretch) | 0.006814 us | 1.982 us | 0.006616 us | at most 5 us |
+| edge_peak | Largest edge current over the phase current (project row) | 1.28 | 1.283 | 1.233 | at most 1.5 |
+| edge_charge | Net edge charge over the phase charge (project row) | 0.001349 % | 0.0007478 % | 0.002224 % | at most 0.05 % |
+| enable_overshoot | V-to-I enable step overshoot, codes 16 and 1023 (project row) | not set | 0.0106 % | not set | at most 20 % |
+| enable_settling | V-to-I enable step settling to 0.5 LSB (project row) | not set | 10.72 us | not set | at most 15 us |
+| startup_vcasp | Range-mirror cascode bias start-up (project row) | 54.22 us | 71.22 us | 50.37 us | at most 100 us |
+| startup_casc | Charging-source cascode bias start-up (project row) | 50.14 us | 49.98 us | 49.97 us | at most 100 us |
+| startup_force | Supply monitor start-up (project row) | 49.5 us | 49.5 us | 49.5 us | at most 100 us |
+
+The drawn core's own configuration, `signoff run signoff/ctdac_core.toml` of
+the same run, ends SIGNOFF PASS: no DRC error, an LVS match, and droop on C2
+over 250 us at ff from the extraction of 0.0552 mV at code 1023 and 0.0114 mV
+at code 16 against 0.667 mV. Every whole-channel run reached its operating
+point by dynamic gmin stepping, never by the transient fallback.
+
+The rows of the real-number model (inl, dnl, inl_stretch, model_agreement), of
+the sequencer bench (logic_bench, logic_reset) and of the sequencer flow (the
+four slack rows and route_violations) have no bench yet and stand in
+signoff/pending. The whole `bash .ci/run` of that commit took 1831 s on 8 cores,
+31 s over the 30 minutes that CI aims at.
 
 ## 3. Tools
 
