@@ -12,9 +12,9 @@ COSIM_RTL  := rtl/sequencer_cosim.sv $(RTL)
 KIT_VLOG   := $(KIT)/verilog/sg13g2_stdcell.v $(KIT)/verilog/sg13g2_udp.v
 VLNGGEN    ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
 
-.PHONY: all cosim cells layout pulse check signoff unit bench crossings clean
+.PHONY: all cosim cells layout model model-params pulse check signoff unit bench crossings clean
 
-all: cosim cells layout
+all: cosim cells layout model
 
 # Sequencer for d_cosim
 # The channel benches load the Verilator build, because the Icarus bridge reports
@@ -31,6 +31,23 @@ build/sequencer_cosim.so: $(COSIM_RTL) rtl/sim/sg13g2_lgcp_1.v | build
 
 build/sequencer.vvp: $(COSIM_RTL) | build
 	iverilog -g2012 -gno-specify -s sequencer_cosim -o $@.new $(COSIM_RTL) $(KIT_VLOG) && mv $@.new $@
+
+# Sequencer and channel model over every code, for the model bench
+model: build/stim_model_sweep/Vstim_model_sweep
+
+MODEL_RTL := rtl/sim/stim_model_sweep.sv rtl/sequencer.sv rtl/stim_model.sv rtl/sim/sg13g2_lgcp_1.v
+
+build/stim_model_sweep/Vstim_model_sweep: $(MODEL_RTL) | build
+	rm -rf build/stim_model_sweep.new && mkdir -p build/stim_model_sweep.new
+	cd build/stim_model_sweep.new && verilator --binary --timing -O2 -Wno-fatal -Wno-lint -Wno-style \
+	    --top-module stim_model_sweep $(addprefix ../../,$(MODEL_RTL)) > verilator.log 2>&1
+	cp build/stim_model_sweep.new/obj_dir/Vstim_model_sweep build/stim_model_sweep.new/
+	rm -rf build/stim_model_sweep && mv build/stim_model_sweep.new build/stim_model_sweep
+
+# Model parameters at tt for the sequencer bench, from the model bench's own run
+model-params: all
+	signoff sim $(CONFIG) model --corner tt
+	cp build/signoff/stim.sim.model/spec/model/tt/model_params.txt rtl/stim_model_tt.params
 
 # Gate-level sequencer as kit-cell transistors, for the idle bench
 cells: build/sequencer_cells.sp

@@ -24,10 +24,10 @@ vpgap   pgap   0 {t_gap}
 .tran 0.1u {22u + 2*code/15e6 + 2*t_phase*1u + t_gap*1u + 25u} 0 0.1u
 
 .control
-save v(out) v(ret) v(busy) v(pcode) v(pphase) v(pgap)
+save v(out) v(ret) v(busy) v(pcode) v(pphase) v(pgap) i(v.xrig.vdd)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(out) v(ret) v(busy) v(pcode) v(pphase) v(pgap)
+wrdata waves.txt v(out) v(ret) v(busy) v(pcode) v(pphase) v(pgap) i(v.xrig.vdd)
 .endc
 .end

@@ -100,7 +100,7 @@ rid  VDD id 10k
 
 .options method=gear reltol=1e-4
 .save v(x.c2) v(vhold)
-.tran 10n {t_end}
+.tran 10n {t_end} 0 0.1u
 
 .meas tran v_load   find v(x.c2) at={t_dump + 0.25u}
 .meas tran v_start  find v(x.c2) at={t_hold}

@@ -74,9 +74,8 @@ xc2_8 c2 VSS cap_cmim w=45.59u l=45.59u
 * Reset and select switches
 * ----------------------------------------------------------------------------
 
-* Select and input reset move on the same clock edge, and the select turns
-* on before the reset has let go. Both are kept weak so the overlap costs
-* the held capacitor little charge.
+* The OTA input is released a clock before each select. Both switches are
+* kept weak, so their edges cost the held capacitor little charge.
 
 xreset1    c1 rel1_b VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 1.6 kOhm, 25 pF cleared in 1 us at ss
 xreset1_d  c1 rel1   c1  VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half width of xreset1

@@ -297,3 +297,47 @@ edge that releases the synchroniser, and a flop that captured at that edge
 most probably read as a rising TRIG. The detector is now armed two clocks after reset
 release, so such a capture cannot start a cycle. The idle bench then reads
 17.995 uW, with 2.82 uW of logic, so the clock gate stays closed (section 22).
+
+24. Model lookups held flat below the first point
+=================================================
+
+The first parameter set at tt held the V-to-I table flat below its first point
+at 5 mV, so a held voltage of 0.7 mV (code 1) read 51.9 nA and the model drove
+3.66 uA at code 1 in the high range, eight times the 0.47 uA LSB. The sequencer
+bench failed its four code-1 level checks on it. The V-to-I bench now also runs
+from 0 V, where the loop gives 14 pA at tt, so code 1 interpolates to about
+0.5 uA and the four checks pass. Every other table starts at 0 V or at the
+smallest current that its sweep reaches.
+
+25. Model runs on Verilator
+===========================
+
+The sweep of codes 16 to 1023 at the rated pulse, with the sequencer RTL
+clocking the model, took 119 s in Icarus with 20 us phases. The same sources
+built with Verilator (``--binary --timing``) run the rated pulse at every code
+in about 9 s and print the same currents to nine digits (codes 16 to 1023, the
+typed-in parameter set of tests/cases). The model bench uses the Verilator
+build, and the model's own tests and the sequencer bench use Icarus.
+
+26. Block benches lost their operating point at ss
+==================================================
+
+The first model run at ss read an I1 of a few femtoamperes at every point of
+the V-to-I bench, and its ratio sweep ran for more than five minutes without an
+answer. Both run logs showed gmin and source stepping failing and the
+transient fallback taking over, which can leave the level shifters' latches on
+either side. Each of those decks released a hold capacitor with nothing to set
+its voltage, so C2 (and C1 in the ratio sweep) floated at the operating point.
+With every held node either kept in reset or tied through 1 GOhm to its preset
+voltage, the operating point is reached by dynamic gmin stepping at ss. The
+model bench now fails any run whose log shows the transient fallback.
+
+27. Preset voltage moved by leakage at ff
+=========================================
+
+With C1 preset through 1 GOhm, the model's full-scale current at ff came out
+0.67 % below the channel run (571.16 uA against 575.02 uA) and its INL rose to
+2.7 LSB. C1 leaks about 5 pA at ff and 70 C, which drops 5.3 mV across the
+resistor, so the table paired each current with a held voltage 5 mV too high.
+The V-to-I bench now reads C1 just before the select, and the ff run gives
+575.03 uA against 575.02 uA and an INL of 0.58 LSB.

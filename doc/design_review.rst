@@ -45,16 +45,23 @@ The findings of the first review are listed in the following table.
 | R7  | Sink cascode gates charged from zero at  | moderate | Sink cascodes biased at all times, output | channel and balance benches                    |
 |     | the cathodic edge                        |          | steered to a dump                         |                                                |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
-| R8  | Free-running prescaler makes CATHODIC    | moderate | Prescaler restarts at every state entry   | tests/cases/sequencer_smoke_tb.sv: both phases |
-|     | and ANODIC differ by up to 0.4 us        |          |                                           | drive OUT for 1499 clocks                      |
+| R8  | Free-running prescaler makes CATHODIC    | moderate | Prescaler restarts at every state entry   | sequencer bench: every state length in clocks  |
+|     | and ANODIC differ by up to 0.4 us        |          |                                           | over 43 cases; the planted fault               |
+|     |                                          |          |                                           | tests/faults/prescaler_no_restart.patch is     |
+|     |                                          |          |                                           | caught (logic_bench row)                       |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
 | R9  | Sink sigma 0.7 % at the low full scale   | moderate | Sink sized for 0.35 % at both scales      | balance bench, 10 mismatch samples per range   |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
 | R10 | Compliance at ff, 70 C and 3.0 V         | moderate | Headroom budget 0.8 V at 585 uA           | block check at that crossing: 0.49 V source,   |
 |     |                                          |          |                                           | 0.41 V sink; compliance bench at ss            |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
-| R11 | Reset at the end of CATHODIC leaves the  | moderate | Discharge switch closed in IDLE and under | tests/cases/sequencer_smoke_tb.sv, reset       |
-|     | charge on the electrode                  |          | reset                                     | mid-CATHODIC (RTL only; no analog bench yet)   |
+| R11 | Reset at the end of CATHODIC leaves the  | moderate | Discharge switch closed in IDLE and under | sequencer bench, RST_N low in every state:     |
+|     | charge on the electrode                  |          | reset                                     | every control in its safe state, with the      |
+|     |                                          |          |                                           | discharge switch closed, and the model output  |
+|     |                                          |          |                                           | at zero 1 ns after RST_N falls (RTL and        |
+|     |                                          |          |                                           | model). The analog bench with a series         |
+|     |                                          |          |                                           | capacitor is not built and stands in           |
+|     |                                          |          |                                           | signoff/pending (reset_discharge)              |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
 | R12 | LOAD2 right after LOAD1 carries C1's     | moderate | One dump clock (SPACE) between the loads  | linearity and balance benches                  |
 |     | level onto C2                            |          |                                           |                                                |
@@ -73,12 +80,13 @@ checked against the design as built.
 |     | mirror needs 8 to 9 us, so CATHODIC      |          | the hold grows by 10 us, inside the droop | up: 0.008 us; linearity high range at tt       |
 |     | starts about 16 LSB low                  |          | budget                                    |                                                |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
-| S2  | T_PHASE or T_GAP of 0 has no meaning;    | moderate | T_PHASE = 0 (and CODE = 0) runs RESET and | smoke bench case T_PHASE = 0; T_GAP and T_DIS  |
-|     | T_GAP = 0 skips the change to C2         |          | DISCHARGE only; T_GAP below 5 runs 5;     | cases wait for the sequencer bench (pending)   |
-|     |                                          |          | T_DIS = 0 runs one DISCHARGE clock        |                                                |
+| S2  | T_PHASE or T_GAP of 0 has no meaning;    | moderate | T_PHASE = 0 (and CODE = 0) runs RESET and | sequencer bench: T_PHASE, T_GAP and T_DIS of   |
+|     | T_GAP = 0 skips the change to C2         |          | DISCHARGE only; T_GAP below 5 runs 5;     | 0, 1, 4, 5 and 255, and CODE of 0, 1, 16, 512  |
+|     |                                          |          | T_DIS = 0 runs one DISCHARGE clock        | and 1023 in both ranges                        |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
-| S3  | Droop judged without the extracted core  | moderate | Droop bench prints the largest absolute   | droop bench at ff, code 1023 only; extracted   |
-|     | and without upward drift                 |          | change; extracted core not drawn yet      | core and code 16 pending                       |
+| S3  | Droop judged without the extracted core  | moderate | Droop bench prints the largest absolute   | droop rows at ff on the extracted core: code   |
+|     | and without upward drift                 |          | change, on the extracted core             | 1023 (droop) and code 16 (droop_low_code), in  |
+|     |                                          |          |                                           | both configurations                            |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
 | S4  | Reset released with TRIG high starts a   | moderate | Edge detector resets high, so a level     | smoke bench case of TRIG held through reset    |
 |     | cycle                                    |          | held through reset is not an edge         |                                                |
@@ -133,16 +141,17 @@ ctdac_core simulated from its C-only extraction.
 |     | start and end edges differ, about 1 % of |          |                                           |                                                |
 |     | a code-16 low-range phase                |          |                                           |                                                |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
-| F7  | CPU: a global step limit under the       | serious  | Steps of up to 1 us with the bridge's own | channel bench at tt, run beside the previous   |
-|     | bridge delay adds plateau steps, and the |          | cut-back placing each edge; the step      | commit: 160 s against 124 s of CPU (0.37 s     |
-|     | added runs pass the 30-minute CI budget  |          | limit was measured and not kept (design   | against 0.29 s a simulated microsecond on a    |
-|     |                                          |          | notes, section 15)                        | loaded machine); CI wall time in the README    |
+| F7  | CPU: a global step limit under the       | serious  | Steps of up to 100 ns with the bridge     | channel bench at tt, run beside the previous   |
+|     | bridge delay adds plateau steps, and the |          | latency of 60 ns, chosen by measured CPU  | commit: 160 s against 124 s of CPU; CI wall    |
+|     | added runs pass the 30-minute CI budget  |          | and by the runs that finish (design       | time in the README                             |
+|     |                                          |          | notes, sections 15 and 21)                |                                                |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
 | F8  | 47 nA to 585 uA over the corners moves   | moderate | Window restated; the stacks sit 0.4 V to  | balance_low_code row as for F6; channel bench  |
 |     | two stacked diodes by about 1 V, so the  |          | 1 V from OUT at code 16, and that edge    | at code 16 during design: 37.7 times the phase |
 |     | plan's dump window cannot hold           |          | charge is judged inside the code-16       | current at tt in the high range                |
 |     |                                          |          | balance row                               |                                                |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
-| F9  | SETTLE draws about 960 uA at tt full     | moderate | Budget restated; the supply-current       | not covered yet: the supply-current curves are |
-|     | scale, twice the budgeted pulse current  |          | curves belong to the datasheet            | listed in signoff/pending (supply_current)     |
+| F9  | SETTLE draws about 960 uA at tt full     | moderate | Budget restated; the supply current is    | channel bench prints the mean VDD current of   |
+|     | scale, twice the budgeted pulse current  |          | given in the datasheet                    | SETTLE and each phase at every corner          |
+|     |                                          |          |                                           | (datasheet, section 10)                        |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+

@@ -141,11 +141,22 @@ def edge_figures(t, i, edges, plateaus, width):
     return peak, ratio, charge, share
 
 
+def channel_cathodic(waves):
+    """Cathodic current of one cycle, over the phase less 5 us at each end."""
+    t, i, phase, gap, start = single_pulse(waves)
+    if t[-1] < start + phase - 5e-6:
+        raise ValueError("run ends before the cathodic window")
+    i_cat = average(t, i, start + 5e-6, start + phase - 5e-6)
+    if i_cat <= 0:
+        raise ValueError(f"cathodic current has the wrong sign: {i_cat:.3e} A")
+    return i_cat
+
+
 def channel(waves):
     t, i, phase, gap, start = single_pulse(waves)
     anodic = start + phase + gap
 
-    i_cat = average(t, i, start + 5e-6, start + phase - 5e-6)
+    i_cat = channel_cathodic(waves)
     i_ano = average(t, i, anodic + 5e-6, anodic + phase - 5e-6)
     if i_cat <= 0 or i_ano >= 0:
         raise ValueError(f"phases have the wrong sign: {i_cat:.3e} A then {i_ano:.3e} A")
@@ -162,7 +173,7 @@ def channel(waves):
     peak, ratio, charge, share = edge_figures(
         t, i, [(start, start + phase), (anodic, anodic + phase)], [i_cat, i_ano],
         phase - 1 / CLOCK_HZ)
-    return {
+    figures = {
         "cathodic_ua": 1e6 * i_cat,
         "anodic_ua": -1e6 * i_ano,
         "phase_error_us": 1e6 * max(errors),
@@ -171,6 +182,22 @@ def channel(waves):
         "edge_charge_pc": [1e12 * q for q in charge],
         "edge_charge_pct": share,
     }
+    figures.update(supply(waves))
+    return figures
+
+
+def supply(waves):
+    """Mean VDD current drawn in SETTLE and in each phase, less 1 to 5 us at the edges."""
+    t, _, phase, gap, start = single_pulse(waves)
+    drawn = -need(waves, "i(v.xrig.vdd)")
+    anodic = start + phase + gap
+    windows = {
+        "settle": (start - SETTLE_S + 2e-6, start - 1e-6),
+        "cathodic": (start + 5e-6, start + phase - 5e-6),
+        "gap": (start + phase + 5e-6, anodic - 1e-6),
+        "anodic": (anodic + 5e-6, anodic + phase - 5e-6),
+    }
+    return {f"supply_{name}_ua": 1e6 * average(t, drawn, *window) for name, window in windows.items()}
 
 
 def balance(waves):

@@ -13,8 +13,10 @@ import measure  # noqa: E402
 STEP = 20e-9
 
 
-def bench_waves(t, i, busy_at, code, phase, gap):
-    """The vectors of a channel deck for an OUT current i (positive: cathodic)."""
+def bench_waves(t, i, busy_at, code, phase, gap, drawn=None):
+    """The vectors of a channel deck for an OUT current i (positive: cathodic).
+
+    drawn is the VDD current taken from the supply, 10 uA unless given."""
     ret = np.full_like(t, 1.65)
     return {
         "time": t,
@@ -24,6 +26,7 @@ def bench_waves(t, i, busy_at, code, phase, gap):
         "v(pcode)": np.full_like(t, code),
         "v(pphase)": np.full_like(t, phase),
         "v(pgap)": np.full_like(t, gap),
+        "i(v.xrig.vdd)": -(drawn if drawn is not None else np.full_like(t, 10e-6)),
     }
 
 
@@ -56,6 +59,32 @@ def test_channel_long_cathodic_width():
 def test_channel_short_anodic_width():
     figures = measure.channel(pulse_waves(ano_width=99.4e-6))
     assert figures["phase_error_us"] == pytest.approx(0.6, abs=0.05)
+
+
+def test_supply_by_state():
+    # 960 uA in SETTLE, 490 uA in the phases and 20 uA in GAP, drawn from VDD
+    busy_at, code, phase, gap = 3.2e-6, 1023, 100, 50
+    t = np.arange(0, 500e-6, STEP)
+    start = measure.cathodic_start(busy_at, code)
+    anodic = start + (phase + gap) * 1e-6
+    drawn = np.full_like(t, 20e-6)
+    drawn[(t >= start - 15e-6) & (t < start)] = 960e-6
+    drawn[(t >= start) & (t < start + phase * 1e-6)] = 490e-6
+    drawn[(t >= anodic) & (t < anodic + phase * 1e-6)] = 480e-6
+    i = np.where((t >= start) & (t < start + phase * 1e-6), 477e-6, 0.0)
+    i = np.where((t >= anodic) & (t < anodic + phase * 1e-6), -477e-6, i)
+    figures = measure.supply(bench_waves(t, i, busy_at, code, phase, gap, drawn))
+    assert figures["supply_settle_ua"] == pytest.approx(960, rel=1e-3)
+    assert figures["supply_cathodic_ua"] == pytest.approx(490, rel=1e-3)
+    assert figures["supply_gap_ua"] == pytest.approx(20, rel=1e-3)
+    assert figures["supply_anodic_ua"] == pytest.approx(480, rel=1e-3)
+
+
+def test_supply_needs_its_vector():
+    waves = pulse_waves()
+    del waves["i(v.xrig.vdd)"]
+    with pytest.raises(ValueError):
+        measure.channel(waves)
 
 
 def test_channel_swapped_phases_fail():

@@ -1,0 +1,218 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# plot_datasheet.py  datasheet curves and table from a sign-off run
+# ----------------------------------------------------------------------------
+"""Reads one sign-off run folder (build/signoff/stim after `make signoff`),
+draws the datasheet's curves into doc/ and rewrites the table of electrical
+characteristics in doc/datasheet.rst between its two marker lines."""
+import csv
+import os
+import sys
+import tomllib
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+import model_fit  # noqa: E402
+
+CORNERS = ("tt", "ss", "ff")
+
+
+def figure(width=6.0, height=2.6, rows=1):
+    return plt.subplots(rows, 1, figsize=(width, height), dpi=100, sharex=True)
+
+
+def dress(axes, xlabel, ylabel, title=None, legend=True):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    if title:
+        axes.set_title(title, fontsize=9)
+    if legend:
+        axes.legend(fontsize=8)
+    axes.grid(True, linewidth=0.3)
+
+
+def finish(fig, path, source):
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+    print(f"{path} written from {source}")
+
+
+# ---------------------------------------------------------------------------
+# Curves
+# ---------------------------------------------------------------------------
+def model_sweeps(run):
+    sweeps = {}
+    for corner in CORNERS:
+        path = os.path.join(run, "spec", "model", corner, "sweep.txt")
+        sweeps[corner] = model_fit.read_sweep(path)
+    return sweeps
+
+
+def transfer(sweeps, out):
+    fig, axes = figure()
+    for corner, (codes, currents) in sweeps.items():
+        axes.plot(codes, currents * 1e6, linewidth=1.0, label=corner)
+    dress(axes, "CODE", "cathodic current (uA)", "High range, model")
+    finish(fig, out, "the model sweeps")
+
+
+def linearity(sweeps, out):
+    fig, (top, bottom) = figure(height=4.0, rows=2)
+    for corner, (codes, currents) in sweeps.items():
+        lsb = (currents[-1] - currents[0]) / (codes[-1] - codes[0])
+        line = currents[0] + lsb * (codes - codes[0])
+        top.plot(codes, (currents - line) / lsb, linewidth=1.0, label=corner)
+        bottom.plot(codes[1:], np.diff(currents) / lsb - 1, linewidth=0.6, label=corner)
+    dress(top, "", "INL (LSB)", "High range, model, line through codes 16 and 1023")
+    dress(bottom, "CODE", "DNL (LSB)", legend=False)
+    finish(fig, out, "the model sweeps")
+
+
+def pulse(run, out):
+    path = os.path.join(run, "spec", "channel", "tt", "waves.txt")
+    waves = measure.read_waves(path)
+    fig, axes = figure()
+    axes.plot(measure.need(waves, "time") * 1e6, measure.iout_of(waves) * 1e6, linewidth=1.0)
+    dress(axes, "time (us)", "cathodic current (uA)", "Rated pulse, code 1023, high range, tt", legend=False)
+    finish(fig, out, path)
+
+
+def supply(run, out):
+    fig, axes = figure()
+    for corner in CORNERS:
+        path = os.path.join(run, "spec", "channel", corner, "waves.txt")
+        waves = measure.read_waves(path)
+        axes.plot(measure.need(waves, "time") * 1e6, -measure.need(waves, "i(v.xrig.vdd)") * 1e6,
+                  linewidth=0.8, label=corner)
+    dress(axes, "time (us)", "VDD current (uA)", "Rated pulse, code 1023, high range")
+    finish(fig, out, "the channel runs")
+
+
+def compliance(run, out):
+    path = os.path.join(run, "spec", "compliance", "ss", "waves.txt")
+    waves = measure.read_waves(path)
+    t, v = measure.need(waves, "time"), measure.need(waves, "v(out)")
+    i = (measure.need(waves, "v(drive)") - v) / 10.0
+    fig, axes = figure()
+    for phase, name, sign in (("cathodic", "v(pcat)", 1), ("anodic", "v(pano)", -1)):
+        start = measure.setting(waves, name)
+        window = (t > start + 5.2e-6) & (t < start + 89.8e-6)
+        axes.plot(v[window], sign * i[window] * 1e6, linewidth=1.0, label=phase)
+    dress(axes, "OUT (V)", "phase current (uA)", "Code 1023, high range, ss, 3.0 V, 0 C")
+    finish(fig, out, path)
+
+
+# ---------------------------------------------------------------------------
+# Table
+# ---------------------------------------------------------------------------
+VIEWS = {
+    "model": "model",
+    "sequencer": "RTL",
+    "sequencer_flow": "routed layout",
+}
+
+
+def rows_of(config):
+    rows = []
+    for path in config:
+        with open(path, "rb") as handle:
+            rows.extend(tomllib.load(handle).get("spec", []))
+    return rows
+
+
+def characteristics(run, config):
+    """(parameter, limit, unit, tt, ss, ff, view, bench) of every row with a value."""
+    values = {}
+    with open(os.path.join(run, "spec", "values.csv")) as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split()[0]
+            values.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
+    lines = []
+    for row in rows_of(config):
+        if row["name"] not in values:
+            continue
+        high = "max" in row
+        worst = max if high else min
+        limit = f"at most {row['max']}" if high else f"at least {row['min']}"
+        if "max" in row and "min" in row:
+            worst = max
+            limit = f"{row['min']} to {row['max']}"
+        per_corner = values[row["name"]]
+        cells = []
+        for corner in CORNERS:
+            found = per_corner.get(corner)
+            cells.append(f"{worst(found):.4g}" if found else "")
+        bench = row["figure"].split(".")[0]
+        view = VIEWS.get(bench, "schematic, extracted core")
+        stretch = " (stretch)" if row.get("stretch") else ""
+        lines.append((row["about"] + stretch, limit, row.get("unit", ""), *cells, view, bench))
+    return lines
+
+
+def table(run, config):
+    return rst_table(("Parameter", "Limit", "Unit", "tt", "ss", "ff", "View", "Bench"),
+                     characteristics(run, config))
+
+
+def printed(path, names):
+    figures = model_fit.read_figures(path)
+    return [model_fit.figure(figures, name, path) for name in names]
+
+
+def supply_table(run):
+    states = ("settle", "cathodic", "gap", "anodic")
+    currents = {corner: printed(os.path.join(run, "spec", "channel", corner, "post.log"),
+                                [f"supply_{state}_ua" for state in states]) for corner in CORNERS}
+    idle = printed(os.path.join(run, "spec", "idle", "tt", "run.log"), ["power_uw", "analog_uw", "logic_uw"])
+    header = ("Quantity", "Unit", "tt", "ss", "ff")
+    lines = [(f"VDD current in {state.upper()}", "uA", *(f"{currents[c][k]:.1f}" for c in CORNERS))
+             for k, state in enumerate(states)]
+    lines.append(("Idle power, VDD and VDDL", "uW", f"{idle[0]:.2f}", "", ""))
+    lines.append(("Idle power, VDDL (logic)", "uW", f"{idle[2]:.2f}", "", ""))
+    return rst_table(header, lines)
+
+
+def rst_table(header, lines):
+    widths = [max(len(str(line[k])) for line in lines + [header]) for k in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    text = [rule, "  ".join(f"{cell:<{width}}" for cell, width in zip(header, widths)).rstrip(), rule]
+    for line in lines:
+        text.append("  ".join(f"{cell:<{width}}" for cell, width in zip(line, widths)).rstrip())
+    text.append(rule)
+    return text
+
+
+def rewrite(path, name, lines):
+    begin, end = f".. begin {name}", f".. end {name}"
+    text = open(path).read().split("\n")
+    if begin not in text or end not in text:
+        raise SystemExit(f"{path}: marker lines of {name} missing")
+    first, last = text.index(begin), text.index(end)
+    text = text[:first + 1] + [""] + lines + [""] + text[last:]
+    with open(path, "w") as handle:
+        handle.write("\n".join(text))
+    print(f"{path}: {name} rewritten")
+
+
+def main(argv):
+    run = argv[1] if len(argv) > 1 else "build/signoff/stim"
+    sweeps = model_sweeps(run)
+    transfer(sweeps, "doc/transfer.png")
+    linearity(sweeps, "doc/linearity.png")
+    pulse(run, "doc/pulse.png")
+    supply(run, "doc/supply.png")
+    compliance(run, "doc/compliance.png")
+    rewrite("doc/datasheet.rst", "characteristics",
+            table(run, ["signoff/stim.limits.toml", "signoff/stim.toml"]))
+    rewrite("doc/datasheet.rst", "supply", supply_table(run))
+
+
+if __name__ == "__main__":
+    main(sys.argv)
