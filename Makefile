@@ -102,9 +102,15 @@ crossings: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn core's configuration is short, so it runs beside the channel's and
+# its report follows. Both verdicts count.
 signoff: all
-	signoff run $(CONFIG)
-	signoff run signoff/ctdac_core.toml
+	mkdir -p build
+	signoff run signoff/ctdac_core.toml > build/ctdac_core_signoff.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG); status=$$?; \
+	wait $$core; core_status=$$?; \
+	cat build/ctdac_core_signoff.log; \
+	test $$status -eq 0 && test $$core_status -eq 0
 
 check: unit signoff
 

@@ -341,3 +341,17 @@ With C1 preset through 1 GOhm, the model's full-scale current at ff came out
 resistor, so the table paired each current with a held voltage 5 mV too high.
 The V-to-I bench now reads C1 just before the select, and the ff run gives
 575.03 uA against 575.02 uA and an INL of 0.58 LSB.
+
+28. INL stretch row at ff
+=========================
+
+The model's INL at ff is 0.64 LSB against the 0.5 LSB stretch row (model bench
+at ff in the sign-off run of commit 406d85f, schematic with the extracted core).
+Replacing tables of that run's parameter file by constants and sweeping again
+splits it. The range-mirror and sink ratios, which fall by 0.4 % and 0.7 %
+between a few microamperes and full scale, add about 0.11 LSB. The rest is a bow
+of the V-to-I transfer itself, whose points lie up to 0.54 LSB above the line
+through codes 16 and 1023, at 0.15 V. The pedestal and the leakage change the
+figure by under 0.02 LSB. With six points the table follows the bow as straight
+segments, so the worst code (200) sits on the point at 0.15 V. The row gates
+nothing, and no change of design was tried for it.

@@ -116,6 +116,7 @@ VIEWS = {
     "model": "model",
     "sequencer": "RTL",
     "sequencer_flow": "routed layout",
+    "idle": "schematic, extracted core, kit-cell logic",
 }
 
 
@@ -128,7 +129,7 @@ def rows_of(config):
 
 
 def characteristics(run, config):
-    """(parameter, limit, unit, tt, ss, ff, view, bench) of every row with a value."""
+    """(row, parameter, limit, unit, tt, ss, ff, view, bench) of every row with a value."""
     values = {}
     with open(os.path.join(run, "spec", "values.csv")) as handle:
         for record in csv.DictReader(handle):
@@ -152,12 +153,12 @@ def characteristics(run, config):
         bench = row["figure"].split(".")[0]
         view = VIEWS.get(bench, "schematic, extracted core")
         stretch = " (stretch)" if row.get("stretch") else ""
-        lines.append((row["about"] + stretch, limit, row.get("unit", ""), *cells, view, bench))
+        lines.append((row["name"], row["about"] + stretch, limit, row.get("unit", ""), *cells, view, bench))
     return lines
 
 
 def table(run, config):
-    return rst_table(("Parameter", "Limit", "Unit", "tt", "ss", "ff", "View", "Bench"),
+    return rst_table(("Row", "Parameter", "Limit", "Unit", "tt", "ss", "ff", "View", "Bench"),
                      characteristics(run, config))
 
 

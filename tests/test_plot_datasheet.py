@@ -46,16 +46,16 @@ def test_worst_of_each_corner_either_order(tmp_path, order):
                ("error", "ss", 0.2), ("error", "ss sample 2", 0.7)][::order]
     run, config = run_folder(tmp_path, records)
     rows = {row[0]: row for row in plot_datasheet.characteristics(run, config)}
-    assert rows["Loop gain"][1:6] == ("at least 80", "dB", "85", "", "99")
-    assert rows["Full-scale error"][1:6] == ("at most 1.0", "%", "", "0.7", "")
-    assert rows["Full-scale error"][6:] == ("model", "model")
-    assert rows["Loop gain"][6:] == ("schematic, extracted core", "loop")
+    assert rows["gain"][1:7] == ("Loop gain", "at least 80", "dB", "85", "", "99")
+    assert rows["error"][1:7] == ("Full-scale error", "at most 1.0", "%", "", "0.7", "")
+    assert rows["error"][7:] == ("model", "model")
+    assert rows["gain"][7:] == ("schematic, extracted core", "loop")
 
 
 def test_rows_without_values_are_left_out(tmp_path):
     run, config = run_folder(tmp_path, [("error", "ff", 0.3)])
     rows = [row[0] for row in plot_datasheet.characteristics(run, config)]
-    assert rows == ["Full-scale error"]
+    assert rows == ["error"]
 
 
 def test_missing_values_file_fails(tmp_path):

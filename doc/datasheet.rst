@@ -1,0 +1,291 @@
+.. --------------------------------------------------------------------------
+.. datasheet.rst  elara-stim stimulator channel datasheet
+.. --------------------------------------------------------------------------
+
+==========================================
+elara-stim biphasic current stimulator IP
+==========================================
+
+1. Description
+==============
+
+elara-stim is one channel of biphasic constant-current stimulation for an
+implantable vagus-nerve chip in IHP SG13G2. The amplitude is a 10-bit code,
+turned into a current by capacitor-charge time-to-current conversion. A 250 nA
+reference charges a 25 pF hold capacitor for CODE periods of the 15 MHz clock,
+so the held voltage rises by 0.667 mV a code. A feedback V-to-I converter copies
+the held voltage across a 100 kOhm rppd resistor, and a range mirror scales that
+current by 7 or 70. The full scales are 47.7 uA and 477 uA at the typical
+corner.
+
+Both phase levels are set before the pulse starts, C1 for the cathodic level
+and C2 for the anodic level. The OTA, M1, Rf and the range mirror are common to
+both phases, so their offsets and gain errors cancel in the charge balance.
+Every phase edge moves an already settled current between a mid-supply dump and
+the electrode, so the phase widths and charges do not depend on slewing.
+
+The blocks and their signal flow are shown below.
+
+.. code-block:: text
+
+    IREF ─►[ctdac_core]──vhold──►[vi_converter]──id──►[range_mirror]──┬──► OUT ◄──[output_stage]
+            250 nA cascode        OTA + M1 + Rf        x7 / x70        └─► sink_in ─► cascoded 1:1 sink,
+            C1, C2 (25 pF)        (100 kOhm rppd)      steering                       dumps, discharge ─► RET
+                 ▲                      ▲                   ▲                               ▲
+                 └─────── level_shifter x 16 (VDDL → VDD) ◄── vddl_monitor (safe state) ────┘
+                                        ▲
+    CLK, RST_N, TRIG, CODE, RANGE, T_* ─►[sequencer]
+
+The analog blocks use sg13_hv devices on VDD. The sequencer is synthesisable
+SystemVerilog on sg13g2_stdcell at VDDL, and every control reaches its switch
+through a cross-coupled level shifter. A VDD-domain monitor holds every shifter
+in the safe state until VDDL is valid.
+
+2. Ports
+========
+
+The ports of stim_channel are listed in the following table.
+
+=============  =======  ==========================================================
+Port           Domain   Function
+=============  =======  ==========================================================
+VDD, VSS       analog   3.0 V to 3.6 V supply and ground
+VDDL           logic    1.08 V to 1.32 V supply
+IREF           analog   250 nA drawn out of the pin, one PMOS VGS below VDD
+OUT            analog   stimulating electrode
+RET            analog   return electrode, held at VDD/2 outside the IP
+CLK            logic    15 MHz clock
+RST_N          logic    asynchronous reset, active low
+TRIG           logic    a rising edge in IDLE starts one cycle
+CODE[9:0]      logic    amplitude code
+RANGE          logic    0 for x7, 1 for x70
+T_PHASE[7:0]   logic    cathodic and anodic width in us
+T_GAP[7:0]     logic    interphase width in us, 5 or more (a smaller value runs 5)
+T_DIS[7:0]     logic    discharge time in us before BUSY falls
+BUSY           logic    high from the start of a cycle to the end of DISCHARGE
+=============  =======  ==========================================================
+
+TRIG passes a two-flop synchroniser, so a cycle starts two to three clocks after
+the rising edge of TRIG. CODE, RANGE and the three widths are sampled on the
+clock edge at which BUSY rises, and must be held from TRIG until then.
+
+3. Operating conditions
+=======================
+
+The conditions under which the characteristics of section 4 hold are listed in
+the following table. The three corners of the table in section 4 are the
+extremes of these conditions.
+
+=====================  =====================================  =====================
+Condition              Range                                  Corners (tt, ss, ff)
+=====================  =====================================  =====================
+VDD                    3.0 V to 3.6 V                         3.3, 3.0, 3.6 V
+VDDL                   1.08 V to 1.32 V                       1.20, 1.08, 1.32 V
+Temperature            0 C to 70 C                            27, 0, 70 C
+Process                MOS tt, ss, ff                         tt, ss, ff
+Resistors, capacitors  typical, worst and best case           typ, wcs, bcs
+CLK                    15 MHz                                 15 MHz
+IREF                   250 nA                                 250 nA
+Electrode load         1 kOhm from OUT to RET, RET at VDD/2   through the kit's
+                                                              analog pad cells
+=====================  =====================================  =====================
+
+Every bench feeds IREF from a cascoded NMOS sink with 2 pF on the pin, holds
+RET at VDD/2 through 100 Ohm, and loads OUT and RET with the kit's
+sg13g2_IOPadAnalog.
+
+4. Electrical characteristics
+=============================
+
+The following table gives the worst figure of each row at each corner where it
+is set, with the view it comes from and its bench. The figures come from the
+sign-off run named in the README (section 2). "schematic, extracted core" means
+the schematic of every block with ctdac_core simulated from its C-only
+extraction; the idle bench runs the synthesised sequencer as kit-cell
+transistors. The model rows come from the real-number model whose parameters the
+model bench fits at the same corner from block benches on that same view.
+Stretch rows are printed and gate nothing.
+
+.. The table below is written by scripts/plot_datasheet.py from the run named above.
+.. begin characteristics
+
+===================  ==========================================================================================  ==============  ====  ========  =========  ========  =========================================  ==============
+Row                  Parameter                                                                                   Limit           Unit  tt        ss         ff        View                                       Bench
+===================  ==========================================================================================  ==============  ====  ========  =========  ========  =========================================  ==============
+pulse_typical        Full-scale cathodic current, high range, code 1023 (477.4 uA +-5%)                          453.5 to 501.3  uA    469.8                          schematic, extracted core                  channel
+pulse_corners        Full-scale cathodic current, high range, code 1023, untrimmed                               350 to 650      uA    469.8     390.2      575       schematic, extracted core                  channel
+pulse_timing         Largest error of cathodic, interphase and anodic widths against their pins                  at most 1.0     us    0.06782   0.06628    0.06928   schematic, extracted core                  channel
+endpoint_linearity   Code 512 against the line through codes 16 and 1023                                         at most 2.0     LSB   0.577     0.07229    1.114     schematic, extracted core                  linearity
+droop                Droop on C2 over 250 us, extracted core                                                     at most 0.667   mV                         0.0552    schematic, extracted core                  droop
+charge_balance       Anodic-to-cathodic charge mismatch at full scale, before discharge, untrimmed               at most 2.0     %     0.4673    0.4044     0.6908    schematic, extracted core                  balance
+compliance_cathodic  Output span holding full-scale high-range sink current within 1%                            at least 2.2    V               2.651                schematic, extracted core                  compliance
+compliance_anodic    Output span holding full-scale high-range source current within 1%                          at least 2.2    V               2.608                schematic, extracted core                  compliance
+idle_power           Power between pulses, from a transient                                                      at most 40      uW    18                             schematic, extracted core, kit-cell logic  idle
+phase_margin         V-to-I loop phase margin                                                                    at least 55     deg   81.12     84.56      77.28     schematic, extracted core                  loop
+power_up             Largest output current while the supplies ramp, reset held                                  at most 0.47    uA    0.05418   0.08266    0.0287    schematic, extracted core                  startup
+settling             Cathodic current within 0.5 LSB of its final value (stretch)                                at most 5       us    0.006814  1.982      0.006616  schematic, extracted core                  settle
+inl                  INL over codes 16 to 1023, high range, endpoint line                                        at most 1.0     LSB   0.1236    0.0533     0.6388    model                                      model
+dnl                  DNL over codes 16 to 1023, high range                                                       at most 0.5     LSB   0.0059    0.002      0.0149    model                                      model
+inl_stretch          INL over codes 16 to 1023, high range (stretch)                                             at most 0.5     LSB   0.1236    0.0533     0.6388    model                                      model
+model_agreement      Model against transistors, full-scale cathodic current                                      at most 1.0     %     0.0001    0.0013     0.0049    model                                      model
+logic_bench          Self-checking RTL bench around the model                                                    at most 0             0                              RTL                                        sequencer
+logic_reset          Outputs unknown after reset, Icarus                                                         at most 0             0                              RTL                                        sequencer
+setup_slack_slow     Routed sequencer, slow corner, 5% derate                                                    at least 0      ns    50.12                          routed layout                              sequencer_flow
+setup_slack_fast     Routed sequencer, fast corner, 5% derate                                                    at least 0      ns    51.92                          routed layout                              sequencer_flow
+hold_slack_slow      Routed sequencer, slow corner, 5% derate                                                    at least 0      ns    0.3618                         routed layout                              sequencer_flow
+hold_slack_fast      Routed sequencer, fast corner, 5% derate                                                    at least 0      ns    0.1203                         routed layout                              sequencer_flow
+route_violations     Routed sequencer, detailed-route violations                                                 at most 0             0                              routed layout                              sequencer_flow
+edge_peak            Largest OUT current near a phase edge, over the phase current                               at most 1.5           1.28      1.283      1.233     schematic, extracted core                  channel
+edge_charge          Net edge charge of each phase, over the phase charge                                        at most 0.05    %     0.001349  0.0007478  0.002224  schematic, extracted core                  channel
+balance_low_code     Anodic-to-cathodic charge mismatch at code 16, before discharge                             at most 2.0     %     0.8028    0.8935     1.413     schematic, extracted core                  balance
+droop_low_code       Droop on C2 over 250 us at code 16, extracted core                                          at most 0.667   mV                         0.01145   schematic, extracted core                  droop
+enable_overshoot     Output current overshoot after the V-to-I is enabled, high range                            at most 20      %               0.0106               schematic, extracted core                  enable_step
+enable_settling      Output current within 0.5 LSB after the V-to-I is enabled, within the 15 us SETTLE state    at most 15      us              10.72                schematic, extracted core                  enable_step
+startup_vcasp        Range mirror cascode bias within 1 % of its final value, from the start of the VDD ramp     at most 100     us    54.22     71.22      50.37     schematic, extracted core                  startup
+startup_casc         Charging source cascode bias within 1 % of its final value, from the start of the VDD ramp  at most 100     us    50.14     49.98      49.97     schematic, extracted core                  startup
+startup_force        Monitor output forcing the safe state within 1 % of VDD, from the start of the VDD ramp     at most 100     us    49.5      49.5       49.5      schematic, extracted core                  startup
+===================  ==========================================================================================  ==============  ====  ========  =========  ========  =========================================  ==============
+
+.. end characteristics
+
+Offsets and mismatch are quoted untrimmed. The charge balance is taken over 10
+fixed-seed mismatch samples in each range at each corner, before discharge.
+
+5. Sequence and timing
+======================
+
+One cycle is listed in the following table. Timed states count a 1 MHz tick
+from a divide-by-15 prescaler that restarts at every state entry, so a state of
+N us is exactly 15 N clock periods. Every control output is registered.
+
+===========  ==========================  ========================================================
+State        Length                      Action
+===========  ==========================  ========================================================
+RESET        1 us                        C1, C2 and the OTA input reset, source to dump
+LOAD1        CODE clocks                 source into C1
+SPACE        1 clock                     source to dump
+LOAD2        CODE clocks                 source into C2
+SETTLE       15 us                       OTA input released, C1 selected a clock later, V-to-I on,
+                                         current into the sink diode, sink to its dump
+CATHODIC     T_PHASE us                  sink moved from its dump onto OUT on the second clock
+GAP          T_GAP us, at least 5        sink back to its dump on the first clock, OTA input reset
+                                         for one clock, C2 selected a clock later
+ANODIC       T_PHASE us                  range mirror moved from its dump onto OUT on the second
+                                         clock
+DISCHARGE    T_DIS us, one clock for 0   V-to-I off, discharge switch closed
+IDLE         until TRIG                  safe state, discharge switch closed, clock gated
+===========  ==========================  ========================================================
+
+Each current path swaps between OUT and its dump on one clock edge, so each
+phase drives OUT for one clock less than its state. CODE = 0 or T_PHASE = 0 runs
+RESET and DISCHARGE only, so no current reaches OUT. A TRIG during a cycle is
+ignored. RST_N low at any time returns the logic to IDLE at once, with the
+discharge switch closed, and a TRIG held high through the release of RST_N does
+not start a cycle. C2 holds from the end of LOAD2 to the end of ANODIC, which is
+265 us at the rated pulse (T_PHASE = 100, T_GAP = 50).
+
+6. Transfer curve
+=================
+
+The cathodic current against CODE in the high range is shown below at each
+corner. The curves come from the real-number model, run with the sequencer RTL
+at the rated pulse for every code from 16 to 1023. The low range is a tenth of
+the high range within the ratio error of the range mirror.
+
+.. image:: transfer.png
+
+7. Linearity
+============
+
+INL and DNL against the line through codes 16 and 1023 are shown below at each
+corner, from the same model runs. The worst INL is 0.12, 0.05 and 0.64 LSB at
+tt, ss and ff, and the worst DNL 0.015 LSB. At ff most of the INL is a bow of
+the V-to-I transfer of about 0.5 LSB near 0.15 V, and the current dependence of
+the range-mirror and sink ratios at a few microamperes adds about 0.1 LSB. The
+charging source changes by less than 0.01 % over the hold range, and the
+pedestal and droop change the INL by under 0.02 LSB. The V-to-I table has six
+points, so the curves are straight between them.
+
+.. image:: linearity.png
+
+8. Rated pulse
+==============
+
+The output current of the rated pulse at tt (code 1023, high range) is shown
+below, from the channel bench on the schematic with the extracted core. The
+cathodic phase is positive.
+
+.. image:: pulse.png
+
+9. Output compliance
+====================
+
+The phase current at code 1023 in the high range against the OUT voltage is
+shown below at the slow corner (3.0 V, 0 C), from the compliance bench on the
+schematic with the extracted core. OUT is driven through 10 Ohm in each phase.
+
+.. image:: compliance.png
+
+10. Supply current
+==================
+
+The VDD current over the rated pulse at code 1023 in the high range is shown
+below at each corner, from the channel bench on the schematic with the extracted
+core. During SETTLE the range-mirror current runs into the sink diode while the
+sink output runs into its dump, so the supply carries about twice the pulse
+current for 15 us.
+
+.. image:: supply.png
+
+The mean VDD current in each state of the rated pulse, and the idle power
+between pulses, are given in the following table. The idle figure comes from the
+idle bench at tt, with the synthesised sequencer as kit-cell transistors and the
+clock gated.
+
+.. The table below is written by scripts/plot_datasheet.py from the run named in section 4.
+.. begin supply
+
+========================  ====  =====  =====  ======
+Quantity                  Unit  tt     ss     ff
+========================  ====  =====  =====  ======
+VDD current in SETTLE     uA    966.5  802.5  1182.5
+VDD current in CATHODIC   uA    496.7  412.9  607.3
+VDD current in GAP        uA    486.2  404.3  594.2
+VDD current in ANODIC     uA    486.2  404.3  594.2
+Idle power, VDD and VDDL  uW    18.00
+Idle power, VDDL (logic)  uW    2.82
+========================  ====  =====  =====  ======
+
+.. end supply
+
+11. Layout
+==========
+
+The drawn core is ctdac_core, the charging source and the hold-capacitor pair.
+C1 and C2 are eight 45.59 um cap_cmim units each, interleaved in a 4 x 4
+common-centroid array inside a ring of 20 dummy units, and the source devices
+share one NWell row in common centroid. The core measures 309.8 um by 397.8 um,
+passes the kit's DRC deck (antenna and density rules are not run) and matches
+its schematic in LVS. Every bench simulates its C-only extraction. The other
+blocks are not drawn.
+
+.. image:: ctdac_core.png
+
+12. Limitations
+===============
+
+The analog bench of a reset in the middle of CATHODIC, into 1 kOhm with a
+series capacitor on the electrode, is not built and stands in signoff/pending.
+The sequencer bench shows, on the RTL and the model, every control in its safe
+state with the discharge switch closed 1 ns after RST_N falls, in every state.
+
+The stretch row of INL within 0.5 LSB is missed at ff, where the current
+dependence of the range-mirror and sink ratios at a few microamperes bends the
+first hundred codes. It gates nothing.
+
+The following are not run: droop at tt and ss (the row is set at ff and 70 C,
+where leakage is greatest), the antenna and density rules on the drawn core,
+and noise. Only ctdac_core is drawn, and the other blocks are simulated from
+their schematics with estimated wire loads. The model's V-to-I table is taken
+through the select switch of C1 and serves C2 as well, and the model is not
+used in the low range for linearity.

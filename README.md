@@ -30,49 +30,20 @@ The blocks and their signal flow are shown below.
 
 ## 2. Results
 
-The following table gives the worst figure of every built row at each corner
-where it is set. All figures come from `signoff run signoff/stim.toml` of
-commit 4a37edd on a clean clone (99 runs, none of them stopped). They are
-from the schematic, with ctdac_core simulated from its C-only extraction, and
-the idle bench runs the synthesised sequencer as kit-cell transistors. Rows
-marked as project rows are the project's own, not the specification's. A corner
-marked "not set" is one where the row is not judged.
-
-| Row | What | tt | ss | ff | Limit |
-| --- | --- | --- | --- | --- | --- |
-| pulse_typical | Full-scale cathodic current, high range | 469.8 uA | not set | not set | 453.5 to 501.3 uA |
-| pulse_corners | Full-scale cathodic current, every corner | 469.8 uA | 390.2 uA | 575 uA | 350 to 650 uA |
-| pulse_timing | Worst phase-width error | 0.06782 us | 0.06628 us | 0.06928 us | at most 1.0 us |
-| endpoint_linearity | Code 512 against the line through 16 and 1023, both ranges | 0.577 LSB | 0.07229 LSB | 1.114 LSB | at most 2.0 LSB |
-| droop | Droop on C2 over 250 us, code 1023 | not set | not set | 0.05517 mV | at most 0.667 mV |
-| droop_low_code | Droop on C2 over 250 us, code 16 (project row) | not set | not set | 0.01145 mV | at most 0.667 mV |
-| charge_balance | Anodic-to-cathodic charge mismatch, 10 samples a range | 0.4673 % | 0.4044 % | 0.6908 % | at most 2.0 % |
-| balance_low_code | Charge mismatch at code 16, both ranges (project row) | 0.8028 % | 0.8935 % | 1.413 % | at most 2.0 % |
-| compliance_cathodic | Sink span within 1 % | not set | 2.651 V | not set | at least 2.2 V |
-| compliance_anodic | Source span within 1 % | not set | 2.608 V | not set | at least 2.2 V |
-| idle_power | Power between pulses | 18 uW | not set | not set | at most 40 uW |
-| phase_margin | V-to-I loop phase margin, codes 16 and 1023, both ranges | 81.12 deg | 84.56 deg | 77.28 deg | at least 55 deg |
-| power_up | Output current while the supplies ramp | 0.05418 uA | 0.08266 uA | 0.0287 uA | at most 0.47 uA |
-| settling | Cathodic settling to 0.5 LSB (stretch) | 0.006814 us | 1.982 us | 0.006616 us | at most 5 us |
-| edge_peak | Largest edge current over the phase current (project row) | 1.28 | 1.283 | 1.233 | at most 1.5 |
-| edge_charge | Net edge charge over the phase charge (project row) | 0.001349 % | 0.0007478 % | 0.002224 % | at most 0.05 % |
-| enable_overshoot | V-to-I enable step overshoot, codes 16 and 1023 (project row) | not set | 0.0106 % | not set | at most 20 % |
-| enable_settling | V-to-I enable step settling to 0.5 LSB (project row) | not set | 10.72 us | not set | at most 15 us |
-| startup_vcasp | Range-mirror cascode bias start-up (project row) | 54.22 us | 71.22 us | 50.37 us | at most 100 us |
-| startup_casc | Charging-source cascode bias start-up (project row) | 50.14 us | 49.98 us | 49.97 us | at most 100 us |
-| startup_force | Supply monitor start-up (project row) | 49.5 us | 49.5 us | 49.5 us | at most 100 us |
-
-The drawn core's own configuration, `signoff run signoff/ctdac_core.toml` of
-the same run, ends SIGNOFF PASS: no DRC error, an LVS match, and droop on C2
-over 250 us at ff from the extraction of 0.0552 mV at code 1023 and 0.0114 mV
-at code 16 against 0.667 mV. Every whole-channel run reached its operating
-point by dynamic gmin stepping, never by the transient fallback.
-
-The rows of the real-number model (inl, dnl, inl_stretch, model_agreement), of
-the sequencer bench (logic_bench, logic_reset) and of the sequencer flow (the
-four slack rows and route_violations) have no bench yet and stand in
-signoff/pending. The whole `bash .ci/run` of that commit took 1831 s on 8 cores,
-31 s over the 30 minutes that CI aims at.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row of the
+specification at tt, ss and ff with the view it comes from, and the curves of
+the channel. Its figures come from `signoff run signoff/stim.toml` of commit
+406d85f on a clean clone, which ended SIGNOFF PASS with 104 runs, none of them
+stopped. The transistor rows are from the schematic with ctdac_core simulated
+from its C-only extraction, the idle bench runs the synthesised sequencer as
+kit-cell transistors, the linearity rows come from the real-number model, and
+the slack rows from the routed sequencer. The drawn core's own configuration,
+`signoff run signoff/ctdac_core.toml`, ended SIGNOFF PASS in the same run.
+The whole `bash .ci/run` took 2040 s on 8 cores, 240 s over the 30 minutes that
+CI aims at: the channel's rows took 1711 s, the three planted faults 230 s (the
+V-to-I fault reruns the model bench at every corner), and the drawn core's
+configuration, which ran after the channel's, about 50 s. That configuration now
+runs beside the channel's, and the build runs four jobs at a time.
 
 ## 3. Tools
 
@@ -81,13 +52,15 @@ Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item is on the pending list. The other tools are
 ngspice 45 with XSPICE, Verilator (through ngspice's vlnggen), Icarus Verilog,
 Yosys, KLayout with the kit's PCells, Magic and Netgen (which signoff runs for
-extraction and LVS), the IHP SG13G2 kit under $PDK_ROOT, GNU make, and Python 3
+extraction and LVS), OpenROAD-flow-scripts under $FLOW_HOME with its
+ihp-sg13g2 platform, the IHP SG13G2 kit under $PDK_ROOT, GNU make, and Python 3
 with numpy, matplotlib and pytest from PyPI.
 
 The channel benches run the sequencer RTL through d_cosim built with Verilator,
 not Icarus. The Icarus bridge reports an error each time ngspice rejects a time
 step after the logic has advanced, and any error voids a sign-off run. Icarus
-runs the RTL tests.
+runs the RTL tests and the sequencer bench, and Verilator also runs the model
+over every code for the model bench.
 
 ## 4. Set-up and use
 
@@ -110,6 +83,10 @@ While designing, one bench runs at one corner with
 `make bench BENCH=loop CORNER=ss`. `make layout` draws ctdac_core into
 build/gds/ctdac_core.gds and doc/ctdac_core.png, and `make crossings` runs the
 block benches at the crossings of the ranges (doc/crossings.rst).
+`make model-params` runs the model bench at tt and copies its parameter file to
+rtl/stim_model_tt.params, which the sequencer bench reads. After `make signoff`,
+`python3 scripts/plot_datasheet.py` redraws the datasheet's curves and tables
+from build/signoff/stim.
 
 ![Rated biphasic pulse at tt](doc/pulse.png)
 
@@ -126,13 +103,16 @@ The ports of stim_channel are listed in the following table.
 | RET | analog | return electrode, held at VDD/2 |
 | CLK | logic | 15 MHz clock |
 | RST_N | logic | asynchronous reset, active low |
-| TRIG | logic | a rising edge in IDLE starts one cycle |
-| CODE[9:0] | logic | amplitude code, sampled at TRIG |
-| RANGE | logic | 0 for x7, 1 for x70, sampled at TRIG |
-| T_PHASE[7:0] | logic | cathodic and anodic width in us, sampled at TRIG |
+| TRIG | logic | a rising edge in IDLE starts one cycle, two to three clocks later |
+| CODE[9:0] | logic | amplitude code, sampled when BUSY rises |
+| RANGE | logic | 0 for x7, 1 for x70, sampled when BUSY rises |
+| T_PHASE[7:0] | logic | cathodic and anodic width in us, sampled when BUSY rises |
 | T_GAP[7:0] | logic | interphase width in us, 5 or more (a smaller value runs 5) |
 | T_DIS[7:0] | logic | discharge time in us before BUSY falls |
-| BUSY | logic | high from TRIG to the end of DISCHARGE |
+| BUSY | logic | high from the start of a cycle to the end of DISCHARGE |
+
+TRIG passes a two-flop synchroniser, and the settings are sampled on the clock
+edge at which BUSY rises, so they must be held from TRIG until then.
 
 ## 6. Sequence
 
@@ -175,6 +155,26 @@ stacks add devices. A 1 us step limit took 2016 points and 55 s against 81 s,
 with the same figures at tt, but stopped 7 of the 22 balance runs at ss. The
 whole sign-off run is timed in section 2.
 
+The model bench (`model`, scripts/model_bench.py) runs at each corner inside
+the sign-off. It simulates the blocks through the configuration's own netlist
+(benches/model: charging current, leakage and capacitance, pedestal, V-to-I
+transfer through the select switch, and the range, sink and anodic ratios
+against current), writes the parameter file of rtl/stim_model.sv, runs the
+model with the sequencer RTL over every code from 16 to 1023 at the rated pulse,
+and compares the model's full-scale cathodic current with a whole-channel run
+to the end of CATHODIC. It runs three ngspice processes at a time and takes
+about 375 to 398 s of CPU and 223 to 233 s of wall time a corner.
+
+The sequencer bench (`sequencer`, scripts/sequencer_bench.sh) runs the
+self-checking testbench tests/cases/sequencer_tb.sv around the model in Icarus
+(43 cases, every state length, steering order, sampled settings and output
+level) and the reset test tests/cases/sequencer_reset_tb.sv, in about 4 s. The
+flow bench (`sequencer_flow`, scripts/sequencer_flow.sh) places and routes the
+sequencer with the stock OpenROAD flow for ihp-sg13g2 (flow/sequencer: 15 MHz
+clock, CORNERS = slow fast, a 5 % derate) on two threads, and prints the worst
+setup and hold slack at each corner and the count of detailed-route
+violations. It takes about five minutes.
+
 ## 8. Layout
 
 ctdac_core, the charging source and the hold-capacitor pair, is drawn by
@@ -194,6 +194,7 @@ every bench of the channel simulates its C-only extraction (791 fF of wiring,
 
 ## 9. Open items
 
-signoff/pending lists every part not built yet: the real-number model and its
-bench, the sequencer bench and flow, the logic fault and the second circuit
-fault, and the datasheet's supply-current curves. `.ci/run` prints the list.
+signoff/pending lists what is not built: the analog bench of a reset in the
+middle of CATHODIC with a series capacitor on the electrode, which the design
+review asked for. The stretch row of INL within 0.5 LSB is missed at ff
+(datasheet, section 12). `.ci/run` prints the list.
