@@ -12,7 +12,7 @@ COSIM_RTL  := rtl/sequencer_cosim.sv $(RTL)
 KIT_VLOG   := $(KIT)/verilog/sg13g2_stdcell.v $(KIT)/verilog/sg13g2_udp.v
 VLNGGEN    ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
 
-.PHONY: all cosim cells layout model model-params pulse check signoff unit bench crossings clean
+.PHONY: all cosim cells layout model model-params pulse check signoff unit bench crossings reset-discharge clean
 
 all: cosim cells layout model
 
@@ -75,7 +75,7 @@ build:
 # Main job: the rated pulse at one corner, and its plot
 pulse: all
 	signoff sim $(CONFIG) channel --corner $(CORNER)
-	$(PYTHON) scripts/plot_pulse.py build/signoff/stim.sim.channel/spec/channel/$(CORNER)/waves.txt doc/pulse.png
+	$(PYTHON) scripts/plot_datasheet.py pulse build/signoff/stim.sim.channel/spec/channel/$(CORNER)/waves.txt doc/pulse.png
 
 # One bench at one corner while designing: make bench BENCH=loop CORNER=ss
 bench: all
@@ -97,6 +97,17 @@ crossings: all
 	        echo "$$bench $$corner exit $$?"; \
 	    done; \
 	done | tee build/crossings/summary.txt
+
+# Reset in the middle of CATHODIC, outside sign-off: make reset-discharge
+# The electrode carries a series capacitor, and the bench prints what is left
+# on it 50 us after RST_N falls, at each corner of the channel.
+reset-discharge: all
+	mkdir -p build/reset_discharge
+	for corner in tt ss ff; do \
+	    signoff sim benches/extra.toml reset_discharge --corner $$corner \
+	        --out build/signoff/extra.$$corner > build/reset_discharge/$$corner.log 2>&1; \
+	    echo "reset_discharge $$corner exit $$?"; \
+	done | tee build/reset_discharge/summary.txt
 
 # Tests
 unit:

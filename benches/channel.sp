@@ -1,6 +1,6 @@
 * channel: full-scale biphasic pulse at the rated timing, high range
 .param code=1023 high_range=1 t_phase=100 t_gap=50 t_dis=20
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 .include circuits/stim_analog.sp
 .include circuits/stim_channel.sp
 .include benches/setting_pins.inc

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 .subckt channel_rig OUT RET BUSY VSS
 + code=1023 code2=1023 code3=1023 high_range=1 t_phase=100 t_gap=50 t_dis=20
-+ t_reset=1u t_trig=3u t_trig2=1 t_trig3=2
++ t_reset=1u t_trig=3u t_trig2=1 t_trig3=2 t_reset_again=3
 
 * Supplies and reference
 vdd   vdd_s  VSS {vdd}
@@ -37,9 +37,9 @@ aclk ctl clk clock15
 .model clock15 d_osc(cntl_array=[0 1] freq_array=[15e6 15e6] duty_cycle=0.5
 + init_phase=0 rise_delay=1e-10 fall_delay=1e-10)
 
-* Reset release and up to three triggers through 1 kOhm
+* Reset release, an optional second reset, and up to three triggers through 1 kOhm
 * CODE moves to its next value 2 us before each later trigger.
-vrst  rst_s  VSS pwl(0 0 {t_reset} 0 {t_reset+5n} {vdd_logic})
+vrst  rst_s  VSS pwl(0 0 {t_reset} 0 {t_reset+5n} {vdd_logic} {t_reset_again} {vdd_logic} {t_reset_again+5n} 0)
 vtrig trig_s VSS pwl(0 0 {t_trig} 0 {t_trig+5n} {vdd_logic} {t_trig+1u} {vdd_logic} {t_trig+1u+5n} 0
 + {t_trig2} 0 {t_trig2+5n} {vdd_logic} {t_trig2+1u} {vdd_logic} {t_trig2+1u+5n} 0
 + {t_trig3} 0 {t_trig3+5n} {vdd_logic})

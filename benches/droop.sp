@@ -98,7 +98,7 @@ rid  VDD id 10k
 * Measurements
 * ----------------------------------------------------------------------------
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .save v(x.c2) v(vhold)
 .tran 10n {t_end} 0 0.1u
 

@@ -1,7 +1,7 @@
 * enable_step  V-to-I enabled through its level shifter, sink on OUT
 .param code=1023 high_range=1
 .param t_enable=2u t_stop=42u
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .include circuits/stim_analog.sp
 
 * ----------------------------------------------------------------------------

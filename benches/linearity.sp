@@ -1,7 +1,7 @@
 * linearity: endpoint error at code 512, codes 16, 512 and 1023 in one run
 .param high_range=1 t_phase=20 t_gap=5 t_dis=5
 .param code_a=16 code_b=512 code_c=1023
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 .include circuits/stim_analog.sp
 .include circuits/stim_channel.sp
 .include benches/setting_pins.inc

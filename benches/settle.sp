@@ -1,7 +1,7 @@
 * settle: cathodic current against its final value, code 16 after idle, then code 1023
 .param high_range=1 t_phase=20 t_gap=5 t_dis=5
 .param code_a=16 code_b=1023
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 .include circuits/stim_analog.sp
 .include circuits/stim_channel.sp
 .include benches/setting_pins.inc

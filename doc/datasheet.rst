@@ -274,16 +274,16 @@ blocks are not drawn.
 12. Limitations
 ===============
 
-The analog bench of a reset in the middle of CATHODIC, into 1 kOhm with a
-series capacitor on the electrode, is not built and stands in signoff/pending.
-The sequencer bench shows, on the RTL and the model, every control in its safe
-state with the discharge switch closed 1 ns after RST_N falls, in every state.
+A reset in the middle of CATHODIC is simulated outside sign-off by `make
+reset-discharge`, into 1 kOhm in series with 10 nF at the low full scale. 50 us
+after RST_N falls the capacitor holds 2.1 %, 2.9 % and 1.8 % of its voltage at
+tt, ss and ff, a time constant of 12 to 14 us through the discharge switch.
 
 The stretch row of INL within 0.5 LSB is missed at ff, where the current
 dependence of the range-mirror and sink ratios at a few microamperes bends the
 first hundred codes. It gates nothing.
 
-The following are not run: droop at tt and ss (the row is set at ff and 70 C,
+The following are not run in sign-off: droop at tt and ss (the row is set at ff and 70 C,
 where leakage is greatest), the antenna and density rules on the drawn core,
 and noise. Only ctdac_core is drawn, and the other blocks are simulated from
 their schematics with estimated wire loads. The model's V-to-I table is taken

@@ -355,3 +355,27 @@ through codes 16 and 1023, at 0.15 V. The pedestal and the leakage change the
 figure by under 0.02 LSB. With six points the table follows the bow as straight
 segments, so the worst code (200) sits on the point at 0.15 V. The row gates
 nothing, and no change of design was tried for it.
+
+29. CI time and the KLU solver
+==============================
+
+The clean-clone CI of 406d85f took 2040 s and that of cf8d1d6 2239 s, against
+the 30 minutes that CI aims at. The channel's rows took 1711 s and 1970 s of
+it, because the runs of the model, the flow and the code-16 balance rows start
+last, in the order of the rows. The rated pulse at ss took 97.9 s of CPU with
+the KLU solver against 128.2 s with the default one, run side by side on the
+same machine, with the same figures to four digits (cathodic 390.15 uA, edge
+charge 0.00075 %). Every transient bench of the channel now uses KLU. The loop
+bench keeps the default solver, because KLU is known to break small-signal
+noise analysis on this build and the loop bench's AC runs take seconds.
+
+30. Reset in the middle of CATHODIC
+===================================
+
+benches/reset_discharge.sp runs the channel at code 1023 in the low range into
+1 kOhm in series with 10 nF, and pulls RST_N low 50 us into CATHODIC through the
+rig's second reset. The logic returns to IDLE at once, the sink leaves OUT and
+the discharge switch closes. The capacitor then holds 234.6, 194.7 and 287.6 mV
+at tt, ss and ff and 50 us later 4.9, 5.6 and 5.2 mV, so the discharge path adds
+about 200 to 400 Ohm to the 1 kOhm. The bench takes about three minutes a
+corner and runs outside CI (`make reset-discharge`).

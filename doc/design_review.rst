@@ -55,13 +55,14 @@ The findings of the first review are listed in the following table.
 | R10 | Compliance at ff, 70 C and 3.0 V         | moderate | Headroom budget 0.8 V at 585 uA           | block check at that crossing: 0.49 V source,   |
 |     |                                          |          |                                           | 0.41 V sink; compliance bench at ss            |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
-| R11 | Reset at the end of CATHODIC leaves the  | moderate | Discharge switch closed in IDLE and under | sequencer bench, RST_N low in every state:     |
-|     | charge on the electrode                  |          | reset                                     | every control in its safe state, with the      |
-|     |                                          |          |                                           | discharge switch closed, and the model output  |
-|     |                                          |          |                                           | at zero 1 ns after RST_N falls (RTL and        |
-|     |                                          |          |                                           | model). The analog bench with a series         |
-|     |                                          |          |                                           | capacitor is not built and stands in           |
-|     |                                          |          |                                           | signoff/pending (reset_discharge)              |
+| R11 | Reset at the end of CATHODIC leaves the  | moderate | Discharge switch closed in IDLE and under | make reset-discharge                           |
+|     | charge on the electrode                  |          | reset                                     | (benches/reset_discharge.sp, outside CI):      |
+|     |                                          |          |                                           | RST_N low 50 us into a low-range full-scale    |
+|     |                                          |          |                                           | CATHODIC, electrode of 1 kOhm and 10 nF; 50 us |
+|     |                                          |          |                                           | later the capacitor holds 2.1 %, 2.9 % and 1.8 |
+|     |                                          |          |                                           | % of its 235, 195 and 288 mV at tt, ss and ff. |
+|     |                                          |          |                                           | Sequencer bench: safe state 1 ns after RST_N   |
+|     |                                          |          |                                           | falls, in every state                          |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
 | R12 | LOAD2 right after LOAD1 carries C1's     | moderate | One dump clock (SPACE) between the loads  | linearity and balance benches                  |
 |     | level onto C2                            |          |                                           |                                                |

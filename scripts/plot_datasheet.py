@@ -3,8 +3,9 @@
 # plot_datasheet.py  datasheet curves and table from a sign-off run
 # ----------------------------------------------------------------------------
 """Reads one sign-off run folder (build/signoff/stim after `make signoff`),
-draws the datasheet's curves into doc/ and rewrites the table of electrical
-characteristics in doc/datasheet.rst between its two marker lines."""
+draws the datasheet's curves into doc/ and rewrites the tables in
+doc/datasheet.rst between their marker lines.  `plot_datasheet.py pulse
+WAVES.txt OUT.png` draws the rated pulse of one channel run alone."""
 import csv
 import os
 import sys
@@ -76,11 +77,14 @@ def linearity(sweeps, out):
 
 
 def pulse(run, out):
-    path = os.path.join(run, "spec", "channel", "tt", "waves.txt")
+    pulse_of(os.path.join(run, "spec", "channel", "tt", "waves.txt"), out)
+
+
+def pulse_of(path, out):
     waves = measure.read_waves(path)
     fig, axes = figure()
     axes.plot(measure.need(waves, "time") * 1e6, measure.iout_of(waves) * 1e6, linewidth=1.0)
-    dress(axes, "time (us)", "cathodic current (uA)", "Rated pulse, code 1023, high range, tt", legend=False)
+    dress(axes, "time (us)", "cathodic current (uA)", "Rated pulse, code 1023, high range", legend=False)
     finish(fig, out, path)
 
 
@@ -203,6 +207,9 @@ def rewrite(path, name, lines):
 
 
 def main(argv):
+    if len(argv) == 4 and argv[1] == "pulse":
+        pulse_of(argv[2], argv[3])
+        return
     run = argv[1] if len(argv) > 1 else "build/signoff/stim"
     sweeps = model_sweeps(run)
     transfer(sweeps, "doc/transfer.png")

@@ -38,7 +38,7 @@ done
 # Flow
 log=$run_dir/flow.log
 start=$(date +%s)
-if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$config" WORK_HOME="$run_dir" NUM_CORES=2 > "$log" 2>&1; then
+if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$config" WORK_HOME="$run_dir" NUM_CORES=4 > "$log" 2>&1; then
     tail -n 30 "$log" >&2
     fail "flow failed, see $log"
 fi

@@ -1,6 +1,6 @@
 * channel_fs.sp  rated pulse at full scale, high range, to the end of CATHODIC
 .param code=1023 high_range=1 t_phase=100 t_gap=50 t_dis=20
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 
 * Electrode load, RET held at VDD/2 through 100 Ohm
 rload OUT RET 1k

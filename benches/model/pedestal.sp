@@ -13,7 +13,7 @@
 .param chg2_on = {t_load2} chg2_off = {t_dump}
 .param cs_run_on = {t_load1} cs_run_off = {t_space} cs_run_on2 = {t_load2} cs_run_off2 = {t_dump}
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .save v(xcore.c1) v(xcore.c2)
 .tran 10n {t_read + 0.2u} 0 0.1u
 

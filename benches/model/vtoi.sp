@@ -21,7 +21,7 @@
 vstart start 0 {v_start}
 rstart start xcore.c1 1g
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .save i(vm_id) v(xcore.c1)
 .tran 0.1u {t_end} 0 0.1u
 
