@@ -1,6 +1,6 @@
 * startup: output current and bias start-up while the supplies ramp with reset held, both orders
 .param t_ramp=50u t_first=10u t_second=160u
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .include circuits/stim_analog.sp
 
 .subckt ramped_channel OUT RET t_vdd=10u t_vddl=10u

@@ -115,18 +115,18 @@ Row                  Parameter                                                  
 pulse_typical        Full-scale cathodic current, high range, code 1023 (477.4 uA +-5%)                          453.5 to 501.3  uA    469.8                          schematic, extracted core                  channel
 pulse_corners        Full-scale cathodic current, high range, code 1023, untrimmed                               350 to 650      uA    469.8     390.2      575       schematic, extracted core                  channel
 pulse_timing         Largest error of cathodic, interphase and anodic widths against their pins                  at most 1.0     us    0.06782   0.06628    0.06928   schematic, extracted core                  channel
-endpoint_linearity   Code 512 against the line through codes 16 and 1023                                         at most 2.0     LSB   0.577     0.07229    1.114     schematic, extracted core                  linearity
-droop                Droop on C2 over 250 us, extracted core                                                     at most 0.667   mV                         0.0552    schematic, extracted core                  droop
+endpoint_linearity   Code 512 against the line through codes 16 and 1023                                         at most 2.0     LSB   0.5771    0.07229    1.114     schematic, extracted core                  linearity
+droop                Droop on C2 over 250 us, extracted core                                                     at most 0.667   mV                         0.05575   schematic, extracted core                  droop
 charge_balance       Anodic-to-cathodic charge mismatch at full scale, before discharge, untrimmed               at most 2.0     %     0.4673    0.4044     0.6908    schematic, extracted core                  balance
 compliance_cathodic  Output span holding full-scale high-range sink current within 1%                            at least 2.2    V               2.651                schematic, extracted core                  compliance
 compliance_anodic    Output span holding full-scale high-range source current within 1%                          at least 2.2    V               2.608                schematic, extracted core                  compliance
 idle_power           Power between pulses, from a transient                                                      at most 40      uW    18                             schematic, extracted core, kit-cell logic  idle
 phase_margin         V-to-I loop phase margin                                                                    at least 55     deg   81.12     84.56      77.28     schematic, extracted core                  loop
-power_up             Largest output current while the supplies ramp, reset held                                  at most 0.47    uA    0.05418   0.08266    0.0287    schematic, extracted core                  startup
+power_up             Largest output current while the supplies ramp, reset held                                  at most 0.47    uA    0.05418   0.08274    0.0287    schematic, extracted core                  startup
 settling             Cathodic current within 0.5 LSB of its final value (stretch)                                at most 5       us    0.006814  1.982      0.006616  schematic, extracted core                  settle
-inl                  INL over codes 16 to 1023, high range, endpoint line                                        at most 1.0     LSB   0.1236    0.0533     0.6388    model                                      model
+inl                  INL over codes 16 to 1023, high range, endpoint line                                        at most 1.0     LSB   0.1235    0.0532     0.6388    model                                      model
 dnl                  DNL over codes 16 to 1023, high range                                                       at most 0.5     LSB   0.0059    0.002      0.0149    model                                      model
-inl_stretch          INL over codes 16 to 1023, high range (stretch)                                             at most 0.5     LSB   0.1236    0.0533     0.6388    model                                      model
+inl_stretch          INL over codes 16 to 1023, high range (stretch)                                             at most 0.5     LSB   0.1235    0.0532     0.6388    model                                      model
 model_agreement      Model against transistors, full-scale cathodic current                                      at most 1.0     %     0.0001    0.0013     0.0049    model                                      model
 logic_bench          Self-checking RTL bench around the model                                                    at most 0             0                              RTL                                        sequencer
 logic_reset          Outputs unknown after reset, Icarus                                                         at most 0             0                              RTL                                        sequencer
@@ -136,12 +136,12 @@ hold_slack_slow      Routed sequencer, slow corner, 5% derate                   
 hold_slack_fast      Routed sequencer, fast corner, 5% derate                                                    at least 0      ns    0.1203                         routed layout                              sequencer_flow
 route_violations     Routed sequencer, detailed-route violations                                                 at most 0             0                              routed layout                              sequencer_flow
 edge_peak            Largest OUT current near a phase edge, over the phase current                               at most 1.5           1.28      1.283      1.233     schematic, extracted core                  channel
-edge_charge          Net edge charge of each phase, over the phase charge                                        at most 0.05    %     0.001349  0.0007478  0.002224  schematic, extracted core                  channel
-balance_low_code     Anodic-to-cathodic charge mismatch at code 16, before discharge                             at most 2.0     %     0.8028    0.8935     1.413     schematic, extracted core                  balance
+edge_charge          Net edge charge of each phase, over the phase charge                                        at most 0.05    %     0.001349  0.0007476  0.002224  schematic, extracted core                  channel
+balance_low_code     Anodic-to-cathodic charge mismatch at code 16, before discharge                             at most 2.0     %     0.8023    0.8934     1.413     schematic, extracted core                  balance
 droop_low_code       Droop on C2 over 250 us at code 16, extracted core                                          at most 0.667   mV                         0.01145   schematic, extracted core                  droop
 enable_overshoot     Output current overshoot after the V-to-I is enabled, high range                            at most 20      %               0.0106               schematic, extracted core                  enable_step
 enable_settling      Output current within 0.5 LSB after the V-to-I is enabled, within the 15 us SETTLE state    at most 15      us              10.72                schematic, extracted core                  enable_step
-startup_vcasp        Range mirror cascode bias within 1 % of its final value, from the start of the VDD ramp     at most 100     us    54.22     71.22      50.37     schematic, extracted core                  startup
+startup_vcasp        Range mirror cascode bias within 1 % of its final value, from the start of the VDD ramp     at most 100     us    54.22     71.21      50.37     schematic, extracted core                  startup
 startup_casc         Charging source cascode bias within 1 % of its final value, from the start of the VDD ramp  at most 100     us    50.14     49.98      49.97     schematic, extracted core                  startup
 startup_force        Monitor output forcing the safe state within 1 % of VDD, from the start of the VDD ramp     at most 100     us    49.5      49.5       49.5      schematic, extracted core                  startup
 ===================  ==========================================================================================  ==============  ====  ========  =========  ========  =========================================  ==============

@@ -365,9 +365,13 @@ it, because the runs of the model, the flow and the code-16 balance rows start
 last, in the order of the rows. The rated pulse at ss took 97.9 s of CPU with
 the KLU solver against 128.2 s with the default one, run side by side on the
 same machine, with the same figures to four digits (cathodic 390.15 uA, edge
-charge 0.00075 %). Every transient bench of the channel now uses KLU. The loop
-bench keeps the default solver, because KLU is known to break small-signal
-noise analysis on this build and the loop bench's AC runs take seconds.
+charge 0.00075 %). Every transient bench of the channel now uses KLU, and the
+clean-clone CI of bd9d054 took 1744 s, 1479 s of it for the channel's rows. The
+loop bench keeps the default solver, because KLU is known to break small-signal
+noise analysis on this build and the loop bench's AC runs take seconds. The
+start-up bench keeps it too: with KLU its ss run reached the operating point,
+all supplies at 0 V, only by the transient fallback, although its figures moved
+by under 0.1 %.
 
 30. Reset in the middle of CATHODIC
 ===================================

@@ -33,17 +33,15 @@ The blocks and their signal flow are shown below.
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row of the
 specification at tt, ss and ff with the view it comes from, and the curves of
 the channel. Its figures come from `signoff run signoff/stim.toml` of commit
-406d85f on a clean clone, which ended SIGNOFF PASS with 104 runs, none of them
+bd9d054 on a clean clone, which ended SIGNOFF PASS with 104 runs, none of them
 stopped. The transistor rows are from the schematic with ctdac_core simulated
 from its C-only extraction, the idle bench runs the synthesised sequencer as
 kit-cell transistors, the linearity rows come from the real-number model, and
 the slack rows from the routed sequencer. The drawn core's own configuration,
 `signoff run signoff/ctdac_core.toml`, ended SIGNOFF PASS in the same run.
-The whole `bash .ci/run` took 2040 s on 8 cores, 240 s over the 30 minutes that
-CI aims at: the channel's rows took 1711 s, the three planted faults 230 s (the
-V-to-I fault reruns the model bench at every corner), and the drawn core's
-configuration, which ran after the channel's, about 50 s. That configuration now
-runs beside the channel's, and the build runs four jobs at a time.
+The whole `bash .ci/run` took 1744 s on 8 cores: 1479 s for the channel's rows
+and 233 s for its three planted faults, with the drawn core's configuration
+running beside them.
 
 ## 3. Tools
 
@@ -149,7 +147,8 @@ sections 15 and 21).
 
 Every transient bench uses the KLU solver, which took 97.9 s of CPU for the
 rated pulse at ss against 128.2 s for the default solver, with the same figures
-(design notes, section 29). The loop bench keeps the default solver.
+(design notes, section 29). The loop and start-up benches keep the default
+solver.
 
 With the default solver the rated pulse (channel bench, tt, 433 us simulated)
 took 160 s of CPU on a loaded machine, 0.37 s a simulated microsecond with 5834
@@ -165,8 +164,9 @@ transfer through the select switch, and the range, sink and anodic ratios
 against current), writes the parameter file of rtl/stim_model.sv, runs the
 model with the sequencer RTL over every code from 16 to 1023 at the rated pulse,
 and compares the model's full-scale cathodic current with a whole-channel run
-to the end of CATHODIC. It runs three ngspice processes at a time and takes
-about 375 to 398 s of CPU and 223 to 233 s of wall time a corner.
+to the end of CATHODIC. It runs three ngspice processes at a time and took
+300 to 328 s of CPU and 192 to 199 s of wall time a corner in the CI of
+bd9d054.
 
 The sequencer bench (`sequencer`, scripts/sequencer_bench.sh) runs the
 self-checking testbench tests/cases/sequencer_tb.sv around the model in Icarus
@@ -176,7 +176,7 @@ flow bench (`sequencer_flow`, scripts/sequencer_flow.sh) places and routes the
 sequencer with the stock OpenROAD flow for ihp-sg13g2 (flow/sequencer: 15 MHz
 clock, CORNERS = slow fast, a 5 % derate) on four threads, and prints the worst
 setup and hold slack at each corner and the count of detailed-route
-violations. It took 352 s on two threads in the CI of 406d85f.
+violations. It took 372 s in the CI of bd9d054.
 
 ## 8. Layout
 
