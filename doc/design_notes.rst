@@ -383,3 +383,17 @@ the discharge switch closes. The capacitor then holds 234.6, 194.7 and 287.6 mV
 at tt, ss and ff and 50 us later 4.9, 5.6 and 5.2 mV, so the discharge path adds
 about 200 to 400 Ohm to the 1 kOhm. The bench takes about three minutes a
 corner and runs outside CI (`make reset-discharge`).
+
+31. Slips in the first model bench
+==================================
+
+The first pedestal bench held the source out of its dump from the start of
+LOAD1 to the end of LOAD2, so during SPACE the source node rose with nowhere to
+go and LOAD2 began by dumping it into C2. C2's pedestal read +1.26 mV at code 16
+against +0.05 mV for C1 (tt, working tree). The bench now drops cs_run for the
+SPACE clock, as the sequencer does, and both pedestals read about +0.05 mV at
+code 16 and +0.43 mV at code 1023.
+
+The first full run at tt stopped in the model sweep, because the ratio tables
+have 86 rows and the model took at most 64. The limit is now 128, and a longer
+table still stops the model with a message naming the file and the table.

@@ -145,9 +145,10 @@ logic bridge gives every control one 60 ns clock-to-output latency and a skew of
 20 ps from the next, which removed the stops at control edges (design notes,
 sections 15 and 21).
 
-Every transient bench uses the KLU solver, which took 97.9 s of CPU for the
-rated pulse at ss against 128.2 s for the default solver, with the same figures
-(design notes, section 29). The loop and start-up benches keep the default
+Every transient bench uses the KLU solver. The rated pulse at ss (channel
+bench, schematic with the extracted core, working tree of bd9d054, both runs
+side by side) took 97.9 s of CPU with it against 128.2 s with the default
+solver, with the same figures (design notes, section 29). The loop and start-up benches keep the default
 solver.
 
 With the default solver the rated pulse (channel bench, tt, 433 us simulated)
