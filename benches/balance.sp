@@ -3,6 +3,7 @@
 .options method=gear reltol=1e-3 klu
 .include circuits/stim_analog.sp
 .include circuits/stim_channel.sp
+.include benches/cycle_timing.inc
 .include benches/setting_pins.inc
 .include benches/channel_rig.inc
 
@@ -19,15 +20,17 @@ xrig OUT RET BUSY 0 channel_rig
 vpcode  pcode  0 {code}
 vpphase pphase 0 {t_phase}
 vpgap   pgap   0 {t_gap}
+vphr    phr    0 {high_range}
 
 * Steps of up to 100 ns carry the ss turn-on in SETTLE (design notes, section 15).
-.tran 0.1u {3u + 1u + (2*code + 1)/15e6 + 15u + 2*t_phase*1u + t_gap*1u + 3u} 0 0.1u
+.tran 0.1u {3u + anodic_end_s(code, t_phase, t_gap) + 3u} 0 0.1u
 
 .control
-save v(out) v(ret) v(busy) v(pcode) v(pphase) v(pgap)
+save v(out) v(ret) v(busy) v(xrig.xdut.sk_out) v(xrig.xdut.rm_out) v(pcode) v(pphase) v(pgap) v(phr)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(out) v(ret) v(busy) v(pcode) v(pphase) v(pgap)
+wrdata waves.txt v(out) v(ret) v(busy) v(xrig.xdut.sk_out) v(xrig.xdut.rm_out)
++ v(pcode) v(pphase) v(pgap) v(phr)
 .endc
 .end

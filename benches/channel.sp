@@ -3,6 +3,7 @@
 .options method=gear reltol=1e-3 klu
 .include circuits/stim_analog.sp
 .include circuits/stim_channel.sp
+.include benches/cycle_timing.inc
 .include benches/setting_pins.inc
 .include benches/channel_rig.inc
 
@@ -21,13 +22,15 @@ vpphase pphase 0 {t_phase}
 vpgap   pgap   0 {t_gap}
 
 * Steps of up to 100 ns carry the ss turn-on in SETTLE (design notes, section 15).
-.tran 0.1u {22u + 2*code/15e6 + 2*t_phase*1u + t_gap*1u + 25u} 0 0.1u
+.tran 0.1u {3u + cycle_s(code, t_phase, t_gap, t_dis) + 3u} 0 0.1u
 
 .control
-save v(out) v(ret) v(busy) v(pcode) v(pphase) v(pgap) i(v.xrig.vdd)
+save v(out) v(ret) v(busy) v(xrig.xdut.en) v(xrig.xdut.sk_out) v(xrig.xdut.rm_out)
++ v(pcode) v(pphase) v(pgap) i(v.xrig.vdd)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(out) v(ret) v(busy) v(pcode) v(pphase) v(pgap) i(v.xrig.vdd)
+wrdata waves.txt v(out) v(ret) v(busy) v(xrig.xdut.en) v(xrig.xdut.sk_out) v(xrig.xdut.rm_out)
++ v(pcode) v(pphase) v(pgap) i(v.xrig.vdd)
 .endc
 .end

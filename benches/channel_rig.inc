@@ -2,8 +2,10 @@
 * channel_rig.inc  channel with its clock, pins and settings
 * ----------------------------------------------------------------------------
 .subckt channel_rig OUT RET BUSY VSS
-+ code=1023 code2=1023 code3=1023 high_range=1 t_phase=100 t_gap=50 t_dis=20
-+ t_reset=1u t_trig=3u t_trig2=1 t_trig3=2 t_reset_again=3
++ code=1023 code2=1023 code3=1023 code4=1023 code5=1023 code6=1023 code7=1023
++ high_range=1 t_phase=100 t_gap=50 t_dis=20
++ t_reset=1u t_trig=3u t_trig2=1 t_trig3=2 t_trig4=3 t_trig5=4 t_trig6=5 t_trig7=6
++ t_reset_again=3
 
 * Supplies and reference
 vdd   vdd_s  VSS {vdd}
@@ -37,12 +39,17 @@ aclk ctl clk clock15
 .model clock15 d_osc(cntl_array=[0 1] freq_array=[15e6 15e6] duty_cycle=0.5
 + init_phase=0 rise_delay=1e-10 fall_delay=1e-10)
 
-* Reset release, an optional second reset, and up to three triggers through 1 kOhm
+* Reset release, an optional second reset, and up to seven triggers through 1 kOhm
 * CODE moves to its next value 2 us before each later trigger.
 vrst  rst_s  VSS pwl(0 0 {t_reset} 0 {t_reset+5n} {vdd_logic} {t_reset_again} {vdd_logic} {t_reset_again+5n} 0)
-vtrig trig_s VSS pwl(0 0 {t_trig} 0 {t_trig+5n} {vdd_logic} {t_trig+1u} {vdd_logic} {t_trig+1u+5n} 0
+vtrig trig_s VSS pwl(0 0
++ {t_trig}  0 {t_trig+5n}  {vdd_logic} {t_trig+1u}  {vdd_logic} {t_trig+1u+5n}  0
 + {t_trig2} 0 {t_trig2+5n} {vdd_logic} {t_trig2+1u} {vdd_logic} {t_trig2+1u+5n} 0
-+ {t_trig3} 0 {t_trig3+5n} {vdd_logic})
++ {t_trig3} 0 {t_trig3+5n} {vdd_logic} {t_trig3+1u} {vdd_logic} {t_trig3+1u+5n} 0
++ {t_trig4} 0 {t_trig4+5n} {vdd_logic} {t_trig4+1u} {vdd_logic} {t_trig4+1u+5n} 0
++ {t_trig5} 0 {t_trig5+5n} {vdd_logic} {t_trig5+1u} {vdd_logic} {t_trig5+1u+5n} 0
++ {t_trig6} 0 {t_trig6+5n} {vdd_logic} {t_trig6+1u} {vdd_logic} {t_trig6+1u+5n} 0
++ {t_trig7} 0 {t_trig7+5n} {vdd_logic} {t_trig7+1u} {vdd_logic} {t_trig7+1u+5n} 0)
 rrst  rst_s  RST_N 1k
 rtrig trig_s TRIG  1k
 
@@ -52,7 +59,9 @@ xpins VSS RANGE
 + T_PHASE7 T_PHASE6 T_PHASE5 T_PHASE4 T_PHASE3 T_PHASE2 T_PHASE1 T_PHASE0
 + T_GAP7 T_GAP6 T_GAP5 T_GAP4 T_GAP3 T_GAP2 T_GAP1 T_GAP0
 + T_DIS7 T_DIS6 T_DIS5 T_DIS4 T_DIS3 T_DIS2 T_DIS1 T_DIS0 setting_pins
-+ code={code} code2={code2} code3={code3} t_code2={t_trig2-2u} t_code3={t_trig3-2u}
++ code={code} code2={code2} code3={code3} code4={code4} code5={code5} code6={code6} code7={code7}
++ t_code2={t_trig2-2u} t_code3={t_trig3-2u} t_code4={t_trig4-2u}
++ t_code5={t_trig5-2u} t_code6={t_trig6-2u} t_code7={t_trig7-2u}
 + high_range={high_range} t_phase={t_phase} t_gap={t_gap} t_dis={t_dis}
 
 * Channel

@@ -4,6 +4,7 @@
 .options method=gear reltol=1e-3 klu
 .include circuits/stim_analog.sp
 .include circuits/stim_channel.sp
+.include benches/cycle_timing.inc
 .include benches/setting_pins.inc
 .include benches/channel_rig.inc
 
@@ -13,25 +14,26 @@ rret  RET mid 100
 vmid  mid 0 {vdd/2}
 
 * Two cycles, the second triggered when the first has ended
-.param t_cycle_a={22u + 2*code_a/15e6 + 2*t_phase*1u + t_gap*1u + t_dis*1u}
-.param t_trig_b={3u + t_cycle_a}
+.param t_trig_b={3u + cycle_s(code_a, t_phase, t_gap, t_dis)}
 xrig OUT RET BUSY 0 channel_rig
 + code={code_a} code2={code_b} code3={code_b} t_trig2={t_trig_b} t_trig3=1
 + high_range={high_range} t_phase={t_phase} t_gap={t_gap} t_dis={t_dis}
 
 * Settings as nodes for the measurements below
-vpa  pa  0 {code_a}
-vpb  pb  0 {code_b}
+vpcode1 pcode1 0 {code_a}
+vpcode2 pcode2 0 {code_b}
 vpphase pphase 0 {t_phase}
-vphr phr 0 {high_range}
+vphr    phr    0 {high_range}
 
-.tran 0.1u {t_trig_b + 22u + 2*code_b/15e6 + t_phase*1u + 2u} 0 0.1u
+* The run ends 3 us after the second CATHODIC.
+.tran 0.1u {t_trig_b + cathodic_s(code_b) + t_phase*1u + 3u} 0 0.1u
 
 .control
-save v(out) v(ret) v(busy) v(pa) v(pb) v(pphase) v(phr)
+save v(out) v(ret) v(busy) v(xrig.xdut.sk_out) v(xrig.xdut.rm_out) v(pcode1) v(pcode2) v(pphase) v(phr)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(out) v(ret) v(busy) v(pa) v(pb) v(pphase) v(phr)
+wrdata waves.txt v(out) v(ret) v(busy) v(xrig.xdut.sk_out) v(xrig.xdut.rm_out)
++ v(pcode1) v(pcode2) v(pphase) v(phr)
 .endc
 .end

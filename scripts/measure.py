@@ -7,6 +7,8 @@
 Each deck writes its waveforms with wrdata (wr_singlescale and wr_vecnames set)
 into the run folder, and this script prints its figures as 'name = value'.
 Currents are taken as positive when the channel sinks from OUT (cathodic).
+Every phase window comes from the sequencer's steering lines as the rig
+buffers them, so the figures follow a change of SETTLE or of the phase states.
 """
 import math
 import os
@@ -14,11 +16,15 @@ import sys
 
 import numpy as np
 
-CLOCK_HZ = 15e6
-RESET_S = 1e-6
-SETTLE_S = 15e-6
 FULL_SCALE_I1_A = 6.82e-6
 EDGE_WINDOW_S = 2e-6
+LOGIC_LEVEL_V = 0.5
+SINK_LINE = "v(xrig.xdut.sk_out)"
+MIRROR_LINE = "v(xrig.xdut.rm_out)"
+ENABLE_LINE = "v(xrig.xdut.en)"
+LINEARITY_CODES = (1, 2, 4, 8, 16, 512, 1023)
+LOW_CODES = (1, 2, 4, 8)
+NET_CHARGE_CODES = (1, 4, 8)
 
 
 # ---------------------------------------------------------------------------
@@ -80,99 +86,172 @@ def nearest_crossing(t, y, level, rising, near):
     return float(times[np.argmin(np.abs(times - near))])
 
 
-def first_rise(t, y, level, after=None):
-    times = crossings(t, y, level, True)
-    if after is not None:
-        times = times[times >= after]
-    if times.size == 0:
-        raise ValueError(f"no rise through {level}")
-    return float(times[0])
-
-
 def setting(waves, name):
     values = need(waves, name)
     return float(values[0])
-
-
-def cathodic_start(busy_rise, code):
-    """Nominal start of CATHODIC from the rise of BUSY."""
-    return busy_rise + RESET_S + (2 * code + 1) / CLOCK_HZ + SETTLE_S
 
 
 def iout_of(waves):
     return (need(waves, "v(ret)") - need(waves, "v(out)")) / 1000.0
 
 
-def single_pulse(waves):
-    """Time, current, phase and gap widths and the nominal cathodic start of one cycle."""
+def ideal_lsb(high_range):
+    """Output current of one code step, from the nominal full-scale I1 and the range ratio."""
+    return FULL_SCALE_I1_A * (7 + 63 * high_range) / 1023
+
+
+def expect_current(average_a, ideal_a, label):
+    """Fail where a phase carries less than a quarter of its ideal current, or the wrong sign."""
+    if not math.copysign(1.0, ideal_a) * average_a >= abs(ideal_a) / 4:
+        raise ValueError(f"{label}: no current where one is expected, {1e6 * average_a:.4g} uA "
+                         f"against an ideal {1e6 * ideal_a:.4g} uA")
+
+
+# ---------------------------------------------------------------------------
+# Phase windows from the steering lines
+# ---------------------------------------------------------------------------
+def pulses(t, waves, name):
+    """(rise, fall) times of each high pulse of a logic line, at half its high level."""
+    line = need(waves, name)
+    high = float(np.max(line))
+    if high < LOGIC_LEVEL_V:
+        return []
+    if line[0] > high / 2:
+        raise ValueError(f"{name} is high at the start of the run")
+    rises = crossings(t, line, high / 2, True)
+    falls = crossings(t, line, high / 2, False)
+    if rises.size > falls.size:
+        raise ValueError(f"{name} rises at {rises[-1]:.4e} s and is still high at the end of the run")
+    return list(zip(rises, falls))
+
+
+def cycles(waves, codes, anodic=True):
+    """Cathodic and anodic windows of each cycle, from the steering lines.
+
+    A cycle runs from one rise of BUSY to the next. Its cathodic window is the
+    high pulse of the sink line, its anodic window that of the mirror line, and
+    each must be there exactly once, the mirror after the sink. With anodic
+    false the mirror line is not read, for runs that stop after CATHODIC.
+    """
+    t = need(waves, "time")
+    starts = crossings(t, need(waves, "v(busy)"), LOGIC_LEVEL_V, True)
+    if starts.size != len(codes):
+        raise ValueError(f"expected {len(codes)} cycles, BUSY rises {starts.size} times")
+    lines = [("cathodic", SINK_LINE)] + ([("anodic", MIRROR_LINE)] if anodic else [])
+    found = {phase: pulses(t, waves, name) for phase, name in lines}
+    ends = list(starts[1:]) + [math.inf]
+    windows = []
+    for number, (code, begin, end) in enumerate(zip(codes, starts, ends), 1):
+        label = f"cycle {number} (code {code:g})"
+        window = {}
+        for phase, name in lines:
+            inside = [pulse for pulse in found[phase] if begin < pulse[0] < end]
+            if len(inside) != 1:
+                raise ValueError(f"{label}: {name} rises {len(inside)} times, once expected")
+            window[phase] = inside[0]
+        if anodic and window["anodic"][0] < window["cathodic"][1]:
+            raise ValueError(f"{label}: {MIRROR_LINE} rises before {SINK_LINE} falls")
+        windows.append(window)
+    for phase, name in lines:
+        early = [pulse for pulse in found[phase] if pulse[0] <= starts[0]]
+        if early:
+            raise ValueError(f"{name} rises at {early[0][0]:.4e} s, before the first cycle")
+    return windows
+
+
+def cycle_codes(waves):
+    """CODE of each cycle of a run, from the nodes v(pcode1), v(pcode2) and on."""
+    codes = []
+    while f"v(pcode{len(codes) + 1})" in waves:
+        codes.append(setting(waves, f"v(pcode{len(codes) + 1})"))
+    if not codes:
+        raise ValueError("missing vector v(pcode1)")
+    return codes
+
+
+def single_pulse(waves, anodic=True):
+    """Time, current, phase and gap pins and the phase windows of a one-cycle run."""
     t, i = need(waves, "time"), iout_of(waves)
     code = setting(waves, "v(pcode)")
     phase = setting(waves, "v(pphase)") * 1e-6
     gap = setting(waves, "v(pgap)") * 1e-6
-    start = cathodic_start(first_rise(t, need(waves, "v(busy)"), 0.5), code)
-    return t, i, phase, gap, start
+    window = cycles(waves, [code], anodic)[0]
+    return t, i, phase, gap, window["cathodic"], window.get("anodic")
+
+
+def plateau(t, i, on, off, trim, label):
+    """Average current of a phase window less trim at each end."""
+    if off - on <= 2 * trim:
+        raise ValueError(f"{label} window of {1e6 * (off - on):.3g} us is too short to average")
+    return average(t, i, on + trim, off - trim)
 
 
 # ---------------------------------------------------------------------------
 # Bench figures
 # ---------------------------------------------------------------------------
-def edge_figures(t, i, edges, plateaus, width):
+def edge_figures(t, i, edges, plateaus):
     """Peak current near each phase edge and the charge the edges add to each phase.
 
-    edges holds the nominal (on, off) times of each phase and plateaus its mean
-    current.  The edge charge of a phase is its charge from EDGE_WINDOW_S before
-    its first edge to EDGE_WINDOW_S after its last, less the plateau current times
-    width, and is signed in the sense of the phase (positive: more charge).
+    edges holds the (on, off) times of each phase's steering line and plateaus
+    its mean current. The edge charge of a phase is its charge from
+    EDGE_WINDOW_S before its first edge to EDGE_WINDOW_S after its last, less
+    the plateau current over the time the path drives OUT, and is signed in the
+    sense of the phase (positive: more charge).
     """
     if t[0] > edges[0][0] - EDGE_WINDOW_S or t[-1] < edges[-1][1] + EDGE_WINDOW_S:
         raise ValueError("run does not cover every phase edge")
     peak, ratio, charge, share = 0.0, 0.0, [], []
-    for (on, off), plateau in zip(edges, plateaus):
+    for (on, off), level in zip(edges, plateaus):
         for edge in (on, off):
             window = (t >= edge - EDGE_WINDOW_S) & (t <= edge + EDGE_WINDOW_S)
             if np.count_nonzero(window) < 3:
                 raise ValueError(f"too few points near the edge at {edge:.3e} s")
             largest = float(np.max(np.abs(i[window])))
             peak = max(peak, largest)
-            ratio = max(ratio, largest / abs(plateau))
-        extra = integral(t, i, on - EDGE_WINDOW_S, off + EDGE_WINDOW_S) - plateau * width
-        charge.append(math.copysign(1.0, plateau) * extra)
-        share.append(100 * abs(extra) / abs(plateau * width))
+            ratio = max(ratio, largest / abs(level))
+        width = off - on
+        extra = phase_charge(t, i, on, off) - level * width
+        charge.append(math.copysign(1.0, level) * extra)
+        share.append(100 * abs(extra) / abs(level * width))
     return peak, ratio, charge, share
 
 
+def phase_charge(t, i, on, off):
+    """Charge of one phase with its edges, signed as the current."""
+    if t[0] > on - EDGE_WINDOW_S or t[-1] < off + EDGE_WINDOW_S:
+        raise ValueError(f"run does not cover the phase from {on:.4e} s to {off:.4e} s with its edges")
+    return integral(t, i, on - EDGE_WINDOW_S, off + EDGE_WINDOW_S)
+
+
 def channel_cathodic(waves):
-    """Cathodic current of one cycle, over the phase less 5 us at each end."""
-    t, i, phase, gap, start = single_pulse(waves)
-    if t[-1] < start + phase - 5e-6:
-        raise ValueError("run ends before the cathodic window")
-    i_cat = average(t, i, start + 5e-6, start + phase - 5e-6)
+    """Cathodic current of one cycle, over the sink's window less 5 us at each end.
+
+    The run may end after CATHODIC.
+    """
+    t, i, _, _, (on, off), _ = single_pulse(waves, anodic=False)
+    i_cat = plateau(t, i, on, off, 5e-6, "cathodic")
     if i_cat <= 0:
         raise ValueError(f"cathodic current has the wrong sign: {i_cat:.3e} A")
     return i_cat
 
 
 def channel(waves):
-    t, i, phase, gap, start = single_pulse(waves)
-    anodic = start + phase + gap
+    t, i, phase, gap, (cat_on, cat_off), (ano_on, ano_off) = single_pulse(waves)
 
     i_cat = channel_cathodic(waves)
-    i_ano = average(t, i, anodic + 5e-6, anodic + phase - 5e-6)
+    i_ano = plateau(t, i, ano_on, ano_off, 5e-6, "anodic")
     if i_cat <= 0 or i_ano >= 0:
         raise ValueError(f"phases have the wrong sign: {i_cat:.3e} A then {i_ano:.3e} A")
 
-    cat_on = nearest_crossing(t, i, i_cat / 2, True, start)
-    cat_off = nearest_crossing(t, i, i_cat / 2, False, start + phase)
-    ano_on = nearest_crossing(t, i, i_ano / 2, False, anodic)
-    ano_off = nearest_crossing(t, i, i_ano / 2, True, anodic + phase)
-    errors = [abs(cat_off - cat_on - phase), abs(ano_on - cat_off - gap), abs(ano_off - ano_on - phase)]
+    # Widths at half current against the pins
+    cat_rise = nearest_crossing(t, i, i_cat / 2, True, cat_on)
+    cat_fall = nearest_crossing(t, i, i_cat / 2, False, cat_off)
+    ano_rise = nearest_crossing(t, i, i_ano / 2, False, ano_on)
+    ano_fall = nearest_crossing(t, i, i_ano / 2, True, ano_off)
+    errors = [abs(cat_fall - cat_rise - phase), abs(ano_rise - cat_fall - gap), abs(ano_fall - ano_rise - phase)]
 
     # Edges
-    # Each path reaches OUT from the second clock of its phase, so a phase
-    # drives OUT for one clock less than its state.
-    peak, ratio, charge, share = edge_figures(
-        t, i, [(start, start + phase), (anodic, anodic + phase)], [i_cat, i_ano],
-        phase - 1 / CLOCK_HZ)
+    peak, ratio, charge, share = edge_figures(t, i, [(cat_on, cat_off), (ano_on, ano_off)], [i_cat, i_ano])
     figures = {
         "cathodic_ua": 1e6 * i_cat,
         "anodic_ua": -1e6 * i_ano,
@@ -187,58 +266,117 @@ def channel(waves):
 
 
 def supply(waves):
-    """Mean VDD current drawn in SETTLE and in each phase, less 1 to 5 us at the edges."""
-    t, _, phase, gap, start = single_pulse(waves)
+    """Mean VDD current drawn in SETTLE and in each phase, less 1 to 5 us at the edges.
+
+    SETTLE starts where the V-to-I is enabled, and ends where the sink joins OUT.
+    """
+    t, _, _, _, (cat_on, cat_off), (ano_on, ano_off) = single_pulse(waves)
     drawn = -need(waves, "i(v.xrig.vdd)")
-    anodic = start + phase + gap
+    enables = [rise for rise, _ in pulses(t, waves, ENABLE_LINE) if rise < cat_on]
+    if not enables:
+        raise ValueError(f"{ENABLE_LINE} does not rise before the cathodic phase")
     windows = {
-        "settle": (start - SETTLE_S + 2e-6, start - 1e-6),
-        "cathodic": (start + 5e-6, start + phase - 5e-6),
-        "gap": (start + phase + 5e-6, anodic - 1e-6),
-        "anodic": (anodic + 5e-6, anodic + phase - 5e-6),
+        "settle": (enables[-1] + 2e-6, cat_on - 1e-6),
+        "cathodic": (cat_on + 5e-6, cat_off - 5e-6),
+        "gap": (cat_off + 5e-6, ano_on - 1e-6),
+        "anodic": (ano_on + 5e-6, ano_off - 5e-6),
     }
     return {f"supply_{name}_ua": 1e6 * average(t, drawn, *window) for name, window in windows.items()}
 
 
 def balance(waves):
-    t, i, phase, gap, start = single_pulse(waves)
-    split = start + phase + gap / 2
-    stop = min(t[-1], start + 2 * phase + gap + 2e-6)
-    if stop < start + 2 * phase + gap:
-        raise ValueError("run ends before the anodic phase does")
-    q_cat = integral(t, i, start - 2e-6, split)
-    q_ano = -integral(t, i, split, stop)
+    """Charge of each phase before discharge, and the edge figures of both phases.
+
+    The phases are split in the middle of the gap. Each charge runs from
+    EDGE_WINDOW_S before its first edge (cathodic) or to EDGE_WINDOW_S after its
+    last (anodic).
+    """
+    t, i, _, _, (cat_on, cat_off), (ano_on, ano_off) = single_pulse(waves)
+    code = setting(waves, "v(pcode)")
+    lsb = ideal_lsb(setting(waves, "v(phr)"))
+    i_cat = plateau(t, i, cat_on, cat_off, 5e-6, "cathodic")
+    i_ano = plateau(t, i, ano_on, ano_off, 5e-6, "anodic")
+    expect_current(i_cat, code * lsb, f"code {code:g} cathodic")
+    expect_current(i_ano, -code * lsb, f"code {code:g} anodic")
+
+    split = (cat_off + ano_on) / 2
+    if t[0] > cat_on - EDGE_WINDOW_S or t[-1] < ano_off + EDGE_WINDOW_S:
+        raise ValueError("run does not cover both phases with their edges")
+    q_cat = integral(t, i, cat_on - EDGE_WINDOW_S, split)
+    q_ano = -integral(t, i, split, ano_off + EDGE_WINDOW_S)
     if q_cat <= 0 or q_ano <= 0:
         raise ValueError(f"phase charges have the wrong sign: {q_cat:.3e} C, {q_ano:.3e} C")
+
+    peak, _, _, share = edge_figures(t, i, [(cat_on, cat_off), (ano_on, ano_off)], [i_cat, i_ano])
     return {
         "mismatch_pct": 100 * abs(q_ano - q_cat) / q_cat,
+        "mismatch_signed_pct": 100 * (q_ano - q_cat) / q_cat,
         "cathodic_nc": 1e9 * q_cat,
         "anodic_nc": 1e9 * q_ano,
+        "edge_peak_ua": 1e6 * peak,
+        "edge_charge_cathodic_pct": share[0],
+        "edge_charge_anodic_pct": share[1],
     }
 
 
 def linearity(waves):
+    """Endpoint error at code 512, and the error and net charge of the codes below 16.
+
+    The line runs through codes 16 and 1023, each averaged over the sink's
+    window less 3 us at each end, and its slope is the LSB. A low code's current
+    is averaged over its whole window. Its net charge is anodic less cathodic,
+    each phase with its edges, against the charge of one LSB over T_PHASE.
+    """
     t, i = need(waves, "time"), iout_of(waves)
-    codes = [setting(waves, name) for name in ("v(pa)", "v(pb)", "v(pc)")]
+    codes = cycle_codes(waves)
+    if sorted(codes) != sorted(LINEARITY_CODES):
+        raise ValueError(f"run holds codes {[int(c) for c in codes]}, expected {list(LINEARITY_CODES)}")
     phase = setting(waves, "v(pphase)") * 1e-6
-    rises = crossings(t, need(waves, "v(busy)"), 0.5, True)
-    if rises.size != 3:
-        raise ValueError(f"expected three cycles, found {rises.size}")
-    currents = {}
-    for code, rise in zip(codes, rises):
-        start = cathodic_start(rise, code)
-        currents[code] = average(t, i, start + 3e-6, start + phase - 3e-6)
-    low, middle, high = sorted(currents)
-    lsb = (currents[high] - currents[low]) / (high - low)
+    lsb_ideal = ideal_lsb(setting(waves, "v(phr)"))
+    windows = dict(zip((int(c) for c in codes), cycles(waves, codes)))
+
+    # Every phase of every code carries current
+    whole, problems = {}, []
+    for code, window in windows.items():
+        whole[code] = average(t, i, *window["cathodic"])
+        for name, value, ideal in (("cathodic", whole[code], code * lsb_ideal),
+                                   ("anodic", average(t, i, *window["anodic"]), -code * lsb_ideal)):
+            try:
+                expect_current(value, ideal, f"code {code} {name}")
+            except ValueError as error:
+                problems.append(str(error))
+    if problems:
+        raise ValueError("; ".join(problems))
+
+    # Endpoint line
+    trimmed = {code: plateau(t, i, *windows[code]["cathodic"], 3e-6, f"code {code} cathodic")
+               for code in (16, 512, 1023)}
+    lsb = (trimmed[1023] - trimmed[16]) / (1023 - 16)
     if lsb <= 0:
         raise ValueError("current does not rise with code")
-    line = currents[low] + lsb * (middle - low)
-    return {
-        "endpoint_error_lsb": abs(currents[middle] - line) / lsb,
-        "low_code_ua": 1e6 * currents[low],
-        "middle_code_ua": 1e6 * currents[middle],
-        "high_code_ua": 1e6 * currents[high],
+
+    def line(code):
+        return trimmed[16] + lsb * (code - 16)
+
+    # Net charge of one cycle
+    net = {}
+    for code in NET_CHARGE_CODES:
+        cat_on, cat_off = windows[code]["cathodic"]
+        ano_on, ano_off = windows[code]["anodic"]
+        if cat_off + EDGE_WINDOW_S > ano_on - EDGE_WINDOW_S:
+            raise ValueError(f"code {code}: the gap is too short to part the phases' edges")
+        net[code] = -phase_charge(t, i, ano_on, ano_off) - phase_charge(t, i, cat_on, cat_off)
+
+    figures = {
+        "endpoint_error_lsb": abs(trimmed[512] - line(512)) / lsb,
+        "low_code_lsb": max(abs(whole[code] - line(code)) / lsb for code in LOW_CODES),
+        "low_code_net_lsb": max(abs(q) / (lsb * phase) for q in net.values()),
     }
+    for code in NET_CHARGE_CODES:
+        figures[f"net_charge_pc_code{code}"] = 1e12 * net[code]
+    for code in LINEARITY_CODES:
+        figures[f"cathodic_ua_code{code}"] = 1e6 * whole[code]
+    return figures
 
 
 def span(v, i, mid, tolerance=0.01):
@@ -293,19 +431,15 @@ def settle_time(t, i, start, stop, final, band):
 
 def settle(waves):
     t, i = need(waves, "time"), iout_of(waves)
-    codes = [setting(waves, name) for name in ("v(pa)", "v(pb)")]
-    phase = setting(waves, "v(pphase)") * 1e-6
+    codes = cycle_codes(waves)
     high_range = setting(waves, "v(phr)")
-    band = 0.5 * FULL_SCALE_I1_A * (7 + 63 * high_range) / 1023
-    rises = crossings(t, need(waves, "v(busy)"), 0.5, True)
-    if rises.size != len(codes):
-        raise ValueError(f"expected {len(codes)} cycles, found {rises.size}")
+    band = 0.5 * ideal_lsb(high_range)
     figures = []
-    for code, rise in zip(codes, rises):
-        start = cathodic_start(rise, code)
-        final = average(t, i, start + phase - 4e-6, start + phase - 1e-6)
-        on = nearest_crossing(t, i, final / 2, True, start)
-        figures.append(1e6 * settle_time(t, i, on, start + phase - 1e-6, final, band))
+    for window in cycles(waves, codes, anodic=False):
+        on, off = window["cathodic"]
+        final = average(t, i, off - 4e-6, off - 1e-6)
+        rise = nearest_crossing(t, i, final / 2, True, on)
+        figures.append(1e6 * settle_time(t, i, rise, off - 1e-6, final, band))
     return {"settle_us": figures}
 
 
@@ -390,13 +524,14 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         sys.exit(f"usage: measure.py {{{'|'.join(BENCHES)}}}  (reads waves.txt in $SIGNOFF_DIR)")
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    waves = read_waves(os.path.join(folder, "waves.txt"))
-    for line in format_figures(BENCHES[argv[1]](waves)):
+    try:
+        waves = read_waves(os.path.join(folder, "waves.txt"))
+        lines = format_figures(BENCHES[argv[1]](waves))
+    except (OSError, ValueError) as error:
+        sys.exit(f"measure.py {argv[1]}: {error} (run in {os.path.abspath(folder)})")
+    for line in lines:
         print(line)
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except (OSError, ValueError) as error:
-        sys.exit(f"measure.py: {error}")
+    main(sys.argv)

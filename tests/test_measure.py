@@ -11,36 +11,98 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import measure  # noqa: E402
 
 STEP = 20e-9
+CLOCK = 1 / 15e6
+RAMP = 5e-9
+LOGIC = 1.2
+SINK = "v(xrig.xdut.sk_out)"
+MIRROR = "v(xrig.xdut.rm_out)"
+ENABLE = "v(xrig.xdut.en)"
+LSB_HIGH = 6.82e-6 * 70 / 1023
 
 
-def bench_waves(t, i, busy_at, code, phase, gap, drawn=None):
-    """The vectors of a channel deck for an OUT current i (positive: cathodic).
+class Cycle:
+    """One stimulation cycle of the sequencer, and the OUT current it gives.
 
-    drawn is the VDD current taken from the supply, 10 uA unless given."""
+    The sink drives OUT from one clock into CATHODIC to its end, the mirror
+    likewise in ANODIC. settle_us and extra_clocks move every later edge, as a
+    code-dependent SETTLE or a longer phase state would. cat_delay holds the
+    cathodic current off for that long after the sink line rises.
+    """
+
+    def __init__(self, code=1023, busy_at=3.2e-6, phase=100, gap=50, dis=20, i_cat=477e-6, i_ano=-477e-6,
+                 cat_width=None, ano_width=None, cat_delay=0.0, settle_us=15, extra_clocks=0, spikes=()):
+        self.code, self.busy_at, self.phase, self.gap, self.dis = code, busy_at, phase, gap, dis
+        self.i_cat, self.i_ano, self.cat_delay, self.spikes = i_cat, i_ano, cat_delay, spikes
+        self.settle = busy_at + 1e-6 + (2 * code + 1) * CLOCK
+        self.cathodic = self.settle + settle_us * 1e-6
+        length = phase * 1e-6 + extra_clocks * CLOCK
+        self.anodic = self.cathodic + length + gap * 1e-6
+        self.sink = (self.cathodic + CLOCK, self.cathodic + length)
+        self.mirror = (self.anodic + CLOCK, self.anodic + length)
+        self.cat_current = (self.sink[0] + cat_delay,
+                            self.sink[0] + cat_width if cat_width is not None else self.sink[1])
+        self.ano_current = (self.mirror[0],
+                            self.mirror[0] + ano_width if ano_width is not None else self.mirror[1])
+        self.end = self.mirror[1] + dis * 1e-6
+
+    def edges(self):
+        """Sink on and off, mirror on and off."""
+        return [self.sink[0], self.sink[1], self.mirror[0], self.mirror[1]]
+
+
+def trapezoid(t, on, off, level):
+    return np.interp(t, [on - RAMP, on + RAMP, off - RAMP, off + RAMP], [0.0, level, level, 0.0])
+
+
+def spike(t, at, peak):
+    """Triangle of 40 ns base starting 10 ns after at, 20 ns x peak of charge."""
+    return np.interp(t, [at + 10e-9, at + 30e-9, at + 50e-9], [0.0, peak, 0.0])
+
+
+def channel_waves(cycles, stop, drawn=None, settings=None):
+    """The vectors a channel deck writes, for cycles of known current (positive: cathodic).
+
+    Every corner of every piecewise-linear shape is a time point, so the
+    measurements' trapezoidal integrals are exact.
+    """
+    corners = []
+    for cycle in cycles:
+        for on, off in (cycle.sink, cycle.mirror, cycle.cat_current, cycle.ano_current,
+                        (cycle.busy_at, cycle.end), (cycle.settle, cycle.mirror[1])):
+            corners += [on - RAMP, on + RAMP, off - RAMP, off + RAMP]
+        for index, peak in cycle.spikes:
+            at = cycle.edges()[index]
+            corners += [at + 10e-9, at + 30e-9, at + 50e-9]
+    t = np.union1d(np.arange(0, stop, STEP), [c for c in corners if 0 <= c < stop])
+    i = np.zeros_like(t)
+    lines = {name: np.zeros_like(t) for name in ("v(busy)", SINK, MIRROR, ENABLE)}
+    for cycle in cycles:
+        i += trapezoid(t, *cycle.cat_current, cycle.i_cat) + trapezoid(t, *cycle.ano_current, cycle.i_ano)
+        for index, peak in cycle.spikes:
+            i += spike(t, cycle.edges()[index], peak)
+        lines["v(busy)"] += trapezoid(t, cycle.busy_at, cycle.end, LOGIC)
+        lines[SINK] += trapezoid(t, *cycle.sink, LOGIC)
+        lines[MIRROR] += trapezoid(t, *cycle.mirror, LOGIC)
+        lines[ENABLE] += trapezoid(t, cycle.settle, cycle.mirror[1], LOGIC)
     ret = np.full_like(t, 1.65)
-    return {
-        "time": t,
-        "v(ret)": ret,
-        "v(out)": ret - 1000.0 * i,
-        "v(busy)": np.where(t >= busy_at, 1.2, 0.0),
-        "v(pcode)": np.full_like(t, code),
-        "v(pphase)": np.full_like(t, phase),
-        "v(pgap)": np.full_like(t, gap),
-        "i(v.xrig.vdd)": -(drawn if drawn is not None else np.full_like(t, 10e-6)),
-    }
+    waves = {"time": t, "v(ret)": ret, "v(out)": ret - 1000.0 * i,
+             "i(v.xrig.vdd)": -(drawn(t) if drawn is not None else np.full_like(t, 10e-6))}
+    waves.update(lines)
+    for name, value in (settings or {}).items():
+        waves[name] = np.full_like(t, value)
+    return waves
 
 
-def pulse_waves(code=1023, phase=100, gap=50, i_cat=477e-6, i_ano=-477e-6,
-                cat_width=None, ano_width=None, busy_at=3.2e-6):
-    """A clean biphasic pulse as the channel bench would write it."""
-    t = np.arange(0, 500e-6, STEP)
-    start = measure.cathodic_start(busy_at, code)
-    cat_end = start + (cat_width if cat_width is not None else phase * 1e-6)
-    ano_start = start + (phase + gap) * 1e-6
-    ano_end = ano_start + (ano_width if ano_width is not None else phase * 1e-6)
-    i = np.where((t >= start) & (t < cat_end), i_cat, 0.0)
-    i = np.where((t >= ano_start) & (t < ano_end), i_ano, i)
-    return bench_waves(t, i, busy_at, code, phase, gap)
+def pulse_waves(stop=500e-6, drawn=None, high_range=1, **options):
+    """One cycle as the channel and balance decks write it."""
+    cycle = Cycle(**options)
+    settings = {"v(pcode)": cycle.code, "v(pphase)": cycle.phase, "v(pgap)": cycle.gap, "v(phr)": high_range}
+    return channel_waves([cycle], stop, drawn, settings)
+
+
+def cut(waves, stop):
+    keep = waves["time"] < stop
+    return {name: values[keep] for name, values in waves.items()}
 
 
 # Channel
@@ -48,32 +110,56 @@ def test_channel_clean_pulse():
     figures = measure.channel(pulse_waves())
     assert figures["cathodic_ua"] == pytest.approx(477, rel=1e-3)
     assert figures["anodic_ua"] == pytest.approx(477, rel=1e-3)
-    assert figures["phase_error_us"] < 0.05
+    # each path drives OUT for one clock less than its state
+    assert figures["phase_error_us"] == pytest.approx(1e6 * CLOCK, abs=0.005)
 
 
 def test_channel_long_cathodic_width():
     figures = measure.channel(pulse_waves(cat_width=100.8e-6))
-    assert figures["phase_error_us"] == pytest.approx(0.8, abs=0.05)
+    assert figures["phase_error_us"] == pytest.approx(0.8, abs=0.005)
 
 
 def test_channel_short_anodic_width():
     figures = measure.channel(pulse_waves(ano_width=99.4e-6))
-    assert figures["phase_error_us"] == pytest.approx(0.6, abs=0.05)
+    assert figures["phase_error_us"] == pytest.approx(0.6, abs=0.005)
+
+
+def test_channel_follows_moved_edges():
+    # a SETTLE of 31 us and phase states two clocks longer: the windows follow the lines
+    figures = measure.channel(pulse_waves(settle_us=31, extra_clocks=2, i_cat=400e-6, i_ano=-380e-6))
+    assert figures["cathodic_ua"] == pytest.approx(400, rel=1e-4)
+    assert figures["anodic_ua"] == pytest.approx(380, rel=1e-4)
+    assert figures["phase_error_us"] == pytest.approx(1e6 * CLOCK, abs=0.005)
+    assert figures["edge_charge_pc"] == pytest.approx([0, 0], abs=0.01)
+
+
+def test_channel_late_turn_on_is_in_the_window():
+    # current 8 us late, inside the 5 us trim of a window taken from BUSY, is seen
+    figures = measure.channel(pulse_waves(cat_delay=8e-6))
+    assert figures["phase_error_us"] == pytest.approx(8 + 1e6 * CLOCK, abs=0.005)
+    assert figures["cathodic_ua"] == pytest.approx(477 * (100 - 1e6 * CLOCK - 13) / (100 - 1e6 * CLOCK - 10), rel=1e-3)
+
+
+def test_cathodic_of_a_run_that_ends_after_cathodic():
+    waves = cut(pulse_waves(i_cat=430e-6), Cycle().sink[1] + 2e-6)
+    assert measure.channel_cathodic(waves) == pytest.approx(430e-6, rel=1e-4)
+    del waves[SINK]
+    with pytest.raises(ValueError, match="missing vector"):
+        measure.channel_cathodic(waves)
 
 
 def test_supply_by_state():
-    # 960 uA in SETTLE, 490 uA in the phases and 20 uA in GAP, drawn from VDD
-    busy_at, code, phase, gap = 3.2e-6, 1023, 100, 50
-    t = np.arange(0, 500e-6, STEP)
-    start = measure.cathodic_start(busy_at, code)
-    anodic = start + (phase + gap) * 1e-6
-    drawn = np.full_like(t, 20e-6)
-    drawn[(t >= start - 15e-6) & (t < start)] = 960e-6
-    drawn[(t >= start) & (t < start + phase * 1e-6)] = 490e-6
-    drawn[(t >= anodic) & (t < anodic + phase * 1e-6)] = 480e-6
-    i = np.where((t >= start) & (t < start + phase * 1e-6), 477e-6, 0.0)
-    i = np.where((t >= anodic) & (t < anodic + phase * 1e-6), -477e-6, i)
-    figures = measure.supply(bench_waves(t, i, busy_at, code, phase, gap, drawn))
+    # 960 uA in a SETTLE of 9 us, 490 uA and 480 uA in the phases and 20 uA elsewhere, drawn from VDD
+    cycle = Cycle(settle_us=9)
+
+    def drawn(t):
+        current = np.full_like(t, 20e-6)
+        current[(t >= cycle.settle) & (t < cycle.sink[0])] = 960e-6
+        current[(t >= cycle.sink[0]) & (t < cycle.sink[1])] = 490e-6
+        current[(t >= cycle.mirror[0]) & (t < cycle.mirror[1])] = 480e-6
+        return current
+
+    figures = measure.supply(pulse_waves(drawn=drawn, settle_us=9))
     assert figures["supply_settle_ua"] == pytest.approx(960, rel=1e-3)
     assert figures["supply_cathodic_ua"] == pytest.approx(490, rel=1e-3)
     assert figures["supply_gap_ua"] == pytest.approx(20, rel=1e-3)
@@ -87,50 +173,61 @@ def test_supply_needs_its_vector():
         measure.channel(waves)
 
 
+def test_supply_needs_the_enable_line():
+    waves = pulse_waves()
+    del waves[ENABLE]
+    with pytest.raises(ValueError, match="en"):
+        measure.supply(waves)
+
+
 def test_channel_swapped_phases_fail():
     with pytest.raises(ValueError):
         measure.channel(pulse_waves(i_cat=-477e-6, i_ano=477e-6))
 
 
+@pytest.mark.parametrize("line", [SINK, MIRROR, "v(busy)"])
+def test_channel_missing_line_fails(line):
+    waves = pulse_waves()
+    del waves[line]
+    with pytest.raises(ValueError, match="missing vector"):
+        measure.channel(waves)
+
+
+@pytest.mark.parametrize("line", [SINK, MIRROR])
+def test_channel_line_that_never_rises_fails(line):
+    waves = pulse_waves()
+    waves[line] = np.zeros_like(waves["time"])
+    with pytest.raises(ValueError, match="rises 0 times"):
+        measure.channel(waves)
+
+
+def test_channel_swapped_lines_fail():
+    waves = pulse_waves()
+    waves[SINK], waves[MIRROR] = waves[MIRROR], waves[SINK]
+    with pytest.raises(ValueError):
+        measure.channel(waves)
+
+
+def test_channel_line_high_at_the_end_fails():
+    waves = cut(pulse_waves(), Cycle().mirror[1] - 1e-6)
+    with pytest.raises(ValueError, match="still high"):
+        measure.channel(waves)
+
+
 # Channel edges
-CLOCK = 1 / 15e6
-
-
-def edge_waves(spikes=(), i_cat=477e-6, i_ano=-477e-6, phase=100, gap=50, code=1023, busy_at=3.2e-6, stop=470e-6):
-    """Pulse with 10 ns ramps and triangular spikes (edge index, peak, 40 ns base)."""
-    start = measure.cathodic_start(busy_at, code)
-    anodic = start + (phase + gap) * 1e-6
-    edges = [start + CLOCK, start + phase * 1e-6, anodic + CLOCK, anodic + phase * 1e-6]
-    levels = [i_cat, 0.0, i_ano, 0.0]
-    corners = [(0.0, 0.0)]
-    for edge, level, before in zip(edges, levels, [0.0] + levels[:-1]):
-        corners += [(edge - 5e-9, before), (edge + 5e-9, level)]
-    corners.append((stop, 0.0))
-    ct, ci = np.array(corners).T
-    spike_t = []
-    for index, peak in spikes:
-        spike_t += [edges[index] + 10e-9, edges[index] + 30e-9, edges[index] + 50e-9]
-    t = np.union1d(np.arange(0, stop, STEP), np.concatenate((ct, spike_t)))
-    i = np.interp(t, ct, ci)
-    for index, peak in spikes:
-        base = edges[index] + 10e-9
-        i += np.interp(t, [base, base + 20e-9, base + 40e-9], [0.0, peak, 0.0])
-    return bench_waves(t, i, busy_at, code, phase, gap)
-
-
 def phase_charge_pc(current):
     return 1e12 * current * (100e-6 - CLOCK)
 
 
 def test_edges_clean_pulse():
-    figures = measure.channel(edge_waves())
+    figures = measure.channel(pulse_waves())
     assert figures["edge_peak_ua"] == pytest.approx(477, rel=1e-3)
     assert figures["edge_peak_ratio"] == pytest.approx(1.0, rel=1e-3)
     assert figures["edge_charge_pc"] == pytest.approx([0, 0], abs=0.01)
 
 
 def test_edges_cathodic_start_spike():
-    figures = measure.channel(edge_waves(spikes=[(0, 600e-6)]))
+    figures = measure.channel(pulse_waves(spikes=[(0, 600e-6)]))
     assert figures["edge_peak_ua"] == pytest.approx(1077, rel=1e-3)
     assert figures["edge_peak_ratio"] == pytest.approx(1077 / 477, rel=1e-3)
     assert figures["edge_charge_pc"] == pytest.approx([12.0, 0.0], abs=0.01)
@@ -138,13 +235,13 @@ def test_edges_cathodic_start_spike():
 
 
 def test_edges_spike_against_the_phase():
-    figures = measure.channel(edge_waves(spikes=[(0, -600e-6)]))
+    figures = measure.channel(pulse_waves(spikes=[(0, -600e-6)]))
     assert figures["edge_peak_ua"] == pytest.approx(477, rel=1e-3)
     assert figures["edge_charge_pc"] == pytest.approx([-12.0, 0.0], abs=0.01)
 
 
 def test_edges_spike_at_anodic_end():
-    figures = measure.channel(edge_waves(spikes=[(3, -600e-6)], i_ano=-400e-6))
+    figures = measure.channel(pulse_waves(spikes=[(3, -600e-6)], i_ano=-400e-6))
     assert figures["edge_peak_ua"] == pytest.approx(600, rel=1e-3)
     assert figures["edge_peak_ratio"] == pytest.approx(600 / 400, rel=1e-3)
     assert figures["edge_charge_pc"] == pytest.approx([0.0, 12.0], abs=0.01)
@@ -152,8 +249,8 @@ def test_edges_spike_at_anodic_end():
 
 
 def test_edges_worst_either_order():
-    first = measure.channel(edge_waves(spikes=[(0, 300e-6), (3, -900e-6)], i_ano=-400e-6))
-    second = measure.channel(edge_waves(spikes=[(0, 900e-6), (3, -300e-6)], i_ano=-400e-6))
+    first = measure.channel(pulse_waves(spikes=[(0, 300e-6), (3, -900e-6)], i_ano=-400e-6))
+    second = measure.channel(pulse_waves(spikes=[(0, 900e-6), (3, -300e-6)], i_ano=-400e-6))
     assert first["edge_peak_ua"] == pytest.approx(900, rel=1e-3)
     assert first["edge_peak_ratio"] == pytest.approx(900 / 400, rel=1e-3)
     assert second["edge_peak_ua"] == pytest.approx(1377, rel=1e-3)
@@ -161,50 +258,276 @@ def test_edges_worst_either_order():
 
 
 def test_edges_run_too_short_fails():
-    waves = edge_waves()
-    cut = waves["time"] < 405e-6
+    # the run ends 1 us after the mirror's last edge, inside its 2 us edge window
+    waves = cut(pulse_waves(), Cycle().mirror[1] + 1e-6)
     with pytest.raises(ValueError):
-        measure.channel({name: values[cut] for name, values in waves.items()})
+        measure.channel(waves)
 
 
 # Balance
+LSB_LOW = 6.82e-6 * 7 / 1023
+CODE16_LOW = 16 * LSB_LOW
+
+
+def low_code_pulse(**options):
+    """Code 16, low range, at the balance deck's rated timing; the run ends 3 us after ANODIC."""
+    options = {"code": 16, "i_cat": CODE16_LOW, "i_ano": -CODE16_LOW, **options}
+    return pulse_waves(stop=Cycle(**options).mirror[1] + 3e-6, high_range=0, **options)
+
+
 def test_balance_known_mismatch_both_orders():
     low_anodic = measure.balance(pulse_waves(i_ano=-0.99 * 477e-6))
     low_cathodic = measure.balance(pulse_waves(i_cat=0.99 * 477e-6))
-    assert low_anodic["mismatch_pct"] == pytest.approx(1.0, abs=0.02)
-    assert low_cathodic["mismatch_pct"] == pytest.approx(1.0 / 0.99, abs=0.02)
+    assert low_anodic["mismatch_pct"] == pytest.approx(1.0, abs=0.002)
+    assert low_cathodic["mismatch_pct"] == pytest.approx(1.0 / 0.99, abs=0.002)
+    assert low_anodic["mismatch_signed_pct"] == pytest.approx(-1.0, abs=0.002)
+    assert low_cathodic["mismatch_signed_pct"] == pytest.approx(1.0 / 0.99, abs=0.002)
 
 
 def test_balance_equal_phases():
-    assert measure.balance(pulse_waves())["mismatch_pct"] < 0.01
+    figures = measure.balance(low_code_pulse())
+    assert figures["mismatch_pct"] < 0.01
+    assert figures["edge_peak_ua"] == pytest.approx(1e6 * CODE16_LOW, rel=1e-3)
+    assert figures["edge_charge_cathodic_pct"] == pytest.approx(0, abs=0.01)
+    assert figures["edge_charge_anodic_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_balance_edge_figures_at_low_code():
+    # 300 uA spikes (6 pC) against 74.95 pC phases: 8.0 % on the spiked phase only
+    phase_pc = 1e12 * CODE16_LOW * (100e-6 - CLOCK)
+    cathodic = measure.balance(low_code_pulse(spikes=[(1, 300e-6)]))
+    anodic = measure.balance(low_code_pulse(spikes=[(2, -300e-6)]))
+    assert cathodic["edge_charge_cathodic_pct"] == pytest.approx(100 * 6.0 / phase_pc, rel=1e-3)
+    assert cathodic["edge_charge_anodic_pct"] == pytest.approx(0, abs=0.01)
+    assert anodic["edge_charge_cathodic_pct"] == pytest.approx(0, abs=0.01)
+    assert anodic["edge_charge_anodic_pct"] == pytest.approx(100 * 6.0 / phase_pc, rel=1e-3)
+    assert cathodic["edge_peak_ua"] == pytest.approx(300, rel=1e-3)
+    assert cathodic["mismatch_signed_pct"] == pytest.approx(-100 * 6.0 / (phase_pc + 6.0), rel=1e-3)
+    assert anodic["mismatch_signed_pct"] == pytest.approx(100 * 6.0 / phase_pc, rel=1e-3)
+
+
+def test_balance_edge_peak_worst_either_order():
+    first = measure.balance(low_code_pulse(spikes=[(0, 100e-6), (3, -250e-6)]))
+    second = measure.balance(low_code_pulse(spikes=[(0, 250e-6), (3, -100e-6)]))
+    assert first["edge_peak_ua"] == pytest.approx(250, rel=1e-3)
+    assert second["edge_peak_ua"] == pytest.approx(250 + 1e6 * CODE16_LOW, rel=1e-3)
+
+
+def test_balance_no_cathodic_current_fails():
+    with pytest.raises(ValueError, match="code 16 cathodic"):
+        measure.balance(low_code_pulse(i_cat=0.2 * CODE16_LOW))
+
+
+def test_balance_missing_mirror_line_fails():
+    waves = low_code_pulse()
+    del waves[MIRROR]
+    with pytest.raises(ValueError, match="missing vector"):
+        measure.balance(waves)
+
+
+def test_balance_run_ends_in_the_anodic_edge_fails():
+    waves = cut(low_code_pulse(), Cycle(code=16).mirror[1] + 1e-6)
+    with pytest.raises(ValueError):
+        measure.balance(waves)
 
 
 # Linearity
-def linearity_waves(codes, bow_lsb):
-    lsb = 0.467e-6
-    phase = 20
-    t = np.arange(0, 700e-6, STEP)
-    i = np.zeros_like(t)
-    busy = np.zeros_like(t)
-    rise = 3.2e-6
+LIN_PHASE = 20
+
+
+def linearity_cycles(codes=(1, 2, 4, 8, 16, 512, 1023), error_lsb=None, ano_error_lsb=None, delay=None,
+                     spikes=None, settle_us=15):
+    """Seven cycles at T_PHASE = 20, T_GAP = 5 and T_DIS = 5, each current lsb x code plus its error."""
+    error_lsb, ano_error_lsb = error_lsb or {}, ano_error_lsb or {}
+    delay, spikes = delay or {}, spikes or {}
+    cycles, busy_at = [], 3.2e-6
     for code in codes:
-        start = measure.cathodic_start(rise, code)
-        level = lsb * code + (bow_lsb * lsb if code == 512 else 0.0)
-        i = np.where((t >= start) & (t < start + phase * 1e-6), level, i)
-        busy = np.where((t >= rise) & (t < start + 2 * phase * 1e-6 + 10e-6), 1.2, busy)
-        rise = start + 2 * phase * 1e-6 + 20e-6
-    ret = np.full_like(t, 1.65)
-    waves = {"time": t, "v(ret)": ret, "v(out)": ret - 1000.0 * i, "v(busy)": busy,
-             "v(pphase)": np.full_like(t, phase)}
-    for name, code in zip(("v(pa)", "v(pb)", "v(pc)"), codes):
-        waves[name] = np.full_like(t, code)
-    return waves
+        level = LSB_HIGH * (code + error_lsb.get(code, 0.0))
+        ano_level = LSB_HIGH * (code + ano_error_lsb.get(code, error_lsb.get(code, 0.0)))
+        cycle = Cycle(code=code, busy_at=busy_at, phase=LIN_PHASE, gap=5, dis=5, i_cat=level, i_ano=-ano_level,
+                      cat_delay=delay.get(code, 0.0), settle_us=settle_us, spikes=spikes.get(code, ()))
+        cycles.append(cycle)
+        busy_at = cycle.end + 6e-6
+    return cycles
 
 
-@pytest.mark.parametrize("codes", [(16, 512, 1023), (1023, 512, 16)])
+def linearity_waves(cycles, high_range=1):
+    settings = {f"v(pcode{number})": cycle.code for number, cycle in enumerate(cycles, 1)}
+    settings.update({"v(pphase)": LIN_PHASE, "v(phr)": high_range})
+    return channel_waves(cycles, cycles[-1].end + 3e-6, settings=settings)
+
+
+def lin(**options):
+    return measure.linearity(linearity_waves(linearity_cycles(**options)))
+
+
+LSB_CHARGE_PC = 1e12 * LSB_HIGH * LIN_PHASE * 1e-6
+WINDOW = LIN_PHASE * 1e-6 - CLOCK
+
+
+@pytest.mark.parametrize("codes", [(1, 2, 4, 8, 16, 512, 1023), (1023, 512, 16, 8, 4, 2, 1)])
 def test_linearity_bow_either_order(codes):
-    assert measure.linearity(linearity_waves(codes, 1.5))["endpoint_error_lsb"] == pytest.approx(1.5, abs=0.02)
-    assert measure.linearity(linearity_waves(codes, -0.7))["endpoint_error_lsb"] == pytest.approx(0.7, abs=0.02)
+    assert lin(codes=codes, error_lsb={512: 1.5})["endpoint_error_lsb"] == pytest.approx(1.5, abs=0.01)
+    assert lin(codes=codes, error_lsb={512: -0.7})["endpoint_error_lsb"] == pytest.approx(0.7, abs=0.01)
+
+
+def test_linearity_clean():
+    figures = lin()
+    assert figures["endpoint_error_lsb"] < 0.01
+    assert figures["low_code_lsb"] < 0.01
+    assert figures["low_code_net_lsb"] < 0.001
+    # the window holds the upper half of each 10 ns current ramp
+    assert figures["cathodic_ua_code8"] == pytest.approx(8e6 * LSB_HIGH * (1 - RAMP / (2 * WINDOW)), rel=1e-5)
+
+
+def test_linearity_line_through_its_end_codes():
+    # code 16 one LSB high tilts the line, so code 1 sits furthest from it
+    figures = lin(error_lsb={16: 1.0})
+    lsb = LSB_HIGH * (1023 - 17) / (1023 - 16)
+    expected = (LSB_HIGH * 17 - lsb * 15 - LSB_HIGH * 1) / lsb
+    assert figures["low_code_lsb"] == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, last", [(0.4, -1.2), (1.2, -0.4)])
+def test_linearity_low_code_worst_either_order(first, last):
+    figures = lin(error_lsb={1: first, 8: last})
+    assert figures["low_code_lsb"] == pytest.approx(max(abs(first), abs(last)), abs=0.002)
+
+
+def test_linearity_low_code_uses_the_whole_window():
+    # code 4 off for the first 5 us of its 19.93 us window: no trim hides it
+    figures = lin(delay={4: 5e-6})
+    assert figures["low_code_lsb"] == pytest.approx(4 * 5e-6 / WINDOW, rel=2e-3)
+    assert figures["cathodic_ua_code4"] == pytest.approx(4e6 * LSB_HIGH * (WINDOW - 5e-6) / WINDOW, rel=2e-3)
+
+
+def test_linearity_net_charge_signs():
+    # code 4 anodic 0.5 LSB high, code 8 cathodic 0.25 LSB high (anodic exact)
+    figures = lin(ano_error_lsb={4: 0.5, 8: 0.0}, error_lsb={8: 0.25})
+    net4 = 0.5 * LSB_HIGH * WINDOW * 1e12
+    net8 = -0.25 * LSB_HIGH * WINDOW * 1e12
+    assert figures["net_charge_pc_code4"] == pytest.approx(net4, rel=1e-3)
+    assert figures["net_charge_pc_code8"] == pytest.approx(net8, rel=1e-3)
+    assert figures["net_charge_pc_code1"] == pytest.approx(0, abs=1e-3)
+    assert figures["low_code_net_lsb"] == pytest.approx(net4 / LSB_CHARGE_PC, rel=1e-3)
+
+
+@pytest.mark.parametrize("net1, net8", [(0.3, -0.9), (0.9, -0.3)])
+def test_linearity_net_worst_either_order(net1, net8):
+    figures = lin(ano_error_lsb={1: net1, 8: 8 + net8}, error_lsb={8: 8})
+    worst = max(abs(net1), abs(net8)) * LSB_HIGH * WINDOW * 1e12 / LSB_CHARGE_PC
+    assert figures["low_code_net_lsb"] == pytest.approx(worst, rel=1e-3)
+
+
+def test_linearity_net_charge_holds_the_edges():
+    # a 12 pC spike at the sink's first edge of code 1 is cathodic charge
+    figures = lin(spikes={1: [(0, 600e-6)]})
+    assert figures["net_charge_pc_code1"] == pytest.approx(-12.0, abs=0.01)
+    assert figures["low_code_net_lsb"] == pytest.approx(12.0 / LSB_CHARGE_PC, rel=1e-3)
+
+
+def test_linearity_follows_moved_edges():
+    figures = lin(settle_us=27, error_lsb={2: 0.6})
+    assert figures["low_code_lsb"] == pytest.approx(0.6, abs=0.002)
+
+
+def test_linearity_no_current_at_a_code_fails():
+    with pytest.raises(ValueError, match="code 2 cathodic"):
+        lin(error_lsb={2: -1.6})
+
+
+def test_linearity_wrong_sign_fails():
+    with pytest.raises(ValueError, match="code 1 cathodic"):
+        lin(error_lsb={1: -2.0}, ano_error_lsb={1: 0.0})
+
+
+def test_linearity_no_anodic_current_fails():
+    with pytest.raises(ValueError, match="code 8 anodic"):
+        lin(ano_error_lsb={8: -8.0})
+
+
+def test_linearity_missing_cycle_fails():
+    cycles = linearity_cycles()
+    waves = linearity_waves(cycles[:6])
+    waves["v(pcode7)"] = np.full_like(waves["time"], 1023)
+    with pytest.raises(ValueError, match="cycles"):
+        measure.linearity(waves)
+
+
+def test_linearity_missing_code_fails():
+    waves = linearity_waves(linearity_cycles())
+    del waves["v(pcode3)"]
+    with pytest.raises(ValueError):
+        measure.linearity(waves)
+
+
+def test_linearity_missing_sink_pulse_fails():
+    cycles = linearity_cycles()
+    waves = linearity_waves(cycles)
+    sink = waves[SINK]
+    sink[(waves["time"] > cycles[2].sink[0] - 1e-6) & (waves["time"] < cycles[2].sink[1] + 1e-6)] = 0.0
+    with pytest.raises(ValueError, match="cycle 3 \\(code 4\\)"):
+        measure.linearity(waves)
+
+
+@pytest.mark.parametrize("line", [SINK, MIRROR])
+def test_linearity_missing_line_fails(line):
+    waves = linearity_waves(linearity_cycles())
+    del waves[line]
+    with pytest.raises(ValueError, match="missing vector"):
+        measure.linearity(waves)
+
+
+def test_linearity_failure_names_the_code_and_folder(tmp_path, monkeypatch, capsys):
+    waves = linearity_waves(linearity_cycles(error_lsb={4: -3.5}))
+    names = list(waves)
+    np.savetxt(tmp_path / "waves.txt", np.column_stack([waves[name] for name in names]),
+               header=" ".join(names), comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["measure.py", "linearity"])
+    assert "code 4 cathodic" in str(stop.value)
+    assert str(tmp_path) in str(stop.value)
+    assert capsys.readouterr().out == ""
+
+
+def settle_waves(taus, settle_us=15):
+    """Two cycles, code 16 then code 1023, with exponential turn-on; the run ends 3 us after the second CATHODIC."""
+    first = Cycle(code=16, phase=20, gap=5, dis=5, i_cat=16 * LSB_HIGH, i_ano=-16 * LSB_HIGH, settle_us=settle_us)
+    second = Cycle(code=1023, busy_at=first.end + 6e-6, phase=20, gap=5, dis=5, settle_us=settle_us)
+    stop = second.sink[1] + 3e-6
+    waves = channel_waves([first, second], stop, settings={"v(pcode1)": 16, "v(pcode2)": 1023,
+                                                           "v(pphase)": 20, "v(phr)": 1})
+    t = waves["time"]
+    i = (waves["v(ret)"] - waves["v(out)"]) / 1000.0
+    for cycle, tau in zip((first, second), taus):
+        on, off = cycle.sink
+        inside = (t >= on) & (t <= off)
+        i[inside] *= 1 - np.exp(-(t[inside] - on) / tau)
+    waves["v(out)"] = waves["v(ret)"] - 1000.0 * i
+    waves["v(xrig.xdut.rm_out)"] = np.where(t > first.anodic + 1e-6, 0.0, waves["v(xrig.xdut.rm_out)"])
+    return waves, first, second
+
+
+def expected_settle_us(level, tau):
+    band = 0.5 * LSB_HIGH
+    half = tau * np.log(2)
+    return 1e6 * (tau * np.log(level / band) - half)
+
+
+@pytest.mark.parametrize("taus", [(0.4e-6, 1.2e-6), (1.2e-6, 0.4e-6)])
+def test_settle_each_cycle(taus):
+    waves, first, second = settle_waves(taus, settle_us=23)
+    figures = measure.settle(waves)["settle_us"]
+    assert figures[0] == pytest.approx(expected_settle_us(first.i_cat, taus[0]), abs=0.03)
+    assert figures[1] == pytest.approx(expected_settle_us(second.i_cat, taus[1]), abs=0.03)
+
+
+def test_settle_missing_sink_line_fails():
+    waves, _, _ = settle_waves((0.4e-6, 0.4e-6))
+    del waves[SINK]
+    with pytest.raises(ValueError, match="missing vector"):
+        measure.settle(waves)
 
 
 # Compliance
@@ -221,16 +544,6 @@ def test_span_rejects_falling_sweep():
     v = np.linspace(3.0, 0, 100)
     with pytest.raises(ValueError):
         measure.span(v, np.ones_like(v), 1.5)
-
-
-# Settling
-def test_settle_exponential():
-    t = np.arange(0, 20e-6, 1e-9)
-    final, tau = 477e-6, 0.5e-6
-    i = np.where(t < 1e-6, 0.0, final * (1 - np.exp(-(t - 1e-6) / tau)))
-    band = 0.01 * final
-    expected = tau * np.log(100)
-    assert measure.settle_time(t, i, 1e-6, 19e-6, final, band) == pytest.approx(expected, rel=0.01)
 
 
 # Start-up
@@ -338,10 +651,3 @@ def test_read_waves_short_row(tmp_path):
     path.write_text(" time v(out) v(ret)\n 0 1 2\n 1e-9 1\n")
     with pytest.raises(ValueError):
         measure.read_waves(str(path))
-
-
-def test_missing_vector_fails():
-    waves = pulse_waves()
-    del waves["v(busy)"]
-    with pytest.raises(ValueError):
-        measure.channel(waves)
