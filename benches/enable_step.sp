@@ -25,31 +25,34 @@ vmid  mid 0   {vdd/2}
 * ----------------------------------------------------------------------------
 * Control lines
 * ----------------------------------------------------------------------------
-* C1 selected and released, the OTA input released, the mirror into the sink
-* diode and the sink on OUT, as in the cathodic phase. Every line reaches the
-* channel through a kit buffer on VDDL and its own level shifter.
+* As at the start of SETTLE: the OTA input is released and the range set with
+* en, C1 is selected one clock later, the mirror runs into the sink diode and
+* the sink is on OUT. Every line reaches the channel through a kit buffer on
+* VDDL and its own level shifter.
 vlow   low_s  0 0
 vhigh  high_s 0 {vdd_logic}
-vrange hi_s   0 {high_range*vdd_logic}
+vrange hi_s   0 pwl(0 0 {t_enable} 0 {t_enable+5n} {high_range*vdd_logic})
 venable en_p  0 pwl(0 0 {t_enable} 0 {t_enable+5n} {vdd_logic})
+vselect sel_p 0 pwl(0 0 {t_enable+66.7n} 0 {t_enable+71.7n} {vdd_logic})
 rlow   low_s  low  1k
 rhigh  high_s high 1k
 rrange hi_s   hi_l 1k
 ren_p  en_p   en_l 1k
+rsel_p sel_p  sel_l 1k
 
 xbuf_chg1     chg1     low  VDDL 0 sg13g2_buf_1
 xbuf_chg2     chg2     low  VDDL 0 sg13g2_buf_1
 xbuf_cs_run   cs_run   low  VDDL 0 sg13g2_buf_1
 xbuf_rel1     rel1     high VDDL 0 sg13g2_buf_1
 xbuf_rel2     rel2     low  VDDL 0 sg13g2_buf_1
-xbuf_reli     reli     high VDDL 0 sg13g2_buf_1
-xbuf_sel1     sel1     high VDDL 0 sg13g2_buf_1
+xbuf_reli     reli     en_l VDDL 0 sg13g2_buf_1
+xbuf_sel1     sel1     sel_l VDDL 0 sg13g2_buf_1
 xbuf_sel2     sel2     low  VDDL 0 sg13g2_buf_1
 xbuf_en       en       en_l VDDL 0 sg13g2_buf_1
 xbuf_hi       hi       hi_l VDDL 0 sg13g2_buf_1
-xbuf_rm_sink  rm_sink  high VDDL 0 sg13g2_buf_1
+xbuf_rm_away  rm_away  low  VDDL 0 sg13g2_buf_1
 xbuf_rm_out   rm_out   low  VDDL 0 sg13g2_buf_1
-xbuf_rm_run   rm_run   high VDDL 0 sg13g2_buf_1
+xbuf_rm_dump  rm_dump  low  VDDL 0 sg13g2_buf_1
 xbuf_sk_out   sk_out   high VDDL 0 sg13g2_buf_1
 xbuf_sk_run   sk_run   high VDDL 0 sg13g2_buf_1
 xbuf_dis_off  dis_off  high VDDL 0 sg13g2_buf_1
@@ -58,7 +61,7 @@ xbuf_dis_off  dis_off  high VDDL 0 sg13g2_buf_1
 * Channel
 * ----------------------------------------------------------------------------
 xana VDD VDDL 0 IREF OUT RET
-+ chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_sink rm_out rm_run sk_out sk_run dis_off stim_analog
++ chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_away rm_out rm_dump sk_out sk_run dis_off stim_analog
 
 * Held charge
 * C1 holds the code's voltage, as LOAD1 leaves it. A held node has no DC path,

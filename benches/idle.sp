@@ -43,12 +43,12 @@ xseq VDDL 0 clk RST_N TRIG
 + T_PHASE0 T_PHASE1 T_PHASE2 T_PHASE3 T_PHASE4 T_PHASE5 T_PHASE6 T_PHASE7
 + T_GAP0 T_GAP1 T_GAP2 T_GAP3 T_GAP4 T_GAP5 T_GAP6 T_GAP7
 + T_DIS0 T_DIS1 T_DIS2 T_DIS3 T_DIS4 T_DIS5 T_DIS6 T_DIS7
-+ BUSY chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_sink rm_out rm_run sk_out sk_run dis_off
++ BUSY chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_away rm_out rm_dump sk_out sk_run dis_off
 + sequencer_cells
 
 * Analog channel
 xana VDD VDDL 0 IREF OUT RET
-+ chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_sink rm_out rm_run sk_out sk_run dis_off stim_analog
++ chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_away rm_out rm_dump sk_out sk_run dis_off stim_analog
 
 * Supplies as nodes for the measurement
 vpvdd  pvdd  0 {vdd}

@@ -32,15 +32,15 @@ xbuf_sel1     sel1     0 VDDL 0 sg13g2_buf_1
 xbuf_sel2     sel2     0 VDDL 0 sg13g2_buf_1
 xbuf_en       en       0 VDDL 0 sg13g2_buf_1
 xbuf_hi       hi       0 VDDL 0 sg13g2_buf_1
-xbuf_rm_sink  rm_sink  0 VDDL 0 sg13g2_buf_1
+xbuf_rm_away  rm_away  0 VDDL 0 sg13g2_buf_1
 xbuf_rm_out   rm_out   0 VDDL 0 sg13g2_buf_1
-xbuf_rm_run   rm_run   0 VDDL 0 sg13g2_buf_1
+xbuf_rm_dump   rm_dump   0 VDDL 0 sg13g2_buf_1
 xbuf_sk_out   sk_out   0 VDDL 0 sg13g2_buf_1
 xbuf_sk_run   sk_run   0 VDDL 0 sg13g2_buf_1
 xbuf_dis_off  dis_off  0 VDDL 0 sg13g2_buf_1
 
 xana VDD VDDL 0 IREF OUT RET
-+ chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_sink rm_out rm_run sk_out sk_run dis_off stim_analog
++ chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_away rm_out rm_dump sk_out sk_run dis_off stim_analog
 .ends ramped_channel
 
 * VDD first, and VDDL first

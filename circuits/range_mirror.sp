@@ -2,8 +2,8 @@
 * range_mirror.sp  x7 / x70 PMOS range mirror with steering
 * ----------------------------------------------------------------------------
 
-.subckt range_mirror VDD VSS id out sink_in hi hi_b rm_sink rm_sink_b rm_out rm_out_b
-+ rm_run rm_run_b en_b
+.subckt range_mirror VDD VSS id out sink_in hi hi_b rm_away rm_away_b rm_out rm_out_b
++ rm_dump rm_dump_b en_b
 
 * ---- cascode bias ---------------------------------------------------------
 * One fixed bias serves the input cascode and every output cascode. It is
@@ -30,89 +30,91 @@ xml7   d7        id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad
 xc7    m         vcasp     d7        VDD       sg13_hv_pmos w=28u l=0.45u ng=3 as=9.52p ad=5.32p ps=57.36u pd=28.76u  $ 7 cascode units, same density as xci
 
 * ---- x63 units, high range -------------------------------------------------
-xmh1   d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u  $ same unit as xmd
-xmh2   d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh3   d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh4   d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh5   d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh6   d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh7   d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh8   d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh9   d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh10  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh11  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh12  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh13  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh14  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh15  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh16  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh17  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh18  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh19  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh20  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh21  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh22  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh23  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh24  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh25  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh26  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh27  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh28  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh29  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh30  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh31  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh32  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh33  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh34  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh35  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh36  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh37  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh38  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh39  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh40  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh41  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh42  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh43  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh44  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh45  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh46  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh47  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh48  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh49  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh50  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh51  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh52  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh53  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh54  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh55  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh56  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh57  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh58  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh59  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh60  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh61  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh62  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh63  d63       idh       VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh1   d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u  $ same unit as xmd
+xmh2   d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh3   d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh4   d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh5   d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh6   d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh7   d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh8   d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh9   d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh10  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh11  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh12  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh13  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh14  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh15  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh16  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh17  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh18  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh19  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh20  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh21  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh22  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh23  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh24  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh25  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh26  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh27  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh28  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh29  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh30  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh31  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh32  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh33  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh34  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh35  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh36  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh37  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh38  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh39  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh40  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh41  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh42  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh43  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh44  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh45  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh46  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh47  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh48  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh49  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh50  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh51  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh52  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh53  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh54  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh55  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh56  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh57  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh58  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh59  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh60  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh61  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh62  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh63  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
 xc63   m         g63       d63       VDD       sg13_hv_pmos w=252u l=0.45u ng=26 as=54.2p ad=47.9p ps=299.2u pd=256.6u  $ 63 cascode units, same density as xci
 
 * ---- high range select -----------------------------------------------------
-* Gates and cascode of the x63 group go to VDD in the low range, which keeps
-* their leakage off the output and their gate capacitance off the diode.
-xhg    idh       hi_b      id        VDD       sg13_hv_pmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u  $ static switches, minimum size
-xhgu   idh       hi        VDD       VDD       sg13_hv_pmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
-xhp    g63       hi_b      vcasp     VDD       sg13_hv_pmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+* The x63 gates stay on the diode node in both ranges, so a range change or
+* the start of a cycle never shares their charge with it. In the low range the
+* group's cascode is off and its drains sit at VDD, so it carries no current.
+xhp    g63       hi_b      vcasp     VDD       sg13_hv_pmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u  $ static switches, minimum size
 xhu    g63       hi        VDD       VDD       sg13_hv_pmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
 xhd    d63       hi        VDD       VDD       sg13_hv_pmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u  $ gives d63 a DC level while the group is off
 
 * ---- steering -------------------------------------------------------------
 * m always has exactly one closed path, and every swap is made on one clock
 * edge, so m never floats. A few nanoseconds of overlap only split the current.
+* The sink diode is the path of the reset and safe states (every line low), so
+* the sink input carries the standing current of the disabled converter and
+* is already biased when a cycle starts.
 xson   m         rm_out    out       VSS       sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  $ NMOS half helps at low OUT
 xsop   m         rm_out_b  out       VDD       sg13_hv_pmos w=160u l=0.45u ng=16 as=36.4p ad=30.4p ps=203.6u pd=163u  $ about 30 mV drop at 585 uA
-xssn   m         rm_sink   sink_in   VSS       sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xssp   m         rm_sink_b sink_in   VDD       sg13_hv_pmos w=160u l=0.45u ng=16 as=36.4p ad=30.4p ps=203.6u pd=163u
-xsdn   m         rm_run_b  dump      VSS       sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ carries the low currents, where the dump sits near 1 V
-xsdp   m         rm_run    dump      VDD       sg13_hv_pmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  $ carries full scale near 2 V, where the NMOS half has little drive at ss
+xssn   m         rm_away_b sink_in   VSS       sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xssp   m         rm_away   sink_in   VDD       sg13_hv_pmos w=160u l=0.45u ng=16 as=36.4p ad=30.4p ps=203.6u pd=163u
+xsdn   m         rm_dump   dump      VSS       sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ carries the low currents, where the dump sits near 1 V
+xsdp   m         rm_dump_b dump      VDD       sg13_hv_pmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  $ carries full scale near 2 V, where the NMOS half has little drive at ss
 
 * ---- dump -----------------------------------------------------------------
 * Two stacked diodes carry the dumped current, so the dump sits near OUT's
@@ -129,7 +131,6 @@ xbs    dump      en_b      db        VDD       sg13_hv_pmos w=2u l=0.45u as=1p a
 
 * ---- wire loads -----------------------------------------------------------
 xwid   id        VSS       cparasitic c=5f
-xwidh  idh       VSS       cparasitic c=5f
 xwvcasp vcasp     VSS       cparasitic c=5f
 xwdd   dd        VSS       cparasitic c=5f
 xwd7   d7        VSS       cparasitic c=5f

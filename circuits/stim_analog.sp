@@ -2,7 +2,7 @@
 * stim_analog.sp  analog channel with its level shifters
 * ----------------------------------------------------------------------------
 .subckt stim_analog VDD VDDL VSS IREF OUT RET
-+ chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_sink rm_out rm_run sk_out sk_run dis_off
++ chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_away rm_out rm_dump sk_out sk_run dis_off
 
 * Supply monitor
 xmon VDD VDDL VSS force vddl_monitor
@@ -18,9 +18,9 @@ xls_sel1     VDD VDDL VSS sel1     force sel1_h     sel1_hb    level_shifter
 xls_sel2     VDD VDDL VSS sel2     force sel2_h     sel2_hb    level_shifter
 xls_en       VDD VDDL VSS en       force en_h       en_hb      level_shifter
 xls_hi       VDD VDDL VSS hi       force hi_h       hi_hb      level_shifter
-xls_rm_sink  VDD VDDL VSS rm_sink  force rm_sink_h  rm_sink_hb level_shifter
+xls_rm_away  VDD VDDL VSS rm_away  force rm_away_h  rm_away_hb level_shifter
 xls_rm_out   VDD VDDL VSS rm_out   force rm_out_h   rm_out_hb  level_shifter
-xls_rm_run   VDD VDDL VSS rm_run   force rm_run_h   rm_run_hb  level_shifter
+xls_rm_dump   VDD VDDL VSS rm_dump   force rm_dump_h   rm_dump_hb  level_shifter
 xls_sk_out   VDD VDDL VSS sk_out   force sk_out_h   sk_out_hb  level_shifter
 xls_sk_run   VDD VDDL VSS sk_run   force sk_run_h   sk_run_hb  level_shifter
 xls_dis_off  VDD VDDL VSS dis_off  force dis_off_h  dis_off_hb level_shifter
@@ -36,8 +36,8 @@ xbias VDD VSS IREF vbnc bias_gen
 xvi VDD VSS IREF vhold id en_h en_hb vi_gate vi_gate vi_converter
 
 * Range mirror and output stage
-xrm VDD VSS id OUT sink_in hi_h hi_hb rm_sink_h rm_sink_hb rm_out_h rm_out_hb
-+ rm_run_h rm_run_hb en_hb range_mirror
+xrm VDD VSS id OUT sink_in hi_h hi_hb rm_away_h rm_away_hb rm_out_h rm_out_hb
++ rm_dump_h rm_dump_hb en_hb range_mirror
 xout VDD VSS vbnc sink_in OUT RET sk_out_h sk_out_hb
 + sk_run_h sk_run_hb dis_off_h dis_off_hb en_h output_stage
 

@@ -27,7 +27,7 @@ apins [RST_N TRIG RANGE CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1
 .model sequencer_logic d_cosim(delay=60n simulation="$ROOT/build/sequencer_cosim.so")
 aseq [clk rst_n_d trig_d range_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
 + t_phase7_d t_phase6_d t_phase5_d t_phase4_d t_phase3_d t_phase2_d t_phase1_d t_phase0_d t_gap7_d t_gap6_d t_gap5_d t_gap4_d t_gap3_d t_gap2_d t_gap1_d t_gap0_d t_dis7_d t_dis6_d t_dis5_d t_dis4_d t_dis3_d t_dis2_d t_dis1_d t_dis0_d]
-+ [busy_d chg1_d chg2_d cs_run_d rel1_d rel2_d reli_d sel1_d sel2_d en_d hi_d rm_sink_d rm_out_d rm_run_d sk_out_d sk_run_d dis_off_d] sequencer_logic
++ [busy_d chg1_d chg2_d cs_run_d rel1_d rel2_d reli_d sel1_d sel2_d en_d hi_d rm_away_d rm_out_d rm_dump_d sk_out_d sk_run_d dis_off_d] sequencer_logic
 
 * Output skew
 * Each registered output reaches its bridge with its own clock-to-output skew,
@@ -45,9 +45,9 @@ askew_sel1     sel1_d     sel1_k     skew_sel1
 askew_sel2     sel2_d     sel2_k     skew_sel2
 askew_en       en_d       en_k       skew_en
 askew_hi       hi_d       hi_k       skew_hi
-askew_rm_sink  rm_sink_d  rm_sink_k  skew_rm_sink
+askew_rm_away  rm_away_d  rm_away_k  skew_rm_away
 askew_rm_out   rm_out_d   rm_out_k   skew_rm_out
-askew_rm_run   rm_run_d   rm_run_k   skew_rm_run
+askew_rm_dump   rm_dump_d   rm_dump_k   skew_rm_dump
 askew_sk_out   sk_out_d   sk_out_k   skew_sk_out
 askew_sk_run   sk_run_d   sk_run_k   skew_sk_run
 askew_dis_off  dis_off_d  dis_off_k  skew_dis_off
@@ -62,18 +62,18 @@ askew_dis_off  dis_off_d  dis_off_k  skew_dis_off
 .model skew_sel2     d_buffer(rise_delay=170p fall_delay=170p)
 .model skew_en       d_buffer(rise_delay=190p fall_delay=190p)
 .model skew_hi       d_buffer(rise_delay=210p fall_delay=210p)
-.model skew_rm_sink  d_buffer(rise_delay=230p fall_delay=230p)
+.model skew_rm_away  d_buffer(rise_delay=230p fall_delay=230p)
 .model skew_rm_out   d_buffer(rise_delay=250p fall_delay=250p)
-.model skew_rm_run   d_buffer(rise_delay=270p fall_delay=270p)
+.model skew_rm_dump   d_buffer(rise_delay=270p fall_delay=270p)
 .model skew_sk_out   d_buffer(rise_delay=290p fall_delay=290p)
 .model skew_sk_run   d_buffer(rise_delay=310p fall_delay=310p)
 .model skew_dis_off  d_buffer(rise_delay=330p fall_delay=330p)
 
 * Registered outputs through kit buffers on VDDL
 aout [busy_k chg1_k chg2_k cs_run_k rel1_k rel2_k reli_k sel1_k sel2_k
-+ en_k hi_k rm_sink_k rm_out_k rm_run_k sk_out_k sk_run_k dis_off_k]
++ en_k hi_k rm_away_k rm_out_k rm_dump_k sk_out_k sk_run_k dis_off_k]
 + [busy_q chg1_q chg2_q cs_run_q rel1_q rel2_q reli_q sel1_q sel2_q
-+ en_q hi_q rm_sink_q rm_out_q rm_run_q sk_out_q sk_run_q dis_off_q] logic_out
++ en_q hi_q rm_away_q rm_out_q rm_dump_q sk_out_q sk_run_q dis_off_q] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd_logic} t_rise=5n t_fall=5n)
 xbuf_busy     BUSY       busy_q     VDDL VSS sg13g2_buf_1
 xbuf_chg1     chg1       chg1_q     VDDL VSS sg13g2_buf_1
@@ -86,15 +86,15 @@ xbuf_sel1     sel1       sel1_q     VDDL VSS sg13g2_buf_1
 xbuf_sel2     sel2       sel2_q     VDDL VSS sg13g2_buf_1
 xbuf_en       en         en_q       VDDL VSS sg13g2_buf_1
 xbuf_hi       hi         hi_q       VDDL VSS sg13g2_buf_1
-xbuf_rm_sink  rm_sink    rm_sink_q  VDDL VSS sg13g2_buf_1
+xbuf_rm_away  rm_away    rm_away_q  VDDL VSS sg13g2_buf_1
 xbuf_rm_out   rm_out     rm_out_q   VDDL VSS sg13g2_buf_1
-xbuf_rm_run   rm_run     rm_run_q   VDDL VSS sg13g2_buf_1
+xbuf_rm_dump   rm_dump     rm_dump_q   VDDL VSS sg13g2_buf_1
 xbuf_sk_out   sk_out     sk_out_q   VDDL VSS sg13g2_buf_1
 xbuf_sk_run   sk_run     sk_run_q   VDDL VSS sg13g2_buf_1
 xbuf_dis_off  dis_off    dis_off_q  VDDL VSS sg13g2_buf_1
 
 * Analog channel
 xana VDD VDDL VSS IREF OUT RET
-+ chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_sink rm_out rm_run sk_out sk_run dis_off stim_analog
++ chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_away rm_out rm_dump sk_out sk_run dis_off stim_analog
 
 .ends stim_channel

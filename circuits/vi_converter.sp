@@ -30,7 +30,8 @@ xgain2 out    first  VSS  VSS sg13_hv_nmos w=12u l=4u ng=2 as=6p  ad=3p  ps=26u 
 * first-stage output would be set by offset alone and stand at either rail.
 * Shorting it to the mirror diode gives it a defined level, which is also its
 * level in operation, so the loop starts near balance when en rises.
-xshort first  en_b   mirror VSS sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u ; a few kOhm against the 70 kOhm diode
+xkeep  keep   mirror VSS  VSS sg13_hv_nmos w=0.5u l=14u    as=0.25p ad=0.25p ps=2u pd=2u ; about 18 nA
+xksw   first  en_b   keep VSS sg13_hv_nmos w=0.3u l=0.45u  as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * compensation
 xrz    first  zero   VSS      rppd w=1u l=200u b=0                                      ; 51 kOhm, zero into the left half plane
@@ -48,7 +49,7 @@ xm1    id     gate   fb   VSS sg13_hv_nmos w=40u l=1u ng=4 as=15p ad=10p ps=63u 
 xrf    fb     VSS    VSS      rppd w=1u l=389u b=0                                      ; 100 kOhm at tt
 
 * disable clamp
-xclamp gate   en_b   VSS  VSS sg13_hv_nmos w=1u  l=0.45u    as=0.5p ad=0.5p ps=3u pd=3u
+*xclamp gate   en_b   VSS  VSS sg13_hv_nmos w=1u  l=0.45u    as=0.5p ad=0.5p ps=3u pd=3u
 
 * wire loads
 xcw1   gate   VSS    cparasitic c=5f
@@ -70,7 +71,7 @@ xfol   VSS gate fb id en en_b vi_follower
 * their levels would be set by leakage alone. A few nanoamperes from the OTA's
 * load mirror keep the range mirror and the path it is steered into biased,
 * and hold the mirror gate near its level at low codes.
-xbleed bleed  nbias  VSS  VSS sg13_hv_nmos w=0.3u l=30u  as=0.15p ad=0.15p ps=1.6u pd=1.6u ; 1/100 of xload1, about 3 nA at tt
-xbsw   id     en_b   bleed VSS sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; off when enabled, pA against the 6.7 nA LSB
-xcw4   bleed  VSS    cparasitic c=2f
+*xbleed bleed  nbias  VSS  VSS sg13_hv_nmos w=0.3u l=30u  as=0.15p ad=0.15p ps=1.6u pd=1.6u ; 1/100 of xload1, about 3 nA at tt
+*xbsw   fb     en_b   bleed VSS sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; off when enabled, pA against the 6.7 nA LSB
+*xcw4   bleed  VSS    cparasitic c=2f
 .ends vi_converter

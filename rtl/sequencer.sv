@@ -23,9 +23,9 @@ module sequencer (
     output logic       sel2,
     output logic       en,
     output logic       hi,
-    output logic       rm_sink,
+    output logic       rm_away,
     output logic       rm_out,
-    output logic       rm_run,
+    output logic       rm_dump,
     output logic       sk_out,
     output logic       sk_run,
     output logic       dis_off
@@ -176,7 +176,7 @@ module sequencer (
     state_t     after;
     logic [1:0] age_next;
     logic       busy_d, chg1_d, chg2_d, cs_run_d, rel1_d, rel2_d, reli_d, sel1_d, sel2_d;
-    logic       en_d, hi_d, rm_sink_d, rm_out_d, rm_run_d, sk_out_d, sk_run_d, dis_off_d;
+    logic       en_d, hi_d, rm_away_d, rm_out_d, rm_dump_d, sk_out_d, sk_run_d, dis_off_d;
 
     assign after            = state_next;
     assign age_next         = (state_next != state) ? 2'd0 : ((age == 2'd3) ? age : age + 2'd1);
@@ -200,9 +200,9 @@ module sequencer (
         sel1_d    = (after == SETTLE && age_next != 2'd0) || (after == CATHODIC);
         sel2_d    = (after == GAP && age_next >= 2'd2) || (after == ANODIC);
 
-        rm_sink_d = (after == SETTLE) || (after == CATHODIC);
         rm_out_d  = (after == ANODIC) && (age_next != 2'd0);
-        rm_run_d  = rm_sink_d || rm_out_d;
+        rm_dump_d = (after == GAP) || (after == ANODIC && age_next == 2'd0) || (after == DISCHARGE);
+        rm_away_d = rm_dump_d || rm_out_d;
         sk_out_d  = (after == CATHODIC) && (age_next != 2'd0);
         sk_run_d  = sk_out_d;
     end
@@ -210,12 +210,12 @@ module sequencer (
     always_ff @(posedge gclk or negedge rst_n_sync)
         if (!rst_n_sync) begin
             {busy, chg1, chg2, cs_run, rel1, rel2, reli, sel1, sel2}     <= '0;
-            {en, hi, rm_sink, rm_out, rm_run, sk_out, sk_run, dis_off}   <= '0;
+            {en, hi, rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off}   <= '0;
         end else begin
             {busy, chg1, chg2, cs_run, rel1, rel2, reli, sel1, sel2} <=
                 {busy_d, chg1_d, chg2_d, cs_run_d, rel1_d, rel2_d, reli_d, sel1_d, sel2_d};
-            {en, hi, rm_sink, rm_out, rm_run, sk_out, sk_run, dis_off} <=
-                {en_d, hi_d, rm_sink_d, rm_out_d, rm_run_d, sk_out_d, sk_run_d, dis_off_d};
+            {en, hi, rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off} <=
+                {en_d, hi_d, rm_away_d, rm_out_d, rm_dump_d, sk_out_d, sk_run_d, dis_off_d};
         end
 
 endmodule

@@ -31,9 +31,9 @@ module sequencer_cosim (
         .sel2    (ctl_out[8]),
         .en      (ctl_out[7]),
         .hi      (ctl_out[6]),
-        .rm_sink (ctl_out[5]),
+        .rm_away (ctl_out[5]),
         .rm_out  (ctl_out[4]),
-        .rm_run  (ctl_out[3]),
+        .rm_dump  (ctl_out[3]),
         .sk_out  (ctl_out[2]),
         .sk_run  (ctl_out[1]),
         .dis_off (ctl_out[0])

@@ -17,7 +17,7 @@ module sequencer_reset_tb;
     logic [7:0] t_dis   = 8'd1;
 
     logic busy, chg1, chg2, cs_run, rel1, rel2, reli, sel1, sel2;
-    logic en, hi, rm_sink, rm_out, rm_run, sk_out, sk_run, dis_off;
+    logic en, hi, rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off;
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -25,7 +25,7 @@ module sequencer_reset_tb;
 
     logic [16:0] outputs;
     assign outputs = {busy, chg1, chg2, cs_run, rel1, rel2, reli, sel1, sel2,
-                      en, hi, rm_sink, rm_out, rm_run, sk_out, sk_run, dis_off};
+                      en, hi, rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off};
 
     // X or Z bits on both clock edges after release
     int unknown_bits = 0;

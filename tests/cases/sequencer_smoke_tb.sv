@@ -11,7 +11,7 @@ module sequencer_smoke_tb;
     logic [9:0] code = 10'd1023;
     logic [7:0] t_phase = 8'd100, t_gap = 8'd50, t_dis = 8'd20;
     logic busy, chg1, chg2, cs_run, rel1, rel2, reli, sel1, sel2;
-    logic en, hi, rm_sink, rm_out, rm_run, sk_out, sk_run, dis_off;
+    logic en, hi, rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off;
     int   errors = 0;
 
     always #(PERIOD / 2) clk = ~clk;
@@ -36,9 +36,9 @@ module sequencer_smoke_tb;
         if (rm_out) ano_clocks++;
         if (busy) busy_clocks++;
         if (sk_out && !sk_run) overlap_sink = 1;
-        if (rm_out && !rm_run) overlap_mirror = 1;
+        if (rm_out && (rm_dump || !rm_away)) overlap_mirror = 1;
         if (sk_out || rm_out) out_seen = 1;
-        if (sk_run != sk_out || rm_run != (rm_sink | rm_out)) skewed = 1;
+        if (sk_run != sk_out || rm_away != (rm_dump | rm_out)) skewed = 1;
     end
 
     task automatic clear_counts();
