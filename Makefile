@@ -12,7 +12,7 @@ COSIM_RTL  := rtl/sequencer_cosim.sv $(RTL)
 KIT_VLOG   := $(KIT)/verilog/sg13g2_stdcell.v $(KIT)/verilog/sg13g2_udp.v
 VLNGGEN    ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
 
-.PHONY: all cosim cells layout model model-params pulse check signoff unit bench crossings reset-discharge clean
+.PHONY: all cosim cells layout model model-params python-packages pulse check signoff unit bench crossings reset-discharge clean
 
 all: cosim cells layout model
 
@@ -72,8 +72,14 @@ build/gds/ctdac_core.gds: scripts/layout_ctdac_core.py | build
 build:
 	mkdir -p build
 
+# Python packages of the plots and tests
+# A fresh machine's Python has NumPy but not matplotlib or pytest.
+python-packages:
+	$(PYTHON) -c "import numpy, matplotlib, pytest" 2>/dev/null || \
+	    $(PYTHON) -m pip install -q --disable-pip-version-check numpy matplotlib pytest
+
 # Main job: the rated pulse at one corner, and its plot
-pulse: all
+pulse: all python-packages
 	signoff sim $(CONFIG) channel --corner $(CORNER)
 	$(PYTHON) scripts/plot_datasheet.py pulse build/signoff/stim.sim.channel/spec/channel/$(CORNER)/waves.txt doc/pulse.png
 
@@ -110,7 +116,7 @@ reset-discharge: all
 	done | tee build/reset_discharge/summary.txt
 
 # Tests
-unit:
+unit: python-packages
 	$(PYTHON) -m pytest -q tests
 
 # The drawn core's configuration is short, so it runs beside the channel's and

@@ -25,12 +25,14 @@ xload2 first  mirror VSS  VSS sg13_hv_nmos w=4u  l=4u       as=2p  ad=2p  ps=9u 
 * second stage
 xgain2 out    first  VSS  VSS sg13_hv_nmos w=12u l=4u ng=2 as=6p  ad=3p  ps=26u pd=13u ; 3x load density, no systematic offset
 
-* disable short
-* While the gate is clamped the loop is open and both inputs sit at 0 V, so the
-* first-stage output would be set by offset alone and stand at either rail.
-* Shorting it to the mirror diode gives it a defined level, which is also its
-* level in operation, so the loop starts near balance when en rises.
-xkeep  keep   mirror VSS  VSS sg13_hv_nmos w=0.5u l=14u    as=0.25p ad=0.25p ps=2u pd=2u ; about 18 nA
+* standing offset
+* While en is low the OTA input is held at VSS and the loop stays closed. The
+* switched sink pulls the first-stage output, so the OTA settles with about
+* 1.3 mV across its inputs and M1 carries about 13 to 18 nA with its gate at
+* its working level. At SETTLE the sink opens and M1 moves from there to the
+* code's current, where a gate starting at VSS would be slewed by gm x Vhold
+* alone, about 9 nA at code 1.
+xkeep  keep   mirror VSS  VSS sg13_hv_nmos w=0.5u l=14u    as=0.25p ad=0.25p ps=2u pd=2u ; about 18 nA, 1/28 of xload1
 xksw   first  en_b   keep VSS sg13_hv_nmos w=0.3u l=0.45u  as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * compensation
@@ -39,17 +41,12 @@ xcc    zero   out             cap_cmim w=26u l=26u                              
 .ends vi_ota
 
 * ----------------------------------------------------------------------------
-* M1, Rf and enable clamp
+* M1 and Rf
 * ----------------------------------------------------------------------------
-* Only en_b is used. The clamp alone holds the gate at VSS, and the OTA is
-* left running into it so that it needs no start-up when en rises.
-.subckt vi_follower VSS gate fb id en en_b
+.subckt vi_follower VSS gate fb id
 
 xm1    id     gate   fb   VSS sg13_hv_nmos w=40u l=1u ng=4 as=15p ad=10p ps=63u pd=42u ; wide for gm at 107 nA and a low VDSAT
 xrf    fb     VSS    VSS      rppd w=1u l=389u b=0                                      ; 100 kOhm at tt
-
-* disable clamp
-*xclamp gate   en_b   VSS  VSS sg13_hv_nmos w=1u  l=0.45u    as=0.5p ad=0.5p ps=3u pd=3u
 
 * wire loads
 xcw1   gate   VSS    cparasitic c=5f
@@ -64,14 +61,13 @@ xcw3   id     VSS    cparasitic c=5f
 * ota and gate are one net in the channel. They are separate ports so that the
 * loop bench can break the loop between the OTA output and M1's gate.
 xota   VDD VSS IREF vhold fb ota en_b nbias vi_ota
-xfol   VSS gate fb id en en_b vi_follower
+xfol   VSS gate fb id vi_follower
 
 * disable bleed
-* With M1 off, id and every current node after it would carry nothing, and
-* their levels would be set by leakage alone. A few nanoamperes from the OTA's
-* load mirror keep the range mirror and the path it is steered into biased,
-* and hold the mirror gate near its level at low codes.
-*xbleed bleed  nbias  VSS  VSS sg13_hv_nmos w=0.3u l=30u  as=0.15p ad=0.15p ps=1.6u pd=1.6u ; 1/100 of xload1, about 3 nA at tt
-*xbsw   fb     en_b   bleed VSS sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; off when enabled, pA against the 6.7 nA LSB
-*xcw4   bleed  VSS    cparasitic c=2f
+* A part whose OTA offset is below -1.3 mV keeps M1 off while disabled. A few
+* nanoamperes from the OTA's load mirror then keep the range mirror and the
+* sink diode biased, so only the gate has to come up at SETTLE.
+xbleed bleed  nbias  VSS  VSS sg13_hv_nmos w=0.3u l=30u  as=0.15p ad=0.15p ps=1.6u pd=1.6u ; 1/100 of xload1, about 3 nA at tt
+xbsw   id     en_b   bleed VSS sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; off when enabled, pA against the 6.7 nA LSB
+xcw4   bleed  VSS    cparasitic c=2f
 .ends vi_converter
