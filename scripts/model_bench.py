@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------------
-# model_bench.py  block benches, model fit, model sweep, full-scale check
+# model_bench.py  block benches, model fit and sweeps, whole-channel checks
 # ----------------------------------------------------------------------------
 """Runs at one corner under signoff, in $SIGNOFF_DIR, and prints inl_lsb,
-dnl_lsb and fs_error_pct with the figures behind them.  Any failed simulation,
-missing file or unparsed result stops the bench with a non-zero exit."""
+dnl_lsb, fs_error_pct and model_low_code_lsb with the figures behind them.  Any
+failed simulation, missing file or unparsed result stops the bench with a
+non-zero exit."""
 import concurrent.futures
 import os
 import re
@@ -23,11 +24,18 @@ KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "
                          "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 
 PEDESTAL_CODES = (16, 1023)
-VTOI_POINTS = (0.0, 0.005, 0.03, 0.15, 0.45, 0.85)
 NGSPICE_SECONDS = 3600
 
-# Three single-thread ngspice runs at a time, the whole channel first, so the
-# bench takes about as long as its channel run once the cores are free.
+# V-to-I points
+# Held voltages of codes 0, 1, 2, 4 and 8 at 0.667 mV a code, each from the
+# idle V-to-I as in SETTLE, because these codes may not settle in time. The
+# points from 25 mV up share one enable (7 s a point at tt against 11 s), every
+# 25 mV to 0.2 V and then on to 0.85 V, past full scale at ff.
+CODE_VOLTS = 0.667e-3
+VTOI_IDLE_POINTS = tuple(code * CODE_VOLTS for code in (0, 1, 2, 4, 8))
+VTOI_POINTS = tuple(0.025 * k for k in range(1, 9)) + (0.3, 0.45, 0.6, 0.76, 0.85)
+
+# Three single-thread ngspice runs at a time, the longest first.
 WORKERS = 3
 
 
@@ -63,8 +71,8 @@ def deck_body(path):
     return "\n".join(lines[1:])
 
 
-def run(name, parts, params, folder):
-    """Writes one deck from its parts and parameters and runs ngspice in its own folder."""
+def run(name, parts, params, folder, lines=()):
+    """Writes one deck from its parts, parameters and extra lines, and runs ngspice in its own folder."""
     here = os.path.join(folder, name)
     os.makedirs(here, exist_ok=True)
     deck = [f"* {name}",
@@ -74,6 +82,7 @@ def run(name, parts, params, folder):
         deck.append(part if part.startswith(".") else deck_body(part))
     for key, value in params.items():
         deck.append(f".param {key} = {value}")
+    deck.extend(lines)
     deck.append(".end")
     with open(os.path.join(here, "run.sp"), "w") as handle:
         handle.write("\n".join(deck) + "\n")
@@ -145,11 +154,22 @@ def pedestals(runs, tables, c1, c2):
     return {f"pedestal{cap}": model_fit.pedestal_table(points[cap]) for cap in (1, 2)}
 
 
-def transfer_point(folder, v_start):
-    """Held voltage just before the select, and I1 settled after it."""
-    here = block("vtoi", folder, {"v_start": v_start})
+def transfer_run(folder, index, voltages, from_idle=1):
+    """Held voltage just before each select of C1, and I1 after it."""
+    levels = []
+    for k, volts in enumerate(voltages):
+        levels.append(f"{{{k}*t_point - 0.9u}} {volts:.6e}" if k else f"0 {volts:.6e}")
+        levels.append(f"{{{k + 1}*t_point - 1u}} {volts:.6e}")
+    lines = ["vpreset preset 0 pwl(" + " ".join(levels) + ")"]
+    for k in range(len(voltages)):
+        lines.append(f".meas tran v_held{k} find v(xcore.c1) at={{{k}*t_point + t_settle - 50n}}")
+        lines.append(f".meas tran i1_{k} avg i(vm_id) from={{{k}*t_point + t_read}} "
+                     f"to={{{k}*t_point + t_off - 0.1u}}")
+    here = run(f"vtoi{index}", [rig_include(), os.path.join(BLOCKS, "vtoi.sp")],
+               {"points": len(voltages), "from_idle": from_idle}, folder, lines)
     figures = model_fit.read_figures(os.path.join(here, "run.log"))
-    return model_fit.figure(figures, "v_held", "vtoi"), model_fit.figure(figures, "i1", "vtoi")
+    return [(model_fit.figure(figures, f"v_held{k}", "vtoi"), model_fit.figure(figures, f"i1_{k}", "vtoi"))
+            for k in range(len(voltages))]
 
 
 def ratio_run(folder, high, anodic):
@@ -171,41 +191,64 @@ def ratios(runs):
 
 
 # ---------------------------------------------------------------------------
-# Whole channel at full scale
+# Whole channel
 # ---------------------------------------------------------------------------
-def channel(folder):
-    """Rated pulse, high range, code 1023, run to the end of CATHODIC."""
+def channel_parts(folder, bench):
+    """Deck parts of a whole-channel run, with its own copies in its own folder,
+    because two channel runs start together."""
+    os.makedirs(folder, exist_ok=True)
     channel_text = open(os.path.join(ROOT, "circuits", "stim_channel.sp")).read()
     channel_path = os.path.join(folder, "stim_channel.sp")
     with open(channel_path, "w") as handle:
         handle.write(channel_text.replace("$ROOT", ROOT))
-    parts = [f".include {os.path.join(ROOT, 'circuits', 'stim_analog.sp')}",
-             f".include {channel_path}",
-             f".include {kit_buffer(folder)}",
-             f".include {os.path.join(ROOT, 'benches', 'setting_pins.inc')}",
-             f".include {os.path.join(ROOT, 'benches', 'channel_rig.inc')}",
-             os.path.join(BLOCKS, "channel_fs.sp")]
-    here = run("channel", parts, {}, folder)
+    return [f".include {os.path.join(ROOT, 'circuits', 'stim_analog.sp')}",
+            f".include {channel_path}",
+            f".include {kit_buffer(folder)}",
+            f".include {os.path.join(ROOT, 'benches', 'setting_pins.inc')}",
+            f".include {os.path.join(ROOT, 'benches', 'channel_rig.inc')}",
+            os.path.join(BLOCKS, bench)]
+
+
+def channel(folder):
+    """Rated pulse, high range, code 1023, run to the end of CATHODIC."""
+    here = run("channel", channel_parts(os.path.join(folder, "channel"), "channel_fs.sp"), {}, folder)
     waves = measure.read_waves(os.path.join(here, "waves.txt"))
     return measure.channel_cathodic(waves)
+
+
+def channel_low(folder):
+    """Codes 1, 4 and 8, high range, T_PHASE 20 and T_GAP 5, in one run."""
+    codes = dict(zip(("code_a", "code_b", "code_c"), model_fit.LOW_CODES))
+    parts = channel_parts(os.path.join(folder, "channel_low"), "channel_low.sp")
+    here = run("channel_low", parts, codes, folder)
+    return model_fit.channel_low_codes(model_fit.read_waves(os.path.join(here, "waves.txt")))
 
 
 # ---------------------------------------------------------------------------
 # Model sweep
 # ---------------------------------------------------------------------------
-def sweep(folder, params):
+def sweep(folder, params, name="sweep", options=("+first=16", "+last=1023")):
     if not os.access(SWEEP, os.X_OK):
         raise SystemExit(f"model: {SWEEP} is missing; run make model")
-    path = os.path.join(folder, "sweep.txt")
-    with open(path, "w") as out, open(os.path.join(folder, "sweep.log"), "w") as log:
-        result = subprocess.run([SWEEP, f"+model_params={params}", "+first=16", "+last=1023"],
+    path = os.path.join(folder, f"{name}.txt")
+    with open(path, "w") as out, open(os.path.join(folder, f"{name}.log"), "w") as log:
+        result = subprocess.run([SWEEP, f"+model_params={params}", *options],
                                 cwd=folder, stdout=subprocess.PIPE, stderr=log, text=True, timeout=3600)
         lines = [line for line in result.stdout.splitlines() if re.match(r"^\d+ ", line)]
         out.write("\n".join(lines) + "\n")
         log.write(result.stdout)
     if result.returncode != 0:
-        raise SystemExit(f"model: the model sweep failed (exit {result.returncode}); {folder}/sweep.log")
+        raise SystemExit(f"model: the model sweep {name} failed (exit {result.returncode}); "
+                         f"{folder}/{name}.log")
     return model_fit.read_sweep(path)
+
+
+def model_low(folder, params):
+    """Model's cathodic current at the low codes, over the whole time the sink is on OUT."""
+    codes, currents = sweep(folder, params, "sweep_low",
+                            (f"+first={min(model_fit.LOW_CODES)}", f"+last={max(model_fit.LOW_CODES)}",
+                             "+phase=20", "+gap=5", "+whole"))
+    return {int(code): float(current) for code, current in zip(codes, currents)}
 
 
 def main():
@@ -216,10 +259,13 @@ def main():
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         full_scale = pool.submit(channel, folder)
+        low_codes = pool.submit(channel_low, folder)
+        points = [pool.submit(transfer_run, folder, 0, VTOI_IDLE_POINTS, 1),
+                  pool.submit(transfer_run, folder, 1, VTOI_POINTS[0::2], 0),
+                  pool.submit(transfer_run, folder, 2, VTOI_POINTS[1::2], 0)]
         charge = pool.submit(charging, folder)
         hold = pool.submit(holding, folder)
         steps = pool.submit(pedestal_runs, folder)
-        points = [pool.submit(transfer_point, folder, v) for v in VTOI_POINTS]
         sweeps = {(high, anodic): pool.submit(ratio_run, folder, high, anodic)
                   for high in (0, 1) for anodic in (0, 1)}
 
@@ -228,10 +274,11 @@ def main():
         leaks, c1, c2 = hold.result()
         tables.update(leaks)
         tables.update(pedestals(steps.result(), tables, c1, c2))
-        transfer = [point.result() for point in points]
+        transfer = [pair for point in points for pair in point.result()]
         tables["vtoi"] = model_fit.rising([v for v, _ in transfer], [i for _, i in transfer])
         tables.update(ratios({key: job.result() for key, job in sweeps.items()}))
         transistor_fs = full_scale.result()
+        transistor_low = low_codes.result()
 
     params = os.path.join(environment("SIGNOFF_DIR"), "model_params.txt")
     model_fit.write_params(params, c1, c2, tables, [
@@ -244,11 +291,27 @@ def main():
     inl, dnl = model_fit.inl_dnl(codes, currents)
     model_fs = float(currents[codes == 1023][0])
     error = model_fit.fs_error_pct(model_fs, transistor_fs)
+    model_low_codes = model_low(environment("SIGNOFF_DIR"), params)
+
+    # A code without cathodic current on the transistors leaves
+    # model_low_code_lsb unprinted, so its row fails as not measured, while the
+    # parameter file and the other figures of this bench stand.
+    try:
+        low_error, low_worst = model_fit.low_code_error_lsb(model_low_codes, transistor_low)
+    except ValueError as problem:
+        low_error, low_worst = None, None
+        print(f"model: model_low_code_lsb not measured: {problem}", file=sys.stderr)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"inl_lsb = {inl:.4f}")
     print(f"dnl_lsb = {dnl:.4f}")
     print(f"fs_error_pct = {error:.4f}")
+    if low_error is not None:
+        print(f"model_low_code_lsb = {low_error:.4f}")
+        print(f"model_low_code_worst = {low_worst}")
+    for code in model_fit.LOW_CODES:
+        print(f"model_code{code}_na = {1e9 * model_low_codes[code]:.3f}")
+        print(f"channel_code{code}_na = {1e9 * transistor_low[code]:.3f}")
     print(f"model_fs_ua = {1e6 * model_fs:.3f}")
     print(f"channel_fs_ua = {1e6 * transistor_fs:.3f}")
     print(f"c1_pf = {1e12 * c1:.4f}")

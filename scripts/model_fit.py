@@ -205,3 +205,104 @@ def fs_error_pct(model, transistors):
     if not transistors > 0 or not model > 0:
         raise ValueError("full-scale currents must be positive")
     return 100.0 * abs(model - transistors) / transistors
+
+
+# ---------------------------------------------------------------------------
+# Low codes against the whole channel
+# ---------------------------------------------------------------------------
+HIGH_LSB_A = 6.82e-6 * 70 / 1023
+LOW_CODES = (1, 4, 8)
+
+
+def read_waves(path):
+    """wrdata columns under a header of vector names, keyed by lower-case name."""
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: missing")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if len(header) < 2 or len(rows) < 2:
+        raise ValueError(f"{path}: no header or no data")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise ValueError(f"{path}: unparsed row")
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise ValueError(f"{path}: rows do not match the header")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: not finite or time not rising")
+    return {name.lower(): data[:, k] for k, name in enumerate(header)}
+
+
+def wave(waves, name):
+    if name not in waves:
+        raise ValueError(f"missing vector {name}")
+    return waves[name]
+
+
+def edges(t, y, level, rising):
+    """Times at which y crosses level in one direction, interpolated."""
+    above = y > level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    y0, y1 = y[index], y[index + 1]
+    return t[index] + (level - y0) / (y1 - y0) * (t[index + 1] - t[index])
+
+
+def mean_between(t, y, start, stop):
+    grid = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
+    values = np.interp(grid, t, y)
+    return float(np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2) / (stop - start))
+
+
+def channel_low_codes(waves, settings=("v(pa)", "v(pb)", "v(pc)")):
+    """Cathodic current of each cycle of a run, averaged while its sink is on OUT.
+
+    The window of each cycle runs from the rise to the fall of the sequencer's
+    sink steering line after that cycle's BUSY rise. Returns {code: amperes}."""
+    t = wave(waves, "time")
+    current = (wave(waves, "v(ret)") - wave(waves, "v(out)")) / 1000.0
+    sink = wave(waves, "v(xrig.xdut.sk_out)")
+    level = wave(waves, "v(plogic)")[0] / 2
+    if not level > 0:
+        raise ValueError("logic supply level is not positive")
+    codes = [int(round(wave(waves, name)[0])) for name in settings]
+    starts = edges(t, wave(waves, "v(busy)"), level, True)
+    rises = edges(t, sink, level, True)
+    falls = edges(t, sink, level, False)
+
+    found = {}
+    for k, code in enumerate(codes):
+        if k >= len(starts):
+            raise ValueError(f"code {code}: its cycle never started")
+        end = starts[k + 1] if k + 1 < len(starts) else t[-1]
+        on = rises[(rises > starts[k]) & (rises < end)]
+        if on.size == 0:
+            raise ValueError(f"code {code}: no cathodic phase, the sink never reached OUT")
+        off = falls[(falls > on[0]) & (falls < end)]
+        if off.size == 0:
+            raise ValueError(f"code {code}: the cathodic phase has no end in its cycle")
+        found[code] = mean_between(t, current, on[0], off[0])
+    return found
+
+
+def low_code_error_lsb(model, transistors, codes=LOW_CODES, lsb=HIGH_LSB_A):
+    """Largest |model - transistors| over the codes, in LSB, and the code where it falls.
+
+    A code at which the transistors sink no current over the phase has nothing
+    to compare, so it raises rather than giving a small error."""
+    worst, where = -1.0, None
+    for code in codes:
+        for name, values in (("model", model), ("channel", transistors)):
+            if code not in values or not math.isfinite(values[code]):
+                raise ValueError(f"code {code}: no {name} current")
+        if not transistors[code] > 0:
+            raise ValueError(f"code {code}: no cathodic current on the transistors "
+                             f"({transistors[code]:.3e} A while the sink was on OUT)")
+        if model[code] < 0:
+            raise ValueError(f"code {code}: the model's cathodic current is negative")
+        error = abs(model[code] - transistors[code]) / lsb
+        if error > worst:
+            worst, where = error, code
+    if where is None:
+        raise ValueError("no codes to compare")
+    return worst, where

@@ -198,3 +198,120 @@ def test_sweep_file(tmp_path):
     assert list(codes) == [16, 17, 18]
     with pytest.raises(ValueError):
         model_fit.read_sweep(write(tmp_path / "gap.txt", "16 1e-6\n18 3e-6\n"))
+
+
+# ---------------------------------------------------------------------------
+# Low codes against the whole channel
+# ---------------------------------------------------------------------------
+def low_code_waves(levels, windows, drop=None):
+    """Three cycles on a 10 ns grid: BUSY from each start, the sink on OUT over its
+    window, OUT pulled below RET by 1 kOhm times the cycle's level while the sink
+    is on, and 1 nA of the wrong sign everywhere else."""
+    t = np.arange(0, 300e-6, 10e-9)
+    busy = np.zeros_like(t)
+    sink = np.zeros_like(t)
+    current = np.full_like(t, -1e-9)
+    for k, (start, (on, off)) in enumerate(zip((3e-6, 103e-6, 203e-6), windows)):
+        busy[(t >= start) & (t < start + 80e-6)] = 1.2
+        if k == drop:
+            continue
+        inside = (t >= on) & (t < off)
+        sink[inside] = 1.2
+        current[inside] = levels[k]
+    ret = np.full_like(t, 1.65)
+    return {"time": t, "v(ret)": ret, "v(out)": ret - 1000.0 * current, "v(busy)": busy,
+            "v(xrig.xdut.sk_out)": sink, "v(pa)": np.full_like(t, 1.0), "v(pb)": np.full_like(t, 4.0),
+            "v(pc)": np.full_like(t, 8.0), "v(plogic)": np.full_like(t, 1.2)}
+
+
+WINDOWS = ((20e-6, 40e-6), (121e-6, 141e-6), (230e-6, 250e-6))
+
+
+def test_low_codes_known_answer():
+    found = model_fit.channel_low_codes(low_code_waves((0.3e-9, 1.9e-6, 3.8e-6), WINDOWS))
+    assert sorted(found) == [1, 4, 8]
+    assert found[1] == pytest.approx(0.3e-9, rel=0.01)
+    assert found[4] == pytest.approx(1.9e-6, rel=1e-3)
+    assert found[8] == pytest.approx(3.8e-6, rel=1e-3)
+
+
+def test_low_codes_follow_the_sink_not_a_fixed_delay():
+    # The second cycle's sink reaches OUT 12 us later than the first's.
+    late = ((20e-6, 40e-6), (133e-6, 153e-6), (230e-6, 250e-6))
+    found = model_fit.channel_low_codes(low_code_waves((1e-6, 2e-6, 3e-6), late))
+    assert found[4] == pytest.approx(2e-6, rel=1e-3)
+
+
+def test_low_codes_missing_phase_names_the_code():
+    with pytest.raises(ValueError, match="code 4"):
+        model_fit.channel_low_codes(low_code_waves((1e-6, 2e-6, 3e-6), WINDOWS, drop=1))
+
+
+def test_low_codes_keep_the_sign():
+    found = model_fit.channel_low_codes(low_code_waves((-26e-9, 2e-6, 3e-6), WINDOWS))
+    assert found[1] == pytest.approx(-26e-9, rel=1e-3)
+
+
+def test_low_codes_run_cut_short():
+    waves = low_code_waves((1e-6, 2e-6, 3e-6), WINDOWS)
+    cut = waves["time"] < 240e-6
+    with pytest.raises(ValueError, match="code 8"):
+        model_fit.channel_low_codes({name: values[cut] for name, values in waves.items()})
+
+
+def test_low_codes_missing_vector():
+    waves = low_code_waves((1e-6, 2e-6, 3e-6), WINDOWS)
+    del waves["v(xrig.xdut.sk_out)"]
+    with pytest.raises(ValueError):
+        model_fit.channel_low_codes(waves)
+
+
+def test_low_code_error_known_answer():
+    lsb = 6.82e-6 * 70 / 1023
+    model = {1: 1.0 * lsb, 4: 4.0 * lsb, 8: 8.0 * lsb}
+    channel = {1: 0.4 * lsb, 4: 3.9 * lsb, 8: 8.2 * lsb}
+    worst, code = model_fit.low_code_error_lsb(model, channel)
+    assert worst == pytest.approx(0.6)
+    assert code == 1
+
+
+def test_low_code_error_both_orders():
+    lsb = model_fit.HIGH_LSB_A
+    low = {1: lsb, 4: 4 * lsb, 8: 8 * lsb}
+    high = {1: lsb, 4: 4 * lsb, 8: 10.5 * lsb}
+    assert model_fit.low_code_error_lsb(low, high) == pytest.approx((2.5, 8))
+    assert model_fit.low_code_error_lsb(high, low) == pytest.approx((2.5, 8))
+    first = {1: 4 * lsb, 4: 4 * lsb, 8: 9 * lsb}
+    assert model_fit.low_code_error_lsb(first, low) == pytest.approx((3.0, 1))
+    assert model_fit.low_code_error_lsb(low, first) == pytest.approx((3.0, 1))
+
+
+def test_low_code_error_needs_cathodic_current():
+    lsb = model_fit.HIGH_LSB_A
+    model = {1: lsb, 4: 4 * lsb, 8: 8 * lsb}
+    for channel, code in (({1: lsb, 4: 0.0, 8: 8 * lsb}, "code 4"),
+                          ({1: -26e-9, 4: 4 * lsb, 8: 8 * lsb}, "code 1")):
+        with pytest.raises(ValueError, match=code):
+            model_fit.low_code_error_lsb(model, channel)
+    with pytest.raises(ValueError, match="code 8"):
+        model_fit.low_code_error_lsb({1: lsb, 4: 4 * lsb, 8: -1e-9}, model)
+
+
+def test_low_code_error_missing_input():
+    lsb = model_fit.HIGH_LSB_A
+    full = {1: lsb, 4: 4 * lsb, 8: 8 * lsb}
+    with pytest.raises(ValueError, match="code 4"):
+        model_fit.low_code_error_lsb({1: lsb, 8: 8 * lsb}, full)
+    with pytest.raises(ValueError, match="code 8"):
+        model_fit.low_code_error_lsb(full, {1: lsb, 4: 4 * lsb, 8: float("nan")})
+
+
+def test_waves_file(tmp_path):
+    path = write(tmp_path / "waves.txt", "time v(out) V(BUSY)\n0 1.6 0\n1e-6 1.5 1.2\n")
+    waves = model_fit.read_waves(path)
+    assert waves["v(busy)"][1] == pytest.approx(1.2)
+    for text in ("time v(out)\n0 1.6\n1e-6 abc\n", "time v(out)\n0 1.6 2\n1e-6 1.5 2\n", ""):
+        with pytest.raises(ValueError):
+            model_fit.read_waves(write(tmp_path / "bad.txt", text))
+    with pytest.raises(ValueError):
+        model_fit.read_waves(str(tmp_path / "none.txt"))

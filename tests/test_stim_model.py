@@ -85,3 +85,33 @@ def test_garbled_file_stops(sweep, tmp_path, change):
     assert result.returncode != 0
     assert str(path) in result.stdout + result.stderr
     assert not currents(result)
+
+
+def low_code_set(tmp_path):
+    """The nominal set without pedestals and with V-to-I points near 0 V."""
+    text = open(NOMINAL).read()
+    for old, new in (("0.0   -1e-3\n0.85  -1e-3\n", "0.0   0.0\n0.85  0.0\n"),
+                     ("table vtoi 3\n0.0   0.0\n0.001 0.0\n",
+                      "table vtoi 4\n0.0    0.0\n0.0005 1e-9\n0.001  11e-9\n")):
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / "low.params"
+    path.write_text(text)
+    return path
+
+
+def test_code_one_follows_the_table(sweep, tmp_path):
+    # Code 1 holds 250 nA for one clock on 25 pF, 0.6667 mV, which reads
+    # 1 nA + 0.1667/0.5 of 10 nA between the points at 0.5 mV and 1 mV.
+    result = run(sweep, low_code_set(tmp_path), "+first=1", "+last=1", "+phase=20", "+gap=5", "+whole")
+    assert result.returncode == 0, result.stdout + result.stderr
+    held = 250e-9 / 15e6 / 25e-12
+    i1 = 1e-9 + (held - 0.5e-3) / 0.5e-3 * 10e-9
+    assert currents(result)[1] == pytest.approx(70 * i1, rel=0.01)
+
+
+def test_whole_phase_matches_the_samples(sweep):
+    # The nominal current is flat through the phase, so both windows read alike.
+    sampled = currents(run(sweep, NOMINAL, "+first=300", "+last=300", "+phase=20", "+gap=5"))[300]
+    whole = currents(run(sweep, NOMINAL, "+first=300", "+last=300", "+phase=20", "+gap=5", "+whole"))[300]
+    assert whole == pytest.approx(sampled, rel=1e-4)

@@ -21,9 +21,11 @@ cref_pin IREF   0 2p
 
 * Controls
 * Each control is high from NAME_on to NAME_off and from NAME_on2 to NAME_off2
-* (0 is high from the start, 10 s is never), with 5 ns edges through 1 kOhm, as
+* (0 is high from the start, 10 s is never), and also from NAME_each_on to
+* NAME_each_off in every period of t_each, with 5 ns edges through 1 kOhm, as
 * the kit buffers drive them.
 .param t_never = 10
+.param t_each  = {4*t_never}
 
 .param chg1_on = {t_never} chg1_off = {2*t_never} chg1_on2 = {3*t_never} chg1_off2 = {4*t_never}
 .param chg2_on = {t_never} chg2_off = {2*t_never} chg2_on2 = {3*t_never} chg2_off2 = {4*t_never}
@@ -42,69 +44,102 @@ cref_pin IREF   0 2p
 .param sk_run_on = {t_never} sk_run_off = {2*t_never} sk_run_on2 = {3*t_never} sk_run_off2 = {4*t_never}
 .param dis_off_on = {t_never} dis_off_off = {2*t_never} dis_off_on2 = {3*t_never} dis_off_off2 = {4*t_never}
 
-vchg1     chg1_s 0 pwl(0 {vdd_logic*(chg1_on <= 0)} {max(chg1_on, 1n)} {vdd_logic*(chg1_on <= 0)}
+.param chg1_each_on = {t_never} chg1_each_off = {2*t_never}
+.param chg2_each_on = {t_never} chg2_each_off = {2*t_never}
+.param cs_run_each_on = {t_never} cs_run_each_off = {2*t_never}
+.param rel1_each_on = {t_never} rel1_each_off = {2*t_never}
+.param rel2_each_on = {t_never} rel2_each_off = {2*t_never}
+.param reli_each_on = {t_never} reli_each_off = {2*t_never}
+.param sel1_each_on = {t_never} sel1_each_off = {2*t_never}
+.param sel2_each_on = {t_never} sel2_each_off = {2*t_never}
+.param en_each_on = {t_never} en_each_off = {2*t_never}
+.param hi_each_on = {t_never} hi_each_off = {2*t_never}
+.param rm_sink_each_on = {t_never} rm_sink_each_off = {2*t_never}
+.param rm_out_each_on = {t_never} rm_out_each_off = {2*t_never}
+.param rm_run_each_on = {t_never} rm_run_each_off = {2*t_never}
+.param sk_out_each_on = {t_never} sk_out_each_off = {2*t_never}
+.param sk_run_each_on = {t_never} sk_run_each_off = {2*t_never}
+.param dis_off_each_on = {t_never} dis_off_each_off = {2*t_never}
+
+vchg1     chg1_s chg1_r pwl(0 {vdd_logic*(chg1_on <= 0)} {max(chg1_on, 1n)} {vdd_logic*(chg1_on <= 0)}
 + {max(chg1_on, 1n) + 5n} {vdd_logic} {chg1_off} {vdd_logic} {chg1_off + 5n} 0
 + {chg1_on2} 0 {chg1_on2 + 5n} {vdd_logic} {chg1_off2} {vdd_logic} {chg1_off2 + 5n} 0)
+vchg1_r   chg1_r 0 pulse(0 {vdd_logic} {chg1_each_on} 5n 5n {chg1_each_off - chg1_each_on - 5n} {t_each})
 rchg1     chg1_s chg1 1k
-vchg2     chg2_s 0 pwl(0 {vdd_logic*(chg2_on <= 0)} {max(chg2_on, 1n)} {vdd_logic*(chg2_on <= 0)}
+vchg2     chg2_s chg2_r pwl(0 {vdd_logic*(chg2_on <= 0)} {max(chg2_on, 1n)} {vdd_logic*(chg2_on <= 0)}
 + {max(chg2_on, 1n) + 5n} {vdd_logic} {chg2_off} {vdd_logic} {chg2_off + 5n} 0
 + {chg2_on2} 0 {chg2_on2 + 5n} {vdd_logic} {chg2_off2} {vdd_logic} {chg2_off2 + 5n} 0)
+vchg2_r   chg2_r 0 pulse(0 {vdd_logic} {chg2_each_on} 5n 5n {chg2_each_off - chg2_each_on - 5n} {t_each})
 rchg2     chg2_s chg2 1k
-vcs_run   cs_run_s 0 pwl(0 {vdd_logic*(cs_run_on <= 0)} {max(cs_run_on, 1n)} {vdd_logic*(cs_run_on <= 0)}
+vcs_run   cs_run_s cs_run_r pwl(0 {vdd_logic*(cs_run_on <= 0)} {max(cs_run_on, 1n)} {vdd_logic*(cs_run_on <= 0)}
 + {max(cs_run_on, 1n) + 5n} {vdd_logic} {cs_run_off} {vdd_logic} {cs_run_off + 5n} 0
 + {cs_run_on2} 0 {cs_run_on2 + 5n} {vdd_logic} {cs_run_off2} {vdd_logic} {cs_run_off2 + 5n} 0)
+vcs_run_r cs_run_r 0 pulse(0 {vdd_logic} {cs_run_each_on} 5n 5n {cs_run_each_off - cs_run_each_on - 5n} {t_each})
 rcs_run   cs_run_s cs_run 1k
-vrel1     rel1_s 0 pwl(0 {vdd_logic*(rel1_on <= 0)} {max(rel1_on, 1n)} {vdd_logic*(rel1_on <= 0)}
+vrel1     rel1_s rel1_r pwl(0 {vdd_logic*(rel1_on <= 0)} {max(rel1_on, 1n)} {vdd_logic*(rel1_on <= 0)}
 + {max(rel1_on, 1n) + 5n} {vdd_logic} {rel1_off} {vdd_logic} {rel1_off + 5n} 0
 + {rel1_on2} 0 {rel1_on2 + 5n} {vdd_logic} {rel1_off2} {vdd_logic} {rel1_off2 + 5n} 0)
+vrel1_r   rel1_r 0 pulse(0 {vdd_logic} {rel1_each_on} 5n 5n {rel1_each_off - rel1_each_on - 5n} {t_each})
 rrel1     rel1_s rel1 1k
-vrel2     rel2_s 0 pwl(0 {vdd_logic*(rel2_on <= 0)} {max(rel2_on, 1n)} {vdd_logic*(rel2_on <= 0)}
+vrel2     rel2_s rel2_r pwl(0 {vdd_logic*(rel2_on <= 0)} {max(rel2_on, 1n)} {vdd_logic*(rel2_on <= 0)}
 + {max(rel2_on, 1n) + 5n} {vdd_logic} {rel2_off} {vdd_logic} {rel2_off + 5n} 0
 + {rel2_on2} 0 {rel2_on2 + 5n} {vdd_logic} {rel2_off2} {vdd_logic} {rel2_off2 + 5n} 0)
+vrel2_r   rel2_r 0 pulse(0 {vdd_logic} {rel2_each_on} 5n 5n {rel2_each_off - rel2_each_on - 5n} {t_each})
 rrel2     rel2_s rel2 1k
-vreli     reli_s 0 pwl(0 {vdd_logic*(reli_on <= 0)} {max(reli_on, 1n)} {vdd_logic*(reli_on <= 0)}
+vreli     reli_s reli_r pwl(0 {vdd_logic*(reli_on <= 0)} {max(reli_on, 1n)} {vdd_logic*(reli_on <= 0)}
 + {max(reli_on, 1n) + 5n} {vdd_logic} {reli_off} {vdd_logic} {reli_off + 5n} 0
 + {reli_on2} 0 {reli_on2 + 5n} {vdd_logic} {reli_off2} {vdd_logic} {reli_off2 + 5n} 0)
+vreli_r   reli_r 0 pulse(0 {vdd_logic} {reli_each_on} 5n 5n {reli_each_off - reli_each_on - 5n} {t_each})
 rreli     reli_s reli 1k
-vsel1     sel1_s 0 pwl(0 {vdd_logic*(sel1_on <= 0)} {max(sel1_on, 1n)} {vdd_logic*(sel1_on <= 0)}
+vsel1     sel1_s sel1_r pwl(0 {vdd_logic*(sel1_on <= 0)} {max(sel1_on, 1n)} {vdd_logic*(sel1_on <= 0)}
 + {max(sel1_on, 1n) + 5n} {vdd_logic} {sel1_off} {vdd_logic} {sel1_off + 5n} 0
 + {sel1_on2} 0 {sel1_on2 + 5n} {vdd_logic} {sel1_off2} {vdd_logic} {sel1_off2 + 5n} 0)
+vsel1_r   sel1_r 0 pulse(0 {vdd_logic} {sel1_each_on} 5n 5n {sel1_each_off - sel1_each_on - 5n} {t_each})
 rsel1     sel1_s sel1 1k
-vsel2     sel2_s 0 pwl(0 {vdd_logic*(sel2_on <= 0)} {max(sel2_on, 1n)} {vdd_logic*(sel2_on <= 0)}
+vsel2     sel2_s sel2_r pwl(0 {vdd_logic*(sel2_on <= 0)} {max(sel2_on, 1n)} {vdd_logic*(sel2_on <= 0)}
 + {max(sel2_on, 1n) + 5n} {vdd_logic} {sel2_off} {vdd_logic} {sel2_off + 5n} 0
 + {sel2_on2} 0 {sel2_on2 + 5n} {vdd_logic} {sel2_off2} {vdd_logic} {sel2_off2 + 5n} 0)
+vsel2_r   sel2_r 0 pulse(0 {vdd_logic} {sel2_each_on} 5n 5n {sel2_each_off - sel2_each_on - 5n} {t_each})
 rsel2     sel2_s sel2 1k
-ven       en_s 0 pwl(0 {vdd_logic*(en_on <= 0)} {max(en_on, 1n)} {vdd_logic*(en_on <= 0)}
+ven       en_s en_r pwl(0 {vdd_logic*(en_on <= 0)} {max(en_on, 1n)} {vdd_logic*(en_on <= 0)}
 + {max(en_on, 1n) + 5n} {vdd_logic} {en_off} {vdd_logic} {en_off + 5n} 0
 + {en_on2} 0 {en_on2 + 5n} {vdd_logic} {en_off2} {vdd_logic} {en_off2 + 5n} 0)
+ven_r     en_r 0 pulse(0 {vdd_logic} {en_each_on} 5n 5n {en_each_off - en_each_on - 5n} {t_each})
 ren       en_s en 1k
-vhi       hi_s 0 pwl(0 {vdd_logic*(hi_on <= 0)} {max(hi_on, 1n)} {vdd_logic*(hi_on <= 0)}
+vhi       hi_s hi_r pwl(0 {vdd_logic*(hi_on <= 0)} {max(hi_on, 1n)} {vdd_logic*(hi_on <= 0)}
 + {max(hi_on, 1n) + 5n} {vdd_logic} {hi_off} {vdd_logic} {hi_off + 5n} 0
 + {hi_on2} 0 {hi_on2 + 5n} {vdd_logic} {hi_off2} {vdd_logic} {hi_off2 + 5n} 0)
+vhi_r     hi_r 0 pulse(0 {vdd_logic} {hi_each_on} 5n 5n {hi_each_off - hi_each_on - 5n} {t_each})
 rhi       hi_s hi 1k
-vrm_sink  rm_sink_s 0 pwl(0 {vdd_logic*(rm_sink_on <= 0)} {max(rm_sink_on, 1n)} {vdd_logic*(rm_sink_on <= 0)}
+vrm_sink  rm_sink_s rm_sink_r pwl(0 {vdd_logic*(rm_sink_on <= 0)} {max(rm_sink_on, 1n)} {vdd_logic*(rm_sink_on <= 0)}
 + {max(rm_sink_on, 1n) + 5n} {vdd_logic} {rm_sink_off} {vdd_logic} {rm_sink_off + 5n} 0
 + {rm_sink_on2} 0 {rm_sink_on2 + 5n} {vdd_logic} {rm_sink_off2} {vdd_logic} {rm_sink_off2 + 5n} 0)
+vrm_sink_r rm_sink_r 0 pulse(0 {vdd_logic} {rm_sink_each_on} 5n 5n {rm_sink_each_off - rm_sink_each_on - 5n} {t_each})
 rrm_sink  rm_sink_s rm_sink 1k
-vrm_out   rm_out_s 0 pwl(0 {vdd_logic*(rm_out_on <= 0)} {max(rm_out_on, 1n)} {vdd_logic*(rm_out_on <= 0)}
+vrm_out   rm_out_s rm_out_r pwl(0 {vdd_logic*(rm_out_on <= 0)} {max(rm_out_on, 1n)} {vdd_logic*(rm_out_on <= 0)}
 + {max(rm_out_on, 1n) + 5n} {vdd_logic} {rm_out_off} {vdd_logic} {rm_out_off + 5n} 0
 + {rm_out_on2} 0 {rm_out_on2 + 5n} {vdd_logic} {rm_out_off2} {vdd_logic} {rm_out_off2 + 5n} 0)
+vrm_out_r rm_out_r 0 pulse(0 {vdd_logic} {rm_out_each_on} 5n 5n {rm_out_each_off - rm_out_each_on - 5n} {t_each})
 rrm_out   rm_out_s rm_out 1k
-vrm_run   rm_run_s 0 pwl(0 {vdd_logic*(rm_run_on <= 0)} {max(rm_run_on, 1n)} {vdd_logic*(rm_run_on <= 0)}
+vrm_run   rm_run_s rm_run_r pwl(0 {vdd_logic*(rm_run_on <= 0)} {max(rm_run_on, 1n)} {vdd_logic*(rm_run_on <= 0)}
 + {max(rm_run_on, 1n) + 5n} {vdd_logic} {rm_run_off} {vdd_logic} {rm_run_off + 5n} 0
 + {rm_run_on2} 0 {rm_run_on2 + 5n} {vdd_logic} {rm_run_off2} {vdd_logic} {rm_run_off2 + 5n} 0)
+vrm_run_r rm_run_r 0 pulse(0 {vdd_logic} {rm_run_each_on} 5n 5n {rm_run_each_off - rm_run_each_on - 5n} {t_each})
 rrm_run   rm_run_s rm_run 1k
-vsk_out   sk_out_s 0 pwl(0 {vdd_logic*(sk_out_on <= 0)} {max(sk_out_on, 1n)} {vdd_logic*(sk_out_on <= 0)}
+vsk_out   sk_out_s sk_out_r pwl(0 {vdd_logic*(sk_out_on <= 0)} {max(sk_out_on, 1n)} {vdd_logic*(sk_out_on <= 0)}
 + {max(sk_out_on, 1n) + 5n} {vdd_logic} {sk_out_off} {vdd_logic} {sk_out_off + 5n} 0
 + {sk_out_on2} 0 {sk_out_on2 + 5n} {vdd_logic} {sk_out_off2} {vdd_logic} {sk_out_off2 + 5n} 0)
+vsk_out_r sk_out_r 0 pulse(0 {vdd_logic} {sk_out_each_on} 5n 5n {sk_out_each_off - sk_out_each_on - 5n} {t_each})
 rsk_out   sk_out_s sk_out 1k
-vsk_run   sk_run_s 0 pwl(0 {vdd_logic*(sk_run_on <= 0)} {max(sk_run_on, 1n)} {vdd_logic*(sk_run_on <= 0)}
+vsk_run   sk_run_s sk_run_r pwl(0 {vdd_logic*(sk_run_on <= 0)} {max(sk_run_on, 1n)} {vdd_logic*(sk_run_on <= 0)}
 + {max(sk_run_on, 1n) + 5n} {vdd_logic} {sk_run_off} {vdd_logic} {sk_run_off + 5n} 0
 + {sk_run_on2} 0 {sk_run_on2 + 5n} {vdd_logic} {sk_run_off2} {vdd_logic} {sk_run_off2 + 5n} 0)
+vsk_run_r sk_run_r 0 pulse(0 {vdd_logic} {sk_run_each_on} 5n 5n {sk_run_each_off - sk_run_each_on - 5n} {t_each})
 rsk_run   sk_run_s sk_run 1k
-vdis_off  dis_off_s 0 pwl(0 {vdd_logic*(dis_off_on <= 0)} {max(dis_off_on, 1n)} {vdd_logic*(dis_off_on <= 0)}
+vdis_off  dis_off_s dis_off_r pwl(0 {vdd_logic*(dis_off_on <= 0)} {max(dis_off_on, 1n)} {vdd_logic*(dis_off_on <= 0)}
 + {max(dis_off_on, 1n) + 5n} {vdd_logic} {dis_off_off} {vdd_logic} {dis_off_off + 5n} 0
 + {dis_off_on2} 0 {dis_off_on2 + 5n} {vdd_logic} {dis_off_off2} {vdd_logic} {dis_off_off2 + 5n} 0)
+vdis_off_r dis_off_r 0 pulse(0 {vdd_logic} {dis_off_each_on} 5n 5n {dis_off_each_off - dis_off_each_on - 5n} {t_each})
 rdis_off  dis_off_s dis_off 1k
 
 * Supply monitor and level shifters

@@ -4,9 +4,10 @@
 `timescale 1ns / 1ps
 
 // Each code runs one pulse, and the cathodic current is averaged over the
-// phase less 5 us at each end, as the channel bench takes it. Lines are
-// "code current_in_amperes". Plusargs first, last, phase and gap set the codes
-// and widths (rated pulse by default), and low selects the x7 range.
+// phase less 5 us at each end, as the channel bench takes it, or with +whole
+// over the whole time that sk_out is high. Lines are "code current_in_amperes".
+// Plusargs first, last, phase and gap set the codes and widths (rated pulse by
+// default), and low selects the x7 range.
 module stim_model_sweep;
 
     localparam real PERIOD   = 1000.0 / 15.0;
@@ -28,7 +29,21 @@ module stim_model_sweep;
     stim_model channel    (.*);
 
     int  first, last, phase, gap;
+    bit  whole;
     real start, total;
+
+    // Charge sunk while sk_out is high
+    // i_out steps only at events, so the sum of current times the time since
+    // the last event is exact. A change at the same instant adds nothing.
+    real charge = 0.0, last_time = 0.0, last_current = 0.0;
+    bit  last_on = 1'b0;
+
+    always @(i_out or sk_out) begin
+        if (last_on) charge += last_current * ($realtime - last_time);
+        last_time    = $realtime;
+        last_current = i_out;
+        last_on      = (sk_out === 1'b1);
+    end
 
     initial begin
         if (!$value$plusargs("first=%d", first)) first = 16;
@@ -36,6 +51,7 @@ module stim_model_sweep;
         if (!$value$plusargs("phase=%d", phase)) phase = 100;
         if (!$value$plusargs("gap=%d", gap))     gap   = 50;
         if ($test$plusargs("low")) range = 1'b0;
+        whole = $test$plusargs("whole");
         t_phase = 8'(phase);
         t_gap   = 8'(gap);
 
@@ -49,17 +65,28 @@ module stim_model_sweep;
             @(negedge clk) trig = 1'b0;
 
             // Cathodic window
-            @(posedge sk_out);
-            start = $realtime;
-            #(MARGIN);
-            total = 0.0;
-            for (int k = 0; k < SAMPLES; k++) begin
+            if (whole) begin
+                charge = 0.0;
+                @(posedge sk_out);
+                start = $realtime;
+                @(negedge sk_out);
                 if (unknown) $fatal(1, "model inputs unknown at code %0d", value);
-                total += i_out;
-                if (k < SAMPLES - 1) #((phase * 1000.0 - 2.0 * MARGIN) / (SAMPLES - 1));
+                total = $realtime - start;
+                @(negedge busy);
+                $display("%0d %.9e", value, charge / total);
+            end else begin
+                @(posedge sk_out);
+                start = $realtime;
+                #(MARGIN);
+                total = 0.0;
+                for (int k = 0; k < SAMPLES; k++) begin
+                    if (unknown) $fatal(1, "model inputs unknown at code %0d", value);
+                    total += i_out;
+                    if (k < SAMPLES - 1) #((phase * 1000.0 - 2.0 * MARGIN) / (SAMPLES - 1));
+                end
+                $display("%0d %.9e", value, total / SAMPLES);
+                @(negedge busy);
             end
-            $display("%0d %.9e", value, total / SAMPLES);
-            @(negedge busy);
             #(2 * PERIOD);
         end
         $finish;

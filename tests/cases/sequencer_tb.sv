@@ -307,15 +307,17 @@ module sequencer_tb;
     // Output current
     // ------------------------------------------------------------------------
     // Levels allow 10 % and an offset of 5 LSB, so a parameter file from any
-    // corner passes while a wrong code or range fails. Codes under 16 are
-    // judged by their sign alone.
+    // corner passes while a wrong code or range fails. Where the lower level
+    // falls below zero, as at codes 1 to 5, the current must still have the
+    // sign of its phase.
     task automatic check_current(input int code_in, input bit range_in);
         real full, lsb, target, upper, lower;
         full   = range_in ? FULL_HIGH : FULL_LOW;
         lsb    = full / 1023.0;
         target = code_in * lsb;
         upper  = target * (1.0 + LEVEL_TOL) + OFFSET_LSB * lsb;
-        lower  = (code_in >= 16) ? target * (1.0 - LEVEL_TOL) - OFFSET_LSB * lsb : 0.0;
+        lower  = target * (1.0 - LEVEL_TOL) - OFFSET_LSB * lsb;
+        if (lower < 0.0) lower = 0.0;
 
         for (int k = 0; k < trace_length; k++) begin
             if (plan_phases && k > plan_cathodic && k < plan_gap) begin
@@ -581,7 +583,7 @@ module sequencer_tb;
     // Cases
     // ------------------------------------------------------------------------
     int widths [5] = '{0, 1, 4, 5, 255};
-    int codes  [5] = '{0, 1, 16, 512, 1023};
+    int codes  [7] = '{0, 1, 4, 8, 16, 512, 1023};
 
     initial begin
         // TRIG high from power-up through reset release
@@ -599,7 +601,7 @@ module sequencer_tb;
 
         // Amplitude
         for (int r = 0; r < 2; r++)
-            for (int c = 0; c < 5; c++) begin
+            for (int c = 0; c < 7; c++) begin
                 begin_case($sformatf("CODE %0d RANGE %0d", codes[c], r));
                 plain_cycle(codes[c], r[0], 2, 5, 1);
                 end_case();
