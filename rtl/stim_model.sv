@@ -19,9 +19,9 @@ module stim_model #(
     input  logic sel2,
     input  logic en,
     input  logic hi,
-    input  logic rm_sink,
+    input  logic rm_away,
     input  logic rm_out,
-    input  logic rm_run,
+    input  logic rm_dump,
     input  logic sk_out,
     input  logic sk_run,
     input  logic dis_off,
@@ -200,9 +200,9 @@ module stim_model #(
         if (i1 < 0.0) i1 = 0.0;
         i2 = i1 * lookup(hi ? RATIO_HI : RATIO_LO, i1);
 
-        if (en && sk_out && sk_run && rm_sink && rm_run)
+        if (en && sk_out && sk_run && !rm_away)
             i_out = i2 * lookup(SINK, i2);
-        else if (en && rm_out && rm_run)
+        else if (en && rm_out && rm_away && !rm_dump)
             i_out = -i1 * lookup(hi ? OUT_HI : OUT_LO, i1);
         else
             i_out = 0.0;
@@ -246,7 +246,7 @@ module stim_model #(
         settle_outputs();
     end
 
-    always @(rel1 or rel2 or reli or sel1 or sel2 or en or hi or rm_sink or rm_out or rm_run
+    always @(rel1 or rel2 or reli or sel1 or sel2 or en or hi or rm_away or rm_out or rm_dump
              or sk_out or sk_run or dis_off or cs_run) begin
         advance();
         settle_outputs();
@@ -261,6 +261,6 @@ module stim_model #(
 
     // Unknown controls
     assign unknown = $isunknown({chg1, chg2, cs_run, rel1, rel2, reli, sel1, sel2, en, hi,
-                                 rm_sink, rm_out, rm_run, sk_out, sk_run, dis_off});
+                                 rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off});
 
 endmodule

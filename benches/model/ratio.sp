@@ -3,9 +3,9 @@
 .param high_range = 1
 .param anodic = 0
 
-.param reli_on = 0 en_on = 0 dis_off_on = 0 rm_run_on = 0
+.param reli_on = 0 en_on = 0 dis_off_on = 0
 .param hi_on = {high_range > 0.5 ? 0 : t_never}
-.param rm_sink_on = {anodic > 0.5 ? t_never : 0}
+.param rm_away_on = {anodic > 0.5 ? 0 : t_never}
 .param sk_out_on = {anodic > 0.5 ? t_never : 0} sk_run_on = {anodic > 0.5 ? t_never : 0}
 .param rm_out_on = {anodic > 0.5 ? 0 : t_never}
 

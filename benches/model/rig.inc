@@ -37,9 +37,9 @@ cref_pin IREF   0 2p
 .param sel2_on = {t_never} sel2_off = {2*t_never} sel2_on2 = {3*t_never} sel2_off2 = {4*t_never}
 .param en_on = {t_never} en_off = {2*t_never} en_on2 = {3*t_never} en_off2 = {4*t_never}
 .param hi_on = {t_never} hi_off = {2*t_never} hi_on2 = {3*t_never} hi_off2 = {4*t_never}
-.param rm_sink_on = {t_never} rm_sink_off = {2*t_never} rm_sink_on2 = {3*t_never} rm_sink_off2 = {4*t_never}
+.param rm_away_on = {t_never} rm_away_off = {2*t_never} rm_away_on2 = {3*t_never} rm_away_off2 = {4*t_never}
 .param rm_out_on = {t_never} rm_out_off = {2*t_never} rm_out_on2 = {3*t_never} rm_out_off2 = {4*t_never}
-.param rm_run_on = {t_never} rm_run_off = {2*t_never} rm_run_on2 = {3*t_never} rm_run_off2 = {4*t_never}
+.param rm_dump_on = {t_never} rm_dump_off = {2*t_never} rm_dump_on2 = {3*t_never} rm_dump_off2 = {4*t_never}
 .param sk_out_on = {t_never} sk_out_off = {2*t_never} sk_out_on2 = {3*t_never} sk_out_off2 = {4*t_never}
 .param sk_run_on = {t_never} sk_run_off = {2*t_never} sk_run_on2 = {3*t_never} sk_run_off2 = {4*t_never}
 .param dis_off_on = {t_never} dis_off_off = {2*t_never} dis_off_on2 = {3*t_never} dis_off_off2 = {4*t_never}
@@ -54,9 +54,9 @@ cref_pin IREF   0 2p
 .param sel2_each_on = {t_never} sel2_each_off = {2*t_never}
 .param en_each_on = {t_never} en_each_off = {2*t_never}
 .param hi_each_on = {t_never} hi_each_off = {2*t_never}
-.param rm_sink_each_on = {t_never} rm_sink_each_off = {2*t_never}
+.param rm_away_each_on = {t_never} rm_away_each_off = {2*t_never}
 .param rm_out_each_on = {t_never} rm_out_each_off = {2*t_never}
-.param rm_run_each_on = {t_never} rm_run_each_off = {2*t_never}
+.param rm_dump_each_on = {t_never} rm_dump_each_off = {2*t_never}
 .param sk_out_each_on = {t_never} sk_out_each_off = {2*t_never}
 .param sk_run_each_on = {t_never} sk_run_each_off = {2*t_never}
 .param dis_off_each_on = {t_never} dis_off_each_off = {2*t_never}
@@ -111,21 +111,21 @@ vhi       hi_s hi_r pwl(0 {vdd_logic*(hi_on <= 0)} {max(hi_on, 1n)} {vdd_logic*(
 + {hi_on2} 0 {hi_on2 + 5n} {vdd_logic} {hi_off2} {vdd_logic} {hi_off2 + 5n} 0)
 vhi_r     hi_r 0 pulse(0 {vdd_logic} {hi_each_on} 5n 5n {hi_each_off - hi_each_on - 5n} {t_each})
 rhi       hi_s hi 1k
-vrm_sink  rm_sink_s rm_sink_r pwl(0 {vdd_logic*(rm_sink_on <= 0)} {max(rm_sink_on, 1n)} {vdd_logic*(rm_sink_on <= 0)}
-+ {max(rm_sink_on, 1n) + 5n} {vdd_logic} {rm_sink_off} {vdd_logic} {rm_sink_off + 5n} 0
-+ {rm_sink_on2} 0 {rm_sink_on2 + 5n} {vdd_logic} {rm_sink_off2} {vdd_logic} {rm_sink_off2 + 5n} 0)
-vrm_sink_r rm_sink_r 0 pulse(0 {vdd_logic} {rm_sink_each_on} 5n 5n {rm_sink_each_off - rm_sink_each_on - 5n} {t_each})
-rrm_sink  rm_sink_s rm_sink 1k
+vrm_away  rm_away_s rm_away_r pwl(0 {vdd_logic*(rm_away_on <= 0)} {max(rm_away_on, 1n)} {vdd_logic*(rm_away_on <= 0)}
++ {max(rm_away_on, 1n) + 5n} {vdd_logic} {rm_away_off} {vdd_logic} {rm_away_off + 5n} 0
++ {rm_away_on2} 0 {rm_away_on2 + 5n} {vdd_logic} {rm_away_off2} {vdd_logic} {rm_away_off2 + 5n} 0)
+vrm_away_r rm_away_r 0 pulse(0 {vdd_logic} {rm_away_each_on} 5n 5n {rm_away_each_off - rm_away_each_on - 5n} {t_each})
+rrm_away  rm_away_s rm_away 1k
 vrm_out   rm_out_s rm_out_r pwl(0 {vdd_logic*(rm_out_on <= 0)} {max(rm_out_on, 1n)} {vdd_logic*(rm_out_on <= 0)}
 + {max(rm_out_on, 1n) + 5n} {vdd_logic} {rm_out_off} {vdd_logic} {rm_out_off + 5n} 0
 + {rm_out_on2} 0 {rm_out_on2 + 5n} {vdd_logic} {rm_out_off2} {vdd_logic} {rm_out_off2 + 5n} 0)
 vrm_out_r rm_out_r 0 pulse(0 {vdd_logic} {rm_out_each_on} 5n 5n {rm_out_each_off - rm_out_each_on - 5n} {t_each})
 rrm_out   rm_out_s rm_out 1k
-vrm_run   rm_run_s rm_run_r pwl(0 {vdd_logic*(rm_run_on <= 0)} {max(rm_run_on, 1n)} {vdd_logic*(rm_run_on <= 0)}
-+ {max(rm_run_on, 1n) + 5n} {vdd_logic} {rm_run_off} {vdd_logic} {rm_run_off + 5n} 0
-+ {rm_run_on2} 0 {rm_run_on2 + 5n} {vdd_logic} {rm_run_off2} {vdd_logic} {rm_run_off2 + 5n} 0)
-vrm_run_r rm_run_r 0 pulse(0 {vdd_logic} {rm_run_each_on} 5n 5n {rm_run_each_off - rm_run_each_on - 5n} {t_each})
-rrm_run   rm_run_s rm_run 1k
+vrm_dump   rm_dump_s rm_dump_r pwl(0 {vdd_logic*(rm_dump_on <= 0)} {max(rm_dump_on, 1n)} {vdd_logic*(rm_dump_on <= 0)}
++ {max(rm_dump_on, 1n) + 5n} {vdd_logic} {rm_dump_off} {vdd_logic} {rm_dump_off + 5n} 0
++ {rm_dump_on2} 0 {rm_dump_on2 + 5n} {vdd_logic} {rm_dump_off2} {vdd_logic} {rm_dump_off2 + 5n} 0)
+vrm_dump_r rm_dump_r 0 pulse(0 {vdd_logic} {rm_dump_each_on} 5n 5n {rm_dump_each_off - rm_dump_each_on - 5n} {t_each})
+rrm_dump   rm_dump_s rm_dump 1k
 vsk_out   sk_out_s sk_out_r pwl(0 {vdd_logic*(sk_out_on <= 0)} {max(sk_out_on, 1n)} {vdd_logic*(sk_out_on <= 0)}
 + {max(sk_out_on, 1n) + 5n} {vdd_logic} {sk_out_off} {vdd_logic} {sk_out_off + 5n} 0
 + {sk_out_on2} 0 {sk_out_on2 + 5n} {vdd_logic} {sk_out_off2} {vdd_logic} {sk_out_off2 + 5n} 0)
@@ -154,9 +154,9 @@ xls_sel1     VDD VDDL 0 sel1     force sel1_h     sel1_hb     level_shifter
 xls_sel2     VDD VDDL 0 sel2     force sel2_h     sel2_hb     level_shifter
 xls_en       VDD VDDL 0 en       force en_h       en_hb       level_shifter
 xls_hi       VDD VDDL 0 hi       force hi_h       hi_hb       level_shifter
-xls_rm_sink  VDD VDDL 0 rm_sink  force rm_sink_h  rm_sink_hb  level_shifter
+xls_rm_away  VDD VDDL 0 rm_away  force rm_away_h  rm_away_hb  level_shifter
 xls_rm_out   VDD VDDL 0 rm_out   force rm_out_h   rm_out_hb   level_shifter
-xls_rm_run   VDD VDDL 0 rm_run   force rm_run_h   rm_run_hb   level_shifter
+xls_rm_dump   VDD VDDL 0 rm_dump   force rm_dump_h   rm_dump_hb   level_shifter
 xls_sk_out   VDD VDDL 0 sk_out   force sk_out_h   sk_out_hb   level_shifter
 xls_sk_run   VDD VDDL 0 sk_run   force sk_run_h   sk_run_hb   level_shifter
 xls_dis_off  VDD VDDL 0 dis_off  force dis_off_h  dis_off_hb  level_shifter
@@ -169,8 +169,8 @@ xcore VDD 0 IREF vhold chg1_h chg1_hb chg2_h chg2_hb cs_run_h cs_run_hb
 xbias VDD 0 IREF vbnc bias_gen
 xvi   VDD 0 IREF vhold id_vi en_h en_hb vi_gate vi_gate vi_converter
 vm_id id id_vi 0
-xrm   VDD 0 id OUT sink_rm hi_h hi_hb rm_sink_h rm_sink_hb rm_out_h rm_out_hb
-+ rm_run_h rm_run_hb en_hb range_mirror
+xrm   VDD 0 id OUT sink_rm hi_h hi_hb rm_away_h rm_away_hb rm_out_h rm_out_hb
++ rm_dump_h rm_dump_hb en_hb range_mirror
 vm_sink sink_rm sink_in 0
 xout  VDD 0 vbnc sink_in OUT RET sk_out_h sk_out_hb sk_run_h sk_run_hb dis_off_h dis_off_hb en_h output_stage
 

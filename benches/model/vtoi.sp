@@ -11,8 +11,9 @@
 * One select a point
 * In each period of t_point the OTA input is released at t_settle and C1 is
 * selected a clock later, until t_off. With from_idle, the V-to-I is also
-* enabled into the sink diode at t_settle and all return to their idle levels
-* at t_off, as in SETTLE. Otherwise the V-to-I stays enabled from the first
+* enabled at t_settle and all return to their idle levels at t_off, as in
+* SETTLE. The mirror runs into the sink diode throughout, as it does whenever
+* its lines are low. Otherwise the V-to-I stays enabled from the first
 * t_settle, and each point starts from the OTA input reset, as the anodic
 * select does. The edges that the sequencer moves together are 100 ps apart
 * here, four times the minimum break at a 0.5 us step, because coincident
@@ -28,12 +29,8 @@
 .param sel1_each_on    = {t_settle + t_clock} sel1_each_off    = {t_off + 0.5n}
 .param en_each_on      = {t_idle + 0.1n}      en_each_off      = {t_idle_to + 0.1n}
 .param dis_off_each_on = {t_idle + 0.2n}      dis_off_each_off = {t_idle_to + 0.2n}
-.param rm_sink_each_on = {t_idle + 0.3n}      rm_sink_each_off = {t_idle_to + 0.3n}
-.param rm_run_each_on  = {t_idle + 0.4n}      rm_run_each_off  = {t_idle_to + 0.4n}
 .param en_on      = {t_enabled + 0.1n}
 .param dis_off_on = {t_enabled + 0.2n}
-.param rm_sink_on = {t_enabled + 0.3n}
-.param rm_run_on  = {t_enabled + 0.4n}
 .param hi_on = {high_range > 0.5 ? 0 : t_never}
 
 * C1 preset

@@ -19,7 +19,7 @@ module stim_model_sweep;
     logic [9:0] code = '0;
     logic [7:0] t_phase, t_gap, t_dis = 8'(T_DIS);
     logic       busy, chg1, chg2, cs_run, rel1, rel2, reli, sel1, sel2;
-    logic       en, hi, rm_sink, rm_out, rm_run, sk_out, sk_run, dis_off;
+    logic       en, hi, rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off;
     real        i_out, i_1, v_c1, v_c2;
     logic       unknown;
 

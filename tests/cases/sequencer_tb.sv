@@ -26,9 +26,9 @@ module sequencer_tb;
     localparam int B_SEL2    = 8;
     localparam int B_EN      = 7;
     localparam int B_HI      = 6;
-    localparam int B_RM_SINK = 5;
+    localparam int B_RM_AWAY = 5;
     localparam int B_RM_OUT  = 4;
-    localparam int B_RM_RUN  = 3;
+    localparam int B_RM_DUMP = 3;
     localparam int B_SK_OUT  = 2;
     localparam int B_SK_RUN  = 1;
     localparam int B_DIS_OFF = 0;
@@ -44,19 +44,19 @@ module sequencer_tb;
     localparam logic [16:0] M_SEL2    = 1 << B_SEL2;
     localparam logic [16:0] M_EN      = 1 << B_EN;
     localparam logic [16:0] M_HI      = 1 << B_HI;
-    localparam logic [16:0] M_RM_SINK = 1 << B_RM_SINK;
+    localparam logic [16:0] M_RM_AWAY = 1 << B_RM_AWAY;
     localparam logic [16:0] M_RM_OUT  = 1 << B_RM_OUT;
-    localparam logic [16:0] M_RM_RUN  = 1 << B_RM_RUN;
+    localparam logic [16:0] M_RM_DUMP = 1 << B_RM_DUMP;
     localparam logic [16:0] M_SK_OUT  = 1 << B_SK_OUT;
     localparam logic [16:0] M_SK_RUN  = 1 << B_SK_RUN;
     localparam logic [16:0] M_DIS_OFF = 1 << B_DIS_OFF;
 
     localparam logic [16:0] M_CHARGE   = M_CHG1 | M_CHG2 | M_CS_RUN;
     localparam logic [16:0] M_SELECT   = M_SEL1 | M_SEL2;
-    localparam logic [16:0] M_STEERING = M_RM_SINK | M_RM_OUT | M_RM_RUN | M_SK_OUT | M_SK_RUN;
+    localparam logic [16:0] M_STEERING = M_RM_AWAY | M_RM_OUT | M_RM_DUMP | M_SK_OUT | M_SK_RUN;
     localparam logic [16:0] M_SAFE     = ~M_HI;
 
-    string line_name [17] = '{"dis_off", "sk_run", "sk_out", "rm_run", "rm_out", "rm_sink", "hi", "en",
+    string line_name [17] = '{"dis_off", "sk_run", "sk_out", "rm_dump", "rm_out", "rm_away", "hi", "en",
                               "sel2", "sel1", "reli", "rel2", "rel1", "cs_run", "chg2", "chg1", "busy"};
 
     // ------------------------------------------------------------------------
@@ -132,7 +132,7 @@ module sequencer_tb;
     logic [7:0] t_dis   = 8'd1;
 
     logic busy, chg1, chg2, cs_run, rel1, rel2, reli, sel1, sel2;
-    logic en, hi, rm_sink, rm_out, rm_run, sk_out, sk_run, dis_off;
+    logic en, hi, rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off;
     real  i_out, i_1, v_c1, v_c2;
     logic unknown;
 
@@ -147,7 +147,7 @@ module sequencer_tb;
     bit          monitoring = 1'b0;
 
     assign outputs = {busy, chg1, chg2, cs_run, rel1, rel2, reli, sel1, sel2,
-                      en, hi, rm_sink, rm_out, rm_run, sk_out, sk_run, dis_off};
+                      en, hi, rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off};
 
     // ------------------------------------------------------------------------
     // Reporting
@@ -203,10 +203,10 @@ module sequencer_tb;
             fail(R_SOURCE_PAIR, "cs_run does not follow chg1 and chg2");
         if (sk_run !== sk_out)
             fail(R_SINK_PAIR, "sk_out and sk_run differ, so the sink and its dump did not swap on one edge");
-        if (rm_run !== (rm_sink | rm_out))
-            fail(R_MIRROR_PAIR, "rm_run differs from rm_sink or rm_out, so the range mirror and its dump did not swap on one edge");
-        if (rm_sink === 1'b1 && rm_out === 1'b1)
-            fail(R_MIRROR_BOTH, "rm_sink and rm_out are on together");
+        if (rm_away !== (rm_dump | rm_out))
+            fail(R_MIRROR_PAIR, "rm_away differs from rm_dump or rm_out, so the range mirror did not leave the sink diode on the edge it reached its dump or OUT");
+        if (rm_dump === 1'b1 && rm_out === 1'b1)
+            fail(R_MIRROR_BOTH, "rm_dump and rm_out are on together");
 
         if ((sel1 === 1'b1 && rel1 !== 1'b1) || (sel2 === 1'b1 && rel2 !== 1'b1))
             fail(R_SELECT_RESET, "a capacitor is selected while it is held in reset");
@@ -361,7 +361,9 @@ module sequencer_tb;
             end
 
         if (!plan_phases) begin
-            expect_lines(R_NO_PHASE, "RESET and DISCHARGE only,", 0, trace_length, 17'd0, M_SAFE & ~M_BUSY);
+            // The mirror may wait in its dump through DISCHARGE, and nothing else moves.
+            expect_lines(R_NO_PHASE, "RESET and DISCHARGE only,", 0, trace_length, 17'd0,
+                         M_SAFE & ~(M_BUSY | M_RM_AWAY | M_RM_DUMP));
             return;
         end
 
@@ -413,24 +415,24 @@ module sequencer_tb;
                      M_CHG2 | M_CS_RUN | M_REL1 | M_REL2, M_CHG1 | M_SELECT | M_EN | M_STEERING);
 
         expect_lines(R_IN_SETTLE, "SETTLE", seen_settle, seen_settle + 1,
-                     M_EN | M_RELI | M_REL1 | M_RM_SINK | M_RM_RUN,
-                     M_CHARGE | M_SELECT | M_RM_OUT | M_SK_OUT | M_SK_RUN);
+                     M_EN | M_RELI | M_REL1,
+                     M_CHARGE | M_SELECT | M_STEERING);
         expect_lines(R_IN_SETTLE, "SETTLE", seen_settle + 1, seen_cathodic,
-                     M_EN | M_RELI | M_REL1 | M_SEL1 | M_RM_SINK | M_RM_RUN,
-                     M_CHARGE | M_SEL2 | M_RM_OUT | M_SK_OUT | M_SK_RUN);
+                     M_EN | M_RELI | M_REL1 | M_SEL1,
+                     M_CHARGE | M_SEL2 | M_STEERING);
 
         expect_lines(R_IN_CATHODIC, "CATHODIC", seen_cathodic, seen_cathodic + 1,
-                     M_EN | M_DIS_OFF | M_RELI | M_REL1 | M_SEL1 | M_RM_SINK | M_RM_RUN,
-                     M_CHARGE | M_SEL2 | M_RM_OUT | M_SK_OUT | M_SK_RUN);
+                     M_EN | M_DIS_OFF | M_RELI | M_REL1 | M_SEL1,
+                     M_CHARGE | M_SEL2 | M_STEERING);
         expect_lines(R_IN_CATHODIC, "CATHODIC", seen_cathodic + 1, seen_gap,
-                     M_EN | M_DIS_OFF | M_RELI | M_REL1 | M_SEL1 | M_RM_SINK | M_RM_RUN | M_SK_OUT | M_SK_RUN,
-                     M_CHARGE | M_SEL2 | M_RM_OUT);
+                     M_EN | M_DIS_OFF | M_RELI | M_REL1 | M_SEL1 | M_SK_OUT | M_SK_RUN,
+                     M_CHARGE | M_SEL2 | M_RM_AWAY | M_RM_OUT | M_RM_DUMP);
 
         // OTA input reset for exactly the first clock of GAP, then C2 selected
         expect_lines(R_IN_GAP, "GAP", seen_gap, seen_gap + 1,
-                     M_EN | M_REL2, M_CHARGE | M_SELECT | M_RELI | M_RM_OUT | M_SK_OUT | M_SK_RUN);
+                     M_EN | M_REL2 | M_RM_AWAY | M_RM_DUMP, M_CHARGE | M_SELECT | M_RELI | M_RM_OUT | M_SK_OUT | M_SK_RUN);
         expect_lines(R_IN_GAP, "GAP", seen_gap + 1, seen_anodic,
-                     M_EN | M_REL2 | M_RELI, M_CHARGE | M_SEL1 | M_RM_OUT | M_SK_OUT | M_SK_RUN);
+                     M_EN | M_REL2 | M_RELI | M_RM_AWAY | M_RM_DUMP, M_CHARGE | M_SEL1 | M_RM_OUT | M_SK_OUT | M_SK_RUN);
         seen_select2 = first_high(B_SEL2, seen_gap);
         if (seen_select2 < 0 || seen_select2 >= seen_anodic)
             fail(R_IN_GAP, "C2 was not selected in GAP");
@@ -440,14 +442,17 @@ module sequencer_tb;
             expect_lines(R_IN_GAP, "GAP after sel2 rose", seen_select2, seen_anodic, M_SEL2, 17'd0);
 
         expect_lines(R_IN_ANODIC, "ANODIC", seen_anodic, seen_anodic + 1,
-                     M_EN | M_DIS_OFF | M_RELI | M_REL2 | M_SEL2,
-                     M_CHARGE | M_SEL1 | M_RM_SINK | M_RM_OUT | M_RM_RUN | M_SK_OUT | M_SK_RUN);
+                     M_EN | M_DIS_OFF | M_RELI | M_REL2 | M_SEL2 | M_RM_AWAY | M_RM_DUMP,
+                     M_CHARGE | M_SEL1 | M_RM_OUT | M_SK_OUT | M_SK_RUN);
         expect_lines(R_IN_ANODIC, "ANODIC", seen_anodic + 1, seen_discharge,
-                     M_EN | M_DIS_OFF | M_RELI | M_REL2 | M_SEL2 | M_RM_OUT | M_RM_RUN,
-                     M_CHARGE | M_SEL1 | M_RM_SINK | M_SK_OUT | M_SK_RUN);
+                     M_EN | M_DIS_OFF | M_RELI | M_REL2 | M_SEL2 | M_RM_AWAY | M_RM_OUT,
+                     M_CHARGE | M_SEL1 | M_RM_DUMP | M_SK_OUT | M_SK_RUN);
 
+        // The mirror stays in its dump through DISCHARGE, so the end edge of
+        // ANODIC meets the dump and not the sink diode.
         expect_lines(R_IN_DISCHARGE, "DISCHARGE", seen_discharge, trace_length,
-                     M_BUSY, M_CHARGE | M_SELECT | M_EN | M_DIS_OFF | M_STEERING);
+                     M_BUSY | M_RM_AWAY | M_RM_DUMP,
+                     M_CHARGE | M_SELECT | M_EN | M_DIS_OFF | M_RM_OUT | M_SK_OUT | M_SK_RUN);
     endtask
 
     // ------------------------------------------------------------------------
