@@ -322,10 +322,12 @@ def balance(waves):
 def linearity(waves):
     """Endpoint error at code 512, and the error and net charge of the codes below 16.
 
-    The line runs through codes 16 and 1023, each averaged over the sink's
-    window less 3 us at each end, and its slope is the LSB. A low code's current
-    is averaged over its whole window. Its net charge is anodic less cathodic,
-    each phase with its edges, against the charge of one LSB over T_PHASE.
+    The endpoint line runs through codes 16 and 1023, each averaged over the
+    sink's window less 3 us at each end, and its slope is the LSB. The low codes
+    are judged as charge: each current, the line's ends included, is averaged
+    over its whole window, edges and all. A low code's net charge is anodic less
+    cathodic, each phase with its edges, against the charge of one LSB over
+    T_PHASE.
     """
     t, i = need(waves, "time"), iout_of(waves)
     codes = cycle_codes(waves)
@@ -358,6 +360,11 @@ def linearity(waves):
     def line(code):
         return trimmed[16] + lsb * (code - 16)
 
+    lsb_whole = (whole[1023] - whole[16]) / (1023 - 16)
+
+    def line_whole(code):
+        return whole[16] + lsb_whole * (code - 16)
+
     # Net charge of one cycle
     net = {}
     for code in NET_CHARGE_CODES:
@@ -369,7 +376,7 @@ def linearity(waves):
 
     figures = {
         "endpoint_error_lsb": abs(trimmed[512] - line(512)) / lsb,
-        "low_code_lsb": max(abs(whole[code] - line(code)) / lsb for code in LOW_CODES),
+        "low_code_lsb": max(abs(whole[code] - line_whole(code)) / lsb_whole for code in LOW_CODES),
         "low_code_net_lsb": max(abs(q) / (lsb * phase) for q in net.values()),
     }
     for code in NET_CHARGE_CODES:

@@ -206,6 +206,7 @@ def channel_parts(folder, bench):
             f".include {kit_buffer(folder)}",
             f".include {os.path.join(ROOT, 'benches', 'setting_pins.inc')}",
             f".include {os.path.join(ROOT, 'benches', 'channel_rig.inc')}",
+            f".include {os.path.join(ROOT, 'benches', 'cycle_timing.inc')}",
             os.path.join(BLOCKS, bench)]
 
 

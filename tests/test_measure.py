@@ -651,3 +651,14 @@ def test_read_waves_short_row(tmp_path):
     path.write_text(" time v(out) v(ret)\n 0 1 2\n 1e-9 1\n")
     with pytest.raises(ValueError):
         measure.read_waves(str(path))
+
+
+def test_linearity_low_codes_against_whole_window_line():
+    # code 16 off for 2 us moves only its whole-window average, so the low
+    # codes are judged against a line that holds the same edge loss
+    figures = lin(delay={16: 2e-6})
+    whole16 = 16 * LSB_HIGH * (WINDOW - 2e-6) / WINDOW
+    lsb = (1023 * LSB_HIGH - whole16) / (1023 - 16)
+    expected = abs(LSB_HIGH * 1 - (whole16 - 15 * lsb)) / lsb
+    assert figures["low_code_lsb"] == pytest.approx(expected, rel=5e-3)
+    assert figures["endpoint_error_lsb"] < 0.01

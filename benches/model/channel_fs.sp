@@ -16,14 +16,15 @@ vpcode  pcode  0 {code}
 vpphase pphase 0 {t_phase}
 vpgap   pgap   0 {t_gap}
 
-* Steps of up to 100 ns, as in the channel bench
-.tran 0.1u {22u + 2*code/15e6 + t_phase*1u + 2u} 0 0.1u
+* Steps of up to 100 ns, as in the channel bench. cathodic_s comes from the
+* cycle timing, which the model bench includes.
+.tran 0.1u {3u + cathodic_s(code) + t_phase*1u + 2u} 0 0.1u
 
 .control
-save v(out) v(ret) v(busy) v(pcode) v(pphase) v(pgap)
+save v(out) v(ret) v(busy) v(xrig.xdut.sk_out) v(pcode) v(pphase) v(pgap)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(out) v(ret) v(busy) v(pcode) v(pphase) v(pgap)
+wrdata waves.txt v(out) v(ret) v(busy) v(xrig.xdut.sk_out) v(pcode) v(pphase) v(pgap)
 .endc
 .end

@@ -8,13 +8,11 @@ rret  RET mid 100
 vmid  mid 0 {vdd/2}
 
 * Three cycles, one per code
-* Each trigger leaves t_slack after the last cycle's nominal end, so a SETTLE that
-* grows at low codes still ends its cycle before the next trigger.
+* Each trigger leaves t_slack after the last cycle's nominal end, from the
+* cycle timing that the model bench includes.
 .param t_slack = 10u
-.param t_cycle_a = {22u + 2*code_a/15e6 + 2*t_phase*1u + t_gap*1u + t_dis*1u + t_slack}
-.param t_cycle_b = {22u + 2*code_b/15e6 + 2*t_phase*1u + t_gap*1u + t_dis*1u + t_slack}
-.param t_trig_b  = {3u + t_cycle_a}
-.param t_trig_c  = {3u + t_cycle_a + t_cycle_b}
+.param t_trig_b  = {3u + cycle_s(code_a, t_phase, t_gap, t_dis) + t_slack}
+.param t_trig_c  = {t_trig_b + cycle_s(code_b, t_phase, t_gap, t_dis) + t_slack}
 xrig OUT RET BUSY 0 channel_rig
 + code={code_a} code2={code_b} code3={code_c} t_trig2={t_trig_b} t_trig3={t_trig_c}
 + high_range={high_range} t_phase={t_phase} t_gap={t_gap} t_dis={t_dis}
@@ -26,7 +24,7 @@ vpc     pc     0 {code_c}
 vplogic plogic 0 {vdd_logic}
 
 * Steps of up to 100 ns, as in the channel bench
-.tran 0.1u {t_trig_c + 22u + 2*code_c/15e6 + t_phase*1u + t_slack} 0 0.1u
+.tran 0.1u {t_trig_c + cathodic_s(code_c) + t_phase*1u + t_slack} 0 0.1u
 
 .control
 save v(out) v(ret) v(busy) v(xrig.xdut.sk_out) v(pa) v(pb) v(pc) v(plogic)
