@@ -397,3 +397,110 @@ code 16 and +0.43 mV at code 1023.
 The first full run at tt stopped in the model sweep, because the ratio tables
 have 86 rows and the model took at most 64. The limit is now 128, and a longer
 table still stops the model with a message naming the file and the table.
+
+32. Codes below 16 late into the cathodic phase
+===============================================
+
+With T_PHASE = 20 at tt, high range, code 8 reached its current about 8 us
+into CATHODIC and code 4 never did, while the anodic phase, 25 us later,
+carried its full charge (linearity bench with codes 4, 8 and 16, commit
+275d0d6). The smallest failing case is the enable-step bench with C1 preset
+to code 4 and the sink on OUT (tt, high range, working tree of 275d0d6, M1's
+gate and the mirror nodes saved). M1's gate started at VSS, held there by the
+disable clamp, and the OTA, whose input error was the held voltage alone,
+charged the 1 pF Miller capacitor with gm x Vhold, about 37 nA. The gate rose
+at about 30 mV/us and reached its working level of 0.41 V 18 us after en.
+The range-mirror diode node and the sink diode then followed on the code's own
+current, because the x63 gates were switched onto the diode node from VDD when
+hi rose at the start of SETTLE, and the sink input sat near 0.1 V with no
+current, since the mirror ran into its own dump outside SETTLE and CATHODIC.
+Each of the three delays grows as 1/code.
+
+The disabled path now carries a standing current (design review, section 4,
+H6 and K1 to K7):
+
+- The disable clamp and the first-stage short are removed, and the loop stays
+  closed while en is low, with the OTA input held at VSS by its reset. A
+  switched 18 nA sink on the first-stage output gives the OTA about 1.3 mV of
+  built-in offset, so M1 holds about 13 to 18 nA with its gate at its working
+  level. At SETTLE M1 moves from there to the code's current.
+- The x63 gates stay on the mirror diode node in both ranges. In the low range
+  their cascode is off and their drains sit at VDD, so they carry nothing.
+- The range mirror runs into the sink diode whenever its lines are low, which
+  includes reset and the safe state, so the sink input carries the standing
+  current times seven between cycles. It runs into its own dump only in GAP,
+  the first clock of ANODIC and DISCHARGE. Its lines are now rm_away, rm_out
+  and rm_dump, with rm_away = rm_out | rm_dump, all registered.
+- The 3 nA disable bleed into the mirror diode node stays, so a part whose OTA
+  offset is below -1.3 mV, which holds M1 off while disabled, still has its
+  mirror and sink biased and only its gate to bring up.
+
+SETTLE stays 15 us for every code, so the TRIG-to-CATHODIC latency does not
+depend on code. The cost is the standing current between cycles, about 0.3 uA
+from VDD (M1, the mirror's seven units and the sink's copy of them), one
+0.5 um x 14 um device and one switch, and the linearity bench's seven codes in
+place of three (about 400 s of CPU a run at tt against about 200 s). With
+T_PHASE = 20 code 1 still falls towards its final value during the phase, by
+0.22 LSB at ss in the low range (1.31 LSB at the cathodic edge, 1.09 LSB at
+the end of a 100 us phase, exploration deck of the working tree of 3d94781).
+
+33. Standing sink without headroom
+==================================
+
+The first cut drew the standing current out of M1's source node (fb) with a
+switched NMOS sink. With the OTA input held at VSS the loop holds fb near
+0 V, so the sink had no drain voltage and drew nothing, and the OTA's own
+offset kept M1 off. The gate sat at 176 mV before SETTLE and code 1 gave no
+cathodic current (linearity exploration at tt, high range, codes 1, 4 and 8).
+The standing current now comes from an offset built into the OTA's first
+stage, whose output node sits near 0.65 V.
+
+34. End edge of ANODIC on the sink input
+========================================
+
+The first cut ran the range mirror into the sink diode from DISCHARGE on. The
+end edge of ANODIC then joined OUT, near 1.65 V, to the sink input, near
+0.5 V, for the few nanoseconds of switch overlap, and the anodic edge charge at
+code 16 in the low range rose from 0.49 % to 1.46 % of the phase (balance
+bench at tt, code 16, no mismatch; mismatch 1.69 % against 0.72 %). The mirror
+now stays in its dump through DISCHARGE, so both anodic edges meet the dump,
+and the figures are back to 0.49 % and 0.71 %.
+
+35. V-to-I table run stopped after a point
+==========================================
+
+The V-to-I bench of the model, run from idle at codes 0, 1, 2, 4 and 8 with
+steps of up to 0.5 us, stopped at tt with ``Timestep too small`` at
+88.59 us, 0.59 us after the code-2 point returned to idle, with ngspice naming
+the area diode of OUT's pad (model bench at tt, working tree of f06f633). The
+same deck ended at 88.6 us runs through that instant, and no saved node moves
+there: the switching edges end 5 ns after the point's end, OUT is back at
+1.650 V and I1 at its standing 18.6 nA. With steps of up to 0.2 us or 0.1 us
+the whole deck runs to its end. The stop is numerical, like the one of
+section 36, and its trigger was not found. The bench now takes steps of up to
+0.2 us.
+
+36. Minimum-size step at the anodic edge after a low code
+=========================================================
+
+The linearity bench at tt, high range, T_PHASE = 10, codes 4, 512 and 1023,
+stopped with ``Timestep too small`` at 155.162 us, 2 ns after rm_out and the
+mirror's dump line began to move at the start of ANODIC in the code-512 cycle.
+The step was 1.25e-19 s, and ngspice named the area diode of the N diode in
+OUT's pad while OUT still sat at 1.6499995 V. Codes 1 and 2 in the first cycle
+stop at the same point of the second, codes 8 and 16 do not, and the case runs
+to its end at ss and ff (schematic, commit 275d0d6).
+
+The stop is numerical. The code-4 and code-8 runs take the same time points up
+to the failing step and differ by at most 2e-5 V on any saved node, and the
+code-4 run finishes when it is paused at 155.16 us and resumed with nothing
+changed. The last step tried was the simulator's floor, 1e-11 of the 100 ns
+step limit, divided by eight. At that step the pad diode's capacitance alone
+is about 2e4 S, and its convergence test, which includes the capacitor
+current, cannot pass on the rounding error of the node voltages (read in
+ngspice's dioconv.c and dctran.c). The named diode marks where the run ended,
+not where it went wrong. What cut the step from 2 ns down to the floor was not
+seen, because this ngspice build does not report rejected steps. With the
+standing current of section 32 the same case runs to its end at tt (working
+tree of f06f633), which does not count as a fix. No change is kept for it, and
+the case stays listed in the README.
