@@ -19,11 +19,11 @@ xinm   mirror inm    tail VDD sg13_hv_pmos w=20u l=2u ng=2 as=10p ad=5p  ps=42u 
 xinp   first  inp    tail VDD sg13_hv_pmos w=20u l=2u ng=2 as=10p ad=5p  ps=42u pd=21u
 
 * first-stage load
-xload1 mirror mirror VSS  VSS sg13_hv_nmos w=4u  l=4u       as=2p  ad=2p  ps=9u  pd=9u  ; long L for gain
-xload2 first  mirror VSS  VSS sg13_hv_nmos w=4u  l=4u       as=2p  ad=2p  ps=9u  pd=9u
+xload1 mirror mirror VSS  VSS sg13_hv_nmos w=8u  l=8u       as=4p  ad=4p  ps=17u pd=17u ; 64 um2 halves the loads' share of the offset
+xload2 first  mirror VSS  VSS sg13_hv_nmos w=8u  l=8u       as=4p  ad=4p  ps=17u pd=17u
 
 * second stage
-xgain2 out    first  VSS  VSS sg13_hv_nmos w=12u l=4u ng=2 as=6p  ad=3p  ps=26u pd=13u ; 3x load density, no systematic offset
+xgain2 out    first  VSS  VSS sg13_hv_nmos w=24u l=8u ng=2 as=12p ad=6p  ps=50u pd=25u ; 3x load density, no systematic offset
 
 * standing offset
 * While en is low the OTA input is held at VSS and the loop stays closed. The
@@ -43,15 +43,20 @@ xcc    zero   out             cap_cmim w=26u l=26u                              
 * ----------------------------------------------------------------------------
 * M1 and Rf
 * ----------------------------------------------------------------------------
-.subckt vi_follower VSS gate fb id
-
-xm1    id     gate   fb   VSS sg13_hv_nmos w=40u l=1u ng=4 as=15p ad=10p ps=63u pd=42u ; wide for gm at 107 nA and a low VDSAT
+.subckt vi_follower VSS IREF gate fb id
+* M1 alone took up to 3 V across its drain at ff, and its impact-ionization
+* current to the substrate, which Rf never sees, bowed the transfer by
+* 0.6 LSB near 0.15 V. The cascode shares the drop, so neither device sees
+* more than about 2 V.
+xcas   id     IREF   drain VSS sg13_hv_nmos w=20u l=1u ng=2 as=10p ad=5p  ps=42u pd=21u  ; gate one PMOS VSG below VDD, M1 keeps 0.3 V at ss full scale
+xm1    drain  gate   fb   VSS sg13_hv_nmos w=40u l=1u ng=4 as=15p ad=10p ps=63u pd=42u ; wide for gm at 107 nA and a low VDSAT
 xrf    fb     VSS    VSS      rppd w=1u l=389u b=0                                      ; 100 kOhm at tt
 
 * wire loads
 xcw1   gate   VSS    cparasitic c=5f
 xcw2   fb     VSS    cparasitic c=5f
 xcw3   id     VSS    cparasitic c=5f
+xcw5   drain  VSS    cparasitic c=2f
 .ends vi_follower
 
 * ----------------------------------------------------------------------------
@@ -61,7 +66,7 @@ xcw3   id     VSS    cparasitic c=5f
 * ota and gate are one net in the channel. They are separate ports so that the
 * loop bench can break the loop between the OTA output and M1's gate.
 xota   VDD VSS IREF vhold fb ota en_b nbias vi_ota
-xfol   VSS gate fb id vi_follower
+xfol   VSS IREF gate fb id vi_follower
 
 * disable bleed
 * A part whose OTA offset is below -1.3 mV keeps M1 off while disabled. A few
