@@ -504,3 +504,46 @@ seen, because this ngspice build does not report rejected steps. With the
 standing current of section 32 the same case runs to its end at tt (working
 tree of f06f633), which does not count as a fix. No change is kept for it, and
 the case stays listed in the README.
+
+37. Transfer bow from M1's substrate current at ff
+==================================================
+
+The model's INL at ff was 0.64 LSB against the 0.5 LSB stretch row (design
+note 28), and with the finer V-to-I table 0.68 LSB (model bench at ff, commit
+4304a58), the transfer lying up to 0.59 LSB above the line near
+0.15 V. DC sweeps of the converter alone at ff showed that neither the OTA nor
+Rf causes the bow. The OTA error stays under 10 uV over the range, and an rppd
+swept alone is constant to 0.02 Ohm. M1's drain current exceeded its source
+current by its bulk current, 1.2 nA at code 16, 5.4 nA at 0.15 V and 0.3 nA at
+full scale. This is impact ionization in M1 (the kit's model has it on), with
+3.06 V to 1.88 V across the device at 3.6 V. With the held voltage fixed at
+0.15 V, the bulk current rose from 4e-8 to 7.5e-3 of the drain current as the
+drain was swept from 1 V to 3.1 V. The current leaves through the substrate
+without passing Rf, so it adds to I1, and in proportion it is largest at low
+codes. The same sweep gives a bow of 0.13 LSB at tt and 0.02 LSB at ss.
+
+First attempt at the stretch row: an NMOS cascode with its gate on the
+reference line (one PMOS VSG below VDD) shares the drop, so M1 sees at most
+about 2 V, and still 0.37 V at ss full scale. The model bench then gave an INL
+of 0.21 LSB at ff and 0.035 LSB at ss (the converter of commit ab182d2
+without its larger OTA loads, schematic with the extracted core), and the loop's phase margin moved from 76.7 to 76.5
+degrees at ff. The row is met with this attempt, so no second one was made.
+The cascode's gate-drain capacitance, about 10 fF, couples steps of the mirror
+diode node onto the reference line. Those steps come at the start of SETTLE
+and in GAP, after both loads, so they do not reach the held charge.
+
+38. Standing current lost to the OTA's offset
+=============================================
+
+A part whose OTA offset is below the 1.3 mV built into the disabled loop keeps
+M1 off between cycles, and then starts as slowly as before section 32. With
+10 fixed-seed mismatch samples at ss, code 16, low range (enable-step bench
+with the standing current printed before en), 2 samples held no standing
+current and settled in 16.7 and 21.6 us against the 15 us of SETTLE, and the
+final currents spread with a sigma of 16 % (commit 4304a58). Most of
+the OTA's offset came from its 4 um x 4 um NMOS loads. The loads are now
+8 um x 8 um, with the second-stage device lengthened to keep its 3x density,
+so the same samples all keep a standing current (1.9 to 22.7 nA), settle in
+5.4 to 8.0 us, and spread with a sigma of 8.6 %. The larger loads move the
+first-stage mirror pole down, and the worst phase margin falls from 77.3 to
+61.6 degrees (ff, code 1023), still above the 55 degrees of the specification.
