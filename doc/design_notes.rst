@@ -544,6 +544,9 @@ final currents spread with a sigma of 16 % (commit 4304a58). Most of
 the OTA's offset came from its 4 um x 4 um NMOS loads. The loads are now
 8 um x 8 um, with the second-stage device lengthened to keep its 3x density,
 so the same samples all keep a standing current (1.9 to 22.7 nA), settle in
-5.4 to 8.0 us, and spread with a sigma of 8.6 %. The larger loads move the
-first-stage mirror pole down, and the worst phase margin falls from 77.3 to
-61.6 degrees (ff, code 1023), still above the 55 degrees of the specification.
+5.4 to 8.0 us, and spread with a sigma of 8.4 % (commit ab182d2, with the
+cascode of section 37). The larger loads move the first-stage mirror pole
+down, and the worst phase margin falls from 77.3 to 61.5 degrees (loop bench
+at ff, code 1023, commit ab182d2), still above the 55 degrees of the
+specification. A part beyond about three sigma of the smaller offset still
+loses its standing current.
