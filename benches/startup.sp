@@ -57,18 +57,19 @@ vpvddl_b pvddl_b 0 {t_first}
 
 .control
 save v(out_a) v(ret_a) v(out_b) v(ret_b) v(pvdd_a) v(pvddl_a) v(pvdd_b) v(pvddl_b)
-+ v(xvdd_first.xana.xrm.vcasp) v(xvdd_first.xana.xcore.casc) v(xvdd_first.xana.force)
++ v(xvdd_first.xana.xrm.vcasp) v(xvdd_first.xana.xcore.casc) v(xvdd_first.xana.force) v(xvdd_first.xana.sink_in)
 + v(xvddl_first.xana.xrm.vcasp) v(xvddl_first.xana.xcore.casc) v(xvddl_first.xana.force)
 run
 let vcasp_a = v(xvdd_first.xana.xrm.vcasp)
 let casc_a  = v(xvdd_first.xana.xcore.casc)
 let force_a = v(xvdd_first.xana.force)
+let sink_a  = v(xvdd_first.xana.sink_in)
 let vcasp_b = v(xvddl_first.xana.xrm.vcasp)
 let casc_b  = v(xvddl_first.xana.xcore.casc)
 let force_b = v(xvddl_first.xana.force)
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(out_a) v(ret_a) v(out_b) v(ret_b) v(pvdd_a) v(pvddl_a) v(pvdd_b) v(pvddl_b)
-+ vcasp_a casc_a force_a vcasp_b casc_b force_b
++ vcasp_a casc_a force_a vcasp_b casc_b force_b sink_a
 .endc
 .end

@@ -504,6 +504,12 @@ def startup(waves):
             raise ValueError(f"{node} ends at {first:.4g} V and {second:.4g} V in the two orders")
     if not figures["startup_force_us"]:
         raise ValueError("no run ramps VDD before VDDL, so force is not timed")
+
+    # The sink diode carries the standing current of the disabled path last,
+    # so its settling sets the wait before the first TRIG. Only the run with
+    # VDD first leaves it enough time.
+    time, _ = startup_time(t, need(waves, "sink_a"), setting(waves, "v(pvdd_a)"), t[-1])
+    figures["startup_sink_us"] = 1e6 * time
     return figures
 
 

@@ -555,7 +555,7 @@ def settling_node(start, final, tau, t=START_T):
     return np.where(t < start, 0.0, final * (1 - np.exp(-np.clip(t - start, 0, None) / tau)))
 
 
-def startup_waves(tau_a=5e-6, tau_b=5e-6, force_tau=3e-6, vcasp_b=1.55):
+def startup_waves(tau_a=5e-6, tau_b=5e-6, force_tau=3e-6, vcasp_b=1.55, sink_tau=20e-6):
     """Both ramp orders: VDD at 10 us then VDDL at 160 us, and the reverse."""
     t = START_T
     ret = np.full_like(t, 1.65)
@@ -569,6 +569,7 @@ def startup_waves(tau_a=5e-6, tau_b=5e-6, force_tau=3e-6, vcasp_b=1.55):
     force_a = settling_node(10e-6, 3.3, force_tau)
     waves["force_a"] = np.where(t < 165e-6, force_a, 0.0)
     waves["force_b"] = np.zeros_like(t)
+    waves["sink_a"] = settling_node(10e-6, 0.45, sink_tau)
     return waves
 
 
@@ -606,6 +607,26 @@ def test_startup_each_order(tau_a, tau_b):
     assert figures["startup_vcasp_us"] == pytest.approx([1e6 * tau_a * np.log(100), 1e6 * tau_b * np.log(100)], rel=0.01)
     assert figures["startup_casc_us"] == pytest.approx([1e6 * tau_a * np.log(100), 1e6 * tau_b * np.log(100)], rel=0.01)
     assert figures["startup_force_us"] == pytest.approx([2 * np.log(100)], rel=0.01)
+
+
+def test_startup_sink_time():
+    # 0.45 V final, so the 10 mV floor sets the band: ln(45) time constants
+    figures = measure.startup(startup_waves(sink_tau=20e-6))
+    assert figures["startup_sink_us"] == pytest.approx(20 * np.log(45), rel=0.01)
+
+
+def test_startup_sink_that_never_settles_fails():
+    waves = startup_waves()
+    waves["sink_a"] = np.clip(START_T - 10e-6, 0, None) * 0.45 / 290e-6
+    with pytest.raises(ValueError, match="does not settle"):
+        measure.startup(waves)
+
+
+def test_startup_missing_sink_fails():
+    waves = startup_waves()
+    del waves["sink_a"]
+    with pytest.raises(ValueError, match="sink_a"):
+        measure.startup(waves)
 
 
 def test_startup_node_that_never_settles_fails():

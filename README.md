@@ -124,12 +124,23 @@ gated in IDLE.
 | LOAD1 | CODE clocks | source into C1 |
 | SPACE | 1 clock | source to dump |
 | LOAD2 | CODE clocks | source into C2 |
-| SETTLE | 15 us | OTA input released, C1 selected a clock later, V-to-I on, current into the sink diode, sink to its dump |
+| SETTLE | 15 us | OTA input released, C1 selected a clock later, V-to-I on, sink to its dump |
 | CATHODIC | T_PHASE us | sink moved from its dump onto OUT on the second clock |
-| GAP | T_GAP us | sink moved back to its dump on the first clock, OTA input reset for a clock, C2 selected |
+| GAP | T_GAP us | sink moved back to its dump and the range mirror into its own dump on the first clock, OTA input reset for a clock, C2 selected |
 | ANODIC | T_PHASE us | range mirror moved from its dump onto OUT on the second clock |
-| DISCHARGE | T_DIS us (one clock for 0) | V-to-I off, discharge switch closed |
+| DISCHARGE | T_DIS us (one clock for 0) | V-to-I off, range mirror back in its dump, discharge switch closed |
 | IDLE | until TRIG | safe state, discharge switch closed |
+
+Outside GAP, ANODIC and DISCHARGE the range mirror runs into the sink diode,
+which is also its path in reset and in the safe state. While the V-to-I is off,
+its loop stays closed on an offset built into the OTA, so M1 carries a standing
+current of about 13 to 18 nA (2 to 3 LSB of I1) with its gate at its working
+level, and the mirror and the sink diode carry it too. At SETTLE every node of
+the current path moves from that standing level to the code's level, so every
+code from 1 to 1023 has settled by the cathodic edge and the TRIG-to-CATHODIC
+latency does not depend on code (design notes, section 32). After power-up
+the standing current needs about 100 us to build up before the first TRIG
+(datasheet, section 5).
 
 CODE = 0 or T_PHASE = 0 runs RESET and DISCHARGE only, so no current reaches OUT.
 RST_N low at any time returns to IDLE with the discharge switch closed, and a
