@@ -156,3 +156,78 @@ ctdac_core simulated from its C-only extraction.
 |     | scale, twice the budgeted pulse current  |          | given in the datasheet                    | SETTLE and each phase at every corner          |
 |     |                                          |          |                                           | (datasheet, section 10)                        |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+
+4. Review of the signed-off channel and of the low-code change
+==============================================================
+
+The signed-off channel was read as built, with two review cases run at codes
+below 16, which gave H1 to H6. The change that answers H6, a standing current
+through the disabled current path (design notes, section 32), was then given to
+one further reviewer with the specification and the plan, who worked start-up
+from the disabled state at every code, headroom, the loop's stability in both
+states and the logic's sequence through it, which gave K1 to K7. The reviewer
+also found no fault in the standing current's presence in every state before
+SETTLE, the headroom of the first-stage output, the sink input and the mirror
+diode node, the stability of the loop closed on the standing current (feedback
+factor about 0.04, crossover near 90 kHz), the swap of the range mirror's
+output node on one edge in every state, CODE = 0 and the reset and safe states.
+The findings are listed in the following table.
+
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| Id  | Failing case                             | Severity | Fix                                       | Covered by                                     |
++=====+==========================================+==========+===========================================+================================================+
+| H1  | INL at ff from the model: 0.64 LSB       | moderate | V-to-I table of 18 points (codes 0, 1, 2, | model bench at ff: 0.21 LSB against 0.68 LSB   |
+|     | against the 0.5 LSB stretch row. The     |          | 4 and 8 from idle, every 25 mV to 0.2 V). | before the cascode (design notes, section 37); |
+|     | six-point V-to-I table drew the curve as |          | The bend is M1's impact-ionization        | inl_stretch row in the sign-off run named in   |
+|     | straight segments and could not show the |          | current, which bypasses Rf; M1 is         | the README                                     |
+|     | bend near 0.15 V                         |          | cascoded (design notes, section 37)       |                                                |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| H2  | Code 16: the phase edges carry 0.8 to    | moderate | The balance bench prints the edge peak,   | balance_low_code runs; figures at code 16 in   |
+|     | 1.5 % of the phase charge, and no bench  |          | each phase's edge charge and the signed   | the README, section 7                          |
+|     | printed them                             |          | mismatch. A dump held at OUT's level is   |                                                |
+|     |                                          |          | left for later                            |                                                |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| H3  | Shortest gap at code 16: does the V-to-I | none     | None needed                               | the asymmetric row of a later change runs at   |
+|     | settle on C2 after the OTA input reset?  |          |                                           | T_GAP = 5                                      |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| H4  | bias_gen's comments named a 4u/8u        | minor    | Comments give the 3u/10u reference and    | reading                                        |
+|     | reference and 0.5 uA                     |          | about 0.8 uA                              |                                                |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| H5  | make pulse on a Python without           | moderate | make python-packages installs numpy,      | make python-packages with a virtual            |
+|     | matplotlib stopped in its plot           |          | matplotlib and pytest when one is         | environment holding only numpy installed       |
+|     |                                          |          | missing; pulse and unit depend on it      | matplotlib 3.11.2 and pytest                   |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| H6  | Codes below 16 late into CATHODIC: code  | serious  | Standing current through the disabled     | low_code_linearity, low_code_balance,          |
+|     | 8 about 8 us, code 4 never at T_PHASE =  |          | path (design notes, section 32): loop     | enable_settling at code 1 and model_low_code   |
+|     | 20, tt, high range; the model put 0.5 uA |          | closed on a built-in OTA offset, x63      | rows at tt, ss and ff                          |
+|     | at code 1                                |          | gates on the diode node, mirror parked in |                                                |
+|     |                                          |          | the sink diode                            |                                                |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| K1  | With the OTA's offset below the 1.3 mV   | serious  | OTA loads 8 um x 8 um, which halves the   | enable-step bench with 10 fixed-seed samples   |
+|     | built-in offset, M1 stays off between    |          | offset (design notes, section 38). Parts  | at ss, code 16, low range, run during design:  |
+|     | cycles: 2 of 10 samples at ss, code 16,  |          | beyond about 3 sigma of the new offset    | every sample keeps a standing current of 1.9   |
+|     | low range settled in 16.7 and 21.6 us    |          | still start slowly                        | to 22.7 nA and settles in 5.4 to 8.0 us        |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| K2  | Low-power idle powers the OTA down, so   | serious  | Left to the low-power idle, which must    | not built yet; the wake row of the low-power   |
+|     | the standing current is lost and WAKE    |          | hold or rebuild the standing current      | idle                                           |
+|     | must rebuild it                          |          | within WAKE                               |                                                |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| K3  | Code 1 still falls through a 20 us       | moderate | The net-charge row is set at one LSB over | low_code_balance and model_low_code rows       |
+|     | cathodic phase (tt, high range: 1.60 LSB |          | one phase; the model is judged against    |                                                |
+|     | at the edge, 1.38 at the end)            |          | the phase average                         |                                                |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| K4  | Idle power would rise by up to 8 uW if   | minor    | None needed: hi = en and the sampled      | sequencer bench checks hi only while en is     |
+|     | hi stayed high between cycles            |          | RANGE, so it is low outside SETTLE to     | high; idle bench at tt                         |
+|     |                                          |          | ANODIC                                    |                                                |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| K5  | T_DIS = 0 could skip DISCHARGE and land  | minor    | None needed: T_DIS = 0 runs one clock of  | sequencer bench, T_DIS = 0 case                |
+|     | the end of ANODIC on the sink input      |          | DISCHARGE, with the mirror in its dump    |                                                |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| K6  | First pulse after power-up: the standing | minor    | The datasheet gives the wait before the   | datasheet, section 5                           |
+|     | current takes tens of microseconds to    |          | first TRIG                                |                                                |
+|     | build                                    |          |                                           |                                                |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| K7  | The anodic swaps use two lines, rm_dump  | minor    | None needed: the same two-line swap as    | edge_peak row at full scale, every corner      |
+|     | and rm_out, through separate shifters    |          | before, with a few nanoseconds of overlap |                                                |
+|     |                                          |          | that only splits the current              |                                                |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
