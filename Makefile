@@ -12,7 +12,7 @@ COSIM_RTL  := rtl/sequencer_cosim.sv $(RTL)
 KIT_VLOG   := $(KIT)/verilog/sg13g2_stdcell.v $(KIT)/verilog/sg13g2_udp.v
 VLNGGEN    ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
 
-.PHONY: all cosim cells layout model model-params python-packages pulse check signoff unit bench crossings reset-discharge clean
+.PHONY: all cosim cells layout model model-params python-packages pulse check signoff unit bench crossings reset-discharge transfer-low clean
 
 all: cosim cells layout model
 
@@ -114,6 +114,21 @@ reset-discharge: all
 	        --out build/signoff/extra.$$corner > build/reset_discharge/$$corner.log 2>&1; \
 	    echo "reset_discharge $$corner exit $$?"; \
 	done | tee build/reset_discharge/summary.txt
+
+# Transfer at codes 0 to 32, outside sign-off: make transfer-low
+# Five runs of seven codes cover each range at each corner, four at a time, and
+# the plot and its table are drawn only when every run has ended cleanly.
+TRANSFER_LOW := build/transfer_low
+
+transfer-low: all python-packages
+	mkdir -p $(TRANSFER_LOW)
+	signoff sim benches/extra.toml transfer_low --corner tt,ss,ff -j 4 \
+	    --at first=0,7,14,21,28 --at high_range=0,1 \
+	    --out $(TRANSFER_LOW)/runs > $(TRANSFER_LOW)/sim.log 2>&1; \
+	    status=$$?; echo "transfer_low exit $$status" | tee $(TRANSFER_LOW)/summary.txt; \
+	    test $$status -eq 0
+	$(PYTHON) scripts/plot_datasheet.py transfer-low $(TRANSFER_LOW)/runs doc/transfer_low.png \
+	    $(TRANSFER_LOW)/table.txt
 
 # Tests
 unit: python-packages

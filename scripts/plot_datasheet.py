@@ -5,8 +5,13 @@
 """Reads one sign-off run folder (build/signoff/stim after `make signoff`),
 draws the datasheet's curves into doc/ and rewrites the tables in
 doc/datasheet.rst between their marker lines.  `plot_datasheet.py pulse
-WAVES.txt OUT.png` draws the rated pulse of one channel run alone."""
+WAVES.txt OUT.png` draws the rated pulse of one channel run alone.
+`plot_datasheet.py transfer-low FOLDER OUT.png TABLE.txt` draws the transfer
+at codes 0 to 32 from the runs of `make transfer-low`, and
+`plot_datasheet.py transfer-low-run` prints the figures of one such run as
+its bench's post script."""
 import csv
+import glob
 import os
 import sys
 import tomllib
@@ -206,9 +211,150 @@ def rewrite(path, name, lines):
     print(f"{path}: {name} rewritten")
 
 
+# ---------------------------------------------------------------------------
+# Transfer at the low codes
+# ---------------------------------------------------------------------------
+TRANSFER_LOW_CODES = tuple(range(33))
+LOW_TABLE_CODES = (0, 1, 2, 4, 8, 16, 32)
+RANGES = ((0, "Low range"), (1, "High range"))
+
+
+def low_code_run(waves):
+    """Range and currents by code of one transfer_low run.
+
+    A code above 0 gives its cathodic current averaged over the sink line's
+    whole window, edges included. Code 0 runs no phase, so the sink line must
+    stay low through its cycle, and it gives the largest |OUT current| from its
+    BUSY rise to the next one (or to the end of the run).
+    """
+    t, i = measure.need(waves, "time"), measure.iout_of(waves)
+    high_range = measure.setting(waves, "v(phr)")
+    if high_range not in (0, 1):
+        raise ValueError(f"range setting {high_range:g} is neither 0 nor 1")
+    count = measure.setting(waves, "v(pcycles)")
+    if count != int(count) or not 1 <= count <= 7:
+        raise ValueError(f"cycle count {count:g} is not 1 to 7")
+    codes = [measure.setting(waves, f"v(pcode{slot})") for slot in range(1, int(count) + 1)]
+    if any(code != int(code) or code < 0 for code in codes) or len(set(codes)) != len(codes):
+        raise ValueError(f"codes {codes} are not distinct whole numbers")
+    codes = [int(code) for code in codes]
+
+    starts = measure.crossings(t, measure.need(waves, "v(busy)"), measure.LOGIC_LEVEL_V, True)
+    if starts.size != len(codes):
+        raise ValueError(f"expected {len(codes)} cycles, BUSY rises {starts.size} times")
+    sink = measure.pulses(t, waves, measure.SINK_LINE)
+    if sink and sink[0][0] <= starts[0]:
+        raise ValueError(f"{measure.SINK_LINE} rises at {sink[0][0]:.4e} s, before the first cycle")
+
+    lsb = measure.ideal_lsb(high_range)
+    currents = {}
+    for code, begin, end in zip(codes, starts, list(starts[1:]) + [t[-1]]):
+        inside = [pulse for pulse in sink if begin < pulse[0] < end]
+        if code == 0:
+            if inside:
+                raise ValueError(f"code 0: {measure.SINK_LINE} rises at {inside[0][0]:.4e} s")
+            window = (t >= begin) & (t <= end)
+            currents[code] = float(np.max(np.abs(i[window])))
+            continue
+        if len(inside) != 1:
+            raise ValueError(f"code {code}: {measure.SINK_LINE} rises {len(inside)} times, once expected")
+        currents[code] = measure.average(t, i, *inside[0])
+        measure.expect_current(currents[code], code * lsb, f"code {code} cathodic")
+    return int(high_range), currents
+
+
+def low_code_figures(waves):
+    """Figures of one run in LSB of the range's ideal step, for its run log."""
+    high_range, currents = low_code_run(waves)
+    lsb = measure.ideal_lsb(high_range)
+    return {("peak_lsb_code0" if code == 0 else f"cathodic_lsb_code{code}"): current / lsb
+            for code, current in currents.items()}
+
+
+def low_code_transfer(folder):
+    """Currents by corner, range and code from every run of `make transfer-low`.
+
+    Runs are the folders FOLDER/spec/transfer_low/CORNER_*, and each range at
+    each corner must hold every code from 0 to 32 exactly once.
+    """
+    runs = sorted(glob.glob(os.path.join(folder, "spec", "transfer_low", "*", "")))
+    data = {corner: {high_range: {} for high_range, _ in RANGES} for corner in CORNERS}
+    for run in runs:
+        name = os.path.basename(os.path.dirname(run))
+        corner = name.split("_")[0]
+        if corner not in data:
+            raise ValueError(f"{run}: not a run at {', '.join(CORNERS)}")
+        path = os.path.join(run, "waves.txt")
+        try:
+            high_range, currents = low_code_run(measure.read_waves(path))
+        except ValueError as error:
+            raise ValueError(f"{path}: {error}") from None
+        repeated = sorted(set(currents) & set(data[corner][high_range]))
+        if repeated:
+            raise ValueError(f"{path}: codes {repeated} already measured at {corner}")
+        data[corner][high_range].update(currents)
+    for corner in CORNERS:
+        for high_range, name in RANGES:
+            missing = sorted(set(TRANSFER_LOW_CODES) - set(data[corner][high_range]))
+            if missing:
+                raise ValueError(f"{corner}, {name.lower()}: codes {missing} not measured under {folder}")
+    return data
+
+
+def transfer_low(data, out):
+    fig, panels = plt.subplots(1, 2, figsize=(6.0, 2.6), dpi=100, sharey=True)
+    codes = np.array([code for code in TRANSFER_LOW_CODES if code > 0])
+    for axes, (high_range, name) in zip(panels, RANGES):
+        lsb = measure.ideal_lsb(high_range)
+        axes.plot([0, codes[-1]], [0, codes[-1]], color="0.6", linewidth=0.6, linestyle="--", label="ideal")
+        for corner in CORNERS:
+            currents = data[corner][high_range]
+            line, = axes.plot(codes, [currents[code] / lsb for code in codes], linewidth=1.0,
+                              marker=".", markersize=3, label=corner)
+            axes.plot([0], [currents[0] / lsb], marker="o", markersize=4, fillstyle="none",
+                      linestyle="none", color=line.get_color())
+        dress(axes, "CODE", "cathodic current (LSB)" if high_range == 0 else "",
+              f"{name}, LSB {1e9 * lsb:.3g} nA", legend=high_range == 0)
+    finish(fig, out, "the transfer_low runs")
+
+
+def transfer_low_table(data):
+    header = ("Code", *(f"{name.split()[0]} {corner}" for _, name in RANGES for corner in CORNERS))
+    lines = []
+    for code in LOW_TABLE_CODES:
+        cells = []
+        for high_range, _ in RANGES:
+            lsb = measure.ideal_lsb(high_range)
+            for corner in CORNERS:
+                value = data[corner][high_range][code] / lsb
+                cells.append(f"{value:.3g}" if code == 0 else f"{value:.3f}")
+        lines.append(("0, largest" if code == 0 else str(code), *cells))
+    return rst_table(header, lines)
+
+
+def write_transfer_low_table(data, path, source):
+    text = ["Transfer at the low codes, in LSB of 46.7 nA (low range) and 467 nA (high range),",
+            f"from {source}. A code above 0 is the cathodic current averaged over",
+            "its whole phase window. Code 0 runs no phase, and its figure is the largest",
+            "|OUT current| from its BUSY rise to the next cycle.", ""]
+    with open(path, "w") as handle:
+        handle.write("\n".join(text + transfer_low_table(data)) + "\n")
+    print(f"{path} written from {source}")
+
+
 def main(argv):
     if len(argv) == 4 and argv[1] == "pulse":
         pulse_of(argv[2], argv[3])
+        return
+    if len(argv) == 5 and argv[1] == "transfer-low":
+        data = low_code_transfer(argv[2])
+        transfer_low(data, argv[3])
+        write_transfer_low_table(data, argv[4], f"the transfer_low runs under {argv[2]}")
+        return
+    if len(argv) == 2 and argv[1] == "transfer-low-run":
+        folder = os.environ.get("SIGNOFF_DIR", ".")
+        figures = low_code_figures(measure.read_waves(os.path.join(folder, "waves.txt")))
+        print("\n".join(measure.format_figures(figures)))
         return
     run = argv[1] if len(argv) > 1 else "build/signoff/stim"
     sweeps = model_sweeps(run)

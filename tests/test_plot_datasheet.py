@@ -4,6 +4,7 @@
 import os
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
@@ -86,3 +87,168 @@ def test_supply_table_needs_every_figure(tmp_path):
         folder.joinpath("post.log").write_text("supply_settle_ua = 960\n")
     with pytest.raises(ValueError):
         plot_datasheet.supply_table(str(tmp_path))
+
+
+# ---------------------------------------------------------------------------
+# Transfer at the low codes
+# ---------------------------------------------------------------------------
+LSB = {0: 6.82e-6 * 7 / 1023, 1: 6.82e-6 * 70 / 1023}
+STEP = 0.25e-6
+SLOT = 40e-6
+COLUMNS = ["time", "v(out)", "v(ret)", "v(busy)", "v(xrig.xdut.sk_out)",
+           *(f"v(pcode{slot})" for slot in range(1, 8)), "v(pcycles)", "v(pphase)", "v(phr)"]
+
+
+def low_code_lsb(code, high_range):
+    """Current of a code in LSB, a little off the ideal and unequal in the two ranges."""
+    return 0.95 * code + 0.02 + 0.01 * high_range
+
+
+def run_text(codes, high_range, spikes=((3e-6, 2e-10),), current=low_code_lsb, sink_at_zero=False, count=None):
+    t = np.arange(0, 3e-6 + len(codes) * SLOT + 2e-6, STEP)
+    busy, sink, i = np.zeros_like(t), np.zeros_like(t), np.zeros_like(t)
+    for slot, code in enumerate(codes):
+        start = 3e-6 + slot * SLOT
+        if code == 0:
+            busy[(t >= start) & (t < start + 6e-6)] = 1.2
+            for offset, value in spikes:
+                i[np.argmin(np.abs(t - start - offset))] = value
+            if sink_at_zero:
+                sink[(t >= start + 2e-6) & (t < start + 4e-6)] = 3.3
+            continue
+        busy[(t >= start) & (t < start + 35e-6)] = 1.2
+        sink[(t >= start + 5e-6) & (t < start + 25e-6)] = 3.3
+        i[(t >= start + 4e-6) & (t < start + 26e-6)] = current(code, high_range) * LSB[high_range]
+    spare = list(range(codes[-1] + 1, codes[-1] + 1 + 7 - len(codes)))
+    settings = [*codes, *spare, count or len(codes), 20, high_range]
+    rows = [" ".join(f"{value:.15e}" for value in (time, 1.65 - 1000 * current_a, 1.65, b, s, *settings))
+            for time, current_a, b, s in zip(t, i, busy, sink)]
+    return " ".join(COLUMNS) + "\n" + "\n".join(rows) + "\n"
+
+
+def write_run(path, text):
+    path.mkdir(parents=True)
+    path.joinpath("waves.txt").write_text(text)
+    return plot_datasheet.measure.read_waves(str(path / "waves.txt"))
+
+
+def transfer_folder(tmp_path, skip=None):
+    for corner in plot_datasheet.CORNERS:
+        for high_range in (0, 1):
+            for first in (0, 7, 14, 21, 28):
+                if (corner, high_range, first) == skip:
+                    continue
+                codes = list(range(first, min(first + 7, 33)))
+                folder = tmp_path / "spec" / "transfer_low" / f"{corner}_first_{first}_high_range_{high_range}"
+                write_run(folder, run_text(codes, high_range))
+    return str(tmp_path)
+
+
+@pytest.mark.parametrize("high_range", [0, 1])
+def test_low_code_run_known_answer(tmp_path, high_range):
+    waves = write_run(tmp_path / "run", run_text(list(range(7)), high_range))
+    found, currents = plot_datasheet.low_code_run(waves)
+    assert found == high_range
+    assert sorted(currents) == list(range(7))
+    for code in range(1, 7):
+        assert currents[code] / LSB[high_range] == pytest.approx(low_code_lsb(code, high_range), rel=1e-6)
+    assert currents[0] == pytest.approx(2e-10, rel=1e-9)
+
+
+@pytest.mark.parametrize("spikes", [((2e-6, 2e-10), (4e-6, -5e-10)), ((2e-6, -2e-10), (4e-6, 5e-10))])
+def test_code_zero_takes_largest_magnitude_either_sign(tmp_path, spikes):
+    waves = write_run(tmp_path / "run", run_text([0, 1, 2], 0, spikes=spikes))
+    _, currents = plot_datasheet.low_code_run(waves)
+    assert currents[0] == pytest.approx(5e-10, rel=1e-9)
+
+
+def test_code_zero_fails_when_sink_line_rises(tmp_path):
+    waves = write_run(tmp_path / "run", run_text([0, 1, 2], 1, sink_at_zero=True))
+    with pytest.raises(ValueError, match="code 0"):
+        plot_datasheet.low_code_run(waves)
+
+
+@pytest.mark.parametrize("level", [0.0, -1.0])
+def test_code_without_current_fails_naming_it(tmp_path, level):
+    def current(code, high_range):
+        return level if code == 10 else low_code_lsb(code, high_range)
+    waves = write_run(tmp_path / "run", run_text(list(range(7, 14)), 0, current=current))
+    with pytest.raises(ValueError, match="code 10 cathodic"):
+        plot_datasheet.low_code_run(waves)
+
+
+def test_run_figures_are_in_lsb(tmp_path):
+    waves = write_run(tmp_path / "run", run_text(list(range(28, 33)), 1))
+    figures = plot_datasheet.low_code_figures(waves)
+    assert sorted(figures) == sorted(f"cathodic_lsb_code{code}" for code in range(28, 33))
+    assert figures["cathodic_lsb_code32"] == pytest.approx(low_code_lsb(32, 1), rel=1e-6)
+    waves = write_run(tmp_path / "first", run_text(list(range(7)), 0))
+    assert plot_datasheet.low_code_figures(waves)["peak_lsb_code0"] == pytest.approx(2e-10 / LSB[0], rel=1e-9)
+
+
+def test_run_without_cycle_count_fails(tmp_path):
+    text = run_text([0, 1], 0).replace("v(pcycles)", "v(pcount)")
+    waves = write_run(tmp_path / "run", text)
+    with pytest.raises(ValueError, match="v\\(pcycles\\)"):
+        plot_datasheet.low_code_run(waves)
+
+
+def test_run_with_missing_cycle_fails(tmp_path):
+    waves = write_run(tmp_path / "run", run_text([0, 1, 2], 0, count=4))
+    with pytest.raises(ValueError, match="expected 4 cycles"):
+        plot_datasheet.low_code_run(waves)
+
+
+def test_garbled_run_fails(tmp_path):
+    lines = run_text([0, 1], 0).split("\n")
+    lines[40] = lines[40].replace("e", "x", 1)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    folder.joinpath("waves.txt").write_text("\n".join(lines))
+    with pytest.raises(ValueError, match="unparsed"):
+        plot_datasheet.measure.read_waves(str(folder / "waves.txt"))
+
+
+def test_transfer_folder_and_table(tmp_path):
+    data = plot_datasheet.low_code_transfer(transfer_folder(tmp_path))
+    assert sorted(data["ss"][1]) == list(range(33))
+    assert data["ff"][0][32] / LSB[0] == pytest.approx(low_code_lsb(32, 0), rel=1e-6)
+    lines = plot_datasheet.transfer_low_table(data)
+    assert cells(lines, "Code") == ["Code", "Low", "tt", "Low", "ss", "Low", "ff", "High", "tt", "High", "ss", "High", "ff"]
+    assert cells(lines, "8 ")[1:] == ["7.620"] * 3 + ["7.630"] * 3
+    assert cells(lines, "0, largest")[2:] == [f"{2e-10 / LSB[0]:.3g}"] * 3 + [f"{2e-10 / LSB[1]:.3g}"] * 3
+    out = tmp_path / "transfer_low.png"
+    plot_datasheet.transfer_low(data, str(out))
+    assert out.stat().st_size > 1000
+
+
+def test_transfer_folder_missing_run_fails_naming_codes(tmp_path):
+    folder = transfer_folder(tmp_path, skip=("ss", 1, 14))
+    with pytest.raises(ValueError, match="ss, high range: codes \\[14, 15, 16, 17, 18, 19, 20\\]"):
+        plot_datasheet.low_code_transfer(folder)
+
+
+def test_transfer_folder_repeated_code_fails(tmp_path):
+    folder = transfer_folder(tmp_path)
+    write_run(tmp_path / "spec" / "transfer_low" / "tt_first_3_high_range_0", run_text([3, 4], 0))
+    with pytest.raises(ValueError, match="codes \\[3, 4\\] already measured at tt"):
+        plot_datasheet.low_code_transfer(folder)
+
+
+def test_transfer_folder_run_without_waves_fails(tmp_path):
+    folder = transfer_folder(tmp_path)
+    (tmp_path / "spec" / "transfer_low" / "ff_first_0_high_range_0" / "waves.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        plot_datasheet.low_code_transfer(folder)
+
+
+def test_transfer_folder_empty_fails(tmp_path):
+    with pytest.raises(ValueError, match="tt, low range: codes \\[0, 1, 2,"):
+        plot_datasheet.low_code_transfer(str(tmp_path))
+
+
+def test_transfer_folder_unknown_corner_fails(tmp_path):
+    folder = transfer_folder(tmp_path)
+    write_run(tmp_path / "spec" / "transfer_low" / "sf_first_0_high_range_0", run_text([0, 1], 0))
+    with pytest.raises(ValueError, match="sf_first_0_high_range_0"):
+        plot_datasheet.low_code_transfer(folder)
