@@ -220,12 +220,13 @@ RANGES = ((0, "Low range"), (1, "High range"))
 
 
 def low_code_run(waves):
-    """Range and currents by code of one transfer_low run.
+    """Range, currents by code and code 0's largest current of one transfer_low run.
 
     A code above 0 gives its cathodic current averaged over the sink line's
     whole window, edges included. Code 0 runs no phase, so the sink line must
-    stay low through its cycle, and it gives the largest |OUT current| from its
-    BUSY rise to the next one (or to the end of the run).
+    stay low through its cycle, and it gives its mean current and largest
+    |OUT current| from its BUSY rise to the next one (or to the end of the
+    run). The largest current is None in a run without code 0.
     """
     t, i = measure.need(waves, "time"), measure.iout_of(waves)
     high_range = measure.setting(waves, "v(phr)")
@@ -247,98 +248,103 @@ def low_code_run(waves):
         raise ValueError(f"{measure.SINK_LINE} rises at {sink[0][0]:.4e} s, before the first cycle")
 
     lsb = measure.ideal_lsb(high_range)
-    currents = {}
+    currents, peak = {}, None
     for code, begin, end in zip(codes, starts, list(starts[1:]) + [t[-1]]):
         inside = [pulse for pulse in sink if begin < pulse[0] < end]
         if code == 0:
             if inside:
                 raise ValueError(f"code 0: {measure.SINK_LINE} rises at {inside[0][0]:.4e} s")
             window = (t >= begin) & (t <= end)
-            currents[code] = float(np.max(np.abs(i[window])))
+            currents[code] = measure.average(t, i, begin, end)
+            peak = float(np.max(np.abs(i[window])))
             continue
         if len(inside) != 1:
             raise ValueError(f"code {code}: {measure.SINK_LINE} rises {len(inside)} times, once expected")
         currents[code] = measure.average(t, i, *inside[0])
         measure.expect_current(currents[code], code * lsb, f"code {code} cathodic")
-    return int(high_range), currents
+    return int(high_range), currents, peak
 
 
 def low_code_figures(waves):
     """Figures of one run in LSB of the range's ideal step, for its run log."""
-    high_range, currents = low_code_run(waves)
+    high_range, currents, peak = low_code_run(waves)
     lsb = measure.ideal_lsb(high_range)
-    return {("peak_lsb_code0" if code == 0 else f"cathodic_lsb_code{code}"): current / lsb
-            for code, current in currents.items()}
+    figures = {}
+    if peak is not None:
+        figures["peak_lsb_code0"] = peak / lsb
+    for code, current in currents.items():
+        figures[f"mean_lsb_code{code}" if code == 0 else f"cathodic_lsb_code{code}"] = current / lsb
+    return figures
 
 
 def low_code_transfer(folder):
-    """Currents by corner, range and code from every run of `make transfer-low`.
+    """Currents and code 0's largest current by corner and range, from `make transfer-low`.
 
     Runs are the folders FOLDER/spec/transfer_low/CORNER_*, and each range at
     each corner must hold every code from 0 to 32 exactly once.
     """
     runs = sorted(glob.glob(os.path.join(folder, "spec", "transfer_low", "*", "")))
-    data = {corner: {high_range: {} for high_range, _ in RANGES} for corner in CORNERS}
+    currents = {corner: {high_range: {} for high_range, _ in RANGES} for corner in CORNERS}
+    peaks = {corner: {} for corner in CORNERS}
     for run in runs:
-        name = os.path.basename(os.path.dirname(run))
-        corner = name.split("_")[0]
-        if corner not in data:
+        corner = os.path.basename(os.path.dirname(run)).split("_")[0]
+        if corner not in currents:
             raise ValueError(f"{run}: not a run at {', '.join(CORNERS)}")
         path = os.path.join(run, "waves.txt")
+        waves = measure.read_waves(path)
         try:
-            high_range, currents = low_code_run(measure.read_waves(path))
+            high_range, found, peak = low_code_run(waves)
         except ValueError as error:
             raise ValueError(f"{path}: {error}") from None
-        repeated = sorted(set(currents) & set(data[corner][high_range]))
+        repeated = sorted(set(found) & set(currents[corner][high_range]))
         if repeated:
             raise ValueError(f"{path}: codes {repeated} already measured at {corner}")
-        data[corner][high_range].update(currents)
+        currents[corner][high_range].update(found)
+        if peak is not None:
+            peaks[corner][high_range] = peak
     for corner in CORNERS:
         for high_range, name in RANGES:
-            missing = sorted(set(TRANSFER_LOW_CODES) - set(data[corner][high_range]))
+            missing = sorted(set(TRANSFER_LOW_CODES) - set(currents[corner][high_range]))
             if missing:
                 raise ValueError(f"{corner}, {name.lower()}: codes {missing} not measured under {folder}")
-    return data
+    return currents, peaks
 
 
-def transfer_low(data, out):
+def transfer_low(currents, out):
     fig, panels = plt.subplots(1, 2, figsize=(6.0, 2.6), dpi=100, sharey=True)
-    codes = np.array([code for code in TRANSFER_LOW_CODES if code > 0])
+    codes = np.array(TRANSFER_LOW_CODES)
     for axes, (high_range, name) in zip(panels, RANGES):
         lsb = measure.ideal_lsb(high_range)
-        axes.plot([0, codes[-1]], [0, codes[-1]], color="0.6", linewidth=0.6, linestyle="--", label="ideal")
+        axes.plot(codes[[0, -1]], codes[[0, -1]], color="0.6", linewidth=0.6, linestyle="--", label="ideal")
         for corner in CORNERS:
-            currents = data[corner][high_range]
-            line, = axes.plot(codes, [currents[code] / lsb for code in codes], linewidth=1.0,
-                              marker=".", markersize=3, label=corner)
-            axes.plot([0], [currents[0] / lsb], marker="o", markersize=4, fillstyle="none",
-                      linestyle="none", color=line.get_color())
+            axes.plot(codes, [currents[corner][high_range][code] / lsb for code in codes], linewidth=1.0,
+                      marker=".", markersize=3, label=corner)
         dress(axes, "CODE", "cathodic current (LSB)" if high_range == 0 else "",
               f"{name}, LSB {1e9 * lsb:.3g} nA", legend=high_range == 0)
     finish(fig, out, "the transfer_low runs")
 
 
-def transfer_low_table(data):
+def transfer_low_table(currents, peaks):
     header = ("Code", *(f"{name.split()[0]} {corner}" for _, name in RANGES for corner in CORNERS))
     lines = []
-    for code in LOW_TABLE_CODES:
+    for label, code in (("0, largest", None), ("0, mean", 0), *((str(code), code) for code in LOW_TABLE_CODES[1:])):
         cells = []
         for high_range, _ in RANGES:
             lsb = measure.ideal_lsb(high_range)
             for corner in CORNERS:
-                value = data[corner][high_range][code] / lsb
-                cells.append(f"{value:.3g}" if code == 0 else f"{value:.3f}")
-        lines.append(("0, largest" if code == 0 else str(code), *cells))
+                value = (peaks[corner][high_range] if code is None else currents[corner][high_range][code]) / lsb
+                cells.append(f"{value:.3f}" if code else f"{value:.3g}")
+        lines.append((label, *cells))
     return rst_table(header, lines)
 
 
-def write_transfer_low_table(data, path, source):
+def write_transfer_low_table(currents, peaks, path, source):
     text = ["Transfer at the low codes, in LSB of 46.7 nA (low range) and 467 nA (high range),",
-            f"from {source}. A code above 0 is the cathodic current averaged over",
-            "its whole phase window. Code 0 runs no phase, and its figure is the largest",
-            "|OUT current| from its BUSY rise to the next cycle.", ""]
+            f"from {source}. A code above 0 is the cathodic current averaged over its",
+            "whole phase window. Code 0 runs no phase, and its figures are the largest",
+            "|OUT current| and the mean current from its BUSY rise to the next cycle's.", ""]
     with open(path, "w") as handle:
-        handle.write("\n".join(text + transfer_low_table(data)) + "\n")
+        handle.write("\n".join(text + transfer_low_table(currents, peaks)) + "\n")
     print(f"{path} written from {source}")
 
 
@@ -347,9 +353,9 @@ def main(argv):
         pulse_of(argv[2], argv[3])
         return
     if len(argv) == 5 and argv[1] == "transfer-low":
-        data = low_code_transfer(argv[2])
-        transfer_low(data, argv[3])
-        write_transfer_low_table(data, argv[4], f"the transfer_low runs under {argv[2]}")
+        currents, peaks = low_code_transfer(argv[2])
+        transfer_low(currents, argv[3])
+        write_transfer_low_table(currents, peaks, argv[4], f"the transfer_low runs under {argv[2]}")
         return
     if len(argv) == 2 and argv[1] == "transfer-low-run":
         folder = os.environ.get("SIGNOFF_DIR", ".")

@@ -104,13 +104,15 @@ def low_code_lsb(code, high_range):
     return 0.95 * code + 0.02 + 0.01 * high_range
 
 
-def run_text(codes, high_range, spikes=((3e-6, 2e-10),), current=low_code_lsb, sink_at_zero=False, count=None):
+def run_text(codes, high_range, spikes=((3e-6, 2e-10),), current=low_code_lsb, sink_at_zero=False, count=None,
+             idle=3e-11):
     t = np.arange(0, 3e-6 + len(codes) * SLOT + 2e-6, STEP)
     busy, sink, i = np.zeros_like(t), np.zeros_like(t), np.zeros_like(t)
     for slot, code in enumerate(codes):
         start = 3e-6 + slot * SLOT
         if code == 0:
             busy[(t >= start) & (t < start + 6e-6)] = 1.2
+            i[(t >= start - 1e-6) & (t < start + SLOT + 1e-6)] = idle
             for offset, value in spikes:
                 i[np.argmin(np.abs(t - start - offset))] = value
             if sink_at_zero:
@@ -147,19 +149,27 @@ def transfer_folder(tmp_path, skip=None):
 @pytest.mark.parametrize("high_range", [0, 1])
 def test_low_code_run_known_answer(tmp_path, high_range):
     waves = write_run(tmp_path / "run", run_text(list(range(7)), high_range))
-    found, currents = plot_datasheet.low_code_run(waves)
+    found, currents, peak = plot_datasheet.low_code_run(waves)
     assert found == high_range
     assert sorted(currents) == list(range(7))
     for code in range(1, 7):
         assert currents[code] / LSB[high_range] == pytest.approx(low_code_lsb(code, high_range), rel=1e-6)
-    assert currents[0] == pytest.approx(2e-10, rel=1e-9)
+    assert peak == pytest.approx(2e-10, rel=1e-9, abs=0)
+
+    # Idle level plus the spike's triangle over the 40 us from one BUSY rise to the next,
+    # within a sample of the window
+    assert currents[0] - 3e-11 == pytest.approx((2e-10 - 3e-11) * STEP / SLOT, rel=0.01, abs=0)
+
+
+def test_run_without_code_zero_has_no_peak(tmp_path):
+    waves = write_run(tmp_path / "run", run_text(list(range(7, 14)), 1))
+    assert plot_datasheet.low_code_run(waves)[2] is None
 
 
 @pytest.mark.parametrize("spikes", [((2e-6, 2e-10), (4e-6, -5e-10)), ((2e-6, -2e-10), (4e-6, 5e-10))])
 def test_code_zero_takes_largest_magnitude_either_sign(tmp_path, spikes):
     waves = write_run(tmp_path / "run", run_text([0, 1, 2], 0, spikes=spikes))
-    _, currents = plot_datasheet.low_code_run(waves)
-    assert currents[0] == pytest.approx(5e-10, rel=1e-9)
+    assert plot_datasheet.low_code_run(waves)[2] == pytest.approx(5e-10, rel=1e-9, abs=0)
 
 
 def test_code_zero_fails_when_sink_line_rises(tmp_path):
@@ -183,7 +193,10 @@ def test_run_figures_are_in_lsb(tmp_path):
     assert sorted(figures) == sorted(f"cathodic_lsb_code{code}" for code in range(28, 33))
     assert figures["cathodic_lsb_code32"] == pytest.approx(low_code_lsb(32, 1), rel=1e-6)
     waves = write_run(tmp_path / "first", run_text(list(range(7)), 0))
-    assert plot_datasheet.low_code_figures(waves)["peak_lsb_code0"] == pytest.approx(2e-10 / LSB[0], rel=1e-9)
+    figures = plot_datasheet.low_code_figures(waves)
+    assert figures["peak_lsb_code0"] == pytest.approx(2e-10 / LSB[0], rel=1e-9, abs=0)
+    assert figures["mean_lsb_code0"] == pytest.approx(3.1e-11 / LSB[0], rel=0.01, abs=0)
+    assert "cathodic_lsb_code0" not in figures
 
 
 def test_run_without_cycle_count_fails(tmp_path):
@@ -200,25 +213,28 @@ def test_run_with_missing_cycle_fails(tmp_path):
 
 
 def test_garbled_run_fails(tmp_path):
-    lines = run_text([0, 1], 0).split("\n")
+    folder = transfer_folder(tmp_path)
+    waves = tmp_path / "spec" / "transfer_low" / "ss_first_21_high_range_1" / "waves.txt"
+    lines = waves.read_text().split("\n")
     lines[40] = lines[40].replace("e", "x", 1)
-    folder = tmp_path / "run"
-    folder.mkdir()
-    folder.joinpath("waves.txt").write_text("\n".join(lines))
-    with pytest.raises(ValueError, match="unparsed"):
-        plot_datasheet.measure.read_waves(str(folder / "waves.txt"))
+    waves.write_text("\n".join(lines))
+    with pytest.raises(ValueError, match="ss_first_21_high_range_1/waves.txt: unparsed"):
+        plot_datasheet.low_code_transfer(folder)
 
 
 def test_transfer_folder_and_table(tmp_path):
-    data = plot_datasheet.low_code_transfer(transfer_folder(tmp_path))
-    assert sorted(data["ss"][1]) == list(range(33))
-    assert data["ff"][0][32] / LSB[0] == pytest.approx(low_code_lsb(32, 0), rel=1e-6)
-    lines = plot_datasheet.transfer_low_table(data)
+    currents, peaks = plot_datasheet.low_code_transfer(transfer_folder(tmp_path))
+    assert sorted(currents["ss"][1]) == list(range(33))
+    assert currents["ff"][0][32] / LSB[0] == pytest.approx(low_code_lsb(32, 0), rel=1e-6)
+    assert peaks["tt"][1] == pytest.approx(2e-10, rel=1e-9, abs=0)
+    lines = plot_datasheet.transfer_low_table(currents, peaks)
     assert cells(lines, "Code") == ["Code", "Low", "tt", "Low", "ss", "Low", "ff", "High", "tt", "High", "ss", "High", "ff"]
     assert cells(lines, "8 ")[1:] == ["7.620"] * 3 + ["7.630"] * 3
     assert cells(lines, "0, largest")[2:] == [f"{2e-10 / LSB[0]:.3g}"] * 3 + [f"{2e-10 / LSB[1]:.3g}"] * 3
+    means = [float(cell) for cell in cells(lines, "0, mean")[2:]]
+    assert means == pytest.approx([3.1e-11 / LSB[0]] * 3 + [3.1e-11 / LSB[1]] * 3, rel=0.01, abs=0)
     out = tmp_path / "transfer_low.png"
-    plot_datasheet.transfer_low(data, str(out))
+    plot_datasheet.transfer_low(currents, str(out))
     assert out.stat().st_size > 1000
 
 
