@@ -166,13 +166,15 @@ LOAD1        CODE clocks                 source into C1
 SPACE        1 clock                     source to dump
 LOAD2        CODE clocks                 source into C2
 SETTLE       15 us                       OTA input released, C1 selected a clock later, V-to-I on,
-                                         current into the sink diode, sink to its dump
+                                         sink to its dump
 CATHODIC     T_PHASE us                  sink moved from its dump onto OUT on the second clock
-GAP          T_GAP us, at least 5        sink back to its dump on the first clock, OTA input reset
-                                         for one clock, C2 selected a clock later
+GAP          T_GAP us, at least 5        sink back to its dump and range mirror into its own dump
+                                         on the first clock, OTA input reset for one clock, C2
+                                         selected a clock later
 ANODIC       T_PHASE us                  range mirror moved from its dump onto OUT on the second
                                          clock
-DISCHARGE    T_DIS us, one clock for 0   V-to-I off, discharge switch closed
+DISCHARGE    T_DIS us, one clock for 0   V-to-I off, range mirror in its dump, discharge switch
+                                         closed
 IDLE         until TRIG                  safe state, discharge switch closed, clock gated
 ===========  ==========================  ========================================================
 
@@ -183,6 +185,21 @@ ignored. RST_N low at any time returns the logic to IDLE at once, with the
 discharge switch closed, and a TRIG held high through the release of RST_N does
 not start a cycle. C2 holds from the end of LOAD2 to the end of ANODIC, which is
 265 us at the rated pulse (T_PHASE = 100, T_GAP = 50).
+
+Outside GAP, ANODIC and DISCHARGE the range mirror runs into the sink diode,
+which is also its path in reset and in the safe state. While the V-to-I is off,
+its loop stays closed on an offset built into the OTA, so M1 carries a standing
+current of 2 to 3 LSB of I1 (about 13 to 18 nA) with its gate at its working
+level, and the mirror and the sink diode carry it too. At SETTLE the current
+path moves from that level to the code's, so SETTLE is 15 us for every code and
+the latency from the rising edge of TRIG to the start of CATHODIC is
+
+    two to three clock periods + 16 us + (2 CODE + 1) clock periods,
+
+which depends on CODE only through the two loads (16.2 us at code 1, 152.7 us
+at code 1023). After VDD rises, the standing current needs STARTUP_SINK_US us
+at ss (start-up bench, sink diode within 10 mV of its final level, from the
+start of the VDD ramp) before the first TRIG delivers a low code on time.
 
 6. Transfer curve
 =================
@@ -279,9 +296,17 @@ reset-discharge`, into 1 kOhm in series with 10 nF at the low full scale. 50 us
 after RST_N falls the capacitor holds 2.1 %, 2.9 % and 1.8 % of its voltage at
 tt, ss and ff, a time constant of 12 to 14 us through the discharge switch.
 
-The stretch row of INL within 0.5 LSB is missed at ff, where the current
-dependence of the range-mirror and sink ratios at a few microamperes bends the
-first hundred codes. It gates nothing.
+The smallest usable code of a part is set by the OTA's untrimmed offset, which
+adds to the held voltage of every code. With 10 fixed-seed mismatch samples at
+ss (code 16, low range, enable-step bench during design) the final current
+spread with a sigma of 8.4 %, about 1.3 LSB, so codes below about 4 can deliver
+from nothing to twice their current on a given part. Every code from 1 up
+delivers its current on the schematic without mismatch (section 4, rows
+low_code_linearity and low_code_balance). A part whose offset lies below the
+standing offset of the disabled loop, about -1.3 mV, loses its standing
+current and starts its low codes late, as before the standing current was
+added. None of the 10 samples did. Code 1 still falls towards its final value
+through a short phase, by about 0.2 LSB over a 20 us phase.
 
 The following are not run in sign-off: droop at tt and ss (the row is set at ff and 70 C,
 where leakage is greatest), the antenna and density rules on the drawn core,

@@ -219,7 +219,7 @@ LOW_TABLE_CODES = (0, 1, 2, 4, 8, 16, 32)
 RANGES = ((0, "Low range"), (1, "High range"))
 
 
-def low_code_run(waves):
+def low_code_run(waves, stopped=False):
     """Range, currents by code and code 0's largest current of one transfer_low run.
 
     A code above 0 gives its cathodic current averaged over the sink line's
@@ -241,7 +241,16 @@ def low_code_run(waves):
     codes = [int(code) for code in codes]
 
     starts = measure.crossings(t, measure.need(waves, "v(busy)"), measure.LOGIC_LEVEL_V, True)
-    if starts.size != len(codes):
+    if stopped:
+        # The cycle in which the run stopped and every later one are lost
+        if starts.size < 1:
+            raise ValueError("the run stopped before its first cycle")
+        t_end = starts[-1]
+        keep = t <= t_end
+        t, i = t[keep], i[keep]
+        waves = {name: values[keep] for name, values in waves.items()}
+        codes, starts = codes[:starts.size - 1], starts[:-1]
+    elif starts.size != len(codes):
         raise ValueError(f"expected {len(codes)} cycles, BUSY rises {starts.size} times")
     sink = measure.pulses(t, waves, measure.SINK_LINE)
     if sink and sink[0][0] <= starts[0]:
@@ -249,7 +258,8 @@ def low_code_run(waves):
 
     lsb = measure.ideal_lsb(high_range)
     currents, peak = {}, None
-    for code, begin, end in zip(codes, starts, list(starts[1:]) + [t[-1]]):
+    ends = list(starts[1:]) + [t[-1]]
+    for code, begin, end in zip(codes, starts, ends):
         inside = [pulse for pulse in sink if begin < pulse[0] < end]
         if code == 0:
             if inside:
@@ -286,16 +296,27 @@ def low_code_transfer(folder):
     runs = sorted(glob.glob(os.path.join(folder, "spec", "transfer_low", "*", "")))
     currents = {corner: {high_range: {} for high_range, _ in RANGES} for corner in CORNERS}
     peaks = {corner: {} for corner in CORNERS}
+    stops = []
     for run in runs:
         corner = os.path.basename(os.path.dirname(run)).split("_")[0]
         if corner not in currents:
             raise ValueError(f"{run}: not a run at {', '.join(CORNERS)}")
         path = os.path.join(run, "waves.txt")
         waves = measure.read_waves(path)
+        log = os.path.join(run, "run.log")
+        stopped = os.path.isfile(log) and "timestep too small" in open(log, errors="replace").read().lower()
         try:
-            high_range, found, peak = low_code_run(waves)
+            high_range, found, peak = low_code_run(waves, stopped)
         except ValueError as error:
             raise ValueError(f"{path}: {error}") from None
+        if stopped:
+            first = int(measure.setting(waves, "v(pcode1)"))
+            count = int(measure.setting(waves, "v(pcycles)"))
+            lost = [first + slot for slot in range(count) if first + slot not in found]
+            stops.append(f"{corner}, {RANGES[high_range][1].lower()}: codes {lost} lost, "
+                         f"run stopped with 'timestep too small' ({log})")
+            for code in lost:
+                currents[corner][high_range][code] = float("nan")
         repeated = sorted(set(found) & set(currents[corner][high_range]))
         if repeated:
             raise ValueError(f"{path}: codes {repeated} already measured at {corner}")
@@ -307,7 +328,7 @@ def low_code_transfer(folder):
             missing = sorted(set(TRANSFER_LOW_CODES) - set(currents[corner][high_range]))
             if missing:
                 raise ValueError(f"{corner}, {name.lower()}: codes {missing} not measured under {folder}")
-    return currents, peaks
+    return currents, peaks, stops
 
 
 def transfer_low(currents, out):
@@ -332,8 +353,14 @@ def transfer_low_table(currents, peaks):
         for high_range, _ in RANGES:
             lsb = measure.ideal_lsb(high_range)
             for corner in CORNERS:
+                if code is None and high_range not in peaks[corner]:
+                    cells.append("stopped")
+                    continue
                 value = (peaks[corner][high_range] if code is None else currents[corner][high_range][code]) / lsb
-                cells.append(f"{value:.3f}" if code else f"{value:.3g}")
+                if np.isnan(value):
+                    cells.append("stopped")
+                else:
+                    cells.append(f"{value:.3f}" if code else f"{value:.3g}")
         lines.append((label, *cells))
     return rst_table(header, lines)
 
@@ -353,9 +380,12 @@ def main(argv):
         pulse_of(argv[2], argv[3])
         return
     if len(argv) == 5 and argv[1] == "transfer-low":
-        currents, peaks = low_code_transfer(argv[2])
+        currents, peaks, stops = low_code_transfer(argv[2])
         transfer_low(currents, argv[3])
         write_transfer_low_table(currents, peaks, argv[4], f"the transfer_low runs under {argv[2]}")
+        if stops:
+            # The plot and table show the lost codes as gaps, and the target fails.
+            sys.exit("plot_datasheet.py: " + "; ".join(stops))
         return
     if len(argv) == 2 and argv[1] == "transfer-low-run":
         folder = os.environ.get("SIGNOFF_DIR", ".")

@@ -223,7 +223,8 @@ def test_garbled_run_fails(tmp_path):
 
 
 def test_transfer_folder_and_table(tmp_path):
-    currents, peaks = plot_datasheet.low_code_transfer(transfer_folder(tmp_path))
+    currents, peaks, stops = plot_datasheet.low_code_transfer(transfer_folder(tmp_path))
+    assert stops == []
     assert sorted(currents["ss"][1]) == list(range(33))
     assert currents["ff"][0][32] / LSB[0] == pytest.approx(low_code_lsb(32, 0), rel=1e-6)
     assert peaks["tt"][1] == pytest.approx(2e-10, rel=1e-9, abs=0)
@@ -267,4 +268,48 @@ def test_transfer_folder_unknown_corner_fails(tmp_path):
     folder = transfer_folder(tmp_path)
     write_run(tmp_path / "spec" / "transfer_low" / "sf_first_0_high_range_0", run_text([0, 1], 0))
     with pytest.raises(ValueError, match="sf_first_0_high_range_0"):
+        plot_datasheet.low_code_transfer(folder)
+
+
+def stopped_run(tmp_path, corner, first, high_range, keep_cycles):
+    """A run of seven codes that stopped in cycle keep_cycles + 1, with its log."""
+    codes = list(range(first, first + 7))
+    text = run_text(codes, high_range)
+    lines = text.split("\n")
+    cut = 1 + int((3e-6 + keep_cycles * SLOT + 10e-6) / STEP)
+    folder = tmp_path / "spec" / "transfer_low" / f"{corner}_first_{first}_high_range_{high_range}"
+    (folder / "waves.txt").write_text("\n".join(lines[:cut]) + "\n")
+    (folder / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-4\n")
+
+
+def test_stopped_run_keeps_its_complete_cycles(tmp_path):
+    folder = transfer_folder(tmp_path)
+    stopped_run(tmp_path, "tt", 14, 0, keep_cycles=1)
+    currents, peaks, stops = plot_datasheet.low_code_transfer(folder)
+    assert currents["tt"][0][14] / LSB[0] == pytest.approx(low_code_lsb(14, 0), rel=1e-6)
+    assert all(np.isnan(currents["tt"][0][code]) for code in range(15, 21))
+    assert stops == [f"tt, low range: codes {list(range(15, 21))} lost, run stopped with 'timestep too small' "
+                     f"({tmp_path}/spec/transfer_low/tt_first_14_high_range_0/run.log)"]
+    lines = plot_datasheet.transfer_low_table(currents, peaks)
+    assert cells(lines, "16 ")[1] == "stopped"
+    out = tmp_path / "transfer_low.png"
+    plot_datasheet.transfer_low(currents, str(out))
+    assert out.stat().st_size > 1000
+
+
+def test_stopped_run_fails_the_target(tmp_path):
+    folder = transfer_folder(tmp_path)
+    stopped_run(tmp_path, "ss", 21, 1, keep_cycles=3)
+    with pytest.raises(SystemExit, match="codes \\[24, 25, 26, 27\\] lost"):
+        plot_datasheet.main(["plot_datasheet.py", "transfer-low", folder, str(tmp_path / "t.png"),
+                             str(tmp_path / "t.txt")])
+    assert (tmp_path / "t.png").stat().st_size > 1000
+    assert "stopped" in (tmp_path / "t.txt").read_text()
+
+
+def test_run_cut_short_without_a_stop_fails(tmp_path):
+    folder = transfer_folder(tmp_path)
+    stopped_run(tmp_path, "ff", 7, 0, keep_cycles=2)
+    (tmp_path / "spec" / "transfer_low" / "ff_first_7_high_range_0" / "run.log").write_text("no stop\n")
+    with pytest.raises(ValueError, match="ff_first_7_high_range_0"):
         plot_datasheet.low_code_transfer(folder)
