@@ -116,8 +116,9 @@ reset-discharge: all
 	done | tee build/reset_discharge/summary.txt
 
 # Transfer at codes 0 to 32, outside sign-off: make transfer-low
-# Five runs of seven codes cover each range at each corner, four at a time, and
-# the plot and its table are drawn only when every run has ended cleanly.
+# Five runs of seven codes cover each range at each corner, four at a time. The
+# plot and its table show the codes of a run that stopped as gaps, and the
+# target then fails, naming them.
 TRANSFER_LOW := build/transfer_low
 
 transfer-low: all python-packages
@@ -126,9 +127,8 @@ transfer-low: all python-packages
 	    --at first=0,7,14,21,28 --at high_range=0,1 \
 	    --out $(TRANSFER_LOW)/runs > $(TRANSFER_LOW)/sim.log 2>&1; \
 	    status=$$?; echo "transfer_low exit $$status" | tee $(TRANSFER_LOW)/summary.txt; \
-	    test $$status -eq 0
-	$(PYTHON) scripts/plot_datasheet.py transfer-low $(TRANSFER_LOW)/runs doc/transfer_low.png \
-	    $(TRANSFER_LOW)/table.txt
+	    $(PYTHON) scripts/plot_datasheet.py transfer-low $(TRANSFER_LOW)/runs doc/transfer_low.png \
+	        $(TRANSFER_LOW)/table.txt && test $$status -eq 0
 
 # Tests
 unit: python-packages
