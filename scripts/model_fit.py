@@ -6,8 +6,12 @@ currents into INL and DNL.  Every reader raises ValueError on a missing or
 garbled input rather than returning a default."""
 import math
 import os
+import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
 
 CLOCK_HZ = 15e6
 TABLES = ("charge1", "charge2", "leak1", "leak2", "pedestal1", "pedestal2",
@@ -216,36 +220,14 @@ LOW_CODES = (1, 4, 8)
 
 def read_waves(path):
     """wrdata columns under a header of vector names, keyed by lower-case name."""
-    if not os.path.isfile(path):
-        raise ValueError(f"{path}: missing")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = [line.split() for line in handle if line.strip()]
-    if len(header) < 2 or len(rows) < 2:
-        raise ValueError(f"{path}: no header or no data")
     try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise ValueError(f"{path}: unparsed row")
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise ValueError(f"{path}: rows do not match the header")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: not finite or time not rising")
-    return {name.lower(): data[:, k] for k, name in enumerate(header)}
+        return measure.read_waves(path)
+    except OSError:
+        raise ValueError(f"{path}: missing") from None
 
 
-def wave(waves, name):
-    if name not in waves:
-        raise ValueError(f"missing vector {name}")
-    return waves[name]
-
-
-def edges(t, y, level, rising):
-    """Times at which y crosses level in one direction, interpolated."""
-    above = y > level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    y0, y1 = y[index], y[index + 1]
-    return t[index] + (level - y0) / (y1 - y0) * (t[index + 1] - t[index])
+wave = measure.need
+edges = measure.crossings
 
 
 def mean_between(t, y, start, stop):
