@@ -37,8 +37,8 @@ vpcode7 pcode7 0 {code_g}
 vpphase pphase 0 {t_phase}
 vphr    phr    0 {high_range}
 
-* Steps of up to 100 ns carry the ss turn-on in SETTLE (design notes, section 15).
-.tran 0.1u {t_stop} 0 0.1u
+* Steps of up to 200 ns (design notes, sections 15 and 39).
+.tran 0.1u {t_stop} 0 0.2u
 
 .control
 save v(out) v(ret) v(busy) v(xrig.xdut.sk_out) v(xrig.xdut.rm_out)

@@ -20,79 +20,11 @@ xmd    dd        id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad
 xci    id        vcasp     dd        VDD       sg13_hv_pmos w=4u l=0.45u as=2p ad=2p ps=9u pd=9u  $ cascode unit, short L for low VGS
 
 * ---- x7 units, always on ---------------------------------------------------
-xml1   d7        id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u  $ same unit as xmd
-xml2   d7        id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xml3   d7        id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xml4   d7        id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xml5   d7        id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xml6   d7        id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xml7   d7        id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xml    d7        id        VDD       VDD       sg13_hv_pmos w=35u l=2u ng=7 as=17.5p ad=17.5p ps=77u pd=77u  $ seven units as one device, whose mismatch is the group's
 xc7    m         vcasp     d7        VDD       sg13_hv_pmos w=28u l=0.45u ng=3 as=9.52p ad=5.32p ps=57.36u pd=28.76u  $ 7 cascode units, same density as xci
 
 * ---- x63 units, high range -------------------------------------------------
-xmh1   d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u  $ same unit as xmd
-xmh2   d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh3   d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh4   d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh5   d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh6   d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh7   d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh8   d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh9   d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh10  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh11  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh12  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh13  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh14  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh15  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh16  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh17  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh18  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh19  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh20  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh21  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh22  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh23  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh24  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh25  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh26  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh27  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh28  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh29  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh30  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh31  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh32  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh33  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh34  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh35  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh36  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh37  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh38  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh39  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh40  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh41  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh42  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh43  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh44  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh45  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh46  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh47  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh48  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh49  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh50  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh51  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh52  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh53  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh54  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh55  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh56  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh57  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh58  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh59  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh60  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh61  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh62  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-xmh63  d63       id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+xmh    d63       id        VDD       VDD       sg13_hv_pmos w=315u l=2u ng=63 as=157.5p ad=157.5p ps=693u pd=693u  $ 63 units as one device, whose mismatch is the group's
 xc63   m         g63       d63       VDD       sg13_hv_pmos w=252u l=0.45u ng=26 as=54.2p ad=47.9p ps=299.2u pd=256.6u  $ 63 cascode units, same density as xci
 
 * ---- high range select -----------------------------------------------------

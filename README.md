@@ -137,10 +137,9 @@ its loop stays closed on an offset built into the OTA, so M1 carries a standing
 current of about 13 to 18 nA (2 to 3 LSB of I1) with its gate at its working
 level, and the mirror and the sink diode carry it too. At SETTLE every node of
 the current path moves from that standing level to the code's level, so every
-code from 1 to 1023 has settled by the cathodic edge and the TRIG-to-CATHODIC
-latency does not depend on code (design notes, section 32). After power-up
-the standing current needs about 100 us to build up before the first TRIG
-(datasheet, section 5).
+code from 1 to 1023 has settled by the cathodic edge with SETTLE at 15 us for
+every code (design notes, section 32). After power-up the standing current
+needs about 80 us to build up before the first TRIG (datasheet, section 5).
 
 CODE = 0 or T_PHASE = 0 runs RESET and DISCHARGE only, so no current reaches OUT.
 RST_N low at any time returns to IDLE with the discharge switch closed, and a
