@@ -55,8 +55,8 @@ vpcycles pcycles 0 {cycles_run}
 vpphase  pphase  0 {t_phase}
 vphr     phr     0 {high_range}
 
-* Steps of up to 100 ns, as in the linearity bench
-.tran 0.1u {t_stop} 0 0.1u
+* Steps of up to 200 ns, as in the linearity bench
+.tran 0.1u {t_stop} 0 0.2u
 
 .control
 save v(out) v(ret) v(busy) v(xrig.xdut.sk_out) v(xrig.xdut.rm_out)
