@@ -211,6 +211,16 @@ the high range within the ratio error of the range mirror.
 
 .. image:: transfer.png
 
+The transfer at codes 0 to 32 is shown below in both ranges at each corner,
+from the transistors (`make transfer-low`, schematic with the extracted core,
+T_PHASE = 20, five runs of seven codes a range and corner). Each point is the
+cathodic current averaged over its whole phase, edges included, in LSB of the
+range's typical step. CODE = 0 runs no phase and delivers no current.
+
+.. image:: transfer_low.png
+
+TRANSFER_LOW_TEXT
+
 7. Linearity
 ============
 

@@ -550,3 +550,37 @@ down, and the worst phase margin falls from 77.3 to 61.5 degrees (loop bench
 at ff, code 1023, commit ab182d2), still above the 55 degrees of the
 specification. A part beyond about three sigma of the smaller offset still
 loses its standing current.
+
+39. Runs stopped at phase edges, and CI's CPU
+=============================================
+
+The first clean-clone CI of this change (commit 1ab8255) ended with 4 of 142
+runs stopped with ``Timestep too small`` at phase edges, each naming a diode of
+OUT's pad: the channel run at ss at the start of ANODIC, the linearity run at
+tt in the high range, and two balance samples at tt at the end of CATHODIC.
+The same CI took 12902 core-seconds (3.58 core-hours) against a budget of
+2.5 core-hours, 5818 of them in the 66 balance runs and 2242 in the six
+linearity runs of seven codes.
+
+A probe of a code-16 balance run that stopped at the end of CATHODIC (tt, low
+range) showed no analog node moving at the stop. The logic bridge had cut an
+accepted step back at the control edge, the solver restarted from steps of a
+few picoseconds, and a later step failed down to the floor, where the pad
+diode's convergence test cannot pass (section 36). Three changes were tried on
+the kept cases. A current tolerance of 0.1 nA let the four CI cases finish
+but stopped the code-16 case at the same edge. A bridge latency of 250 ns with
+steps of up to 200 ns, meant to leave no step to cut back, stopped 11 of 48
+runs at tt and ss. Steps of up to 200 ns with the 60 ns latency stopped none
+of the 50 runs that ended (balance at tt and ss with its mismatch samples,
+channel and linearity at tt and ss), and the code-16 balance figures moved by
+under 0.001 % (0.808 % against 0.807 % at tt in the high range). What cuts
+the step down to the floor is not proven, so the setting was chosen by the
+runs that finish, as in section 21.
+
+The balance and linearity benches now take steps of up to 200 ns, and the
+range mirror's x7 and x63 groups are each one device with seven or 63
+fingers. The kit scales a device's mismatch with its total gate area, so each
+group keeps the mismatch of its units together, which is what the mirror's
+ratios see. The rated pulse at tt then took 98 s of CPU against 114 s, with the
+same figures to five digits (channel bench, run side by side, commit dfd166e
+against its parent's mirror).

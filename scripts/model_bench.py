@@ -105,9 +105,12 @@ def rig_include():
     return f".include {os.path.join(BLOCKS, 'rig.inc')}"
 
 
-def block(name, folder, params=None):
+def block(name, folder, params=None, pads=False):
+    parts = [rig_include()]
+    if pads:
+        parts.append(f".include {os.path.join(BLOCKS, 'pads.inc')}")
     return run(name if not params else name + "_" + "_".join(f"{k}{v}" for k, v in params.items()),
-               [rig_include(), os.path.join(BLOCKS, name + ".sp")], params or {}, folder)
+               parts + [os.path.join(BLOCKS, name + ".sp")], params or {}, folder)
 
 
 # ---------------------------------------------------------------------------
@@ -173,7 +176,7 @@ def transfer_run(folder, index, voltages, from_idle=1):
 
 
 def ratio_run(folder, high, anodic):
-    here = block("ratio", folder, {"high_range": high, "anodic": anodic})
+    here = block("ratio", folder, {"high_range": high, "anodic": anodic}, pads=True)
     return model_fit.ratio_tables(model_fit.read_columns(os.path.join(here, "ratio.txt"), 6))
 
 

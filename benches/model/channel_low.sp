@@ -23,8 +23,8 @@ vpb     pb     0 {code_b}
 vpc     pc     0 {code_c}
 vplogic plogic 0 {vdd_logic}
 
-* Steps of up to 100 ns, as in the channel bench
-.tran 0.1u {t_trig_c + cathodic_s(code_c) + t_phase*1u + t_slack} 0 0.1u
+* Steps of up to 200 ns, as in the linearity bench
+.tran 0.1u {t_trig_c + cathodic_s(code_c) + t_phase*1u + t_slack} 0 0.2u
 
 .control
 save v(out) v(ret) v(busy) v(xrig.xdut.sk_out) v(pa) v(pb) v(pc) v(plogic)

@@ -182,11 +182,11 @@ xcw_vbnc    vbnc    0 cparasitic c=20f
 xcw_out     OUT     0 cparasitic c=100f
 xcw_force   force   0 cparasitic c=50f
 
-* Electrode pads and load, as in the channel benches
-xpad_out 0 VDD 0 VDD OUT out_core sg13g2_IOPadAnalog
-xpad_ret 0 VDD 0 VDD RET ret_core sg13g2_IOPadAnalog
+* Electrode load, as in the channel benches
+* The pads are added by the ratio bench alone, whose current flows through
+* OUT. In the other block benches OUT carries nothing, and the pad's diodes
+* were where the V-to-I runs stopped at their smallest step (design notes,
+* section 35).
 rload OUT RET 1k
 rret  RET mid 100
 vmid  mid 0 {vdd/2}
-.global sub!
-vsubstrate sub! 0 0

@@ -84,7 +84,11 @@ block benches at the crossings of the ranges (doc/crossings.rst).
 `make model-params` runs the model bench at tt and copies its parameter file to
 rtl/stim_model_tt.params, which the sequencer bench reads. After `make signoff`,
 `python3 scripts/plot_datasheet.py` redraws the datasheet's curves and tables
-from build/signoff/stim.
+from build/signoff/stim, and `python3 scripts/cpu_by_bench.py
+build/signoff/stim/spec` prints its core-seconds by bench. `make transfer-low`
+simulates codes 0 to 32 in both ranges at every corner and draws
+doc/transfer_low.png. `make python-packages` installs numpy, matplotlib and
+pytest where one is missing, and the main job and the tests depend on it.
 
 ![Rated biphasic pulse at tt](doc/pulse.png)
 
@@ -181,7 +185,7 @@ bd9d054.
 
 The sequencer bench (`sequencer`, scripts/sequencer_bench.sh) runs the
 self-checking testbench tests/cases/sequencer_tb.sv around the model in Icarus
-(43 cases, every state length, steering order, sampled settings and output
+(45 cases, every state length, steering order, sampled settings and output
 level) and the reset test tests/cases/sequencer_reset_tb.sv, in about 4 s. The
 flow bench (`sequencer_flow`, scripts/sequencer_flow.sh) places and routes the
 sequencer with the stock OpenROAD flow for ihp-sg13g2 (flow/sequencer: 15 MHz
