@@ -22,8 +22,8 @@ vpphase pphase 0 {t_phase}
 vpgap   pgap   0 {t_gap}
 vphr    phr    0 {high_range}
 
-* Steps of up to 200 ns (design notes, sections 15 and 39).
-.tran 0.1u {3u + anodic_end_s(code, t_phase, t_gap) + 3u} 0 0.2u
+* Steps of up to 500 ns (design notes, sections 15 and 39).
+.tran 0.1u {3u + anodic_end_s(code, t_phase, t_gap) + 3u} 0 0.5u
 
 .control
 save v(out) v(ret) v(busy) v(xrig.xdut.sk_out) v(xrig.xdut.rm_out) v(pcode) v(pphase) v(pgap) v(phr)

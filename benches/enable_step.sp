@@ -76,7 +76,7 @@ vpen  pen  0 {t_enable}
 vphr  phr  0 {high_range}
 vpend pend 0 {t_stop}
 
-.tran 10n {t_stop}
+.tran 10n {t_stop} 0 0.1u
 
 .control
 save v(out) v(ret) v(pen) v(phr) v(pend)

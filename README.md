@@ -153,35 +153,65 @@ TRIG held high through reset does not start a cycle.
 
 Each bench is a plain ngspice deck in benches/, and the whole-channel decks write
 their waveforms for scripts/measure.py, which has its own tests. The
-whole-channel decks load OUT and RET with the kit's analog pad cell, feed IREF
-from a cascoded reference sink through 2 pF, and take steps of up to 100 ns. The
-logic bridge gives every control one 60 ns clock-to-output latency and a skew of
-20 ps from the next, which removed the stops at control edges (design notes,
-sections 15 and 21).
+whole-channel decks load OUT and RET with the kit's analog pad cell and feed
+IREF from a cascoded reference sink through 2 pF. The logic bridge gives every
+control one 60 ns clock-to-output latency and a skew of 20 ps from the next
+(design notes, sections 15 and 21). Every phase window is taken from the
+sequencer's own steering lines (sk_out for the sink, rm_out for the range
+mirror), and every deck takes the length of a cycle from
+benches/cycle_timing.inc. The balance bench takes steps of up to 500 ns, the
+linearity bench up to 200 ns and the other whole-channel decks up to 100 ns,
+each chosen by the runs that finish (design notes, section 39). Every
+transient bench uses the KLU solver except the loop and start-up benches
+(design notes, section 29).
 
-Every transient bench uses the KLU solver. The rated pulse at ss (channel
-bench, schematic with the extracted core, working tree of bd9d054, both runs
-side by side) took 97.9 s of CPU with it against 128.2 s with the default
-solver, with the same figures (design notes, section 29). The loop and start-up benches keep the default
-solver.
+The linearity bench runs codes 1, 2, 4, 8, 16, 512 and 1023 with T_PHASE = 20
+in one run for each range and corner. Besides the endpoint error at code 512,
+it gives the low-code rows, which are the project's own. low_code_linearity is
+the largest error of codes 1, 2, 4 and 8 against the line through codes 16 and
+1023, each averaged over its whole phase, edges included. low_code_balance is
+the largest net charge of one cycle at codes 1, 4 and 8 (anodic less
+cathodic, each phase with its edges) against one LSB of current for one phase
+(0.93 pC in the low range, 9.3 pC in the high range). The enable-step bench
+gives the settling after the V-to-I is enabled at codes 1, 16 and 1023 at ss,
+and the model bench compares the model with the transistors at codes 1, 4 and
+8 (model_low_code). The worst figures of the CI run of commit dfd166e are
+given in the following table (schematic with the extracted core; the model
+row from the model bench of commit 93c1b58, which differs from dfd166e only in
+the model's block benches).
 
-With the default solver the rated pulse (channel bench, tt, 433 us simulated)
-took 160 s of CPU on a loaded machine, 0.37 s a simulated microsecond with 5834
-time points, against 124 s before the pad cells, the extracted core and the
-dump stacks were added. A 1 us step limit took 2016 points and 55 s against
-81 s, with the same figures at tt, but stopped 7 of the 22 balance runs at ss.
-The whole sign-off run is timed in section 2.
+| Row | Limit | tt | ss | ff |
+| --- | --- | --- | --- | --- |
+| low_code_linearity | 1 LSB | 0.127 | 0.148 | 0.132 |
+| low_code_balance | 1 LSB | 0.208 | 0.294 | 0.091 |
+| enable_settling, codes 1, 16, 1023 | 15 us | | 8.05 | |
+| model_low_code | 0.5 LSB | 0.038 | MODEL_LOW_SS | 0.064 |
+
+The balance bench prints, beside the mismatch, its sign (anodic less cathodic),
+the largest OUT current near any phase edge and the net charge that the edges
+of each phase add, in percent of that phase's charge. At code 16 (rated pulse,
+no mismatch, same CI run) they are listed in the following table. The dumps sit
+0.4 V to 1 V from OUT at code 16, so the low range's edges carry up to 1 % of
+its phase charge.
+
+| Corner, range | Mismatch, signed | Edge peak | Cathodic edge charge | Anodic edge charge |
+| --- | --- | --- | --- | --- |
+| tt, low | -0.72 % | 284 uA | 0.82 % | 0.49 % |
+| tt, high | -0.81 % | 251 uA | 0.070 % | 0.045 % |
+| ss, low | -0.43 % | 151 uA | 0.53 % | 0.14 % |
+| ss, high | -0.58 % | 110 uA | 0.028 % | 0.005 % |
+| ff, low | -1.40 % | 412 uA | 1.01 % | 0.83 % |
+| ff, high | -1.14 % | 394 uA | 0.096 % | 0.082 % |
 
 The model bench (`model`, scripts/model_bench.py) runs at each corner inside
 the sign-off. It simulates the blocks through the configuration's own netlist
-(benches/model: charging current, leakage and capacitance, pedestal, V-to-I
-transfer through the select switch, and the range, sink and anodic ratios
+(benches/model: charging current, leakage and capacitance, pedestal, the V-to-I
+transfer through the select switch at 18 held voltages, codes 0, 1, 2, 4 and 8
+among them and every 25 mV up to 0.2 V, and the range, sink and anodic ratios
 against current), writes the parameter file of rtl/stim_model.sv, runs the
-model with the sequencer RTL over every code from 16 to 1023 at the rated pulse,
-and compares the model's full-scale cathodic current with a whole-channel run
-to the end of CATHODIC. It runs three ngspice processes at a time and took
-300 to 328 s of CPU and 192 to 199 s of wall time a corner in the CI of
-bd9d054.
+model with the sequencer RTL over every code from 16 to 1023 at the rated
+pulse, and compares the model with whole-channel runs at full scale and at
+codes 1, 4 and 8. It runs three ngspice processes at a time.
 
 The sequencer bench (`sequencer`, scripts/sequencer_bench.sh) runs the
 self-checking testbench tests/cases/sequencer_tb.sv around the model in Icarus
@@ -191,7 +221,11 @@ flow bench (`sequencer_flow`, scripts/sequencer_flow.sh) places and routes the
 sequencer with the stock OpenROAD flow for ihp-sg13g2 (flow/sequencer: 15 MHz
 clock, CORNERS = slow fast, a 5 % derate) on four threads, and prints the worst
 setup and hold slack at each corner and the count of detailed-route
-violations. It took 372 s in the CI of bd9d054.
+violations.
+
+`.ci/run` prints the core-seconds of each bench after the sign-off
+(scripts/cpu_by_bench.py) and the CPU time of the whole run beside its wall
+time. CPU_TABLE_TEXT
 
 ## 8. Layout
 
