@@ -478,7 +478,9 @@ there: the switching edges end 5 ns after the point's end, OUT is back at
 1.650 V and I1 at its standing 18.6 nA. With steps of up to 0.2 us or 0.1 us
 the whole deck runs to its end. The stop is numerical, like the one of
 section 36, and its trigger was not found. The bench now takes steps of up to
-0.2 us.
+0.2 us. The same stop came back at ff after the range-mirror change of
+section 39, 0.3 us after the code-4 point, so the block benches whose OUT
+carries no current now leave out the pads.
 
 36. Minimum-size step at the anodic edge after a low code
 =========================================================
@@ -567,20 +569,38 @@ range) showed no analog node moving at the stop. The logic bridge had cut an
 accepted step back at the control edge, the solver restarted from steps of a
 few picoseconds, and a later step failed down to the floor, where the pad
 diode's convergence test cannot pass (section 36). Three changes were tried on
-the kept cases. A current tolerance of 0.1 nA let the four CI cases finish
-but stopped the code-16 case at the same edge. A bridge latency of 250 ns with
+the kept cases. A current tolerance of 0.1 nA let the four CI cases finish but
+stopped the code-16 case at the same edge. A bridge latency of 250 ns with
 steps of up to 200 ns, meant to leave no step to cut back, stopped 11 of 48
-runs at tt and ss. Steps of up to 200 ns with the 60 ns latency stopped none
-of the 50 runs that ended (balance at tt and ss with its mismatch samples,
-channel and linearity at tt and ss), and the code-16 balance figures moved by
-under 0.001 % (0.808 % against 0.807 % at tt in the high range). What cuts
-the step down to the floor is not proven, so the setting was chosen by the
-runs that finish, as in section 21.
+runs at tt and ss. Steps of up to 200 ns with the 60 ns latency stopped no
+balance or channel run at tt and ss, and the code-16 balance figures moved by
+under 0.001 % (0.808 % against 0.807 % at tt in the high range). The second
+clean-clone CI (commit dfd166e) then stopped only in two block benches of the
+model: the V-to-I run from idle at ff, 0.3 us after a point returned to idle
+(as in section 35), and the low-code channel run at tt at the end of a
+cathodic phase. The model's block benches that do not pass current through
+OUT now leave out its pads, and the low-code channel run takes steps of up to
+200 ns like the linearity bench. What cuts the step down to the floor is not
+proven, so each setting was chosen by the runs that finish, as in section 21.
 
-The balance and linearity benches now take steps of up to 200 ns, and the
-range mirror's x7 and x63 groups are each one device with seven or 63
-fingers. The kit scales a device's mismatch with its total gate area, so each
-group keeps the mismatch of its units together, which is what the mirror's
-ratios see. The rated pulse at tt then took 98 s of CPU against 114 s, with the
-same figures to five digits (channel bench, run side by side, commit dfd166e
-against its parent's mirror).
+Three changes were made for the CPU. The range mirror's x7 and x63 groups are
+each one device with seven or 63 fingers. The kit scales a device's mismatch
+with its total gate area, so each group keeps the mismatch of its units
+together, which is what the mirror's ratios see, and the rated pulse at tt took
+98 s of CPU against 114 s with the same figures to five digits (channel bench,
+run side by side on commit dfd166e and its parent's mirror). The balance and
+linearity runs take steps of up to 200 ns, which brought the balance runs from
+5818 to 3947 core-seconds and the linearity runs from 2242 to 1998 (CI of
+dfd166e, 10438 core-seconds in all, with two model runs stopped early). The
+balance runs then take steps of up to 500 ns: the rated pulse at ss took 52 s
+against 71 s with the same mismatch to four digits (0.3191 %), all 66 balance
+runs of the three corners finished, and the enable step, which had taken
+10 ns steps by default, takes steps of up to 100 ns, with its settling at
+code 1 moving from 8.054 us to 8.053 us. The clean-clone CI of e21a68e then
+finished every one of its 142 runs and met every row, in 11546 core-seconds
+(3.21 core-hours) with an outside-CI run of four processes beside it for part
+of the time. That is still above the budget, and the figure stays in
+signoff/pending. Its copy of the planted fault ota_pair_bulk stopped in the
+V-to-I run from idle at ff, 0.2 us after the last point returned to idle, so
+that fault is not caught (0.898 and 0.681 LSB at tt and ss against the 1 LSB
+row) and is listed there too.

@@ -31,17 +31,19 @@ The blocks and their signal flow are shown below.
 ## 2. Results
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row of the
-specification at tt, ss and ff with the view it comes from, and the curves of
-the channel. Its figures come from `signoff run signoff/stim.toml` of commit
-bd9d054 on a clean clone, which ended SIGNOFF PASS with 104 runs, none of them
-stopped. The transistor rows are from the schematic with ctdac_core simulated
-from its C-only extraction, the idle bench runs the synthesised sequencer as
-kit-cell transistors, the linearity rows come from the real-number model, and
-the slack rows from the routed sequencer. The drawn core's own configuration,
-`signoff run signoff/ctdac_core.toml`, ended SIGNOFF PASS in the same run.
-The whole `bash .ci/run` took 1744 s on 8 cores: 1479 s for the channel's rows
-and 233 s for its three planted faults, with the drawn core's configuration
-running beside them.
+specification and of the project at tt, ss and ff with the view it comes from,
+and the curves of the channel. Its figures come from `signoff run
+signoff/stim.toml` of commit e21a68e on a clean clone. Every row was met (33
+of 33, in 142 runs with none stopped), and the run failed only on the planted
+fault ota_pair_bulk, which is not caught and is now listed in signoff/pending
+(section 9). The transistor rows are from the schematic with
+ctdac_core simulated from its C-only extraction, the idle bench runs the
+synthesised sequencer as kit-cell transistors, the linearity rows come from the
+real-number model, and the slack rows from the routed sequencer. The drawn
+core's own configuration, `signoff run signoff/ctdac_core.toml`, ended SIGNOFF
+PASS in the same run. The whole `bash .ci/run` took 2386 s on 8 cores and
+11546 core-seconds (3.21 core-hours, against a budget of 2.5), with an
+outside-CI run of four processes beside it for part of the time.
 
 ## 3. Tools
 
@@ -175,22 +177,21 @@ cathodic, each phase with its edges) against one LSB of current for one phase
 (0.93 pC in the low range, 9.3 pC in the high range). The enable-step bench
 gives the settling after the V-to-I is enabled at codes 1, 16 and 1023 at ss,
 and the model bench compares the model with the transistors at codes 1, 4 and
-8 (model_low_code). The worst figures of the CI run of commit dfd166e are
-given in the following table (schematic with the extracted core; the model
-row from the model bench of commit 93c1b58, which differs from dfd166e only in
-the model's block benches).
+8 (model_low_code). The worst figures of the sign-off run of section 2 are
+given in the following table (schematic with the extracted core, and the model
+against it).
 
 | Row | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
 | low_code_linearity | 1 LSB | 0.127 | 0.148 | 0.132 |
 | low_code_balance | 1 LSB | 0.208 | 0.294 | 0.091 |
 | enable_settling, codes 1, 16, 1023 | 15 us | | 8.05 | |
-| model_low_code | 0.5 LSB | 0.038 | MODEL_LOW_SS | 0.064 |
+| model_low_code | 0.5 LSB | 0.038 | 0.039 | 0.064 |
 
 The balance bench prints, beside the mismatch, its sign (anodic less cathodic),
 the largest OUT current near any phase edge and the net charge that the edges
 of each phase add, in percent of that phase's charge. At code 16 (rated pulse,
-no mismatch, same CI run) they are listed in the following table. The dumps sit
+no mismatch, same run) they are listed in the following table. The dumps sit
 0.4 V to 1 V from OUT at code 16, so the low range's edges carry up to 1 % of
 its phase charge.
 
@@ -225,7 +226,32 @@ violations.
 
 `.ci/run` prints the core-seconds of each bench after the sign-off
 (scripts/cpu_by_bench.py) and the CPU time of the whole run beside its wall
-time. CPU_TABLE_TEXT
+time. The figures of the run of section 2 are given in the following table.
+Each is the wall time of single-thread runs, which bounds their CPU from
+above, and the outside-CI run beside it made them up to about 1.5 times their
+CPU. The model bench gives its own CPU (cpu_s).
+
+| Bench | Runs | Core-seconds |
+| --- | --- | --- |
+| balance | 66 | 5384 |
+| linearity | 6 | 3705 |
+| model | 3 | 1372 |
+| idle | 1 | 713 |
+| channel | 3 | 581 |
+| sequencer_flow | 1 | 577 |
+| settle | 3 | 482 |
+| startup | 3 | 304 |
+| compliance | 1 | 111 |
+| enable_step | 3 | 94 |
+| droop | 2 | 87 |
+| loop | 12 | 22 |
+| sequencer | 1 | 7 |
+
+The previous clean-clone CI (commit dfd166e, balance runs at 200 ns steps, no
+other load) took 10438 core-seconds, with 3947 in the balance runs and 1998 in
+the linearity runs. CI's CPU is above its 2.5 core-hour budget and is listed
+in signoff/pending with the three changes made for it (design notes,
+section 39).
 
 ## 8. Layout
 
@@ -246,8 +272,21 @@ every bench of the channel simulates its C-only extraction (791 fF of wiring,
 
 ## 9. Open items
 
-signoff/pending is empty: every row and part of the specification is built and
-met. The stretch row of INL within 0.5 LSB is missed at ff (datasheet,
-section 12), and a reset in the middle of CATHODIC with a series capacitor on
-the electrode is simulated outside CI by `make reset-discharge` (design
-review, R11). `.ci/run` prints the list.
+`.ci/run` prints signoff/pending, the list of open items. It holds two rows.
+The planted fault ota_pair_bulk (the V-to-I input pair's bulk on its common
+source) is not caught: its copy's V-to-I run from idle stops at ff with
+``Timestep too small``, so inl is not measured there, and at tt and ss it
+gives 0.898 and 0.681 LSB against the 1 LSB row. CI's CPU time is 3.21
+core-hours against its 2.5 core-hour budget.
+
+The following cases are kept outside sign-off and stay listed until they run
+through:
+
+- A linearity run with T_PHASE = 10, codes 4, 512 and 1023, high range, tt
+  stopped with ``Timestep too small`` at the start of ANODIC in the code-512
+  cycle on commit 275d0d6. It runs to its end on the present circuit, which
+  does not count as a fix (design notes, section 36).
+- TRANSFER_LOW_MISSES
+
+A reset in the middle of CATHODIC with a series capacitor on the electrode is
+simulated outside CI by `make reset-discharge` (design review, R11).
