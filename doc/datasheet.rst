@@ -222,7 +222,29 @@ range's typical step. CODE = 0 runs no phase and delivers no current.
 
 .. image:: transfer_low.png
 
-TRANSFER_LOW_TEXT
+The currents at some of these codes, in LSB of each range's typical step, are
+given in the following table.
+
+=====  ======  ======  ======  =======  =======  =======
+Code   Low tt  Low ss  Low ff  High tt  High ss  High ff
+=====  ======  ======  ======  =======  =======  =======
+1      1.025   0.906   1.318   1.367    1.117    1.739
+2      1.901   1.608   2.411   2.312    1.888    2.907
+4      3.903   3.271   4.861   4.293    3.529    5.339
+8      7.882   6.584   9.736   8.257    6.812    10.204
+16             13.171  19.454  16.167   13.363   19.917
+32     31.643  26.313  38.876   31.951   26.440   39.295
+=====  ======  ======  ======  =======  =======  =======
+
+The slopes at ss and ff are the untrimmed spread of full scale, and the high
+range sits about 0.3 LSB above the low range at every code, an intercept from
+the range mirror at low current. Two runs at tt in the low range stopped with
+``Timestep too small`` at the end of a cathodic phase, so codes 12 to 20 are
+missing there (the gap in the plot), and the make target reports them as a
+failure. Code 0 runs no phase: its mean current is under 0.003 LSB, and its
+largest current is a spike of about 2.8 uA for under 1 ns at the end of the
+cycle, when the range mirror moves from its dump back to the sink diode, which
+carries about 1 fC.
 
 7. Linearity
 ============

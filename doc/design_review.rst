@@ -216,15 +216,15 @@ The findings are listed in the following table.
 |     | cathodic phase (tt, high range: 1.60 LSB |          | one phase; the model is judged against    |                                                |
 |     | at the edge, 1.38 at the end)            |          | the phase average                         |                                                |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
-| K4  | Idle power would rise by up to 8 uW if   | minor    | None needed: hi = en and the sampled      | sequencer bench checks hi only while en is     |
-|     | hi stayed high between cycles            |          | RANGE, so it is low outside SETTLE to     | high; idle bench at tt                         |
-|     |                                          |          | ANODIC                                    |                                                |
+| K4  | Idle power would rise by up to 8 uW if   | minor    | None needed: hi = en and the sampled      | the sequencer's decode (hi is en and the       |
+|     | hi stayed high between cycles            |          | RANGE, so it is low outside SETTLE to     | sampled RANGE), read; idle bench at tt, 18.7   |
+|     |                                          |          | ANODIC                                    | uW                                             |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
 | K5  | T_DIS = 0 could skip DISCHARGE and land  | minor    | None needed: T_DIS = 0 runs one clock of  | sequencer bench, T_DIS = 0 case                |
 |     | the end of ANODIC on the sink input      |          | DISCHARGE, with the mirror in its dump    |                                                |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
-| K6  | First pulse after power-up: the standing | minor    | The datasheet gives the wait before the   | datasheet, section 5                           |
-|     | current takes tens of microseconds to    |          | first TRIG                                |                                                |
+| K6  | First pulse after power-up: the standing | minor    | The datasheet gives the wait before the   | start-up bench, startup_sink_us: 52, 82 and 52 |
+|     | current takes tens of microseconds to    |          | first TRIG                                | us at tt, ss and ff; datasheet, section 5      |
 |     | build                                    |          |                                           |                                                |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
 | K7  | The anodic swaps use two lines, rm_dump  | minor    | None needed: the same two-line swap as    | edge_peak row at full scale, every corner      |

@@ -286,7 +286,10 @@ through:
   stopped with ``Timestep too small`` at the start of ANODIC in the code-512
   cycle on commit 275d0d6. It runs to its end on the present circuit, which
   does not count as a fix (design notes, section 36).
-- TRANSFER_LOW_MISSES
+- `make transfer-low` (codes 0 to 32, both ranges, every corner, commit
+  c31505b): two of its 30 runs, at tt in the low range, stopped with
+  ``Timestep too small`` at the end of a cathodic phase, so codes 12 to 20
+  are missing from doc/transfer_low.png at tt in the low range.
 
 A reset in the middle of CATHODIC with a series capacitor on the electrode is
 simulated outside CI by `make reset-discharge` (design review, R11).
