@@ -232,7 +232,7 @@ Code   Low tt  Low ss  Low ff  High tt  High ss  High ff
 2      1.901   1.608   2.411   2.312    1.888    2.907
 4      3.903   3.271   4.861   4.293    3.529    5.339
 8      7.882   6.584   9.736   8.257    6.812    10.204
-16             13.171  19.454  16.167   13.363   19.917
+16     (gap)   13.171  19.454  16.167   13.363   19.917
 32     31.643  26.313  38.876   31.951   26.440   39.295
 =====  ======  ======  ======  =======  =======  =======
 
