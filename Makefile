@@ -12,9 +12,9 @@ COSIM_RTL  := rtl/sequencer_cosim.sv $(RTL)
 KIT_VLOG   := $(KIT)/verilog/sg13g2_stdcell.v $(KIT)/verilog/sg13g2_udp.v
 VLNGGEN    ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
 
-.PHONY: all cosim cells layout model model-params python-packages pulse check signoff unit bench crossings reset-discharge transfer-low clean
+.PHONY: all cosim cells layout model pads model-params python-packages pulse check signoff unit bench crossings reset-discharge transfer-low short-phases clean
 
-all: cosim cells layout model
+all: cosim cells layout model pads
 
 # Sequencer for d_cosim
 # The channel benches load the Verilator build, because the Icarus bridge reports
@@ -57,6 +57,18 @@ build/sequencer_cells.v: $(RTL) scripts/synth.tcl | build
 
 build/sequencer_cells.sp: build/sequencer_cells.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< $(KIT)/spice/sg13g2_stdcell.spice sequencer_cells $@
+
+# Electrode pad for the benches
+# The kit's analog pad with its 60 parallel clamp fingers merged into four
+# devices, the same load at about a quarter of the pads' device evaluations
+# (tests/test_pad_merge.py compares it with the kit's cell).
+KIT_PADS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi
+
+pads: build/pads/pad_analog_merged.sp
+
+build/pads/pad_analog_merged.sp: scripts/merge_pad.py $(KIT_PADS) | build
+	mkdir -p build/pads
+	$(PYTHON) scripts/merge_pad.py $(KIT_PADS) $@.new && mv $@.new $@
 
 # Drawn charging core and its picture
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -129,6 +141,24 @@ transfer-low: all python-packages
 	    status=$$?; echo "transfer_low exit $$status" | tee $(TRANSFER_LOW)/summary.txt; \
 	    $(PYTHON) scripts/plot_datasheet.py transfer-low $(TRANSFER_LOW)/runs doc/transfer_low.png \
 	        $(TRANSFER_LOW)/table.txt && test $$status -eq 0
+
+# Short phases, outside sign-off: make short-phases
+# The linearity bench at T_PHASE = 1, 2, 5 and 10 with two sets of low codes,
+# both ranges, every corner. A phase too short for a plateau leaves the
+# endpoint error out. The target fails if any run stops or gives no figure.
+SHORT_PHASES := build/short_phases
+
+short-phases: all python-packages
+	mkdir -p $(SHORT_PHASES)
+	for codes in "1 2 4 8" "3 5 6 11"; do \
+	    set -- $$codes; name=codes_$$1_$$2_$$3_$$4; \
+	    signoff sim $(CONFIG) linearity --corner tt,ss,ff -j 6 \
+	        --at t_phase=1,2,5,10 --at t_gap=5 --at high_range=0,1 \
+	        --at code_a=$$1 --at code_b=$$2 --at code_c=$$3 --at code_d=$$4 \
+	        --out $(SHORT_PHASES)/$$name > $(SHORT_PHASES)/$$name.log 2>&1; \
+	    grep '^linearity ' $(SHORT_PHASES)/$$name.log; \
+	done | tee $(SHORT_PHASES)/summary.txt; \
+	! grep -q 'ngspice\|gave no value\|measure.py' $(SHORT_PHASES)/summary.txt
 
 # Tests
 unit: python-packages

@@ -1,6 +1,6 @@
 * balance: anodic against cathodic charge at full scale, run ends with ANODIC
 .param code=1023 high_range=1 t_phase=100 t_gap=50 t_dis=100
-.options method=gear reltol=1e-3 klu
+.options method=trap reltol=1e-3 klu
 .include circuits/stim_analog.sp
 .include circuits/stim_channel.sp
 .include benches/cycle_timing.inc
@@ -22,8 +22,8 @@ vpphase pphase 0 {t_phase}
 vpgap   pgap   0 {t_gap}
 vphr    phr    0 {high_range}
 
-* Steps of up to 500 ns (design notes, sections 15 and 39).
-.tran 0.1u {3u + anodic_end_s(code, t_phase, t_gap) + 3u} 0 0.5u
+* Trapezoidal steps of up to 2 us (design notes, section 40).
+.tran 0.1u {3u + anodic_end_s(code, t_phase, t_gap) + 3u} 0 2u
 
 .control
 save v(out) v(ret) v(busy) v(xrig.xdut.sk_out) v(xrig.xdut.rm_out) v(pcode) v(pphase) v(pgap) v(phr)

@@ -1,6 +1,6 @@
 * channel: full-scale biphasic pulse at the rated timing, high range
 .param code=1023 high_range=1 t_phase=100 t_gap=50 t_dis=20
-.options method=gear reltol=1e-3 klu
+.options method=trap reltol=1e-3 klu
 .include circuits/stim_analog.sp
 .include circuits/stim_channel.sp
 .include benches/cycle_timing.inc
@@ -21,8 +21,8 @@ vpcode  pcode  0 {code}
 vpphase pphase 0 {t_phase}
 vpgap   pgap   0 {t_gap}
 
-* Steps of up to 100 ns carry the ss turn-on in SETTLE (design notes, section 15).
-.tran 0.1u {3u + cycle_s(code, t_phase, t_gap, t_dis) + 3u} 0 0.1u
+* Trapezoidal steps of up to 1 us (design notes, section 40).
+.tran 0.1u {3u + cycle_s(code, t_phase, t_gap, t_dis) + 3u} 0 1u
 
 .control
 save v(out) v(ret) v(busy) v(xrig.xdut.en) v(xrig.xdut.sk_out) v(xrig.xdut.rm_out)

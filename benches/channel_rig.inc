@@ -28,10 +28,11 @@ cref_pin IREF   VSS 2p
 
 * Electrode pads
 * OUT and RET leave the die through the kit's analog pad (sg13g2_IOPadAnalog),
-* whose clamps and diodes load each pin with 0.26 pF and 0.4 nA (tt, 1.65 V). The
-* clamp resistors return their bodies through the global substrate node.
-xpad_out VSS VDD VSS VDD OUT out_core sg13g2_IOPadAnalog
-xpad_ret VSS VDD VSS VDD RET ret_core sg13g2_IOPadAnalog
+* whose clamps and diodes load each pin with 0.26 pF and 0.4 nA (tt, 1.65 V). Its
+* 60 off clamp fingers are merged into four devices (make pads). The clamp
+* resistors return their bodies through the global substrate node.
+xpad_out VSS VDD VSS VDD OUT out_core sg13g2_IOPadAnalog_merged
+xpad_ret VSS VDD VSS VDD RET ret_core sg13g2_IOPadAnalog_merged
 
 * Clock in the event domain
 vctl ctl VSS 0.5

@@ -1,6 +1,6 @@
 * compliance: OUT swept in each phase at full scale, high range
 .param code=1023 high_range=1 t_phase=100 t_gap=50 t_dis=20
-.options method=gear reltol=1e-3 klu
+.options method=trap reltol=1e-3 klu
 .include circuits/stim_analog.sp
 .include circuits/stim_channel.sp
 .include benches/setting_pins.inc
@@ -26,8 +26,8 @@ vpcat pcat 0 {t_cat}
 vpano pano 0 {t_ano}
 vpmid pmid 0 {vdd/2}
 
-* Steps of up to 100 ns carry the ss turn-on in SETTLE (design notes, section 15).
-.tran 0.1u {t_ano + t_phase*1u + 5u} 0 0.1u
+* Trapezoidal steps of up to 1 us (design notes, section 40).
+.tran 0.1u {t_ano + t_phase*1u + 5u} 0 1u
 
 .control
 save v(out) v(drive) v(pcat) v(pano) v(pmid)

@@ -1,7 +1,7 @@
 * linearity: endpoint error at code 512 and the codes below 16, seven codes in one run
 .param high_range=1 t_phase=20 t_gap=5 t_dis=5
 .param code_a=1 code_b=2 code_c=4 code_d=8 code_e=16 code_f=512 code_g=1023
-.options method=gear reltol=1e-3 klu
+.options method=trap reltol=1e-3 klu
 .include circuits/stim_analog.sp
 .include circuits/stim_channel.sp
 .include benches/cycle_timing.inc
@@ -37,7 +37,8 @@ vpcode7 pcode7 0 {code_g}
 vpphase pphase 0 {t_phase}
 vphr    phr    0 {high_range}
 
-* Steps of up to 200 ns (design notes, sections 15 and 39).
+* Trapezoidal steps of up to 200 ns. Longer steps moved the net charge of the
+* low codes by up to 1.2 pC (design notes, section 40).
 .tran 0.1u {t_stop} 0 0.2u
 
 .control

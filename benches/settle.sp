@@ -1,7 +1,7 @@
 * settle: cathodic current against its final value, code 16 after idle, then code 1023
 .param high_range=1 t_phase=20 t_gap=5 t_dis=5
 .param code_a=16 code_b=1023
-.options method=gear reltol=1e-3 klu
+.options method=trap reltol=1e-3 klu
 .include circuits/stim_analog.sp
 .include circuits/stim_channel.sp
 .include benches/cycle_timing.inc
@@ -25,8 +25,9 @@ vpcode2 pcode2 0 {code_b}
 vpphase pphase 0 {t_phase}
 vphr    phr    0 {high_range}
 
-* The run ends 3 us after the second CATHODIC.
-.tran 0.1u {t_trig_b + cathodic_s(code_b) + t_phase*1u + 3u} 0 0.1u
+* The run ends 3 us after the second CATHODIC. Trapezoidal steps of up to 1 us
+* (design notes, section 40).
+.tran 0.1u {t_trig_b + cathodic_s(code_b) + t_phase*1u + 3u} 0 1u
 
 .control
 save v(out) v(ret) v(busy) v(xrig.xdut.sk_out) v(xrig.xdut.rm_out) v(pcode1) v(pcode2) v(pphase) v(phr)

@@ -53,7 +53,9 @@ vpvddl_a pvddl_a 0 {t_second}
 vpvdd_b  pvdd_b  0 {t_second}
 vpvddl_b pvddl_b 0 {t_first}
 
-.tran 0.1u 300u
+* Steps of up to 0.5 us. The ramps are 50 us long, and the times are read
+* against a 1 % band (design notes, section 40).
+.tran 0.1u 300u 0 0.5u
 
 .control
 save v(out_a) v(ret_a) v(out_b) v(ret_b) v(pvdd_a) v(pvddl_a) v(pvdd_b) v(pvddl_b)

@@ -1,6 +1,6 @@
 * transfer_low: cathodic current at seven consecutive codes from FIRST, up to code 32
 .param high_range=1 first=0 last=32 t_phase=20 t_gap=5 t_dis=5
-.options method=gear reltol=1e-3 klu
+.options method=trap reltol=1e-3 klu
 .include circuits/stim_analog.sp
 .include circuits/stim_channel.sp
 .include benches/cycle_timing.inc
@@ -55,7 +55,7 @@ vpcycles pcycles 0 {cycles_run}
 vpphase  pphase  0 {t_phase}
 vphr     phr     0 {high_range}
 
-* Steps of up to 200 ns, as in the linearity bench
+* Trapezoidal steps of up to 200 ns, as in the linearity bench
 .tran 0.1u {t_stop} 0 0.2u
 
 .control

@@ -477,8 +477,10 @@ same deck ended at 88.6 us runs through that instant, and no saved node moves
 there: the switching edges end 5 ns after the point's end, OUT is back at
 1.650 V and I1 at its standing 18.6 nA. With steps of up to 0.2 us or 0.1 us
 the whole deck runs to its end. The stop is numerical, like the one of
-section 36, and its trigger was not found. The bench now takes steps of up to
-0.2 us. The same stop came back at ff after the range-mirror change of
+section 36, and its trigger was not found. The bench then took steps of up to
+0.2 us. Section 40 corrects this reading: the failing step is the Newton
+solution from the last accepted point under gear integration, and the
+channel runs of the model bench now use trapezoidal integration. The same stop came back at ff after the range-mirror change of
 section 39, 0.3 us after the code-4 point, so the block benches whose OUT
 carries no current now leave out the pads.
 
@@ -501,7 +503,8 @@ step limit, divided by eight. At that step the pad diode's capacitance alone
 is about 2e4 S, and its convergence test, which includes the capacitor
 current, cannot pass on the rounding error of the node voltages (read in
 ngspice's dioconv.c and dctran.c). The named diode marks where the run ended,
-not where it went wrong. What cut the step from 2 ns down to the floor was not
+not where it went wrong (section 40 gives the reading that replaces the rest
+of this note). What cut the step from 2 ns down to the floor was not
 seen, because this ngspice build does not report rejected steps. With the
 standing current of section 32 the same case runs to its end at tt (working
 tree of f06f633), which does not count as a fix. No change is kept for it, and
@@ -582,6 +585,9 @@ cathodic phase. The model's block benches that do not pass current through
 OUT now leave out its pads, and the low-code channel run takes steps of up to
 200 ns like the linearity bench. What cuts the step down to the floor is not
 proven, so each setting was chosen by the runs that finish, as in section 21.
+Section 40 corrects this: in the two stops traced since, no step was cut back
+and no breakpoint was posted after the edge, and the runs stop because Newton
+fails from one accepted point at every step size under gear integration.
 
 Three changes were made for the CPU. The range mirror's x7 and x63 groups are
 each one device with seven or 63 fingers. The kit scales a device's mismatch
@@ -604,3 +610,48 @@ signoff/pending. Its copy of the planted fault ota_pair_bulk stopped in the
 V-to-I run from idle at ff, 0.2 us after the last point returned to idle, so
 that fault is not caught (0.898 and 0.681 LSB at tt and ss against the 1 LSB
 row) and is listed there too.
+
+40. Stops at short phases, and CI's CPU
+=======================================
+
+Two runs at T_PHASE = 10 and T_GAP = 5 stopped with ``Timestep too small`` at
+tt: the linearity run with codes 3, 5, 6 and 11 in the high range at
+29.695 us, and the balance run at code 5 in the low range at 29.962 us, both
+at the end of the first CATHODIC. Both stop at the same instants, naming the
+same pad diodes, with the kit's pad and with the merged pad described below,
+so the merger leaves the trajectory unchanged. Under gear the last time point
+took 1111 Newton iterations over its retries. From the balance case, run to
+32 us, an iteration limit of 100 and a current tolerance of 0.1 nA stopped at
+the same instant, while trapezoidal integration, a relative tolerance of
+1e-4, bridge edges of 1 ns and OUT without its pads ran through, and gear
+with maxord = 1 ran through at 3.6 times the CPU. The review's trace showed
+Newton failing from one accepted point at every step size, with no step cut
+back by the bridge and no breakpoint posted after the edge, so the stop is
+not the bridge's (section 39 read it so). Why gear integration cannot leave
+that point is not found. Every whole-channel bench now takes trapezoidal
+integration, which finishes both cases and every run of ``make
+short-phases`` (README, section 7), with figures compared before and after
+on every bench. This avoids the stop on the cases run; it is not a proof.
+
+The CPU of CI was brought down by four changes, measured on a code-16
+balance run at tt unless named.
+
+- Each electrode pad's 60 clamp fingers, all off and with no junction areas
+  of their own, are written as four devices with m set to their count, by
+  scripts/merge_pad.py from the kit's own netlist (``make pads``). The kit's
+  model scales a device by m exactly, and tests/test_pad_merge.py holds the
+  merged pad to the kit's cell (leakage at 0, 1.65 and 3.3 V within 0.15 %,
+  the edge through 1 kOhm within 1 mV). The deck drops from 449 to 337 MOS
+  instances, and the run from 32.5 s to 19.4 s of CPU with the same 2368
+  points (mismatch 0.808102 % against 0.808115 %).
+- Trapezoidal integration rejects fewer points at the edges (balance at
+  full scale, high range: 2148 points against 2748).
+- Longer step limits: 2 us in the balance bench, 1 us in the channel,
+  compliance and settling benches, and 1 us in the model's full-scale
+  channel run. The linearity bench keeps 200 ns, because steps of 1 us and
+  2 us moved the net charge of the low codes by up to 1.2 pC (code 4, high
+  range, tt: -0.29 pC at 200 ns, -1.50 pC at 1 us).
+- A larger charge tolerance (chgtol = 1e-13) halved the points but moved the
+  low-range code-16 mismatch from 0.72 % to 0.42 %, so it is not used. The
+  truncation tolerance (trtol) and the iteration limit (itl4) changed no time
+  point.

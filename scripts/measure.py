@@ -18,12 +18,15 @@ import numpy as np
 
 FULL_SCALE_I1_A = 6.82e-6
 EDGE_WINDOW_S = 2e-6
+PLATEAU_TRIM_S = 5e-6
 LOGIC_LEVEL_V = 0.5
 SINK_LINE = "v(xrig.xdut.sk_out)"
 MIRROR_LINE = "v(xrig.xdut.rm_out)"
 ENABLE_LINE = "v(xrig.xdut.en)"
 LINEARITY_CODES = (1, 2, 4, 8, 16, 512, 1023)
 LOW_CODES = (1, 2, 4, 8)
+LINE_CODES = (16, 512, 1023)
+LINE_TRIM_S = 3e-6
 NET_CHARGE_CODES = (1, 4, 8)
 
 
@@ -203,10 +206,7 @@ def edge_figures(t, i, edges, plateaus):
     peak, ratio, charge, share = 0.0, 0.0, [], []
     for (on, off), level in zip(edges, plateaus):
         for edge in (on, off):
-            window = (t >= edge - EDGE_WINDOW_S) & (t <= edge + EDGE_WINDOW_S)
-            if np.count_nonzero(window) < 3:
-                raise ValueError(f"too few points near the edge at {edge:.3e} s")
-            largest = float(np.max(np.abs(i[window])))
+            largest = edge_peak(t, i, [(edge, edge)])
             peak = max(peak, largest)
             ratio = max(ratio, largest / abs(level))
         width = off - on
@@ -214,6 +214,17 @@ def edge_figures(t, i, edges, plateaus):
         charge.append(math.copysign(1.0, level) * extra)
         share.append(100 * abs(extra) / abs(level * width))
     return peak, ratio, charge, share
+
+
+def edge_peak(t, i, edges):
+    """Largest OUT current within EDGE_WINDOW_S of any of the phase edges."""
+    peak = 0.0
+    for edge in (time for pair in edges for time in pair):
+        window = (t >= edge - EDGE_WINDOW_S) & (t <= edge + EDGE_WINDOW_S)
+        if np.count_nonzero(window) < 3:
+            raise ValueError(f"too few points near the edge at {edge:.3e} s")
+        peak = max(peak, float(np.max(np.abs(i[window]))))
+    return peak
 
 
 def phase_charge(t, i, on, off):
@@ -294,29 +305,40 @@ def balance(waves):
     t, i, _, _, (cat_on, cat_off), (ano_on, ano_off) = single_pulse(waves)
     code = setting(waves, "v(pcode)")
     lsb = ideal_lsb(setting(waves, "v(phr)"))
-    i_cat = plateau(t, i, cat_on, cat_off, 5e-6, "cathodic")
-    i_ano = plateau(t, i, ano_on, ano_off, 5e-6, "anodic")
-    expect_current(i_cat, code * lsb, f"code {code:g} cathodic")
-    expect_current(i_ano, -code * lsb, f"code {code:g} anodic")
-
-    split = (cat_off + ano_on) / 2
     if t[0] > cat_on - EDGE_WINDOW_S or t[-1] < ano_off + EDGE_WINDOW_S:
         raise ValueError("run does not cover both phases with their edges")
+
+    # Charges
+    split = (cat_off + ano_on) / 2
     q_cat = integral(t, i, cat_on - EDGE_WINDOW_S, split)
     q_ano = -integral(t, i, split, ano_off + EDGE_WINDOW_S)
-    if q_cat <= 0 or q_ano <= 0:
-        raise ValueError(f"phase charges have the wrong sign: {q_cat:.3e} C, {q_ano:.3e} C")
-
-    peak, _, _, share = edge_figures(t, i, [(cat_on, cat_off), (ano_on, ano_off)], [i_cat, i_ano])
-    return {
+    expect_current(q_cat / (cat_off - cat_on), code * lsb, f"code {code:g} cathodic")
+    expect_current(-q_ano / (ano_off - ano_on), -code * lsb, f"code {code:g} anodic")
+    figures = {
         "mismatch_pct": 100 * abs(q_ano - q_cat) / q_cat,
         "mismatch_signed_pct": 100 * (q_ano - q_cat) / q_cat,
         "cathodic_nc": 1e9 * q_cat,
         "anodic_nc": 1e9 * q_ano,
-        "edge_peak_ua": 1e6 * peak,
-        "edge_charge_cathodic_pct": share[0],
-        "edge_charge_anodic_pct": share[1],
     }
+
+    # Edge figures
+    # The edge charge is taken against each phase's plateau, so a phase too short
+    # for one leaves it out, and says so.
+    edges = [(cat_on, cat_off), (ano_on, ano_off)]
+    figures["edge_peak_ua"] = 1e6 * edge_peak(t, i, edges)
+    if min(off - on for on, off in edges) > 2 * PLATEAU_TRIM_S:
+        levels = [plateau(t, i, on, off, PLATEAU_TRIM_S, phase)
+                  for (on, off), phase in zip(edges, ("cathodic", "anodic"))]
+        expect_current(levels[0], code * lsb, f"code {code:g} cathodic plateau")
+        expect_current(levels[1], -code * lsb, f"code {code:g} anodic plateau")
+        _, _, _, share = edge_figures(t, i, edges, levels)
+        figures["edge_charge_cathodic_pct"] = share[0]
+        figures["edge_charge_anodic_pct"] = share[1]
+    else:
+        print(f"measure.py balance: edge charge left out, a phase of "
+              f"{1e6 * min(off - on for on, off in edges):.3g} us has no plateau "
+              f"({2e6 * PLATEAU_TRIM_S:.3g} us of edges are trimmed)", file=sys.stderr)
+    return figures
 
 
 def linearity(waves):
@@ -331,8 +353,12 @@ def linearity(waves):
     """
     t, i = need(waves, "time"), iout_of(waves)
     codes = cycle_codes(waves)
-    if sorted(codes) != sorted(LINEARITY_CODES):
-        raise ValueError(f"run holds codes {[int(c) for c in codes]}, expected {list(LINEARITY_CODES)}")
+    low_codes = sorted(int(c) for c in codes if c not in LINE_CODES)
+    if (len(set(codes)) != len(codes) or not set(LINE_CODES) <= set(codes)
+            or len(low_codes) != len(LOW_CODES) or max(low_codes) >= 16 or min(low_codes) < 1):
+        raise ValueError(f"run holds codes {[int(c) for c in codes]}, expected 16, 512, 1023 "
+                         f"and {len(LOW_CODES)} codes from 1 to 15")
+    net_codes = [code for code in NET_CHARGE_CODES if code in low_codes] or low_codes
     phase = setting(waves, "v(pphase)") * 1e-6
     lsb_ideal = ideal_lsb(setting(waves, "v(phr)"))
     windows = dict(zip((int(c) for c in codes), cycles(waves, codes)))
@@ -351,37 +377,45 @@ def linearity(waves):
         raise ValueError("; ".join(problems))
 
     # Endpoint line
-    trimmed = {code: plateau(t, i, *windows[code]["cathodic"], 3e-6, f"code {code} cathodic")
-               for code in (16, 512, 1023)}
-    lsb = (trimmed[1023] - trimmed[16]) / (1023 - 16)
-    if lsb <= 0:
-        raise ValueError("current does not rise with code")
-
-    def line(code):
-        return trimmed[16] + lsb * (code - 16)
-
+    # A phase too short for a plateau leaves the endpoint error out, and its
+    # net charge is then taken against the line of whole-phase averages.
     lsb_whole = (whole[1023] - whole[16]) / (1023 - 16)
+    if lsb_whole <= 0:
+        raise ValueError("current does not rise with code")
+    width = min(off - on for on, off in (windows[code]["cathodic"] for code in LINE_CODES))
+    trimmed = None
+    if width > 2 * LINE_TRIM_S:
+        trimmed = {code: plateau(t, i, *windows[code]["cathodic"], LINE_TRIM_S, f"code {code} cathodic")
+                   for code in LINE_CODES}
+        lsb = (trimmed[1023] - trimmed[16]) / (1023 - 16)
+        if lsb <= 0:
+            raise ValueError("current does not rise with code")
+    else:
+        lsb = lsb_whole
+        print(f"measure.py linearity: endpoint error left out, a phase of {1e6 * width:.3g} us has "
+              f"no plateau ({2e6 * LINE_TRIM_S:.3g} us of edges are trimmed)", file=sys.stderr)
 
     def line_whole(code):
         return whole[16] + lsb_whole * (code - 16)
 
     # Net charge of one cycle
     net = {}
-    for code in NET_CHARGE_CODES:
+    for code in net_codes:
         cat_on, cat_off = windows[code]["cathodic"]
         ano_on, ano_off = windows[code]["anodic"]
         if cat_off + EDGE_WINDOW_S > ano_on - EDGE_WINDOW_S:
             raise ValueError(f"code {code}: the gap is too short to part the phases' edges")
         net[code] = -phase_charge(t, i, ano_on, ano_off) - phase_charge(t, i, cat_on, cat_off)
 
-    figures = {
-        "endpoint_error_lsb": abs(trimmed[512] - line(512)) / lsb,
-        "low_code_lsb": max(abs(whole[code] - line_whole(code)) / lsb_whole for code in LOW_CODES),
-        "low_code_net_lsb": max(abs(q) / (lsb * phase) for q in net.values()),
-    }
-    for code in NET_CHARGE_CODES:
+    figures = {}
+    if trimmed is not None:
+        line = trimmed[16] + lsb * (512 - 16)
+        figures["endpoint_error_lsb"] = abs(trimmed[512] - line) / lsb
+    figures["low_code_lsb"] = max(abs(whole[code] - line_whole(code)) / lsb_whole for code in low_codes)
+    figures["low_code_net_lsb"] = max(abs(q) / (lsb * phase) for q in net.values())
+    for code in net_codes:
         figures[f"net_charge_pc_code{code}"] = 1e12 * net[code]
-    for code in LINEARITY_CODES:
+    for code in sorted(whole):
         figures[f"cathodic_ua_code{code}"] = 1e6 * whole[code]
     return figures
 

@@ -313,6 +313,30 @@ def test_balance_edge_peak_worst_either_order():
     assert second["edge_peak_ua"] == pytest.approx(250 + 1e6 * CODE16_LOW, rel=1e-3)
 
 
+@pytest.mark.parametrize("phase", [1, 2, 5, 10])
+def test_balance_short_phases_known_mismatch(phase, capsys):
+    # 2 % less anodic current; the phases span one clock less than their pins
+    waves = pulse_waves(stop=Cycle(phase=phase, gap=5).mirror[1] + 3e-6, phase=phase, gap=5,
+                        i_ano=-0.98 * 477e-6)
+    figures = measure.balance(waves)
+    width = phase * 1e-6 - CLOCK
+    assert figures["mismatch_signed_pct"] == pytest.approx(-2.0, abs=0.01)
+    assert figures["cathodic_nc"] == pytest.approx(1e9 * 477e-6 * width, rel=1e-3)
+    assert "edge_charge_cathodic_pct" not in figures
+    assert "no plateau" in capsys.readouterr().err
+
+
+def test_balance_plateau_figures_from_phases_of_11_us():
+    figures = measure.balance(pulse_waves(stop=Cycle(phase=11, gap=5).mirror[1] + 3e-6, phase=11, gap=5))
+    assert figures["edge_charge_cathodic_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_balance_short_phase_without_current_fails():
+    waves = pulse_waves(stop=Cycle(phase=2, gap=5).mirror[1] + 3e-6, phase=2, gap=5, i_ano=-0.1 * 477e-6)
+    with pytest.raises(ValueError, match="code 1023 anodic"):
+        measure.balance(waves)
+
+
 def test_balance_no_cathodic_current_fails():
     with pytest.raises(ValueError, match="code 16 cathodic"):
         measure.balance(low_code_pulse(i_cat=0.2 * CODE16_LOW))
@@ -336,7 +360,7 @@ LIN_PHASE = 20
 
 
 def linearity_cycles(codes=(1, 2, 4, 8, 16, 512, 1023), error_lsb=None, ano_error_lsb=None, delay=None,
-                     spikes=None, settle_us=15):
+                     spikes=None, settle_us=15, phase=LIN_PHASE):
     """Seven cycles at T_PHASE = 20, T_GAP = 5 and T_DIS = 5, each current lsb x code plus its error."""
     error_lsb, ano_error_lsb = error_lsb or {}, ano_error_lsb or {}
     delay, spikes = delay or {}, spikes or {}
@@ -344,7 +368,7 @@ def linearity_cycles(codes=(1, 2, 4, 8, 16, 512, 1023), error_lsb=None, ano_erro
     for code in codes:
         level = LSB_HIGH * (code + error_lsb.get(code, 0.0))
         ano_level = LSB_HIGH * (code + ano_error_lsb.get(code, error_lsb.get(code, 0.0)))
-        cycle = Cycle(code=code, busy_at=busy_at, phase=LIN_PHASE, gap=5, dis=5, i_cat=level, i_ano=-ano_level,
+        cycle = Cycle(code=code, busy_at=busy_at, phase=phase, gap=5, dis=5, i_cat=level, i_ano=-ano_level,
                       cat_delay=delay.get(code, 0.0), settle_us=settle_us, spikes=spikes.get(code, ()))
         cycles.append(cycle)
         busy_at = cycle.end + 6e-6
@@ -353,7 +377,7 @@ def linearity_cycles(codes=(1, 2, 4, 8, 16, 512, 1023), error_lsb=None, ano_erro
 
 def linearity_waves(cycles, high_range=1):
     settings = {f"v(pcode{number})": cycle.code for number, cycle in enumerate(cycles, 1)}
-    settings.update({"v(pphase)": LIN_PHASE, "v(phr)": high_range})
+    settings.update({"v(pphase)": cycles[0].phase, "v(phr)": high_range})
     return channel_waves(cycles, cycles[-1].end + 3e-6, settings=settings)
 
 
@@ -369,6 +393,37 @@ WINDOW = LIN_PHASE * 1e-6 - CLOCK
 def test_linearity_bow_either_order(codes):
     assert lin(codes=codes, error_lsb={512: 1.5})["endpoint_error_lsb"] == pytest.approx(1.5, abs=0.01)
     assert lin(codes=codes, error_lsb={512: -0.7})["endpoint_error_lsb"] == pytest.approx(0.7, abs=0.01)
+
+
+def test_linearity_other_low_codes():
+    codes = (3, 5, 6, 11, 16, 512, 1023)
+    figures = measure.linearity(linearity_waves(linearity_cycles(codes=codes, error_lsb={6: 0.4})))
+    assert figures["low_code_lsb"] == pytest.approx(0.4, abs=0.01)
+    assert figures["cathodic_ua_code11"] == pytest.approx(1e6 * 11 * LSB_HIGH * (1 - CLOCK / 20e-6), rel=1e-2)
+    assert sorted(key for key in figures if key.startswith("net_charge")) == [
+        "net_charge_pc_code11", "net_charge_pc_code3", "net_charge_pc_code5", "net_charge_pc_code6"]
+
+
+@pytest.mark.parametrize("phase", [1, 2, 5])
+def test_linearity_short_phase_leaves_out_the_endpoint(phase, capsys):
+    cycles = linearity_cycles(error_lsb={2: -0.3}, ano_error_lsb={4: 0.25, 2: 0.0}, phase=phase)
+    figures = measure.linearity(linearity_waves(cycles))
+    assert "endpoint_error_lsb" not in figures
+    assert "no plateau" in capsys.readouterr().err
+    assert figures["low_code_lsb"] == pytest.approx(0.3, abs=0.01)
+    # 0.25 LSB more anodic current over the one clock shorter window
+    assert figures["net_charge_pc_code4"] == pytest.approx(0.25 * 1e12 * LSB_HIGH * (phase * 1e-6 - CLOCK),
+                                                           rel=0.02)
+
+
+def test_linearity_phase_of_ten_keeps_the_endpoint():
+    figures = measure.linearity(linearity_waves(linearity_cycles(error_lsb={512: 1.2}, phase=10)))
+    assert figures["endpoint_error_lsb"] == pytest.approx(1.2, abs=0.01)
+
+
+def test_linearity_without_a_line_code_fails():
+    with pytest.raises(ValueError, match="expected 16, 512, 1023"):
+        measure.linearity(linearity_waves(linearity_cycles(codes=(1, 2, 4, 8, 17, 512, 1023))))
 
 
 def test_linearity_clean():

@@ -1,6 +1,6 @@
 * channel_fs.sp  rated pulse at full scale, high range, to the end of CATHODIC
 .param code=1023 high_range=1 t_phase=100 t_gap=50 t_dis=20
-.options method=gear reltol=1e-3 klu
+.options method=trap reltol=1e-3 klu
 
 * Electrode load, RET held at VDD/2 through 100 Ohm
 rload OUT RET 1k
@@ -16,9 +16,9 @@ vpcode  pcode  0 {code}
 vpphase pphase 0 {t_phase}
 vpgap   pgap   0 {t_gap}
 
-* Steps of up to 100 ns, as in the channel bench. cathodic_s comes from the
+* Trapezoidal steps of up to 1 us, as in the channel bench. cathodic_s comes from the
 * cycle timing, which the model bench includes.
-.tran 0.1u {3u + cathodic_s(code) + t_phase*1u + 2u} 0 0.1u
+.tran 0.1u {3u + cathodic_s(code) + t_phase*1u + 2u} 0 1u
 
 .control
 save v(out) v(ret) v(busy) v(xrig.xdut.sk_out) v(pcode) v(pphase) v(pgap)

@@ -1,6 +1,6 @@
 * channel_low.sp  codes 1, 4 and 8 in one run, high range, to the end of the last CATHODIC
 .param code_a=1 code_b=4 code_c=8 high_range=1 t_phase=20 t_gap=5 t_dis=5
-.options method=gear reltol=1e-3 klu
+.options method=trap reltol=1e-3 klu
 
 * Electrode load, RET held at VDD/2 through 100 Ohm
 rload OUT RET 1k
@@ -23,7 +23,7 @@ vpb     pb     0 {code_b}
 vpc     pc     0 {code_c}
 vplogic plogic 0 {vdd_logic}
 
-* Steps of up to 200 ns, as in the linearity bench
+* Trapezoidal steps of up to 200 ns, as in the linearity bench
 .tran 0.1u {t_trig_c + cathodic_s(code_c) + t_phase*1u + t_slack} 0 0.2u
 
 .control

@@ -161,11 +161,13 @@ control one 60 ns clock-to-output latency and a skew of 20 ps from the next
 (design notes, sections 15 and 21). Every phase window is taken from the
 sequencer's own steering lines (sk_out for the sink, rm_out for the range
 mirror), and every deck takes the length of a cycle from
-benches/cycle_timing.inc. The balance bench takes steps of up to 500 ns, the
-linearity bench up to 200 ns and the other whole-channel decks up to 100 ns,
-each chosen by the runs that finish (design notes, section 39). Every
-transient bench uses the KLU solver except the loop and start-up benches
-(design notes, section 29).
+benches/cycle_timing.inc. The whole-channel decks load OUT and RET with the
+kit's analog pad whose parallel clamp fingers are merged into four devices
+(`make pads`, checked against the kit's cell by tests/test_pad_merge.py). They
+use trapezoidal integration, with steps of up to 2 us in the balance bench,
+200 ns in the linearity bench and 1 us in the others (design notes,
+section 40). Every transient bench uses the KLU solver except the loop and
+start-up benches (design notes, section 29).
 
 The linearity bench runs codes 1, 2, 4, 8, 16, 512 and 1023 with T_PHASE = 20
 in one run for each range and corner. Besides the endpoint error at code 512,
