@@ -98,9 +98,10 @@ rid  VDD id 10k
 * Measurements
 * ----------------------------------------------------------------------------
 
+* Steps of up to 1 us through the hold (design notes, section 40)
 .options method=gear reltol=1e-4 klu
 .save v(x.c2) v(vhold)
-.tran 10n {t_end} 0 0.1u
+.tran 10n {t_end} 0 1u
 
 .meas tran v_load   find v(x.c2) at={t_dump + 0.25u}
 .meas tran v_start  find v(x.c2) at={t_hold}

@@ -25,9 +25,9 @@ vpcode2 pcode2 0 {code_b}
 vpphase pphase 0 {t_phase}
 vphr    phr    0 {high_range}
 
-* The run ends 3 us after the second CATHODIC. Trapezoidal steps of up to 1 us
+* The run ends 3 us after the second CATHODIC. Trapezoidal steps of up to 0.5 us
 * (design notes, section 40).
-.tran 0.1u {t_trig_b + cathodic_s(code_b) + t_phase*1u + 3u} 0 1u
+.tran 0.1u {t_trig_b + cathodic_s(code_b) + t_phase*1u + 3u} 0 0.5u
 
 .control
 save v(out) v(ret) v(busy) v(xrig.xdut.sk_out) v(xrig.xdut.rm_out) v(pcode1) v(pcode2) v(pphase) v(phr)

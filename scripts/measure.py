@@ -28,6 +28,8 @@ LOW_CODES = (1, 2, 4, 8)
 LINE_CODES = (16, 512, 1023)
 LINE_TRIM_S = 3e-6
 NET_CHARGE_CODES = (1, 4, 8)
+BRIDGE_SLIPS = ("XSPICE time is behind vtime", "output scheduled with impossible delay",
+                "simulated event is in the past", "requested output in the past")
 
 
 # ---------------------------------------------------------------------------
@@ -567,11 +569,26 @@ def format_figures(figures):
     return lines
 
 
+def bridge_slips(folder):
+    """Messages in the run log where the logic bridge lost step with the analog run.
+
+    When a step that the logic has already run past is cut back and then fails,
+    the logic runs ahead of the analog time, and every later state edge can
+    land early (design notes, section 40).
+    """
+    with open(os.path.join(folder, "run.log")) as handle:
+        text = handle.read()
+    return [slip for slip in BRIDGE_SLIPS if slip in text]
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
-        sys.exit(f"usage: measure.py {{{'|'.join(BENCHES)}}}  (reads waves.txt in $SIGNOFF_DIR)")
+        sys.exit(f"usage: measure.py {{{'|'.join(BENCHES)}}}  (reads waves.txt and run.log in $SIGNOFF_DIR)")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
+        slips = bridge_slips(folder)
+        if slips:
+            raise ValueError(f"the logic bridge lost step with the analog run ('{slips[0]}' in run.log)")
         waves = read_waves(os.path.join(folder, "waves.txt"))
         lines = format_figures(BENCHES[argv[1]](waves))
     except (OSError, ValueError) as error:

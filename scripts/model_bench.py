@@ -91,10 +91,11 @@ def run(name, parts, params, folder, lines=()):
                                 stderr=subprocess.STDOUT, timeout=NGSPICE_SECONDS)
     text = open(os.path.join(here, "run.log")).read()
     # A failed operating point falls back to a transient one, which can leave
-    # the level shifters' latches on either side, so it fails the run.
+    # the level shifters' latches on either side, so it fails the run, and so
+    # does a logic bridge that lost step with the analog run.
     stops = [line for line in text.splitlines()
              if re.search(r"\berror\b|timestep too small|simulation\(s\) aborted|transient op started",
-                          line, re.I)]
+                          line, re.I) or any(slip in line for slip in measure.BRIDGE_SLIPS)]
     if result.returncode != 0 or stops:
         raise SystemExit(f"model: {name} failed (exit {result.returncode}): "
                          f"{stops[0] if stops else 'see run.log'}; {here}/run.log")

@@ -389,6 +389,9 @@ def main(argv):
         return
     if len(argv) == 2 and argv[1] == "transfer-low-run":
         folder = os.environ.get("SIGNOFF_DIR", ".")
+        slips = measure.bridge_slips(folder)
+        if slips:
+            sys.exit(f"plot_datasheet.py: the logic bridge lost step ('{slips[0]}' in {folder}/run.log)")
         figures = low_code_figures(measure.read_waves(os.path.join(folder, "waves.txt")))
         print("\n".join(measure.format_figures(figures)))
         return

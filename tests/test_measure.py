@@ -538,12 +538,47 @@ def test_linearity_failure_names_the_code_and_folder(tmp_path, monkeypatch, caps
     names = list(waves)
     np.savetxt(tmp_path / "waves.txt", np.column_stack([waves[name] for name in names]),
                header=" ".join(names), comments="")
+    (tmp_path / "run.log").write_text("No. of Data Rows : 8125\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit) as stop:
         measure.main(["measure.py", "linearity"])
     assert "code 4 cathodic" in str(stop.value)
     assert str(tmp_path) in str(stop.value)
     assert capsys.readouterr().out == ""
+
+
+def write_run(folder, waves, log):
+    names = list(waves)
+    np.savetxt(folder / "waves.txt", np.column_stack([waves[name] for name in names]),
+               header=" ".join(names), comments="")
+    if log is not None:
+        (folder / "run.log").write_text(log)
+
+
+def test_main_prints_figures_of_a_clean_run(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, pulse_waves(), "No. of Data Rows : 2233\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    measure.main(["measure.py", "balance"])
+    assert "mismatch_pct = " in capsys.readouterr().out
+
+
+def test_main_fails_on_a_bridge_slip(tmp_path, monkeypatch, capsys):
+    log = ("Instance: a.xrig.xdut.aseq   Message: XSPICE time is behind vtime:\n"
+           "XSPICE 4.39017087897752e-05\nCosim  4.443333333333214e-05\n")
+    write_run(tmp_path, pulse_waves(), log)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["measure.py", "balance"])
+    assert "lost step" in str(stop.value)
+    assert capsys.readouterr().out == ""
+
+
+def test_main_fails_without_its_run_log(tmp_path, monkeypatch):
+    write_run(tmp_path, pulse_waves(), None)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["measure.py", "balance"])
+    assert "run.log" in str(stop.value)
 
 
 def settle_waves(taus, settle_us=15):
