@@ -22,8 +22,10 @@ vpphase pphase 0 {t_phase}
 vpgap   pgap   0 {t_gap}
 vphr    phr    0 {high_range}
 
-* Trapezoidal steps of up to 2 us (design notes, section 40).
-.tran 0.1u {3u + anodic_end_s(code, t_phase, t_gap) + 3u} 0 2u
+* Trapezoidal steps of up to 2 us, or T_PHASE/20 down to 50 ns. Steps under the
+* bridge's 60 ns latency never let the logic run ahead of the analog time, and
+* at T_PHASE = 10 steps of 1 us and 2 us did (design notes, section 40).
+.tran 0.1u {3u + anodic_end_s(code, t_phase, t_gap) + 3u} 0 {max(50n, min(2u, t_phase*50n))}
 
 .control
 save v(out) v(ret) v(busy) v(xrig.xdut.sk_out) v(xrig.xdut.rm_out) v(pcode) v(pphase) v(pgap) v(phr)

@@ -37,9 +37,10 @@ vpcode7 pcode7 0 {code_g}
 vpphase pphase 0 {t_phase}
 vphr    phr    0 {high_range}
 
-* Trapezoidal steps of up to 200 ns. Longer steps moved the net charge of the
-* low codes by up to 1.2 pC (design notes, section 40).
-.tran 0.1u {t_stop} 0 0.2u
+* Trapezoidal steps of up to 200 ns, or T_PHASE/100 down to 50 ns. Longer steps
+* moved the net charge of the low codes by up to 1.2 pC, and let the logic run
+* ahead of the analog time at short phases (design notes, section 40).
+.tran 0.1u {t_stop} 0 {max(50n, min(0.2u, t_phase*10n))}
 
 .control
 save v(out) v(ret) v(busy) v(xrig.xdut.sk_out) v(xrig.xdut.rm_out)

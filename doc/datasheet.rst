@@ -225,23 +225,23 @@ range's typical step. CODE = 0 runs no phase and delivers no current.
 The currents at some of these codes, in LSB of each range's typical step, are
 given in the following table.
 
-=====  ======  ======  ======  =======  =======  =======
-Code   Low tt  Low ss  Low ff  High tt  High ss  High ff
-=====  ======  ======  ======  =======  =======  =======
-1      1.025   0.906   1.318   1.367    1.117    1.739
-2      1.901   1.608   2.411   2.312    1.888    2.907
-4      3.903   3.271   4.861   4.293    3.529    5.339
-8      7.882   6.584   9.736   8.257    6.812    10.204
-16     (gap)   13.171  19.454  16.167   13.363   19.917
-32     31.643  26.313  38.876   31.951   26.440   39.295
-=====  ======  ======  ======  =======  =======  =======
+====  ======  ======  ======  =======  =======  =======
+Code  Low tt  Low ss  Low ff  High tt  High ss  High ff
+====  ======  ======  ======  =======  =======  =======
+1     1.023   0.898   1.314   1.367    1.114    1.739
+2     1.899   1.599   2.407   2.311    1.885    2.907
+4     3.902   3.262   4.859   4.294    3.526    5.341
+8     7.881   6.577   9.732   8.257    6.810    10.205
+16    15.806  13.165  19.452  16.168   13.361   19.919
+32    31.642  26.309  38.872  31.952   26.438   39.296
+====  ======  ======  ======  =======  =======  =======
 
 The slopes at ss and ff are the untrimmed spread of full scale, and the high
 range sits about 0.3 LSB above the low range at every code, an intercept from
-the range mirror at low current. Two runs at tt in the low range stopped with
-``Timestep too small`` at the end of a cathodic phase, so codes 12 to 20 are
-missing there (the gap in the plot), and the make target reports them as a
-failure. Code 0 runs no phase: its mean current is under 0.003 LSB, and its
+the range mirror at low current. All 30 runs ended (commit 3a421ee, with the
+trapezoidal integration of this release), where two runs at tt in the low
+range had stopped with ``Timestep too small`` on earlier commits. Code 0 runs
+no phase. Its mean current is under 0.003 LSB, and its
 largest current is a spike of about 2.8 uA for under 1 ns at the end of the
 cycle, when the range mirror moves from its dump back to the sink diode, which
 carries about 1 fC.

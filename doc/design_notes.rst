@@ -479,8 +479,11 @@ there: the switching edges end 5 ns after the point's end, OUT is back at
 the whole deck runs to its end. The stop is numerical, like the one of
 section 36, and its trigger was not found. The bench then took steps of up to
 0.2 us. Section 40 corrects this reading: the failing step is the Newton
-solution from the last accepted point under gear integration, and the
-channel runs of the model bench now use trapezoidal integration. The same stop came back at ff after the range-mirror change of
+solution from the last accepted point under gear integration. The V-to-I
+runs and the channel runs of the model bench now use trapezoidal
+integration, and the V-to-I run from idle of the ota_pair_bulk copy, which
+stopped at ff under gear at 148.2 us, runs through (INL 1.113 LSB at ff, a
+``signoff sim`` run of that copy). The same stop came back at ff after the range-mirror change of
 section 39, 0.3 us after the code-4 point, so the block benches whose OUT
 carries no current now leave out the pads.
 
@@ -630,8 +633,20 @@ back by the bridge and no breakpoint posted after the edge, so the stop is
 not the bridge's (section 39 read it so). Why gear integration cannot leave
 that point is not found. Every whole-channel bench now takes trapezoidal
 integration, which finishes both cases and every run of ``make
-short-phases`` (README, section 7), with figures compared before and after
+short-phases`` (README, section 9), with figures compared before and after
 on every bench. This avoids the stop on the cases run; it is not a proof.
+
+Where the time goes was read from ngspice's ``rusage all`` and the time
+points of the balance and linearity runs (README, section 8). Device
+evaluation takes about 87 % of a run's analysis time, at 3.2 to 3.5 Newton
+iterations a point. In a full-scale balance run at tt by the trapezoidal
+rule, 1022 of its 1243 accepted points fall in ten bursts at control edges,
+73 to 245 points each. A burst starts with steps of 2 to 30 ps across the
+breakpoints of the skewed lines, and then takes 25 to 50 ps steps for about
+4 ns while the kit buffers, the level-shifter latches and the switch gates
+move. End of CATHODIC and end of ANODIC each hold three such clocks. The
+step there is set by the truncation error, which ngspice holds at trtol = 1
+in any deck with XSPICE devices.
 
 The CPU of CI was brought down by four changes, measured on a code-16
 balance run at tt unless named.
@@ -651,7 +666,42 @@ balance run at tt unless named.
   channel run. The linearity bench keeps 200 ns, because steps of 1 us and
   2 us moved the net charge of the low codes by up to 1.2 pC (code 4, high
   range, tt: -0.29 pC at 200 ns, -1.50 pC at 1 us).
+- The settling bench takes steps of up to 0.5 us, the start-up bench 0.5 us
+  and the droop bench 1 us. The start-up times moved by under 0.03 us and
+  the droop by under 0.001 mV.
+
+Longer steps bring a hazard of their own. When the logic has run to a state
+edge inside an accepted step, the bridge cuts that step back to the edge, and
+if the shortened step then fails, the analog time ends up behind the logic's
+(the log says ``XSPICE time is behind vtime``). Every later edge of that run
+then lands early. In a linearity run at tt with steps of up to 1 us the logic
+ran 0.53 us ahead at the start of the first ANODIC, and that phase lasted
+19.40 us in place of 19.93 us. The same message came once in the settling
+runs at ss and ff with 1 us steps, and in the balance run at code 5,
+T_PHASE = 10, with 2 us and 1 us steps, where it moved the mismatch from
+11.13 % (0.5 us steps, no message) to 7.80 %. A step shorter than the
+bridge's 60 ns latency cannot be cut back past a state edge, so the balance
+bench now takes steps of T_PHASE/20 and the linearity bench T_PHASE/100, each
+down to 50 ns and up to the limits above. The rated pulse and the rows'
+T_PHASE = 20 keep 2 us and 200 ns, and no run of the clean-clone CI logged the
+message. The measurement script and the model bench now fail any run whose
+log holds it, so a slip cannot pass as a figure.
+
+Four more levers were tried and dropped.
+
 - A larger charge tolerance (chgtol = 1e-13) halved the points but moved the
-  low-range code-16 mismatch from 0.72 % to 0.42 %, so it is not used. The
-  truncation tolerance (trtol) and the iteration limit (itl4) changed no time
-  point.
+  low-range code-16 mismatch from 0.72 % to 0.42 %.
+- ngspice sets the truncation tolerance to 1 in any deck with XSPICE devices,
+  so the option trtol changes nothing, and neither does the iteration limit
+  itl4. Restored through ``set xtrtol``, a tolerance of 7 halved the points
+  of a balance run but moved the code-16 mismatch from 0.80 % to 0.91 % and
+  the code-1 current of the linearity run by 2.4 %, and a tolerance of 3
+  moved that mismatch to 0.53 %.
+- The idle bench with a 20 ns or 50 ns time step took 1197 points in place of
+  1457 but as many Newton iterations, and its logic power moved from 2.83 uW
+  to 3.08 uW. Averaging over 1 us in place of 2 us saved 30 % of its
+  iterations but caught the logic's activity after the reset release (logic
+  3.25 uW).
+- In the model bench, the V-to-I runs at 0.5 us steps, and by the trapezoidal
+  rule, saved under 6 % of the bench's CPU, and its low-code channel run at
+  1 us steps lost step with the logic.

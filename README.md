@@ -36,7 +36,7 @@ and the curves of the channel. Its figures come from `signoff run
 signoff/stim.toml` of commit e21a68e on a clean clone. Every row was met (33
 of 33, in 142 runs with none stopped), and the run failed only on the planted
 fault ota_pair_bulk, which is not caught and is now listed in signoff/pending
-(section 9). The transistor rows are from the schematic with
+(section 11). The transistor rows are from the schematic with
 ctdac_core simulated from its C-only extraction, the idle bench runs the
 synthesised sequencer as kit-cell transistors, the linearity rows come from the
 real-number model, and the slack rows from the routed sequencer. The drawn
@@ -151,7 +151,7 @@ CODE = 0 or T_PHASE = 0 runs RESET and DISCHARGE only, so no current reaches OUT
 RST_N low at any time returns to IDLE with the discharge switch closed, and a
 TRIG held high through reset does not start a cycle.
 
-## 7. Benches and CPU time
+## 7. Benches
 
 Each bench is a plain ngspice deck in benches/, and the whole-channel decks write
 their waveforms for scripts/measure.py, which has its own tests. The
@@ -165,8 +165,11 @@ benches/cycle_timing.inc. The whole-channel decks load OUT and RET with the
 kit's analog pad whose parallel clamp fingers are merged into four devices
 (`make pads`, checked against the kit's cell by tests/test_pad_merge.py). They
 use trapezoidal integration, with steps of up to 2 us in the balance bench,
-200 ns in the linearity bench and 1 us in the others (design notes,
-section 40). Every transient bench uses the KLU solver except the loop and
+200 ns in the linearity bench, 0.5 us in the settling bench and 1 us in the
+channel and compliance benches. At short phases the balance and linearity
+benches take steps of T_PHASE/20 and T_PHASE/100, down to 50 ns, so that the
+logic bridge never runs ahead of the analog time. The measurement script
+fails any run whose log shows that it did (design notes, section 40). Every transient bench uses the KLU solver except the loop and
 start-up benches (design notes, section 29).
 
 The linearity bench runs codes 1, 2, 4, 8, 16, 512 and 1023 with T_PHASE = 20
@@ -226,36 +229,111 @@ clock, CORNERS = slow fast, a 5 % derate) on four threads, and prints the worst
 setup and hold slack at each corner and the count of detailed-route
 violations.
 
+## 8. CPU time
+
 `.ci/run` prints the core-seconds of each bench after the sign-off
 (scripts/cpu_by_bench.py) and the CPU time of the whole run beside its wall
-time. The figures of the run of section 2 are given in the following table.
-Each is the wall time of single-thread runs, which bounds their CPU from
-above, and the outside-CI run beside it made them up to about 1.5 times their
-CPU. The model bench gives its own CPU (cpu_s).
+time, against a budget of 2.5 core-hours, so that CI lands within its
+120 minutes on a machine of two cores. The clean-clone CI of commit d363ac0
+and that of CPU_COMMIT ran on the same 8-core machine with nothing beside them.
+Their figures are given in the following table.
 
-| Bench | Runs | Core-seconds |
-| --- | --- | --- |
-| balance | 66 | 5384 |
-| linearity | 6 | 3705 |
-| model | 3 | 1372 |
-| idle | 1 | 713 |
-| channel | 3 | 581 |
-| sequencer_flow | 1 | 577 |
-| settle | 3 | 482 |
-| startup | 3 | 304 |
-| compliance | 1 | 111 |
-| enable_step | 3 | 94 |
-| droop | 2 | 87 |
-| loop | 12 | 22 |
-| sequencer | 1 | 7 |
+| Bench | Runs | d363ac0, core-s | CPU_COMMIT, core-s |
+| --- | --- | --- | --- |
+CPU_TABLE
 
-The previous clean-clone CI (commit dfd166e, balance runs at 200 ns steps, no
-other load) took 10438 core-seconds, with 3947 in the balance runs and 1998 in
-the linearity runs. CI's CPU is above its 2.5 core-hour budget and is listed
-in signoff/pending with the three changes made for it (design notes,
-section 39).
+The other CPU of the run is the unit tests, the builds, the drawn core's
+configuration and the planted faults, two of which run the model bench at
+every corner. The phase_margin_mismatch row and the sink_cascode_gate fault
+are new in this change. Core-seconds by bench are wall times of single-thread
+runs, except the model bench, which gives its own CPU (cpu_s).
 
-## 8. Layout
+A whole-channel run costs device evaluations, that is Newton iterations
+times devices, and nearly all of its time points come at control edges, not
+from its length. One run of each bench was profiled with ngspice's `rusage
+all`, from the decks of each CI above at the corner named, eight runs side by
+side on the same machine. The results are given in the following table.
+
+PROFILE_TABLE
+
+Each whole-channel deck holds the MOS instances listed in the following
+table. The kit's pad cell loads OUT and RET with 60 clamp fingers each, all
+off, and the merged copy writes them as four devices with the same total
+size (design notes, section 40). The idle bench adds the synthesised
+sequencer, 4992 MOS instances of kit cells, and has no pads or logic buffers.
+
+| Block | Instances | MOS each | MOS, d363ac0 | MOS now |
+| --- | --- | --- | --- | --- |
+| level_shifter | 16 | 11 | 176 | 176 |
+| sg13g2_buf_1, logic outputs | 17 | 4 | 68 | 68 |
+| sg13g2_IOPadAnalog, OUT and RET | 2 | 60, merged 4 | 120 | 8 |
+| ctdac_core, extracted | 1 | 25 | 25 | 25 |
+| range_mirror | 1 | 22 | 22 | 22 |
+| output_stage | 1 | 13 | 13 | 13 |
+| vi_converter | 1 | 13 | 13 | 13 |
+| vddl_monitor | 1 | 7 | 7 | 7 |
+| bias_gen | 1 | 2 | 2 | 2 |
+| reference sink of the bench | 1 | 3 | 3 | 3 |
+| Total | | | 449 | 337 |
+
+CPU is budgeted by cycles, so that a later mode can be priced before it
+lands. The budget of today's rows is given in the following table, from the
+profile above and the CI of CPU_COMMIT. A new whole-channel cycle costs about
+1500 time points at about 0.011 s a point, about 17 core-seconds on this
+machine, for each corner, sample and setting that its row runs.
+
+BUDGET_TABLE
+
+Every row's worst figure before and after the change is given in the
+following table, from spec/values.csv of the two CI runs above (schematic
+with the extracted core, and the model). No figure moved by more than a
+tenth of its margin.
+
+FIGURES_TABLE
+
+## 9. Short phases
+
+`make short-phases` runs the linearity bench, outside sign-off, at T_PHASE = 1,
+2, 5 and 10 with T_GAP = 5, with low codes 1, 2, 4 and 8 and with low codes 3,
+5, 6 and 11 beside codes 16, 512 and 1023, in both ranges at tt, ss and ff,
+48 runs in all. It was run once on the linearity bench and circuits of commit
+SHORT_COMMIT. Every run ended at its stop time with no ``Timestep too small``
+and no lost step of the logic bridge, including the linearity case that
+stopped at review (codes 3, 5, 6 and 11, T_PHASE = 10, high range, tt). The
+results are given in the following table, as low_code_lsb / low_code_net_lsb,
+with endpoint_error_lsb where the phase is long enough for a plateau
+(section 7 defines the three).
+
+| T_PHASE | Range | Low codes | tt | ss | ff |
+| --- | --- | --- | --- | --- | --- |
+| 1 | low | 1, 2, 4, 8 | no current: 1, 2, 4, 8 | no current: 1, 2, 4, 8 | no current: 1, 2, 4, 8, 16 |
+| 2 | low | 1, 2, 4, 8 | no current: 1, 2, 4 | no current: 1, 2, 4 | no current: 1, 2, 4, 8 |
+| 5 | low | 1, 2, 4, 8 | no current: 1, 2 | no current: 1 | no current: 1, 2 |
+| 10 | low | 1, 2, 4, 8 | 0.16 / 0.45 / 0.53 | 0.24 / 0.63 / 0.06 | no current: 1 |
+| 1 | high | 1, 2, 4, 8 | 0.19 / 0.32 | 0.29 / 0.33 | no current: 1 |
+| 2 | high | 1, 2, 4, 8 | 0.13 / 0.10 | 0.16 / 0.11 | 0.15 / 0.06 |
+| 5 | high | 1, 2, 4, 8 | 0.10 / 0.07 | 0.08 / 0.08 | 0.14 / 0.12 |
+| 10 | high | 1, 2, 4, 8 | 0.09 / 0.09 / 0.01 | 0.06 / 0.10 / 0.00 | 0.13 / 0.12 / 0.03 |
+| 1 | low | 3, 5, 6, 11 | no current: 3, 5, 6, 11 | no current: 3, 5, 6 | no current: 3, 5, 6, 11, 16 |
+| 2 | low | 3, 5, 6, 11 | no current: 3, 5, 6 | no current: 3 | no current: 3, 5, 6 |
+| 5 | low | 3, 5, 6, 11 | 0.20 / 0.94 | 0.37 / 1.26 | no current: 3 |
+| 10 | low | 3, 5, 6, 11 | 0.14 / 0.46 / 0.53 | 0.22 / 0.64 / 0.06 | 0.14 / 0.15 / 0.88 |
+| 1 | high | 3, 5, 6, 11 | 0.19 / 0.33 | 0.26 / 0.34 | 0.16 / 0.09 |
+| 2 | high | 3, 5, 6, 11 | 0.13 / 0.11 | 0.15 / 0.12 | 0.14 / 0.04 |
+| 5 | high | 3, 5, 6, 11 | 0.10 / 0.02 | 0.08 / 0.01 | 0.13 / 0.09 |
+| 10 | high | 3, 5, 6, 11 | 0.08 / 0.06 / 0.01 | 0.06 / 0.03 / 0.00 | 0.13 / 0.11 / 0.03 |
+
+"no current" names the codes whose average over the phase window is under a
+quarter of their ideal current or of the wrong sign, which the measurement
+refuses, so such a run gives no figure. In the low range, each phase's edges
+add a few tenths of a pC of charge against the phase (0.82 % of the charge of
+code 16 over 100 us at tt), so phases of 1 to 5 us at the lowest codes
+deliver charge of the wrong sign. This is listed in signoff/pending. The
+balance case that stopped at review (code 5, low range, T_PHASE = 10, tt)
+runs through in the balance bench with a mismatch of 11.13 %, most of it
+edge charge.
+
+## 10. Layout
 
 ctdac_core, the charging source and the hold-capacitor pair, is drawn by
 scripts/layout_ctdac_core.py from the kit's PCells. C1 and C2 are eight
@@ -272,26 +350,16 @@ every bench of the channel simulates its C-only extraction (791 fF of wiring,
 
 ![ctdac_core layout](doc/ctdac_core.png)
 
-## 9. Open items
+## 11. Open items
 
-`.ci/run` prints signoff/pending, the list of open items. It holds two rows.
-The planted fault ota_pair_bulk (the V-to-I input pair's bulk on its common
-source) is not caught: its copy's V-to-I run from idle stops at ff with
-``Timestep too small``, so inl is not measured there, and at tt and ss it
-gives 0.898 and 0.681 LSB against the 1 LSB row. CI's CPU time is 3.21
-core-hours against its 2.5 core-hour budget.
+`.ci/run` prints signoff/pending, the list of open items. OPEN_ITEMS_TEXT
 
-The following cases are kept outside sign-off and stay listed until they run
-through:
-
-- A linearity run with T_PHASE = 10, codes 4, 512 and 1023, high range, tt
-  stopped with ``Timestep too small`` at the start of ANODIC in the code-512
-  cycle on commit 275d0d6. It runs to its end on the present circuit, which
-  does not count as a fix (design notes, section 36).
-- `make transfer-low` (codes 0 to 32, both ranges, every corner, commit
-  c31505b): two of its 30 runs, at tt in the low range, stopped with
-  ``Timestep too small`` at the end of a cathodic phase, so codes 12 to 20
-  are missing from doc/transfer_low.png at tt in the low range.
+`make transfer-low` (codes 0 to 32, both ranges, every corner) ran all of its
+30 runs to their end on commit 3a421ee, where two runs at tt in the low range
+had stopped on earlier commits, and doc/transfer_low.png holds every code. The
+linearity run with T_PHASE = 10 and codes 4, 512 and 1023 that stopped on
+commit 275d0d6 is not run again as such. Its T_PHASE, range and corner are in
+`make short-phases`, whose runs all ended (section 9).
 
 A reset in the middle of CATHODIC with a series capacitor on the electrode is
 simulated outside CI by `make reset-discharge` (design review, R11).
