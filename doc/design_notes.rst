@@ -481,9 +481,13 @@ section 36, and its trigger was not found. The bench then took steps of up to
 0.2 us. Section 40 corrects this reading: the failing step is the Newton
 solution from the last accepted point under gear integration. The V-to-I
 runs and the channel runs of the model bench now use trapezoidal
-integration, and the V-to-I run from idle of the ota_pair_bulk copy, which
-stopped at ff under gear at 148.2 us, runs through (INL 1.113 LSB at ff, a
-``signoff sim`` run of that copy). The same stop came back at ff after the range-mirror change of
+integration. In the ota_pair_bulk copy the V-to-I run from idle still
+stopped under the trapezoidal rule, at tt in place of ff, 0.19 us after its
+last point returned to idle and after its last measured window, so each
+V-to-I run now ends 50 ns after that window. The copy then runs at every
+corner and gives an INL of 0.898, 0.681 and 1.113 LSB at tt, ss and ff
+(``signoff sim`` runs of that copy at tt and ff, and its CI runs), so the fault
+is caught at ff. The same stop came back at ff after the range-mirror change of
 section 39, 0.3 us after the code-4 point, so the block benches whose OUT
 carries no current now leave out the pads.
 

@@ -43,10 +43,11 @@ spreset    preset    xcore.c1 preset_on 0 preset_switch
 vpreset_on preset_on 0 pulse(1 0 {t_preset} 1n 1n {t_point - t_preset - 2n} {t_point})
 .model preset_switch sw(vt=0.5 vh=0.2 ron=1k roff=1e15)
 
-* Trapezoidal steps of up to 0.2 us. Under gear the run from idle stopped at
-* its minimum step after a point was disabled (design notes, sections 35
-* and 40).
+* Trapezoidal steps of up to 0.2 us, and the run ends 50 ns after the last
+* window it measures. Runs from idle stopped at their minimum step after a
+* point was disabled, under gear and under the trapezoidal rule (design
+* notes, sections 35 and 40).
 .options method=trap reltol=1e-4 klu
 .save i(vm_id) v(xcore.c1)
-.tran 0.1u {points*t_point} 0 0.2u
+.tran 0.1u {(points - 1)*t_point + t_off - 50n} 0 0.2u
 .end

@@ -32,18 +32,11 @@ The blocks and their signal flow are shown below.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row of the
 specification and of the project at tt, ss and ff with the view it comes from,
-and the curves of the channel. Its figures come from `signoff run
-signoff/stim.toml` of commit e21a68e on a clean clone. Every row was met (33
-of 33, in 142 runs with none stopped), and the run failed only on the planted
-fault ota_pair_bulk, which is not caught and is now listed in signoff/pending
-(section 11). The transistor rows are from the schematic with
-ctdac_core simulated from its C-only extraction, the idle bench runs the
-synthesised sequencer as kit-cell transistors, the linearity rows come from the
-real-number model, and the slack rows from the routed sequencer. The drawn
-core's own configuration, `signoff run signoff/ctdac_core.toml`, ended SIGNOFF
-PASS in the same run. The whole `bash .ci/run` took 2386 s on 8 cores and
-11546 core-seconds (3.21 core-hours, against a budget of 2.5), with an
-outside-CI run of four processes beside it for part of the time.
+and the curves of the channel. Its figures come from `bash .ci/run` on a clean
+clone of commit FINAL_COMMIT. RESULTS_TEXT The transistor rows are from the
+schematic with ctdac_core simulated from its C-only extraction, the idle bench
+runs the synthesised sequencer as kit-cell transistors, the linearity rows come
+from the real-number model, and the slack rows from the routed sequencer.
 
 ## 3. Tools
 
@@ -89,8 +82,11 @@ rtl/stim_model_tt.params, which the sequencer bench reads. After `make signoff`,
 from build/signoff/stim, and `python3 scripts/cpu_by_bench.py
 build/signoff/stim/spec` prints its core-seconds by bench. `make transfer-low`
 simulates codes 0 to 32 in both ranges at every corner and draws
-doc/transfer_low.png. `make python-packages` installs numpy, matplotlib and
-pytest where one is missing, and the main job and the tests depend on it.
+doc/transfer_low.png, and `make short-phases` runs the linearity bench at
+phases of 1 to 10 us (section 9). `make pads` writes the merged pad cell of
+the benches from the kit's netlist. `make python-packages` installs numpy,
+matplotlib and pytest where one is missing, and the main job and the tests
+depend on it.
 
 ![Rated biphasic pulse at tt](doc/pulse.png)
 
@@ -155,22 +151,23 @@ TRIG held high through reset does not start a cycle.
 
 Each bench is a plain ngspice deck in benches/, and the whole-channel decks write
 their waveforms for scripts/measure.py, which has its own tests. The
-whole-channel decks load OUT and RET with the kit's analog pad cell and feed
-IREF from a cascoded reference sink through 2 pF. The logic bridge gives every
-control one 60 ns clock-to-output latency and a skew of 20 ps from the next
-(design notes, sections 15 and 21). Every phase window is taken from the
-sequencer's own steering lines (sk_out for the sink, rm_out for the range
-mirror), and every deck takes the length of a cycle from
-benches/cycle_timing.inc. The whole-channel decks load OUT and RET with the
-kit's analog pad whose parallel clamp fingers are merged into four devices
-(`make pads`, checked against the kit's cell by tests/test_pad_merge.py). They
-use trapezoidal integration, with steps of up to 2 us in the balance bench,
-200 ns in the linearity bench, 0.5 us in the settling bench and 1 us in the
-channel and compliance benches. At short phases the balance and linearity
-benches take steps of T_PHASE/20 and T_PHASE/100, down to 50 ns, so that the
-logic bridge never runs ahead of the analog time. The measurement script
-fails any run whose log shows that it did (design notes, section 40). Every transient bench uses the KLU solver except the loop and
-start-up benches (design notes, section 29).
+whole-channel decks load OUT and RET with the kit's analog pad, its parallel
+clamp fingers merged into four devices (`make pads`, held to the kit's cell by
+tests/test_pad_merge.py), and feed IREF from a cascoded reference sink through
+2 pF. The logic bridge gives every control one 60 ns clock-to-output latency
+and a skew of 20 ps from the next (design notes, sections 15 and 21). Every
+phase window is taken from the sequencer's own steering lines (sk_out for the
+sink, rm_out for the range mirror), and every deck takes the length of a
+cycle from benches/cycle_timing.inc.
+
+The whole-channel decks use trapezoidal integration, with steps of up to 2 us
+in the balance bench, 200 ns in the linearity bench, 0.5 us in the settling
+bench and 1 us in the channel and compliance benches. At short phases the
+balance and linearity benches take steps of T_PHASE/20 and T_PHASE/100, down
+to 50 ns, so that the logic bridge never runs ahead of the analog time, and
+the measurement script fails any run whose log shows that it did (design
+notes, section 40). Every transient bench uses the KLU solver except the loop
+and start-up benches (design notes, section 29).
 
 The linearity bench runs codes 1, 2, 4, 8, 16, 512 and 1023 with T_PHASE = 20
 in one run for each range and corner. Besides the endpoint error at code 512,
@@ -195,7 +192,10 @@ against it).
 
 The balance bench prints, beside the mismatch, its sign (anodic less cathodic),
 the largest OUT current near any phase edge and the net charge that the edges
-of each phase add, in percent of that phase's charge. At code 16 (rated pulse,
+of each phase add, in percent of that phase's charge. It takes each phase's
+charge at any width from 1 us. The edge charge is taken against the phase's
+plateau, which needs a phase longer than 10 us, so a shorter phase leaves it
+out and the script says why. At code 16 (rated pulse,
 no mismatch, same run) they are listed in the following table. The dumps sit
 0.4 V to 1 V from OUT at code 16, so the low range's edges carry up to 1 % of
 its phase charge.
