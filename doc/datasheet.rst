@@ -92,7 +92,8 @@ Electrode load         1 kOhm from OUT to RET, RET at VDD/2   through the kit's
 
 Every bench feeds IREF from a cascoded NMOS sink with 2 pF on the pin, holds
 RET at VDD/2 through 100 Ohm, and loads OUT and RET with the kit's
-sg13g2_IOPadAnalog.
+sg13g2_IOPadAnalog, its parallel clamp fingers merged into four devices of the
+same total size.
 
 4. Electrical characteristics
 =============================
@@ -109,45 +110,46 @@ Stretch rows are printed and gate nothing.
 .. The table below is written by scripts/plot_datasheet.py from the run named above.
 .. begin characteristics
 
-===================  ================================================================================================================  ==============  ====  ========  ========  ========  =========================================  ==============
-Row                  Parameter                                                                                                         Limit           Unit  tt        ss        ff        View                                       Bench
-===================  ================================================================================================================  ==============  ====  ========  ========  ========  =========================================  ==============
-pulse_typical        Full-scale cathodic current, high range, code 1023 (477.4 uA +-5%)                                                453.5 to 501.3  uA    469.9                         schematic, extracted core                  channel
-pulse_corners        Full-scale cathodic current, high range, code 1023, untrimmed                                                     350 to 650      uA    469.9     390.2     575       schematic, extracted core                  channel
-pulse_timing         Largest error of cathodic, interphase and anodic widths against their pins                                        at most 1.0     us    0.06782   0.06629   0.06925   schematic, extracted core                  channel
-endpoint_linearity   Code 512 against the line through codes 16 and 1023                                                               at most 2.0     LSB   0.5332    0.05922   0.8841    schematic, extracted core                  linearity
-droop                Droop on C2 over 250 us, extracted core                                                                           at most 0.667   mV                        0.05578   schematic, extracted core                  droop
-charge_balance       Anodic-to-cathodic charge mismatch at full scale, before discharge, untrimmed                                     at most 2.0     %     0.5929    0.5392    0.7939    schematic, extracted core                  balance
-compliance_cathodic  Output span holding full-scale high-range sink current within 1%                                                  at least 2.2    V               2.651               schematic, extracted core                  compliance
-compliance_anodic    Output span holding full-scale high-range source current within 1%                                                at least 2.2    V               2.612               schematic, extracted core                  compliance
-idle_power           Power between pulses, from a transient                                                                            at most 40      uW    18.7                          schematic, extracted core, kit-cell logic  idle
-phase_margin         V-to-I loop phase margin                                                                                          at least 55     deg   65.99     70.2      61.45     schematic, extracted core                  loop
-power_up             Largest output current while the supplies ramp, reset held                                                        at most 0.47    uA    0.04229   0.06302   0.02331   schematic, extracted core                  startup
-settling             Cathodic current within 0.5 LSB of its final value (stretch)                                                      at most 5       us    0.006828  0.00585   0.006637  schematic, extracted core                  settle
-inl                  INL over codes 16 to 1023, high range, endpoint line                                                              at most 1.0     LSB   0.0534    0.0361    0.2079    model                                      model
-dnl                  DNL over codes 16 to 1023, high range                                                                             at most 0.5     LSB   0.0037    0.0012    0.007     model                                      model
-inl_stretch          INL over codes 16 to 1023, high range (stretch)                                                                   at most 0.5     LSB   0.0534    0.0361    0.2079    model                                      model
-model_agreement      Model against transistors, full-scale cathodic current                                                            at most 1.0     %     0.0011    0.0013    0.0004    model                                      model
-logic_bench          Self-checking RTL bench around the model                                                                          at most 0             0                             RTL                                        sequencer
-logic_reset          Outputs unknown after reset, Icarus                                                                               at most 0             0                             RTL                                        sequencer
-setup_slack_slow     Routed sequencer, slow corner, 5% derate                                                                          at least 0      ns    50.27                         routed layout                              sequencer_flow
-setup_slack_fast     Routed sequencer, fast corner, 5% derate                                                                          at least 0      ns    51.97                         routed layout                              sequencer_flow
-hold_slack_slow      Routed sequencer, slow corner, 5% derate                                                                          at least 0      ns    0.3787                        routed layout                              sequencer_flow
-hold_slack_fast      Routed sequencer, fast corner, 5% derate                                                                          at least 0      ns    0.1261                        routed layout                              sequencer_flow
-route_violations     Routed sequencer, detailed-route violations                                                                       at most 0             0                             routed layout                              sequencer_flow
-edge_peak            Largest OUT current near a phase edge, over the phase current                                                     at most 1.5           1.272     1.269     1.216     schematic, extracted core                  channel
-edge_charge          Net edge charge of each phase, over the phase charge                                                              at most 0.05    %     0.001273  0.000762  0.002151  schematic, extracted core                  channel
-balance_low_code     Anodic-to-cathodic charge mismatch at code 16, before discharge                                                   at most 2.0     %     0.8081    0.5765    1.4       schematic, extracted core                  balance
-low_code_linearity   Cathodic current over the phase at codes 1, 2, 4 and 8, against the line through codes 16 and 1023, T_PHASE = 20  at most 1.0     LSB   0.1272    0.1483    0.1319    schematic, extracted core                  linearity
-low_code_balance     Net charge of one cycle at codes 1, 4 and 8, T_PHASE = 20 and T_GAP = 5, over one LSB of current for one phase    at most 1.0     LSB   0.2084    0.2942    0.0908    schematic, extracted core                  linearity
-droop_low_code       Droop on C2 over 250 us at code 16, extracted core                                                                at most 0.667   mV                        0.004044  schematic, extracted core                  droop
-enable_overshoot     Output current overshoot after the V-to-I is enabled, high range                                                  at most 20      %               0.1194              schematic, extracted core                  enable_step
-enable_settling      Output current within 0.5 LSB after the V-to-I is enabled, within the 15 us SETTLE state                          at most 15      us              8.053               schematic, extracted core                  enable_step
-startup_vcasp        Range mirror cascode bias within 1 % of its final value, from the start of the VDD ramp                           at most 100     us    54.23     71.23     50.37     schematic, extracted core                  startup
-startup_casc         Charging source cascode bias within 1 % of its final value, from the start of the VDD ramp                        at most 100     us    50.37     50        49.99     schematic, extracted core                  startup
-startup_force        Monitor output forcing the safe state within 1 % of VDD, from the start of the VDD ramp                           at most 100     us    49.5      49.5      49.5      schematic, extracted core                  startup
-model_low_code       Model against transistors, cathodic current over the phase at codes 1, 4 and 8, high range, T_PHASE = 20          at most 0.5     LSB   0.038     0.0392    0.0642    model                                      model
-===================  ================================================================================================================  ==============  ====  ========  ========  ========  =========================================  ==============
+=====================  ================================================================================================================  ==============  ====  ========  =========  ========  =========================================  ==============
+Row                    Parameter                                                                                                         Limit           Unit  tt        ss         ff        View                                       Bench
+=====================  ================================================================================================================  ==============  ====  ========  =========  ========  =========================================  ==============
+pulse_typical          Full-scale cathodic current, high range, code 1023 (477.4 uA +-5%)                                                453.5 to 501.3  uA    469.8                          schematic, extracted core                  channel
+pulse_corners          Full-scale cathodic current, high range, code 1023, untrimmed                                                     350 to 650      uA    469.8     390.2      575       schematic, extracted core                  channel
+pulse_timing           Largest error of cathodic, interphase and anodic widths against their pins                                        at most 1.0     us    0.0678    0.06627    0.06925   schematic, extracted core                  channel
+endpoint_linearity     Code 512 against the line through codes 16 and 1023                                                               at most 2.0     LSB   0.5389    0.05819    0.8835    schematic, extracted core                  linearity
+droop                  Droop on C2 over 250 us, extracted core                                                                           at most 0.667   mV                         0.05504   schematic, extracted core                  droop
+charge_balance         Anodic-to-cathodic charge mismatch at full scale, before discharge, untrimmed                                     at most 2.0     %     0.6494    0.5981     0.8482    schematic, extracted core                  balance
+compliance_cathodic    Output span holding full-scale high-range sink current within 1%                                                  at least 2.2    V               2.647                schematic, extracted core                  compliance
+compliance_anodic      Output span holding full-scale high-range source current within 1%                                                at least 2.2    V               2.615                schematic, extracted core                  compliance
+idle_power             Power between pulses, from a transient                                                                            at most 40      uW    18.7                           schematic, extracted core, kit-cell logic  idle
+phase_margin           V-to-I loop phase margin                                                                                          at least 55     deg   65.99     70.2       61.45     schematic, extracted core                  loop
+power_up               Largest output current while the supplies ramp, reset held                                                        at most 0.47    uA    0.04141   0.06192    0.02302   schematic, extracted core                  startup
+settling               Cathodic current within 0.5 LSB of its final value (stretch)                                                      at most 5       us    0.006777  0.00727    0.007333  schematic, extracted core                  settle
+inl                    INL over codes 16 to 1023, high range, endpoint line                                                              at most 1.0     LSB   0.0534    0.0362     0.2081    model                                      model
+dnl                    DNL over codes 16 to 1023, high range                                                                             at most 0.5     LSB   0.0037    0.0012     0.007     model                                      model
+inl_stretch            INL over codes 16 to 1023, high range (stretch)                                                                   at most 0.5     LSB   0.0534    0.0362     0.2081    model                                      model
+model_agreement        Model against transistors, full-scale cathodic current                                                            at most 1.0     %     0.0005    0.0008     0.0013    model                                      model
+logic_bench            Self-checking RTL bench around the model                                                                          at most 0             0                              RTL                                        sequencer
+logic_reset            Outputs unknown after reset, Icarus                                                                               at most 0             0                              RTL                                        sequencer
+setup_slack_slow       Routed sequencer, slow corner, 5% derate                                                                          at least 0      ns    50.27                          routed layout                              sequencer_flow
+setup_slack_fast       Routed sequencer, fast corner, 5% derate                                                                          at least 0      ns    51.97                          routed layout                              sequencer_flow
+hold_slack_slow        Routed sequencer, slow corner, 5% derate                                                                          at least 0      ns    0.3787                         routed layout                              sequencer_flow
+hold_slack_fast        Routed sequencer, fast corner, 5% derate                                                                          at least 0      ns    0.1261                         routed layout                              sequencer_flow
+route_violations       Routed sequencer, detailed-route violations                                                                       at most 0             0                              routed layout                              sequencer_flow
+edge_peak              Largest OUT current near a phase edge, over the phase current                                                     at most 1.5           1.27      1.265      1.217     schematic, extracted core                  channel
+edge_charge            Net edge charge of each phase, over the phase charge                                                              at most 0.05    %     0.001267  0.0007463  0.002178  schematic, extracted core                  channel
+balance_low_code       Anodic-to-cathodic charge mismatch at code 16, before discharge                                                   at most 2.0     %     0.8019    0.5496     1.415     schematic, extracted core                  balance
+low_code_linearity     Cathodic current over the phase at codes 1, 2, 4 and 8, against the line through codes 16 and 1023, T_PHASE = 20  at most 1.0     LSB   0.1284    0.1528     0.1336    schematic, extracted core                  linearity
+low_code_balance       Net charge of one cycle at codes 1, 4 and 8, T_PHASE = 20 and T_GAP = 5, over one LSB of current for one phase    at most 1.0     LSB   0.2024    0.3001     0.09044   schematic, extracted core                  linearity
+droop_low_code         Droop on C2 over 250 us at code 16, extracted core                                                                at most 0.667   mV                         0.004133  schematic, extracted core                  droop
+enable_overshoot       Output current overshoot after the V-to-I is enabled, high range                                                  at most 20      %               0.1194               schematic, extracted core                  enable_step
+enable_settling        Output current within 0.5 LSB after the V-to-I is enabled, within the 15 us SETTLE state                          at most 15      us              8.053                schematic, extracted core                  enable_step
+phase_margin_mismatch  V-to-I loop phase margin with fixed-seed mismatch, code 1023, high range                                          at least 55     deg                        61.05     schematic, extracted core                  loop
+startup_vcasp          Range mirror cascode bias within 1 % of its final value, from the start of the VDD ramp                           at most 100     us    54.2      71.2       50.37     schematic, extracted core                  startup
+startup_casc           Charging source cascode bias within 1 % of its final value, from the start of the VDD ramp                        at most 100     us    50.38     50         49.99     schematic, extracted core                  startup
+startup_force          Monitor output forcing the safe state within 1 % of VDD, from the start of the VDD ramp                           at most 100     us    49.5      49.5       49.5      schematic, extracted core                  startup
+model_low_code         Model against transistors, cathodic current over the phase at codes 1, 4 and 8, high range, T_PHASE = 20          at most 0.5     LSB   0.0373    0.0371     0.0623    model                                      model
+=====================  ================================================================================================================  ==============  ====  ========  =========  ========  =========================================  ==============
 
 .. end characteristics
 
@@ -302,10 +304,10 @@ clock gated.
 ========================  ====  =====  =====  ======
 Quantity                  Unit  tt     ss     ff
 ========================  ====  =====  =====  ======
-VDD current in SETTLE     uA    966.6  803.0  1182.4
+VDD current in SETTLE     uA    966.5  803.0  1182.4
 VDD current in CATHODIC   uA    496.7  412.9  607.3
 VDD current in GAP        uA    486.2  404.3  594.2
-VDD current in ANODIC     uA    486.2  404.3  594.2
+VDD current in ANODIC     uA    486.2  404.3  594.1
 Idle power, VDD and VDDL  uW    18.70
 Idle power, VDDL (logic)  uW    2.83
 ========================  ====  =====  =====  ======
@@ -345,11 +347,13 @@ current and starts its low codes late, as before the standing current was
 added. None of the 10 samples did. Code 1 still falls towards its final value
 through a short phase, by about 0.2 LSB over a 20 us phase.
 
-Two whole-channel cases stop with ``Timestep too small`` outside sign-off and
-are listed in the README: a linearity run with T_PHASE = 10 on an earlier
-commit (design notes, section 36), and runs of the low-code transfer of
-section 6. In sign-off every run finishes with the steps chosen in design
-notes, section 39.
+Phases shorter than the rated 100 us are simulated outside sign-off by `make
+short-phases` at T_PHASE = 1, 2, 5 and 10 (README, section 9), where every run
+ends. In the low range, phases of 1 to 5 us at the lowest codes carry charge
+of the wrong sign, because each phase's edges add a few tenths of a pC
+against it. The code at which a short low-range phase delivers its charge
+can be read from that table, and in the high range every code from 1 does so
+from T_PHASE = 2 at every corner.
 
 The following are not run in sign-off: droop at tt and ss (the row is set at ff and 70 C,
 where leakage is greatest), the antenna and density rules on the drawn core,

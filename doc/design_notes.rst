@@ -653,7 +653,8 @@ step there is set by the truncation error, which ngspice holds at trtol = 1
 in any deck with XSPICE devices.
 
 The CPU of CI was brought down by four changes, measured on a code-16
-balance run at tt unless named.
+balance run at tt unless named. The clean-clone CI took 7692 core-seconds on
+d363ac0 and 4252 on 2dd32bb, on one machine (README, section 8).
 
 - Each electrode pad's 60 clamp fingers, all off and with no junction areas
   of their own, are written as four devices with m set to their count, by
@@ -664,10 +665,10 @@ balance run at tt unless named.
   instances, and the run from 32.5 s to 19.4 s of CPU with the same 2368
   points (mismatch 0.808102 % against 0.808115 %).
 - Trapezoidal integration rejects fewer points at the edges (balance at
-  full scale, high range: 2148 points against 2748).
-- Longer step limits: 2 us in the balance bench, 1 us in the channel,
-  compliance and settling benches, and 1 us in the model's full-scale
-  channel run. The linearity bench keeps 200 ns, because steps of 1 us and
+  full scale, high range, 500 ns steps: 2146 points and 311 rejected, against
+  2748 and 477 under gear).
+- Longer step limits: 2 us in the balance bench, and 1 us in the channel and
+  compliance benches and in the model's full-scale channel run. The linearity bench keeps 200 ns, because steps of 1 us and
   2 us moved the net charge of the low codes by up to 1.2 pC (code 4, high
   range, tt: -0.29 pC at 200 ns, -1.50 pC at 1 us).
 - The settling bench takes steps of up to 0.5 us, the start-up bench 0.5 us
@@ -706,6 +707,7 @@ Four more levers were tried and dropped.
   to 3.08 uW. Averaging over 1 us in place of 2 us saved 30 % of its
   iterations but caught the logic's activity after the reset release (logic
   3.25 uW).
-- In the model bench, the V-to-I runs at 0.5 us steps, and by the trapezoidal
-  rule, saved under 6 % of the bench's CPU, and its low-code channel run at
-  1 us steps lost step with the logic.
+- In the model bench, steps of 0.5 us in the V-to-I runs saved nothing, and
+  the trapezoidal rule there, kept for the stops of section 35, saved under
+  6 % of the bench's CPU. Its low-code channel run at 1 us steps lost step
+  with the logic.

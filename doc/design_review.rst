@@ -237,48 +237,54 @@ The findings are listed in the following table.
 
 The low-code change was read as landed and run against cases that no row
 names. The findings that concern CI's CPU, the stops, the faults and the loop
-are listed in the following table. L4, L7 and W1, W3 to W5 belong to the
+are listed in the following table. L4, L7, W1 and W3 to W5 belong to the
 low-power idle and the array, and are not built yet.
 
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
 | Id  | Failing case                             | Severity | Fix                                       | Covered by                                     |
 +=====+==========================================+==========+===========================================+================================================+
-| L1  | CI on a clean clone of d363ac0: 11202    | serious  | Pads' parallel clamp fingers merged into  | CPU printed by .ci/run; README, section 7,     |
-|     | core-seconds (3.11 core-hours), over the |          | four devices, trapezoidal integration and | before and after                               |
-|     | 2.5 core-hour budget before any mode is  |          | longer step limits in the whole-channel   |                                                |
-|     | added; a code-16 balance run took 2368   |          | benches, a longer step in the idle bench  |                                                |
-|     | time points and 53 s in a deck of about  |          | (design notes, section 40); CPU budgeted  |                                                |
-|     | 450 MOS instances                        |          | by cycles in the README                   |                                                |
+| L1  | CI on a clean clone of d363ac0: 11202    | serious  | Pads' parallel clamp fingers merged into  | Clean-clone CI of d363ac0 and of 2dd32bb on    |
+|     | core-seconds (3.11 core-hours), over the |          | four devices, trapezoidal integration and | one 8-core machine: 7692 and 4252              |
+|     | 2.5 core-hour budget before any mode is  |          | longer step limits in the whole-channel   | core-seconds; README, section 8                |
+|     | added; a code-16 balance run took 2368   |          | benches, shorter steps only where they    |                                                |
+|     | time points and 53 s in a deck of about  |          | measured a difference (design notes,      |                                                |
+|     | 450 MOS instances                        |          | section 40); CPU budgeted by cycles in    |                                                |
+|     |                                          |          | the README                                |                                                |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
-| L2  | T_PHASE = 10, T_GAP = 5, tt: a linearity | serious  | Both stops reproduced with the kit's pad  | make short-phases at T_PHASE = 1, 2, 5 and 10, |
-|     | run (codes 3, 5, 6, 11, high range)      |          | and with the merged pad. Newton fails     | two sets of low codes, both ranges, tt, ss and |
-|     | stopped at 29.70 us and a balance run    |          | from one accepted point at every step     | ff; the two cases rerun at tt                  |
-|     | (code 5, low range) at 29.96 us with     |          | size under gear integration; every whole- |                                                |
-|     | 'Timestep too small'                     |          | channel bench now takes trapezoidal       |                                                |
+| L2  | T_PHASE = 10, T_GAP = 5, tt: a linearity | serious  | Both stops reproduced with the kit's pad  | make short-phases: 48 runs at T_PHASE = 1, 2,  |
+|     | run (codes 3, 5, 6, 11, high range)      |          | and with the merged pad. Newton fails     | 5 and 10, both ranges, tt, ss and ff, every    |
+|     | stopped at 29.70 us and a balance run    |          | from one accepted point at every step     | run ended (README, section 9); the balance     |
+|     | (code 5, low range) at 29.96 us with     |          | size under gear integration; every        | case at tt, 11.13 % at 0.5 us steps            |
+|     | 'Timestep too small'                     |          | whole-channel bench and the model's       |                                                |
+|     |                                          |          | V-to-I runs now take trapezoidal          |                                                |
 |     |                                          |          | integration, which finishes both (design  |                                                |
 |     |                                          |          | notes, section 40). Why gear cannot leave |                                                |
 |     |                                          |          | that point is not found                   |                                                |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
-| L3  | The planted fault ota_pair_bulk is no    | serious  | ota_pair_bulk kept as a listed miss; a    | [[fault]] sink_cascode_gate against the inl    |
-|     | longer caught (0.898 and 0.681 LSB       |          | second circuit fault, sink_cascode_gate   | row in CI                                      |
-|     | against the 1 LSB INL row at tt and ss,  |          | (the sink's output cascode gate on the    |                                                |
-|     | its ff run stopped)                      |          | diode node), moves the model's INL to     |                                                |
-|     |                                          |          | 21.6 LSB at tt                            |                                                |
+| L3  | The planted fault ota_pair_bulk is no    | serious  | A second circuit fault, sink_cascode_gate | [[fault]] entries against the inl row in CI:   |
+|     | longer caught (0.898 and 0.681 LSB       |          | (the sink's output cascode gate on the    | sink_cascode_gate 21.6, 24.5 and 19.3 LSB,     |
+|     | against the 1 LSB INL row at tt and ss,  |          | diode node), moves the model's INL past   | ota_pair_bulk 0.898, 0.682 and 1.113 LSB at    |
+|     | its ff run stopped)                      |          | its row. ota_pair_bulk stays; with the    | tt, ss and ff (clean-clone CI of 2dd32bb)      |
+|     |                                          |          | V-to-I runs of the model bench taken by   |                                                |
+|     |                                          |          | the trapezoidal rule and ended at their   |                                                |
+|     |                                          |          | last window, its copy runs at every       |                                                |
+|     |                                          |          | corner and is caught at ff (1.113 LSB).   |                                                |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
-| L5  | The loop's worst phase margin fell from  | moderate | Project row phase_margin_mismatch at ff,  | phase_margin_mismatch row; 61.05 degrees worst |
-|     | 77.3 to 61.5 degrees at ff with the      |          | code 1023, high range, 10 fixed-seed      | of 10 samples (signoff sim loop at ff during   |
-|     | larger OTA loads, judged without         |          | samples, at least 55 degrees              | design)                                        |
+| L5  | The loop's worst phase margin fell from  | moderate | Project row phase_margin_mismatch at ff,  | phase_margin_mismatch row: 61.05 degrees worst |
+|     | 77.3 to 61.5 degrees at ff with the      |          | code 1023, high range, 10 fixed-seed      | of 10 samples                                  |
+|     | larger OTA loads, judged without         |          | samples, at least 55 degrees              |                                                |
 |     | mismatch                                 |          |                                           |                                                |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
 | L6  | The balance bench refused phases of 10   | minor    | Phase charges taken at any width; the     | tests/test_measure.py at T_PHASE = 1, 2, 5, 10 |
 |     | us (cathodic window too short to         |          | edge-charge figures, which need a         | and 11; the code-5 case at T_PHASE = 10 gives  |
-|     | average)                                 |          | plateau, are left out with the reason     | its charges                                    |
+|     | average)                                 |          | plateau, are left out with the reason     | its charges (11.13 %)                          |
 |     |                                          |          | printed                                   |                                                |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
-| W2  | Of a code-16 balance run's 2368 points,  | serious  | Points a cycle and seconds a point by     | README, section 7, budget by cycles            |
-|     | the 500 ns step limit accounts for about |          | bench in the README's budget; edges kept  |                                                |
-|     | 550 and each of about 20 control edges   |          | their skews, because the rejected points  |                                                |
-|     | for about 90                             |          | at an edge fell under trapezoidal         |                                                |
-|     |                                          |          | integration while a shorter bridge edge   |                                                |
-|     |                                          |          | did not reduce them                       |                                                |
+| W2  | Of a code-16 balance run's 2368 points,  | serious  | Points a cycle and seconds a point by     | README, section 8, budget by cycles            |
+|     | the 500 ns step limit accounts for about |          | bench in the README's budget. The points  |                                                |
+|     | 550 and each of about 20 control edges   |          | of an edge are set by the truncation      |                                                |
+|     | for about 90                             |          | error, which ngspice holds at trtol = 1   |                                                |
+|     |                                          |          | with XSPICE devices; loosening it moved   |                                                |
+|     |                                          |          | the code-16 balance by up to 0.27 %, so   |                                                |
+|     |                                          |          | it is kept                                |                                                |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+

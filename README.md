@@ -33,10 +33,15 @@ The blocks and their signal flow are shown below.
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row of the
 specification and of the project at tt, ss and ff with the view it comes from,
 and the curves of the channel. Its figures come from `bash .ci/run` on a clean
-clone of commit FINAL_COMMIT. RESULTS_TEXT The transistor rows are from the
-schematic with ctdac_core simulated from its C-only extraction, the idle bench
-runs the synthesised sequencer as kit-cell transistors, the linearity rows come
-from the real-number model, and the slack rows from the routed sequencer.
+clone of commit 2dd32bb. Every row was met (34 of 34 items of stim, in 115 bench
+runs with none stopped), every planted fault was caught (4 of 4), and stim ended
+SIGNOFF PASS. The drawn core's own configuration, `signoff run
+signoff/ctdac_core.toml`, ended SIGNOFF PASS in the same run. The whole `bash
+.ci/run` took 733 s on 8 cores and 4252 core-seconds (1.18 core-hours, against a
+budget of 2.5). The transistor rows are from the schematic with ctdac_core
+simulated from its C-only extraction, the idle bench runs the synthesised
+sequencer as kit-cell transistors, the linearity rows come from the real-number
+model, and the slack rows from the routed sequencer.
 
 ## 3. Tools
 
@@ -185,10 +190,10 @@ against it).
 
 | Row | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| low_code_linearity | 1 LSB | 0.127 | 0.148 | 0.132 |
-| low_code_balance | 1 LSB | 0.208 | 0.294 | 0.091 |
+| low_code_linearity | 1 LSB | 0.128 | 0.153 | 0.134 |
+| low_code_balance | 1 LSB | 0.202 | 0.300 | 0.090 |
 | enable_settling, codes 1, 16, 1023 | 15 us | | 8.05 | |
-| model_low_code | 0.5 LSB | 0.038 | 0.039 | 0.064 |
+| model_low_code | 0.5 LSB | 0.037 | 0.037 | 0.062 |
 
 The balance bench prints, beside the mismatch, its sign (anodic less cathodic),
 the largest OUT current near any phase edge and the net charge that the edges
@@ -202,12 +207,12 @@ its phase charge.
 
 | Corner, range | Mismatch, signed | Edge peak | Cathodic edge charge | Anodic edge charge |
 | --- | --- | --- | --- | --- |
-| tt, low | -0.72 % | 284 uA | 0.82 % | 0.49 % |
-| tt, high | -0.81 % | 251 uA | 0.070 % | 0.045 % |
-| ss, low | -0.43 % | 151 uA | 0.53 % | 0.14 % |
-| ss, high | -0.58 % | 110 uA | 0.028 % | 0.005 % |
-| ff, low | -1.40 % | 412 uA | 1.01 % | 0.83 % |
-| ff, high | -1.14 % | 394 uA | 0.096 % | 0.082 % |
+| tt, low | -0.73 % | 284 uA | 0.82 % | 0.50 % |
+| tt, high | -0.80 % | 251 uA | 0.070 % | 0.046 % |
+| ss, low | -0.40 % | 151 uA | 0.53 % | 0.15 % |
+| ss, high | -0.55 % | 110 uA | 0.028 % | 0.006 % |
+| ff, low | -1.41 % | 411 uA | 1.01 % | 0.84 % |
+| ff, high | -1.14 % | 394 uA | 0.097 % | 0.083 % |
 
 The model bench (`model`, scripts/model_bench.py) runs at each corner inside
 the sign-off. It simulates the blocks through the configuration's own netlist
@@ -235,26 +240,62 @@ violations.
 (scripts/cpu_by_bench.py) and the CPU time of the whole run beside its wall
 time, against a budget of 2.5 core-hours, so that CI lands within its
 120 minutes on a machine of two cores. The clean-clone CI of commit d363ac0
-and that of CPU_COMMIT ran on the same 8-core machine with nothing beside them.
+and that of 2dd32bb ran on the same 8-core machine with nothing beside them.
 Their figures are given in the following table.
 
-| Bench | Runs | d363ac0, core-s | CPU_COMMIT, core-s |
+| Bench | Runs, before / after | d363ac0, core-s | 2dd32bb, core-s |
 | --- | --- | --- | --- |
-CPU_TABLE
+| balance | 66 / 66 | 2740 | 1186 |
+| linearity | 6 / 6 | 1411 | 695 |
+| model | 3 / 3 | 1126 | 509 |
+| idle | 1 / 1 | 478 | 311 |
+| sequencer_flow | 1 / 1 | 308 | 196 |
+| settle | 3 / 3 | 372 | 127 |
+| startup | 3 / 3 | 249 | 73 |
+| channel | 3 / 3 | 258 | 77 |
+| enable_step | 3 / 3 | 35 | 28 |
+| loop | 12 / 22 | 21 | 26 |
+| compliance | 1 / 1 | 81 | 18 |
+| droop | 2 / 2 | 31 | 13 |
+| sequencer | 1 / 1 | 5 | 4 |
+| benches in all | 105 / 115 | 7114 | 3264 |
+| whole run, as .ci/run prints it | | 7692 (2.14 core-hours, 1221 s wall) | 4252 (1.18 core-hours, 733 s wall) |
 
 The other CPU of the run is the unit tests, the builds, the drawn core's
 configuration and the planted faults, two of which run the model bench at
 every corner. The phase_margin_mismatch row and the sink_cascode_gate fault
-are new in this change. Core-seconds by bench are wall times of single-thread
-runs, except the model bench, which gives its own CPU (cpu_s).
+are new in this change, and take about 10 and about 500 core-seconds.
+Core-seconds by bench are wall times of single-thread runs, except the model
+bench, which gives its own CPU (cpu_s). CPU on this machine varies from run to
+run: two earlier clean-clone CIs of this change, 3a421ee and 3a0a467, whose
+benches differ from 2dd32bb only in the model's V-to-I runs, took 5023 and
+5247 core-seconds. Today's rows thus take 0.5 to 0.6 of the CPU of d363ac0 on
+this machine, and the whole run 1.18 to 1.46 core-hours, within the aim of
+1.5 core-hours for today's rows and the budget of 2.5. The review measured
+11202 core-seconds for d363ac0 on another machine.
 
 A whole-channel run costs device evaluations, that is Newton iterations
 times devices, and nearly all of its time points come at control edges, not
-from its length. One run of each bench was profiled with ngspice's `rusage
-all`, from the decks of each CI above at the corner named, eight runs side by
-side on the same machine. The results are given in the following table.
+from its length (design notes, section 40). One run of each bench was
+profiled with ngspice's `rusage all`, from the decks of the CI of d363ac0 and
+of 3a421ee (the decks of 2dd32bb for every bench listed) at the corner named,
+eleven runs eight at a time on the same machine. The results are given in the
+following table as before / after. The droop deck runs no control section, so
+ngspice prints no counts for it, and the loop bench is an AC analysis.
 
-PROFILE_TABLE
+| Bench | Run | Points | Rejected | Iterations | CPU, s |
+| --- | --- | --- | --- | --- | --- |
+| balance | tt, code 16, high range | 2368 / 1441 | 456 / 307 | 7627 / 5260 | 33.97 / 18.04 |
+| balance | tt, code 1023, high range, sample 1 | 2818 / 1581 | 508 / 314 | 8726 / 5572 | 37.04 / 16.78 |
+| channel | tt | 6354 / 1895 | 520 / 343 | 15978 / 6324 | 56.62 / 18.25 |
+| compliance | ss | 6048 / 1909 | 529 / 356 | 15216 / 6487 | 55.64 / 19.98 |
+| linearity | tt, high range | 17223 / 13062 | 3514 / 2332 | 56854 / 44296 | 183.35 / 114.92 |
+| settle | tt | 5863 / 2885 | 874 / 569 | 17364 / 10226 | 59.33 / 33.04 |
+| startup | tt | 3263 / 1113 | 91 / 187 | 7765 / 3307 | 50.27 / 19.43 |
+| enable_step | ss, code 1023 | 801 / 801 | 110 / 110 | 2290 / 2290 | 9.95 / 9.25 |
+| droop | ff, code 1023 | - / - | - / - | - / - | 11.03 / 4.42 |
+| idle | tt | 1457 / 1457 | 3 / 3 | 5608 / 5608 | 301.11 / 280.65 |
+| loop | tt, code 1023, high range | 0 / 0 | 0 / 0 | 0 / 0 | 1.08 / 1.68 |
 
 Each whole-channel deck holds the MOS instances listed in the following
 table. The kit's pad cell loads OUT and RET with 60 clamp fingers each, all
@@ -278,18 +319,65 @@ sequencer, 4992 MOS instances of kit cells, and has no pads or logic buffers.
 
 CPU is budgeted by cycles, so that a later mode can be priced before it
 lands. The budget of today's rows is given in the following table, from the
-profile above and the CI of CPU_COMMIT. A new whole-channel cycle costs about
+profile above and the CI of 2dd32bb. A new whole-channel cycle costs about
 1500 time points at about 0.011 s a point, about 17 core-seconds on this
 machine, for each corner, sample and setting that its row runs.
 
-BUDGET_TABLE
+| Bench | Runs in CI | Cycles a run | Points a cycle | Seconds a point | Core-seconds in CI |
+| --- | --- | --- | --- | --- | --- |
+| balance | 66: 10 samples and code 16, two ranges, three corners | 1 | 1440 to 1580 | 0.011 to 0.013 | 1186 |
+| linearity | 6: two ranges, three corners | 7 | 1870 | 0.0088 | 695 |
+| settle | 3 | 2 | 1440 | 0.011 | 127 |
+| channel | 3 | 1 | 1900 | 0.0096 | 77 |
+| compliance | 1 | 1, with the sweeps of OUT | 1910 | 0.010 | 18 |
+| startup | 3 | supply ramps, no cycle | 1110 a run | 0.017 | 73 |
+| enable_step | 3 | enable step, no cycle | 800 a run | 0.012 | 28 |
+| idle | 1 | idle with the gate-level sequencer | 1460 a run | 0.19 | 311 |
+| model | 3, and 6 more in the two faults on the inl row | block benches, a full-scale cycle and three low-code cycles | | | 509 |
 
 Every row's worst figure before and after the change is given in the
 following table, from spec/values.csv of the two CI runs above (schematic
 with the extracted core, and the model). No figure moved by more than a
 tenth of its margin.
 
-FIGURES_TABLE
+| Row | Limit | d363ac0 | 2dd32bb |
+| --- | --- | --- | --- |
+| pulse_typical | 453.5 to 501.3 uA | 469.9 (tt) | 469.8 (tt) |
+| pulse_corners | 350 to 650 uA | 390.2 (ss) | 390.2 (ss) |
+| pulse_timing | at most 1.0 us | 0.06925 (ff) | 0.06925 (ff) |
+| endpoint_linearity | at most 2.0 LSB | 0.8841 (ff high_range=0) | 0.8835 (ff high_range=0) |
+| droop | at most 0.667 mV | 0.05578 (ff) | 0.05504 (ff) |
+| charge_balance | at most 2.0 % | 0.7939 (ff high_range=0 sample 3) | 0.8482 (ff high_range=0 sample 7) |
+| compliance_cathodic | at least 2.2 V | 2.651 (ss) | 2.647 (ss) |
+| compliance_anodic | at least 2.2 V | 2.612 (ss) | 2.615 (ss) |
+| idle_power | at most 40 uW | 18.7 (tt) | 18.7 (tt) |
+| phase_margin | at least 55 deg | 61.45 (ff code=1023 high_range=1) | 61.45 (ff code=1023 high_range=1) |
+| power_up | at most 0.47 uA | 0.06302 (ss) | 0.06192 (ss) |
+| settling | at most 5 us | 0.006828 (tt) | 0.007333 (ff) |
+| inl | at most 1.0 LSB | 0.2079 (ff) | 0.2081 (ff) |
+| dnl | at most 0.5 LSB | 0.007 (ff) | 0.007 (ff) |
+| inl_stretch | at most 0.5 LSB | 0.2079 (ff) | 0.2081 (ff) |
+| model_agreement | at most 1.0 % | 0.0013 (ss) | 0.0013 (ff) |
+| logic_bench | at most 0 | 0 (tt) | 0 (tt) |
+| logic_reset | at most 0 | 0 (tt) | 0 (tt) |
+| setup_slack_slow | at least 0 ns | 50.27 (tt) | 50.27 (tt) |
+| setup_slack_fast | at least 0 ns | 51.97 (tt) | 51.97 (tt) |
+| hold_slack_slow | at least 0 ns | 0.3787 (tt) | 0.3787 (tt) |
+| hold_slack_fast | at least 0 ns | 0.1261 (tt) | 0.1261 (tt) |
+| route_violations | at most 0 | 0 (tt) | 0 (tt) |
+| edge_peak | at most 1.5 | 1.272 (tt) | 1.27 (tt) |
+| edge_charge | at most 0.05 % | 0.002151 (ff) | 0.002178 (ff) |
+| balance_low_code | at most 2.0 % | 1.4 (ff code=16 high_range=0) | 1.415 (ff code=16 high_range=0) |
+| low_code_linearity | at most 1.0 LSB | 0.1483 (ss high_range=0) | 0.1528 (ss high_range=0) |
+| low_code_balance | at most 1.0 LSB | 0.2942 (ss high_range=0) | 0.3001 (ss high_range=0) |
+| droop_low_code | at most 0.667 mV | 0.004044 (ff code=16) | 0.004133 (ff code=16) |
+| enable_overshoot | at most 20 % | 0.1194 (ss code=16) | 0.1194 (ss code=16) |
+| enable_settling | at most 15 us | 8.053 (ss code=1) | 8.053 (ss code=1) |
+| phase_margin_mismatch | at least 55 deg | - | 61.05 (ff code=1023 high_range=1 sample 9) |
+| startup_vcasp | at most 100 us | 71.23 (ss) | 71.2 (ss) |
+| startup_casc | at most 100 us | 50.37 (tt) | 50.38 (tt) |
+| startup_force | at most 100 us | 49.5 (ss) | 49.5 (ss) |
+| model_low_code | at most 0.5 LSB | 0.0642 (ff) | 0.0623 (ff) |
 
 ## 9. Short phases
 
@@ -297,7 +385,7 @@ FIGURES_TABLE
 2, 5 and 10 with T_GAP = 5, with low codes 1, 2, 4 and 8 and with low codes 3,
 5, 6 and 11 beside codes 16, 512 and 1023, in both ranges at tt, ss and ff,
 48 runs in all. It was run once on the linearity bench and circuits of commit
-SHORT_COMMIT. Every run ended at its stop time with no ``Timestep too small``
+b13dcdf. Every run ended at its stop time with no ``Timestep too small``
 and no lost step of the logic bridge, including the linearity case that
 stopped at review (codes 3, 5, 6 and 11, T_PHASE = 10, high range, tt). The
 results are given in the following table, as low_code_lsb / low_code_net_lsb,
@@ -352,7 +440,11 @@ every bench of the channel simulates its C-only extraction (791 fF of wiring,
 
 ## 11. Open items
 
-`.ci/run` prints signoff/pending, the list of open items. OPEN_ITEMS_TEXT
+`.ci/run` prints signoff/pending, the list of open items. It holds one row. In
+the low range, phases of 1 to 5 us at the lowest codes carry under a quarter
+of their current, or current of the wrong sign, because each phase's edges
+add a few tenths of a pC against it (section 9). This is outside every row of
+the specification and of the project, which set T_PHASE = 20 or 100.
 
 `make transfer-low` (codes 0 to 32, both ranges, every corner) ran all of its
 30 runs to their end on commit 3a421ee, where two runs at tt in the low range
