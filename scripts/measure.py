@@ -23,7 +23,6 @@ LOGIC_LEVEL_V = 0.5
 SINK_LINE = "v(xrig.xdut.sk_out)"
 MIRROR_LINE = "v(xrig.xdut.rm_out)"
 ENABLE_LINE = "v(xrig.xdut.en)"
-LINEARITY_CODES = (1, 2, 4, 8, 16, 512, 1023)
 LOW_CODES = (1, 2, 4, 8)
 LINE_CODES = (16, 512, 1023)
 LINE_TRIM_S = 3e-6
@@ -242,7 +241,7 @@ def channel_cathodic(waves):
     The run may end after CATHODIC.
     """
     t, i, _, _, (on, off), _ = single_pulse(waves, anodic=False)
-    i_cat = plateau(t, i, on, off, 5e-6, "cathodic")
+    i_cat = plateau(t, i, on, off, PLATEAU_TRIM_S, "cathodic")
     if i_cat <= 0:
         raise ValueError(f"cathodic current has the wrong sign: {i_cat:.3e} A")
     return i_cat
@@ -252,7 +251,7 @@ def channel(waves):
     t, i, phase, gap, (cat_on, cat_off), (ano_on, ano_off) = single_pulse(waves)
 
     i_cat = channel_cathodic(waves)
-    i_ano = plateau(t, i, ano_on, ano_off, 5e-6, "anodic")
+    i_ano = plateau(t, i, ano_on, ano_off, PLATEAU_TRIM_S, "anodic")
     if i_cat <= 0 or i_ano >= 0:
         raise ValueError(f"phases have the wrong sign: {i_cat:.3e} A then {i_ano:.3e} A")
 
@@ -327,8 +326,9 @@ def balance(waves):
     # The edge charge is taken against each phase's plateau, so a phase too short
     # for one leaves it out, and says so.
     edges = [(cat_on, cat_off), (ano_on, ano_off)]
+    shortest = min(off - on for on, off in edges)
     figures["edge_peak_ua"] = 1e6 * edge_peak(t, i, edges)
-    if min(off - on for on, off in edges) > 2 * PLATEAU_TRIM_S:
+    if shortest > 2 * PLATEAU_TRIM_S:
         levels = [plateau(t, i, on, off, PLATEAU_TRIM_S, phase)
                   for (on, off), phase in zip(edges, ("cathodic", "anodic"))]
         expect_current(levels[0], code * lsb, f"code {code:g} cathodic plateau")
@@ -338,7 +338,7 @@ def balance(waves):
         figures["edge_charge_anodic_pct"] = share[1]
     else:
         print(f"measure.py balance: edge charge left out, a phase of "
-              f"{1e6 * min(off - on for on, off in edges):.3g} us has no plateau "
+              f"{1e6 * shortest:.3g} us has no plateau "
               f"({2e6 * PLATEAU_TRIM_S:.3g} us of edges are trimmed)", file=sys.stderr)
     return figures
 
