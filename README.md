@@ -38,7 +38,11 @@ runs with none stopped), every planted fault was caught (4 of 4), and stim ended
 SIGNOFF PASS. The drawn core's own configuration, `signoff run
 signoff/ctdac_core.toml`, ended SIGNOFF PASS in the same run. The whole `bash
 .ci/run` took 733 s on 8 cores and 4252 core-seconds (1.18 core-hours, against a
-budget of 2.5). The transistor rows are from the schematic with ctdac_core
+budget of 2.5). The clean-clone CI of 7168f07, which adds documents and a
+clean-up of the measurement script with no change of behaviour, gave every
+figure unchanged,
+SIGNOFF PASS for both configurations, 753 s and 4367 core-seconds (1.21
+core-hours). The transistor rows are from the schematic with ctdac_core
 simulated from its C-only extraction, the idle bench runs the synthesised
 sequencer as kit-cell transistors, the linearity rows come from the real-number
 model, and the slack rows from the routed sequencer.
@@ -269,7 +273,7 @@ Core-seconds by bench are wall times of single-thread runs, except the model
 bench, which gives its own CPU (cpu_s). CPU on this machine varies from run to
 run: two earlier clean-clone CIs of this change, 3a421ee and 3a0a467, whose
 benches differ from 2dd32bb only in the model's V-to-I runs, took 5023 and
-5247 core-seconds. Today's rows thus take 0.5 to 0.6 of the CPU of d363ac0 on
+5247 core-seconds. Today's rows thus take 0.49 to 0.62 of the CPU of d363ac0 on
 this machine, and the whole run 1.18 to 1.46 core-hours, within the aim of
 1.5 core-hours for today's rows and the budget of 2.5. The review measured
 11202 core-seconds for d363ac0 on another machine.
