@@ -62,35 +62,30 @@ def instance_parts(words):
 
 
 def merged_lines(instances, known):
-    """Instance lines with identical parallel MOS fingers merged, in their first order."""
+    """Instance lines with identical parallel MOS fingers merged, in their first
+    order, and every instance of a known cell pointed at its renamed copy."""
     groups = {}
     order = []
     for words in instances:
         if not words[0].lower().startswith("x"):
-            order.append(("line", tuple(words)))
+            order.append(words)
             continue
         nodes, model, params = instance_parts(words)
         if model in MOS_MODELS and not any(p.lower().startswith(("m=", "as=", "ad=")) for p in params):
             key = (tuple(nodes), model, tuple(params))
             if key not in groups:
                 groups[key] = [words[0], 0]
-                order.append(("mos", key))
+                order.append(key)
             groups[key][1] += 1
         else:
-            order.append(("line", tuple(words)))
+            order.append([words[0], *nodes, model + SUFFIX if model in known else model, *params])
     out = []
-    for kind, item in order:
-        if kind == "mos":
+    for item in order:
+        if isinstance(item, tuple):
             name, count = groups[item]
             nodes, model, params = item
-            out.append(" ".join([name, *nodes, model, *params] + ([f"m={count}"] if count > 1 else [])))
-        else:
-            words = list(item)
-            if words[0].lower().startswith("x"):
-                nodes, model, params = instance_parts(words)
-                if model in known:
-                    words = [words[0], *nodes, model + SUFFIX, *params]
-            out.append(" ".join(words))
+            item = [name, *nodes, model, *params] + ([f"m={count}"] if count > 1 else [])
+        out.append(" ".join(item))
     return out
 
 
