@@ -16,8 +16,8 @@ vpcode  pcode  0 {code}
 vpphase pphase 0 {t_phase}
 vpgap   pgap   0 {t_gap}
 
-* Trapezoidal steps of up to 1 us, as in the channel bench. cathodic_s comes from the
-* cycle timing, which the model bench includes.
+* Trapezoidal steps of up to 1 us, as in the channel bench. cathodic_s comes
+* from the cycle timing, which the model bench includes.
 .tran 0.1u {3u + cathodic_s(code) + t_phase*1u + 2u} 0 1u
 
 .control
