@@ -5,6 +5,7 @@ PDK_ROOT   ?= /opt/pdk
 KIT        := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG     := signoff/stim.toml
 CORNER     ?= tt
+JOBS       ?= 8
 PYTHON     ?= python3
 
 RTL        := rtl/sequencer.sv
@@ -12,7 +13,7 @@ COSIM_RTL  := rtl/sequencer_cosim.sv $(RTL)
 KIT_VLOG   := $(KIT)/verilog/sg13g2_stdcell.v $(KIT)/verilog/sg13g2_udp.v
 VLNGGEN    ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
 
-.PHONY: all cosim cells layout model pads model-params python-packages pulse check signoff unit bench crossings reset-discharge transfer-low short-phases clean
+.PHONY: all cosim cells layout model pads model-params python-packages pulse check signoff unit bench crossings reset-discharge transfer-low short-phases trim-ranges clean
 
 all: cosim cells layout model pads
 
@@ -159,6 +160,22 @@ short-phases: all python-packages
 	    grep '^linearity ' $(SHORT_PHASES)/$$name.log; \
 	done | tee $(SHORT_PHASES)/summary.txt; \
 	! grep -q 'ngspice\|gave no value\|measure.py' $(SHORT_PHASES)/summary.txt
+
+# Trim in both ranges with code 16, outside sign-off: make trim-ranges
+# The trim bench on 10 samples at tt in each range, each sample also running
+# code 16 at the rated pulse untrimmed and with its word. The target fails if
+# any sample gives no word or no figure.
+TRIM_RANGES := build/trim_ranges
+
+trim-ranges: all python-packages
+	mkdir -p $(TRIM_RANGES)
+	for range in 0 1; do \
+	    signoff sim $(CONFIG) trim --corner tt --samples 10 -j $(JOBS) \
+	        --at high_range=$$range --at code16=1 \
+	        --out $(TRIM_RANGES)/range_$$range > $(TRIM_RANGES)/range_$$range.log 2>&1; \
+	    grep '^trim \|^row ' $(TRIM_RANGES)/range_$$range.log; \
+	done | tee $(TRIM_RANGES)/summary.txt; \
+	! grep -q 'gave no value\|failed' $(TRIM_RANGES)/summary.txt
 
 # Tests
 unit: python-packages

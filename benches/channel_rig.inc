@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 .subckt channel_rig OUT RET BUSY VSS
 + code=1023 code2=1023 code3=1023 code4=1023 code5=1023 code6=1023 code7=1023
-+ high_range=1 t_phase=100 t_gap=50 t_dis=20
++ high_range=1 t_phase=100 t_gap=50 t_dis=20 asym=0 anodic_code=0 t_anodic=0 trim=0
 + t_reset=1u t_trig=3u t_trig2=1 t_trig3=2 t_trig4=3 t_trig5=4 t_trig6=5 t_trig7=6
 + t_reset_again=3
 
@@ -55,22 +55,32 @@ rrst  rst_s  RST_N 1k
 rtrig trig_s TRIG  1k
 
 * Static settings
+* anodic_code carries CODE_A, because decks use code_a for a cycle's code.
 xpins VSS RANGE
 + CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 + T_PHASE7 T_PHASE6 T_PHASE5 T_PHASE4 T_PHASE3 T_PHASE2 T_PHASE1 T_PHASE0
 + T_GAP7 T_GAP6 T_GAP5 T_GAP4 T_GAP3 T_GAP2 T_GAP1 T_GAP0
-+ T_DIS7 T_DIS6 T_DIS5 T_DIS4 T_DIS3 T_DIS2 T_DIS1 T_DIS0 setting_pins
++ T_DIS7 T_DIS6 T_DIS5 T_DIS4 T_DIS3 T_DIS2 T_DIS1 T_DIS0
++ ASYM CODE_A9 CODE_A8 CODE_A7 CODE_A6 CODE_A5 CODE_A4 CODE_A3 CODE_A2 CODE_A1 CODE_A0
++ T_ANODIC7 T_ANODIC6 T_ANODIC5 T_ANODIC4 T_ANODIC3 T_ANODIC2 T_ANODIC1 T_ANODIC0
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ setting_pins
 + code={code} code2={code2} code3={code3} code4={code4} code5={code5} code6={code6} code7={code7}
 + t_code2={t_trig2-2u} t_code3={t_trig3-2u} t_code4={t_trig4-2u}
 + t_code5={t_trig5-2u} t_code6={t_trig6-2u} t_code7={t_trig7-2u}
 + high_range={high_range} t_phase={t_phase} t_gap={t_gap} t_dis={t_dis}
++ asym={asym} anodic_code={anodic_code} t_anodic={t_anodic} trim={trim}
 
 * Channel
 xdut VDD VDDL VSS IREF OUT RET BUSY clk RST_N TRIG RANGE
 + CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 + T_PHASE7 T_PHASE6 T_PHASE5 T_PHASE4 T_PHASE3 T_PHASE2 T_PHASE1 T_PHASE0
 + T_GAP7 T_GAP6 T_GAP5 T_GAP4 T_GAP3 T_GAP2 T_GAP1 T_GAP0
-+ T_DIS7 T_DIS6 T_DIS5 T_DIS4 T_DIS3 T_DIS2 T_DIS1 T_DIS0 stim_channel
++ T_DIS7 T_DIS6 T_DIS5 T_DIS4 T_DIS3 T_DIS2 T_DIS1 T_DIS0
++ ASYM CODE_A9 CODE_A8 CODE_A7 CODE_A6 CODE_A5 CODE_A4 CODE_A3 CODE_A2 CODE_A1 CODE_A0
++ T_ANODIC7 T_ANODIC6 T_ANODIC5 T_ANODIC4 T_ANODIC3 T_ANODIC2 T_ANODIC1 T_ANODIC0
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ stim_channel
 
 .ends channel_rig
 

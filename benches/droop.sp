@@ -1,20 +1,23 @@
 * ----------------------------------------------------------------------------
-* droop.sp  C2 held 250 us after select
+* droop.sp  C2 held after its load and after select
 * ----------------------------------------------------------------------------
 .include circuits/ctdac_core.sp
 .include circuits/vi_converter.sp
 .include circuits/level_shifter.sp
 .include circuits/vddl_monitor.sp
 
-.param code = 1023
+.param code    = 1023
+.param t_float = 0
+.param t_held  = 250
 
 * ----------------------------------------------------------------------------
 * Sequence
 * ----------------------------------------------------------------------------
 
 * Both loads run, so C2 starts its hold with whatever C1's ramp coupled into
-* it. C2 is selected straight after the OTA input is released, without the
-* cathodic phase on C1 in between.
+* it. C2 floats unselected for t_float us (SETTLE, CATHODIC and GAP of the
+* longest pulse), then is selected straight after the OTA input is released
+* and held for t_held us (ANODIC).
 .param t_edge    = 5n
 .param t_clock   = 66.667n
 .param t_reset   = 1u
@@ -22,11 +25,11 @@
 .param t_space   = {t_load1 + code*t_clock}
 .param t_load2   = {t_space + t_clock}
 .param t_dump    = {t_load2 + code*t_clock}
-.param t_release = {t_dump + t_clock}
+.param t_float_s = {t_float*1u}
+.param t_release = {t_dump + t_clock + t_float_s}
 .param t_select  = {t_release + t_clock}
 * hold is timed from 2 us after select, once the next stage has settled
 .param t_hold    = {t_select + 2u}
-.param t_end     = {t_hold + 250u}
 
 * ----------------------------------------------------------------------------
 * Supplies and reference
@@ -101,13 +104,18 @@ rid  VDD id 10k
 * Steps of up to 1 us through the hold (design notes, section 40)
 .options method=gear reltol=1e-4 klu
 .save v(x.c2) v(vhold)
-.tran 10n {t_end} 0 1u
+.tran 10n {t_hold + t_held*1u} 0 1u
 
+* The drift while C2 floats adds to the largest move after select, so the
+* step of charge sharing at select is not counted as droop.
 .meas tran v_load   find v(x.c2) at={t_dump + 0.25u}
+.meas tran v_float0 find v(x.c2) at={min(t_dump + 0.25u, t_release - 10n)}
+.meas tran v_float1 find v(x.c2) at={t_release - 10n}
 .meas tran v_start  find v(x.c2) at={t_hold}
-.meas tran v_high   max  v(x.c2) from={t_hold} to={t_end}
-.meas tran v_low    min  v(x.c2) from={t_hold} to={t_end}
+.meas tran v_high   max  v(x.c2) from={t_hold} to={t_hold + t_held*1u}
+.meas tran v_low    min  v(x.c2) from={t_hold} to={t_hold + t_held*1u}
 .meas tran load_mv  param='1000*v_load'
-.meas tran droop_mv param='1000*max(v_high - v_start, v_start - v_low)'
+.meas tran float_mv param='1000*abs(v_float1 - v_float0)'
+.meas tran droop_mv param='float_mv + 1000*max(v_high - v_start, v_start - v_low)'
 
 .end

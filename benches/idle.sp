@@ -34,7 +34,11 @@ xpins 0 RANGE
 + CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 + T_PHASE7 T_PHASE6 T_PHASE5 T_PHASE4 T_PHASE3 T_PHASE2 T_PHASE1 T_PHASE0
 + T_GAP7 T_GAP6 T_GAP5 T_GAP4 T_GAP3 T_GAP2 T_GAP1 T_GAP0
-+ T_DIS7 T_DIS6 T_DIS5 T_DIS4 T_DIS3 T_DIS2 T_DIS1 T_DIS0 setting_pins
++ T_DIS7 T_DIS6 T_DIS5 T_DIS4 T_DIS3 T_DIS2 T_DIS1 T_DIS0
++ ASYM CODE_A9 CODE_A8 CODE_A7 CODE_A6 CODE_A5 CODE_A4 CODE_A3 CODE_A2 CODE_A1 CODE_A0
++ T_ANODIC7 T_ANODIC6 T_ANODIC5 T_ANODIC4 T_ANODIC3 T_ANODIC2 T_ANODIC1 T_ANODIC0
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ setting_pins
 + code={code} high_range={high_range} t_phase={t_phase} t_gap={t_gap} t_dis={t_dis}
 
 * Gate-level sequencer on VDDL
@@ -43,6 +47,9 @@ xseq VDDL 0 clk RST_N TRIG
 + T_PHASE0 T_PHASE1 T_PHASE2 T_PHASE3 T_PHASE4 T_PHASE5 T_PHASE6 T_PHASE7
 + T_GAP0 T_GAP1 T_GAP2 T_GAP3 T_GAP4 T_GAP5 T_GAP6 T_GAP7
 + T_DIS0 T_DIS1 T_DIS2 T_DIS3 T_DIS4 T_DIS5 T_DIS6 T_DIS7
++ ASYM CODE_A0 CODE_A1 CODE_A2 CODE_A3 CODE_A4 CODE_A5 CODE_A6 CODE_A7 CODE_A8 CODE_A9
++ T_ANODIC0 T_ANODIC1 T_ANODIC2 T_ANODIC3 T_ANODIC4 T_ANODIC5 T_ANODIC6 T_ANODIC7
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + BUSY chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_away rm_out rm_dump sk_out sk_run dis_off
 + sequencer_cells
 

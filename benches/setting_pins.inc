@@ -9,9 +9,12 @@
 + T_PHASE7 T_PHASE6 T_PHASE5 T_PHASE4 T_PHASE3 T_PHASE2 T_PHASE1 T_PHASE0
 + T_GAP7 T_GAP6 T_GAP5 T_GAP4 T_GAP3 T_GAP2 T_GAP1 T_GAP0
 + T_DIS7 T_DIS6 T_DIS5 T_DIS4 T_DIS3 T_DIS2 T_DIS1 T_DIS0
++ ASYM CODE_A9 CODE_A8 CODE_A7 CODE_A6 CODE_A5 CODE_A4 CODE_A3 CODE_A2 CODE_A1 CODE_A0
++ T_ANODIC7 T_ANODIC6 T_ANODIC5 T_ANODIC4 T_ANODIC3 T_ANODIC2 T_ANODIC1 T_ANODIC0
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + code=0 code2=0 code3=0 code4=0 code5=0 code6=0 code7=0
 + t_code2=1 t_code3=2 t_code4=3 t_code5=4 t_code6=5 t_code7=6
-+ high_range=0 t_phase=0 t_gap=0 t_dis=0
++ high_range=0 t_phase=0 t_gap=0 t_dis=0 asym=0 anodic_code=0 t_anodic=0 trim=0
 
 vrange RANGE VSS {vdd_logic*high_range}
 
@@ -116,5 +119,35 @@ vt_dis3 T_DIS3 VSS {vdd_logic*bit_of(t_dis, 8)}
 vt_dis2 T_DIS2 VSS {vdd_logic*bit_of(t_dis, 4)}
 vt_dis1 T_DIS1 VSS {vdd_logic*bit_of(t_dis, 2)}
 vt_dis0 T_DIS0 VSS {vdd_logic*bit_of(t_dis, 1)}
+
+* Anodic settings
+vasym ASYM VSS {vdd_logic*asym}
+vcode_a9 CODE_A9 VSS {vdd_logic*bit_of(anodic_code, 512)}
+vcode_a8 CODE_A8 VSS {vdd_logic*bit_of(anodic_code, 256)}
+vcode_a7 CODE_A7 VSS {vdd_logic*bit_of(anodic_code, 128)}
+vcode_a6 CODE_A6 VSS {vdd_logic*bit_of(anodic_code, 64)}
+vcode_a5 CODE_A5 VSS {vdd_logic*bit_of(anodic_code, 32)}
+vcode_a4 CODE_A4 VSS {vdd_logic*bit_of(anodic_code, 16)}
+vcode_a3 CODE_A3 VSS {vdd_logic*bit_of(anodic_code, 8)}
+vcode_a2 CODE_A2 VSS {vdd_logic*bit_of(anodic_code, 4)}
+vcode_a1 CODE_A1 VSS {vdd_logic*bit_of(anodic_code, 2)}
+vcode_a0 CODE_A0 VSS {vdd_logic*bit_of(anodic_code, 1)}
+
+vt_anodic7 T_ANODIC7 VSS {vdd_logic*bit_of(t_anodic, 128)}
+vt_anodic6 T_ANODIC6 VSS {vdd_logic*bit_of(t_anodic, 64)}
+vt_anodic5 T_ANODIC5 VSS {vdd_logic*bit_of(t_anodic, 32)}
+vt_anodic4 T_ANODIC4 VSS {vdd_logic*bit_of(t_anodic, 16)}
+vt_anodic3 T_ANODIC3 VSS {vdd_logic*bit_of(t_anodic, 8)}
+vt_anodic2 T_ANODIC2 VSS {vdd_logic*bit_of(t_anodic, 4)}
+vt_anodic1 T_ANODIC1 VSS {vdd_logic*bit_of(t_anodic, 2)}
+vt_anodic0 T_ANODIC0 VSS {vdd_logic*bit_of(t_anodic, 1)}
+
+* TRIM in two's complement
+vtrim5 TRIM5 VSS {vdd_logic*bit_of(trim + 64*(trim < 0), 32)}
+vtrim4 TRIM4 VSS {vdd_logic*bit_of(trim + 64*(trim < 0), 16)}
+vtrim3 TRIM3 VSS {vdd_logic*bit_of(trim + 64*(trim < 0), 8)}
+vtrim2 TRIM2 VSS {vdd_logic*bit_of(trim + 64*(trim < 0), 4)}
+vtrim1 TRIM1 VSS {vdd_logic*bit_of(trim + 64*(trim < 0), 2)}
+vtrim0 TRIM0 VSS {vdd_logic*bit_of(trim + 64*(trim < 0), 1)}
 
 .ends setting_pins

@@ -75,17 +75,20 @@ xc2_8 c2 VSS cap_cmim w=45.59u l=45.59u
 * ----------------------------------------------------------------------------
 
 * The OTA input is released a clock before each select. Both switches are
-* kept weak, so their edges cost the held capacitor little charge.
+* kept weak, so their edges cost the held capacitor little charge. A select
+* switch takes its whole channel charge from the held capacitor when it turns
+* on, so its dummy returns about that much, not half (a half-size dummy left
+* 0.14 mV to 0.25 mV on the capacitor, 0.2 to 0.4 LSB).
 
 xreset1    c1 rel1_b VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 1.6 kOhm, 25 pF cleared in 1 us at ss
 xreset1_d  c1 rel1   c1  VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half width of xreset1
 xselect1   c1 sel1 vhold VSS sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, see the note above
-xselect1_d c1 sel1_b c1  VSS sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ half the gate area of xselect1
+xselect1_d c1 sel1_b c1  VSS sg13_hv_nmos w=0.3u l=3.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ pedestal within 0.03 LSB at tt, ss and ff
 
 xreset2    c2 rel2_b VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xreset1
 xreset2_d  c2 rel2   c2  VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half width of xreset2
 xselect2   c2 sel2 vhold VSS sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xselect1
-xselect2_d c2 sel2_b c2  VSS sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ half the gate area of xselect2
+xselect2_d c2 sel2_b c2  VSS sg13_hv_nmos w=0.3u l=3.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xselect1_d
 
 xreset_in   vhold reli_b VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 20 kOhm, clears the OTA input within one clock
 xreset_in_d vhold reli vhold VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ half the gate area of xreset_in

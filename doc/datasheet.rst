@@ -62,12 +62,29 @@ RANGE          logic    0 for x7, 1 for x70
 T_PHASE[7:0]   logic    cathodic and anodic width in us
 T_GAP[7:0]     logic    interphase width in us, 5 or more (a smaller value runs 5)
 T_DIS[7:0]     logic    discharge time in us before BUSY falls
+ASYM           logic    0: CODE and T_PHASE set both phases; 1: CODE_A and T_ANODIC
+                        set the anodic phase
+CODE_A[9:0]    logic    anodic amplitude code with ASYM = 1; 0 leaves out the anodic
+                        phase
+T_ANODIC[7:0]  logic    anodic width in us with ASYM = 1; 0 leaves out the anodic phase
+TRIM[5:0]      logic    two's complement, -32 to 31; the anodic width is
+                        15 T (1 + TRIM/1024) clocks to the nearest clock, halves up,
+                        T being T_ANODIC with ASYM = 1 and T_PHASE otherwise
 BUSY           logic    high from the start of a cycle to the end of DISCHARGE
 =============  =======  ==========================================================
 
 TRIG passes a two-flop synchroniser, so a cycle starts two to three clocks after
-the rising edge of TRIG. CODE, RANGE and the three widths are sampled on the
-clock edge at which BUSY rises, and must be held from TRIG until then.
+the rising edge of TRIG. Every setting is sampled on the clock edge at which
+BUSY rises and must be held from TRIG until then. A change while BUSY is high
+takes effect in the next cycle.
+
+With ASYM = 1, CODE_A = 0 or T_ANODIC = 0 gives a cathodic phase with passive
+recovery (LOAD1, SETTLE, CATHODIC, GAP and DISCHARGE), with C2 held in reset and
+never selected and the OTA input held in reset through GAP. TRIM is meant to
+come from fuses. It moves the anodic width off its pin by design, by T/1024 a
+step to the nearest clock, so its resolution is one anodic clock (0.067 % at
+100 us, 0.67 % at 10 us), and at T = 1 every word gives 15 clocks. The
+phase-width row (pulse_timing) is judged at TRIM = 0.
 
 3. Operating conditions
 =======================
@@ -161,7 +178,8 @@ fixed-seed mismatch samples in each range at each corner, before discharge.
 
 One cycle is listed in the following table. Timed states count a 1 MHz tick
 from a divide-by-15 prescaler that restarts at every state entry, so a state of
-N us is exactly 15 N clock periods. Every control output is registered.
+N us is exactly 15 N clock periods, and the phase states add or drop the one
+clock given. Every control output is registered.
 
 ===========  ==========================  ========================================================
 State        Length                      Action
@@ -169,27 +187,31 @@ State        Length                      Action
 RESET        1 us                        C1, C2 and the OTA input reset, source to dump
 LOAD1        CODE clocks                 source into C1
 SPACE        1 clock                     source to dump
-LOAD2        CODE clocks                 source into C2
+LOAD2        CODE clocks, CODE_A with    source into C2
+             ASYM = 1
 SETTLE       15 us                       OTA input released, C1 selected a clock later, V-to-I on,
                                          sink to its dump
-CATHODIC     T_PHASE us                  sink moved from its dump onto OUT on the second clock
-GAP          T_GAP us, at least 5        sink back to its dump and range mirror into its own dump
-                                         on the first clock, OTA input reset for one clock, C2
+CATHODIC     T_PHASE us and 1 clock      sink moved from its dump onto OUT on the second clock
+GAP          T_GAP us less 1 clock, at   sink back to its dump and range mirror into its own dump
+             least 5 us                  on the first clock, OTA input reset for one clock, C2
                                          selected a clock later
-ANODIC       T_PHASE us                  range mirror moved from its dump onto OUT on the second
-                                         clock
+ANODIC       the anodic width and        range mirror moved from its dump onto OUT on the second
+             1 clock                     clock
 DISCHARGE    T_DIS us, one clock for 0   V-to-I off, range mirror in its dump, discharge switch
                                          closed
 IDLE         until TRIG                  safe state, discharge switch closed, clock gated
 ===========  ==========================  ========================================================
 
-Each current path swaps between OUT and its dump on one clock edge, so each
-phase drives OUT for one clock less than its state. CODE = 0 or T_PHASE = 0 runs
-RESET and DISCHARGE only, so no current reaches OUT. A TRIG during a cycle is
-ignored. RST_N low at any time returns the logic to IDLE at once, with the
-discharge switch closed, and a TRIG held high through the release of RST_N does
-not start a cycle. C2 holds from the end of LOAD2 to the end of ANODIC, which is
-265 us at the rated pulse (T_PHASE = 100, T_GAP = 50).
+Each current path swaps between OUT and its dump on one clock edge, on the
+second clock of its phase, so CATHODIC and ANODIC run one clock past their
+widths and GAP one clock short of its own. OUT is driven for exactly 15 T_PHASE
+clocks, by neither path for exactly 15 T_GAP clocks, and then for the anodic
+width, so an asymmetric pulse keeps the charge ratio of its settings. CODE = 0
+or T_PHASE = 0 runs RESET and DISCHARGE only, so no current reaches OUT. A TRIG
+during a cycle is ignored. RST_N low at any time returns the logic to IDLE at
+once, with the discharge switch closed, and a TRIG held high through the
+release of RST_N does not start a cycle. C2 holds from the end of LOAD2 to the
+end of ANODIC, which is 265 us at the rated pulse (T_PHASE = 100, T_GAP = 50).
 
 Outside GAP, ANODIC and DISCHARGE the range mirror runs into the sink diode,
 which is also its path in reset and in the safe state. While the V-to-I is off,
@@ -199,9 +221,9 @@ level, and the mirror and the sink diode carry it too. At SETTLE the current
 path moves from that level to the code's, so SETTLE is 15 us for every code and
 the latency from the rising edge of TRIG to the start of CATHODIC is
 
-    two to three clock periods + 16 us + (2 CODE + 1) clock periods,
+    two to three clock periods + 16 us + (CODE + CODE_A + 1) clock periods,
 
-which depends on CODE only through the two loads (16.2 us at code 1, 152.7 us
+with CODE_A = CODE when ASYM = 0, which depends on the codes only through the two loads (16.2 us at code 1, 152.7 us
 at code 1023). After VDD rises, the standing current needs 52 us at tt and ff and 82 us at
 ss (start-up bench, sink diode within 10 mV of its final level, from the start
 of the 50 us VDD ramp) before the first TRIG delivers a low code on time.

@@ -212,11 +212,29 @@ substrate node made the operating point singular.
 ========================================
 
 The first drawn core had 144 fF between C1 and C2, because each top-plate strap
-crossed the other capacitor's units. The straps now run in channels between the
-rows and reach each unit through a short tab, and a VSS shield runs between the
-C1 and C2 straps. The extraction gives 45 fF, mostly side coupling between
-neighbouring top plates. It is the same for both capacitors, so at equal codes
-it is a gain term of about 0.18 % and not a balance error.
+crossed the other capacitor's units. The straps were moved into channels
+between the rows with a VSS shield between them, which left 45 fF, and this
+note then called it a gain term common to both capacitors. It is not. C1
+floats while C2 loads in LOAD2 and rises by Cc/C of C2's level, and C1's reset
+at the start of GAP pulls the floating C2 down by Cc/C of C1's level, so both
+steps favour the cathodic phase. At the rated pulse at tt (balance bench,
+schematic with the extracted core, no mismatch) C1 rose by 1.24 mV in LOAD2,
+and C2 lost 3.41 mV at its select against 2.27 mV for C1, for a mismatch of
+-0.353 % in which the held levels gave -0.335 %. An asymmetric pulse sees the
+second step scaled by CODE over CODE_A (-0.656 % at CODE 1020 against
+CODE_A 255).
+
+Extraction of each unit alone put 19.9 fF in side coupling between the top
+plates of neighbouring C1 and C2 units and 25.5 fF between each strap and the
+plates it passes. A VSS grid on TopMetal1 now fills the gaps between the
+columns and the strap channels, with windows for the tabs, and VSS covers on
+TopMetal2 lie over the top and bottom edges of every row. The extraction has
+no capacitance left between c1 and c2 (Magic's model, no field solver), and
+each hold node gains about 114 fF to VSS, alike on both (436.5 fF and 431.4 fF
+of wiring). The core is 12 um wider. The systematic mismatch of the rated
+pulse is now -0.0006 % at tt, +0.0015 % at ss and -0.0107 % at ff, from the
+mirror and sink path (-0.011 % to -0.026 %) and the held levels (+0.014 % to
++0.017 %), and the asymmetric pulse above gives +0.10 % at tt.
 
 18. Unused steering port of the core
 ====================================
@@ -491,6 +509,11 @@ is caught at ff. The same stop came back at ff after the range-mirror change of
 section 39, 0.3 us after the code-4 point, so the block benches whose OUT
 carries no current now leave out the pads.
 
+With the select dummies lengthened (section 42) the deck of all five points
+from idle stopped again at tt, 0.35 us after the code-4 point returned to
+idle, naming VDD. Each of those points starts from the idle V-to-I anyway, so
+each now runs in a deck of its own.
+
 36. Minimum-size step at the anodic edge after a low code
 =========================================================
 
@@ -711,3 +734,84 @@ Four more levers were tried and dropped.
   the trapezoidal rule there, kept for the stops of section 35, saved under
   6 % of the bench's CPU. Its low-code channel run at 1 us steps lost step
   with the logic.
+
+41. Logic ahead of the analog time after a cut-back step
+========================================================
+
+The bridge's hazard of section 40 came back in the new runs: the trim search at
+T_PHASE = 20 with 200 ns steps, a trimmed rated pulse with 2 us steps, and
+asymmetric pulses with 50 us and 20 us phases at steps of 0.5 us and 1 us, each
+at tt or ss. d_cosim replays the clock edges of an accepted step into the
+logic. When an output changes more than its 60 ns latency before the end of
+that step, it sets a breakpoint just after the change, so the step is taken
+again shorter. If that shorter step fails and ngspice cuts it below the change,
+the logic already stands past the analog time, and the clock edges in between
+reach it a second time, so every later state comes early.
+
+A latency longer than the largest step never needs the cut, and was tried
+(2.5 us). It failed, because the bridge sends its outputs once for each
+analog call, so of two changes of one line within a step the first is lost (a
+cathodic phase never ended), and because the rated pulse then stopped at
+SETTLE with ``Timestep too small``. The balance bench now places a source of
+time points (benches/step_guard.inc) every 50 ns from three clocks before to
+five clocks after each state change, counted in clocks from the trigger, so no
+step there is longer than the latency and none is ever cut back, while the
+step limit of the deck stands between the changes. Every line of the
+sequencer changes within two clocks of a state change. The guard costs about
+3 s of a 23 s rated-pulse run at tt and left its mismatch within 0.0002 % of
+the run without it, and no run of the balance or trim benches has lost step
+since. The other channel benches keep the step limits of section 40.
+
+
+42. Offset of the lowest codes in an asymmetric pulse
+=====================================================
+
+The row asym_balance_low_code (CODE 4 for 20 us against CODE_A 1 for 80 us)
+sees any offset of the output current times the difference of the widths, so
+it needs the zero offset of the whole path within about a third of an LSB.
+The first runs gave 1.43 and 1.81 LSB at tt (high and low range), 1.34 and
+1.85 at ss and 1.82 and 2.04 at ff, with both phases about 0.33 LSB above
+their codes on their plateaus (balance bench, schematic with the extracted
+core). The V-to-I alone, driven from a source, follows its input within
+1.3 uV at every corner, so the offset sat on the held capacitor. A select
+switch takes its whole channel charge from the held capacitor when it turns
+on, because both its ends then lie on the held net, and its dummy of half
+the gate area returned only half of it. Each capacitor stood 0.19 mV (tt),
+0.14 mV (ss) and 0.25 mV (ff) above its level once selected.
+
+Three attempts were made. The error of I1 is taken against the held voltage
+over Rf at held voltages of 0.667 mV to 5.3 mV, from the model bench's V-to-I
+decks, and the net charge from the balance bench, high and low range, in LSB.
+The figures of each attempt are given in the following table.
+
++---+-------------------------------------+-----------------------+---------------------------+
+| # | Change                              | I1 error, tt / ss /   | Net charge, high / low,   |
+|   |                                     | ff (LSB)              | tt; ss; ff (LSB)          |
++===+=====================================+=======================+===========================+
+| 1 | First-stage load xload2 7.97 um in  | -0.03 to +0.005 /     | not run                   |
+|   | place of 8 um, about -0.19 mV built | -0.05 to -0.08 /      |                           |
+|   | into the OTA. The disabled OTA's    | +0.04 to +0.09        |                           |
+|   | offset fell to 1.12 mV and its      |                       |                           |
+|   | standing current by 12 %            |                       |                           |
++---+-------------------------------------+-----------------------+---------------------------+
+| 2 | As 1, with xkeep 12.25 um long,     | -0.031 to +0.009 /    | 0.665 / 1.045; 0.635 /    |
+|   | which restores the disabled offset  | -0.049 to -0.084 /    | 1.082; 0.897 / 1.100      |
+|   | of 1.3 mV                           | +0.039 to +0.096      |                           |
++---+-------------------------------------+-----------------------+---------------------------+
+| 3 | The OTA as before, and each select  | -0.023 to -0.005 /    | 0.681 / 1.061; 0.719 /    |
+|   | dummy 3.6 um long, about the gate   | -0.028 to -0.012 /    | 1.170; 0.846 / 0.957      |
+|   | area of its switch                  | -0.021 to +0.002      |                           |
++---+-------------------------------------+-----------------------+---------------------------+
+
+Attempt 3 is kept, because it removes the charge where it arises at every
+corner in place of building an opposite offset into the OTA. ctdac_core is
+drawn with the longer dummies and passes DRC and LVS, the loop is unchanged,
+and code 1 settles 9.28 us after the enable at ss. The high range meets the
+row. In the low range the phase edges carry 12 % to 15 % of the charge of
+codes 1 and 4 and do not cancel between a 20 us and an 80 us phase. The
+cathodic current of code 4 takes about 4 us to reach its level, because the
+sink's output moves from its dump, 0.4 V to 1 V from OUT, at 187 nA. The
+mirror and sink add 3 % to 5 % at a few tens of nA, and C2's level stands
+6 % of code 1 above C1's. The edges need a dump held at OUT's voltage, the
+later step named for the edge figures at code 16, so the low range's row
+stays pending with its figures.

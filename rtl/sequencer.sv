@@ -12,6 +12,10 @@ module sequencer (
     input  logic [7:0] t_phase,
     input  logic [7:0] t_gap,
     input  logic [7:0] t_dis,
+    input  logic       asym,
+    input  logic [9:0] code_a,
+    input  logic [7:0] t_anodic,
+    input  logic [5:0] trim,
     output logic       busy,
     output logic       chg1,
     output logic       chg2,
@@ -92,34 +96,73 @@ module sequencer (
     );
 
     // Settings sampled at the trigger
-    logic [9:0] code_q;
-    logic       range_q;
+    // An asymmetric pulse with CODE_A = 0 or T_ANODIC = 0 has no anodic phase.
+    logic [9:0] code_q, code2_q;
+    logic       range_q, anodic_q;
     logic [7:0] phase_q, gap_q, dis_q;
+    logic [5:0] trim_q;
 
     always_ff @(posedge gclk or negedge rst_n_sync)
         if (!rst_n_sync) begin
-            code_q  <= '0;
-            range_q <= 1'b0;
-            phase_q <= '0;
-            gap_q   <= '0;
-            dis_q   <= '0;
+            code_q   <= '0;
+            code2_q  <= '0;
+            range_q  <= 1'b0;
+            anodic_q <= 1'b0;
+            phase_q  <= '0;
+            gap_q    <= '0;
+            dis_q    <= '0;
+            trim_q   <= '0;
         end else if (start) begin
-            code_q  <= code;
-            range_q <= range;
-            phase_q <= t_phase;
-            gap_q   <= (t_gap < 8'(GAP_MIN_US)) ? 8'(GAP_MIN_US) : t_gap;
-            dis_q   <= t_dis;
+            code_q   <= code;
+            code2_q  <= asym ? code_a : code;
+            range_q  <= range;
+            anodic_q <= !asym || (code_a != '0 && t_anodic != '0);
+            phase_q  <= t_phase;
+            gap_q    <= (t_gap < 8'(GAP_MIN_US)) ? 8'(GAP_MIN_US) : t_gap;
+            dis_q    <= t_dis;
+            trim_q   <= trim;
+        end
+
+    // Anodic width in clocks
+    // 15 T (1 + TRIM/1024) to the nearest clock, halves rounded up, with T from
+    // T_ANODIC when ASYM is high and from T_PHASE otherwise. TRIM is two's
+    // complement. The width is summed in T steps of 15 (1024 + TRIM) from 512,
+    // one a clock from the trigger, in place of a multiplier. The sum is complete
+    // within 255 clocks, and ANODIC starts at least 333 clocks after the trigger.
+    logic [10:0] trim_scale;
+    logic [14:0] anodic_step;
+    logic [7:0]  steps_left;
+    logic [21:0] anodic_sum;
+    logic [11:0] anodic_clocks;
+
+    assign trim_scale    = 11'd1024 + {{5{trim_q[5]}}, trim_q};
+    assign anodic_step   = {trim_scale, 4'd0} - 15'(trim_scale);
+    assign anodic_clocks = anodic_sum[21:10];
+
+    always_ff @(posedge gclk or negedge rst_n_sync)
+        if (!rst_n_sync) begin
+            steps_left <= '0;
+            anodic_sum <= '0;
+        end else if (start) begin
+            steps_left <= asym ? t_anodic : t_phase;
+            anodic_sum <= 22'd512;
+        end else if (steps_left != '0) begin
+            steps_left <= steps_left - 8'd1;
+            anodic_sum <= anodic_sum + 22'(anodic_step);
         end
 
     // State timing
     // CODE = 0 or T_PHASE = 0 runs RESET and DISCHARGE only, so no current reaches OUT.
     // T_DIS = 0 gives a one-clock DISCHARGE, which the steering needs to close its dumps.
     // The prescaler restarts at every state entry, so a state of N us is exactly 15 N clocks.
-    logic [3:0] sub;
-    logic [7:0] usec;
-    logic [9:0] clocks;
-    logic [1:0] age;
-    state_t     state_next;
+    // Each phase path reaches OUT on the second clock of its state, so CATHODIC and
+    // ANODIC run one clock past their width and GAP one clock short of its own,
+    // and OUT sees exactly 15 N clocks of each.
+    logic [3:0]  sub;
+    logic [7:0]  usec;
+    logic [11:0] clocks;
+    logic [1:0]  age;
+    state_t      state_next;
 
     function automatic logic us_done(input logic [3:0] s, input logic [7:0] u, input logic [7:0] n);
         return (s == 4'(TICK_CLOCKS - 1)) && (u == n - 8'd1);
@@ -133,13 +176,19 @@ module sequencer (
                            if (code_q == '0 || phase_q == '0) state_next = DISCHARGE;
                            else                               state_next = LOAD1;
                        end
-            LOAD1:     if (clocks == code_q - 10'd1) state_next = SPACE;
+            LOAD1:     if (clocks == 12'(code_q) - 12'd1) begin
+                           if (anodic_q) state_next = SPACE;
+                           else          state_next = SETTLE;
+                       end
             SPACE:     state_next = LOAD2;
-            LOAD2:     if (clocks == code_q - 10'd1) state_next = SETTLE;
+            LOAD2:     if (clocks == 12'(code2_q) - 12'd1) state_next = SETTLE;
             SETTLE:    if (us_done(sub, usec, 8'(SETTLE_US))) state_next = CATHODIC;
-            CATHODIC:  if (us_done(sub, usec, phase_q)) state_next = GAP;
-            GAP:       if (us_done(sub, usec, gap_q)) state_next = ANODIC;
-            ANODIC:    if (us_done(sub, usec, phase_q)) state_next = DISCHARGE;
+            CATHODIC:  if (usec == phase_q && sub == 4'd0) state_next = GAP;
+            GAP:       if (usec == gap_q - 8'd1 && sub == 4'(TICK_CLOCKS - 2)) begin
+                           if (anodic_q) state_next = ANODIC;
+                           else          state_next = DISCHARGE;
+                       end
+            ANODIC:    if (clocks == anodic_clocks) state_next = DISCHARGE;
             DISCHARGE: if (dis_q == '0 || us_done(sub, usec, dis_q)) state_next = IDLE;
             default:   state_next = IDLE;
         endcase
@@ -159,7 +208,7 @@ module sequencer (
             clocks <= '0;
             age    <= '0;
         end else begin
-            clocks <= clocks + 10'd1;
+            clocks <= clocks + 12'd1;
             if (age != 2'd3) age <= age + 2'd1;
             if (sub == 4'(TICK_CLOCKS - 1)) begin
                 sub  <= '0;
@@ -172,7 +221,8 @@ module sequencer (
     // Control decode of the next state
     // Outputs are registered from the next state, so they change with the state and never glitch.
     // Each current path swaps between OUT and its dump on one edge, one clock into its
-    // phase, so no output node floats. Each phase drives OUT for one clock less than its state.
+    // phase, so no output node floats. Without an anodic phase, C2 stays in reset
+    // and is never selected.
     state_t     after;
     logic [1:0] age_next;
     logic       busy_d, chg1_d, chg2_d, cs_run_d, rel1_d, rel2_d, reli_d, sel1_d, sel2_d;
@@ -188,17 +238,18 @@ module sequencer (
         cs_run_d  = chg1_d | chg2_d;
         rel1_d    = (after == LOAD1) || (after == SPACE) || (after == LOAD2) ||
                     (after == SETTLE) || (after == CATHODIC);
-        rel2_d    = (after == LOAD2) || (after == SETTLE) || (after == CATHODIC) ||
-                    (after == GAP) || (after == ANODIC);
+        rel2_d    = anodic_q && ((after == LOAD2) || (after == SETTLE) || (after == CATHODIC) ||
+                                 (after == GAP) || (after == ANODIC));
         en_d      = (after == SETTLE) || (after == CATHODIC) || (after == GAP) || (after == ANODIC);
         hi_d      = en_d & range_q;
         dis_off_d = en_d;
 
         // The OTA input is released one clock before a capacitor is selected, and held
-        // in reset for the first clock of GAP, between C1 and C2.
-        reli_d    = en_d & ~(after == GAP && age_next == 2'd0);
+        // in reset for the first clock of GAP, between C1 and C2, or for all of GAP
+        // when no anodic phase follows.
+        reli_d    = en_d & ~(after == GAP && (age_next == 2'd0 || !anodic_q));
         sel1_d    = (after == SETTLE && age_next != 2'd0) || (after == CATHODIC);
-        sel2_d    = (after == GAP && age_next >= 2'd2) || (after == ANODIC);
+        sel2_d    = anodic_q && ((after == GAP && age_next >= 2'd2) || (after == ANODIC));
 
         rm_out_d  = (after == ANODIC) && (age_next != 2'd0);
         rm_dump_d = (after == GAP) || (after == ANODIC && age_next == 2'd0) || (after == DISCHARGE);

@@ -4,10 +4,11 @@
 `timescale 1ns / 1ps
 
 // The Icarus bridge passes at most 32 bits on one port, so the pins are split
-// into control and timing vectors.
+// into control, timing and anodic-setting vectors.
 module sequencer_cosim (
     input  logic [13:0] ctl_in,
     input  logic [23:0] time_in,
+    input  logic [24:0] mode_in,
     output logic [16:0] ctl_out
 );
 
@@ -20,6 +21,10 @@ module sequencer_cosim (
         .t_phase (time_in[23:16]),
         .t_gap   (time_in[15:8]),
         .t_dis   (time_in[7:0]),
+        .asym     (mode_in[24]),
+        .code_a   (mode_in[23:14]),
+        .t_anodic (mode_in[13:6]),
+        .trim     (mode_in[5:0]),
         .busy    (ctl_out[16]),
         .chg1    (ctl_out[15]),
         .chg2    (ctl_out[14]),

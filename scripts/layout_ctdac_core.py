@@ -96,10 +96,10 @@ NMOS_ROW = [
     ('xreset1',     'n', 1,   0.45, 'VSS',    'rel1_b', 'c1'),
     ('xreset1_d',   'n', 0.5, 0.45, 'c1',     'rel1',   'c1'),
     ('xselect1',    'n', 0.3, 4,    'c1',     'sel1',   'vhold'),
-    ('xselect1_d',  'n', 0.3, 2,    'c1',     'sel1_b', 'c1'),
+    ('xselect1_d',  'n', 0.3, 3.6,  'c1',     'sel1_b', 'c1'),
     ('xreset_in',   'n', 0.3, 2,    'VSS',    'reli_b', 'vhold'),
     ('xreset_in_d', 'n', 0.3, 1,    'vhold',  'reli',   'vhold'),
-    ('xselect2_d',  'n', 0.3, 2,    'c2',     'sel2_b', 'c2'),
+    ('xselect2_d',  'n', 0.3, 3.6,  'c2',     'sel2_b', 'c2'),
     ('xselect2',    'n', 0.3, 4,    'vhold',  'sel2',   'c2'),
     ('xreset2_d',   'n', 0.5, 0.45, 'c2',     'rel2',   'c2'),
     ('xreset2',     'n', 1,   0.45, 'c2',     'rel2_b', 'VSS'),
@@ -250,14 +250,22 @@ for net in ['IREF', 'stack', 'casc', 'nbias']:
 # 4 x 4 units, C1 (A) and C2 (B) in ABBA and BAAB rows, in a ring of dummies.
 # Straps run in channels between rows and reach each unit by a short tab,
 # because a strap crossing the other capacitor's plate couples C1 into C2.
-# A VSS shield between the two straps of a channel takes most of what is left.
+# A VSS TopMetal1 grid fills the column gaps and the channels, so that no
+# plate edge faces the other plate or strap, and only the tabs pass through
+# windows in it. VSS TopMetal2 covers the row edges, where a strap would
+# otherwise fringe onto the plates beside it, and splits the two straps of a
+# channel.
 UNIT     = 45.59
-PITCH_X  = 48.0
+PITCH_X  = 50.4
 PITCH_Y  = 59.6
 ARRAY_X  = -30.0
 ARRAY_Y  = 26.0
 PATTERN  = ['ABBA', 'BAAB', 'BAAB', 'ABBA']
-CHANNEL  = {'B': (1.0, 4.0), 'S': (6.0, 8.0), 'A': (10.0, 13.0)}   # above the row top
+CHANNEL  = {'B': (1.98, 3.98), 'S': (5.98, 7.98), 'A': (9.98, 11.98)}   # above the row top
+GRID     = (1.525, 12.485)     # grid in the channel, above the row top
+LINE     = 1.7                 # grid line in a column gap
+COVER    = (0.1, 2.1)          # row edge cover, inside the MIM edge
+SPACE    = 1.64                # TM1.b
 SPINE    = 5.0
 TAB      = 6.0
 
@@ -267,12 +275,17 @@ array_y1 = ARRAY_Y + 5 * PITCH_Y + UNIT
 spine_x = {'A': ARRAY_X - 4.6 - 2.5 - SPINE / 2, 'B': array_x1 + 4.6 + 2.5 + SPINE / 2}
 spine_net = {'A': 'c1', 'B': 'c2'}
 strap_y = {'A': [], 'B': []}
+windows = pya.Region()
 
 
 def channel(row, side):
     y0, y1 = CHANNEL[side]
     base = ARRAY_Y + row * PITCH_Y + UNIT
     return base + y0, base + y1
+
+
+def window(x0, y0, x1, y1):
+    windows.insert(pya.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
 
 
 # bottom plates, one VSS sheet
@@ -289,9 +302,11 @@ for column in range(6):
             if side == 'B':
                 y0, y1 = channel(row, 'B')
                 rect('TopMetal1', xc - TAB / 2, y + UNIT - 1.0, xc + TAB / 2, y1)
+                window(xc - TAB / 2 - SPACE, y + UNIT, xc + TAB / 2 + SPACE, y1 + SPACE)
             else:
                 y0, y1 = channel(row - 1, 'A')
                 rect('TopMetal1', xc - TAB / 2, y0, xc + TAB / 2, y + 1.0)
+                window(xc - TAB / 2 - SPACE, y0 - SPACE, xc + TAB / 2 + SPACE, y)
             for dx in (-1.2, 1.2):
                 square('TopVia2', xc + dx, (y0 + y1) / 2, 0.9)
             strap_y[side].append((y0, y1))
@@ -315,17 +330,38 @@ for column in range(6):
             for step in range(30):
                 square('TopVia1', x + 2.0 + step * 1.4, y_edge, 0.42)
 
-# shields tied down to the sheet in every channel
+# TopMetal1 grid, less the tab windows
+gap_x = [ARRAY_X + column * PITCH_X + (UNIT + PITCH_X) / 2 for column in range(5)]
+grid_y0 = ARRAY_Y + UNIT + GRID[0]
+grid_y1 = ARRAY_Y + 4 * PITCH_Y + UNIT + GRID[1]
+grid = pya.Region()
+for x in gap_x:
+    grid.insert(pya.Box(nm(x - LINE / 2), nm(grid_y0), nm(x + LINE / 2), nm(grid_y1)))
+for row in range(5):
+    base = ARRAY_Y + row * PITCH_Y + UNIT
+    grid.insert(pya.Box(nm(gap_x[0] - LINE / 2), nm(base + GRID[0]),
+                        nm(gap_x[-1] + LINE / 2), nm(base + GRID[1])))
+top.shapes(layer['TopMetal1']).insert(grid - windows)
+
+# shields tied through the grid down to the sheet in every channel
 for row in range(5):
     y0, y1 = channel(row, 'S')
     rect('TopMetal2', ARRAY_X + PITCH_X, y0, ARRAY_X + 4 * PITCH_X + UNIT, y1)
     for column in range(1, 5):
         xc = ARRAY_X + column * PITCH_X + UNIT / 2
-        rect('TopMetal1', xc - 2.5, y0 - 0.36, xc + 2.5, y1 + 0.36)
         for dx in (-1.0, 1.0):
             square('TopVia2', xc + dx, (y0 + y1) / 2, 0.9)
         for dx in (-1.8, 1.8):
             square('TopVia1', xc + dx, (y0 + y1) / 2, 0.42)
+
+# row edge covers, tied to the dummy columns
+for row in range(1, 5):
+    y = ARRAY_Y + row * PITCH_Y
+    for y0, y1 in ((y + COVER[0], y + COVER[1]), (y + UNIT - COVER[1], y + UNIT - COVER[0])):
+        rect('TopMetal2', ARRAY_X + UNIT / 2 - 3.0, y0, array_x1 - UNIT / 2 + 3.0, y1)
+        for x in (ARRAY_X + UNIT / 2, array_x1 - UNIT / 2):
+            for dx in (-1.2, 1.2):
+                square('TopVia2', x + dx, (y0 + y1) / 2, 0.9)
 
 # straps on TopMetal2, out to the spines
 for y0, y1 in sorted(set(strap_y['A'])):

@@ -23,6 +23,10 @@ LOGIC_LEVEL_V = 0.5
 SINK_LINE = "v(xrig.xdut.sk_out)"
 MIRROR_LINE = "v(xrig.xdut.rm_out)"
 ENABLE_LINE = "v(xrig.xdut.en)"
+LOAD2_LINE = "v(xrig.xdut.chg2)"
+HOLD_NODES = ("v(xrig.xdut.xana.xcore.c1)", "v(xrig.xdut.xana.xcore.c2)")
+FOLLOWER_NODE = "v(xrig.xdut.xana.xvi.fb)"
+SAMPLE_OFFSET_S = 30e-9
 LOW_CODES = (1, 2, 4, 8)
 LINE_CODES = (16, 512, 1023)
 LINE_TRIM_S = 3e-6
@@ -301,10 +305,15 @@ def balance(waves):
 
     The phases are split in the middle of the gap. Each charge runs from
     EDGE_WINDOW_S before its first edge (cathodic) or to EDGE_WINDOW_S after its
-    last (anodic).
+    last (anodic). An asymmetric pulse names its anodic code in v(pcode2) and
+    its anodic width with trim, in us, in v(pano). The net charge is also given
+    against one LSB of current over T_PHASE, the LSB being the smaller of the
+    ideal one and the cathodic current over CODE, so a corner with a low full
+    scale is not judged against a larger LSB than it has.
     """
-    t, i, _, _, (cat_on, cat_off), (ano_on, ano_off) = single_pulse(waves)
+    t, i, phase, _, (cat_on, cat_off), (ano_on, ano_off) = single_pulse(waves)
     code = setting(waves, "v(pcode)")
+    code2 = setting(waves, "v(pcode2)") if "v(pcode2)" in waves else code
     lsb = ideal_lsb(setting(waves, "v(phr)"))
     if t[0] > cat_on - EDGE_WINDOW_S or t[-1] < ano_off + EDGE_WINDOW_S:
         raise ValueError("run does not cover both phases with their edges")
@@ -314,13 +323,22 @@ def balance(waves):
     q_cat = integral(t, i, cat_on - EDGE_WINDOW_S, split)
     q_ano = -integral(t, i, split, ano_off + EDGE_WINDOW_S)
     expect_current(q_cat / (cat_off - cat_on), code * lsb, f"code {code:g} cathodic")
-    expect_current(-q_ano / (ano_off - ano_on), -code * lsb, f"code {code:g} anodic")
+    expect_current(-q_ano / (ano_off - ano_on), -code2 * lsb, f"code {code2:g} anodic")
+    lsb_net = min(lsb, q_cat / (cat_off - cat_on) / code)
     figures = {
         "mismatch_pct": 100 * abs(q_ano - q_cat) / q_cat,
         "mismatch_signed_pct": 100 * (q_ano - q_cat) / q_cat,
+        "net_lsb": abs(q_ano - q_cat) / (lsb_net * phase),
         "cathodic_nc": 1e9 * q_cat,
         "anodic_nc": 1e9 * q_ano,
+        "cathodic_us": 1e6 * (cat_off - cat_on),
+        "anodic_us": 1e6 * (ano_off - ano_on),
     }
+
+    # Anodic width against its pin and trim, to the nearest clock
+    if "v(pano)" in waves:
+        wanted = math.floor(15 * setting(waves, "v(pano)") + 0.5) / 15e6
+        figures["anodic_width_error_us"] = 1e6 * abs(ano_off - ano_on - wanted)
 
     # Edge figures
     # The edge charge is taken against each phase's plateau, so a phase too short
@@ -332,15 +350,59 @@ def balance(waves):
         levels = [plateau(t, i, on, off, PLATEAU_TRIM_S, phase)
                   for (on, off), phase in zip(edges, ("cathodic", "anodic"))]
         expect_current(levels[0], code * lsb, f"code {code:g} cathodic plateau")
-        expect_current(levels[1], -code * lsb, f"code {code:g} anodic plateau")
+        expect_current(levels[1], -code2 * lsb, f"code {code2:g} anodic plateau")
         _, _, _, share = edge_figures(t, i, edges, levels)
         figures["edge_charge_cathodic_pct"] = share[0]
         figures["edge_charge_anodic_pct"] = share[1]
+        if all(name in waves for name in HOLD_NODES + (FOLLOWER_NODE, LOAD2_LINE)):
+            figures.update(balance_split(waves, edges, levels, (q_cat, q_ano), code2 / code))
     else:
         print(f"measure.py balance: edge charge left out, a phase of "
               f"{1e6 * shortest:.3g} us has no plateau "
               f"({2e6 * PLATEAU_TRIM_S:.3g} us of edges are trimmed)", file=sys.stderr)
     return figures
+
+
+def balance_split(waves, edges, levels, charges, ratio):
+    """The signed mismatch split into the stages of the current path, in %.
+
+    coupling is C1's rise while C2 loads, against C1's level in CATHODIC. hold
+    is C2's level in ANODIC over C1's in CATHODIC, against the code ratio, and
+    holds the coupling with the pedestals, droop and charge sharing. vtoi is
+    the V-to-I's own part (M1's source over the held level), path that of the
+    range mirror and sink (OUT current over M1's source), and edges that of the
+    edges and widths (charge over plateau times width). Each is anodic against
+    cathodic, so their sum is close to the signed mismatch.
+    """
+    t = need(waves, "time")
+    (cat_on, cat_off), (ano_on, ano_off) = edges
+    c1, c2 = (need(waves, name) for name in HOLD_NODES)
+    follower = need(waves, FOLLOWER_NODE)
+    cat_window = (cat_on + PLATEAU_TRIM_S, cat_off - PLATEAU_TRIM_S)
+    ano_window = (ano_on + PLATEAU_TRIM_S, ano_off - PLATEAU_TRIM_S)
+    v1, v2 = average(t, c1, *cat_window), average(t, c2, *ano_window)
+    f1, f2 = average(t, follower, *cat_window), average(t, follower, *ano_window)
+    if min(v1, v2, f1, f2) <= 0:
+        print(f"measure.py balance: split left out, a held level or M1's source is not positive "
+              f"({v1:.4g} V, {v2:.4g} V, {f1:.4g} V, {f2:.4g} V)", file=sys.stderr)
+        return {}
+
+    # C1 across LOAD2
+    loads = [pulse for pulse in pulses(t, waves, LOAD2_LINE) if pulse[1] < cat_on]
+    if len(loads) != 1:
+        raise ValueError(f"{LOAD2_LINE} rises {len(loads)} times before CATHODIC, once expected")
+    rise, fall = loads[0]
+    step = float(np.interp(fall - SAMPLE_OFFSET_S, t, c1) - np.interp(rise - SAMPLE_OFFSET_S, t, c1))
+
+    (q_cat, q_ano), (i_cat, i_ano) = charges, levels
+    widths = (cat_off - cat_on, ano_off - ano_on)
+    return {
+        "split_coupling_pct": -100 * step / v1,
+        "split_hold_pct": 100 * (v2 / v1 / ratio - 1),
+        "split_vtoi_pct": 100 * ((f2 / f1) / (v2 / v1) - 1),
+        "split_path_pct": 100 * ((-i_ano / i_cat) / (f2 / f1) - 1),
+        "split_edges_pct": 100 * ((q_ano / q_cat) / ((-i_ano * widths[1]) / (i_cat * widths[0])) - 1),
+    }
 
 
 def linearity(waves):

@@ -28,9 +28,11 @@ NGSPICE_SECONDS = 3600
 
 # V-to-I points
 # Held voltages of codes 0, 1, 2, 4 and 8 at 0.667 mV a code, each from the
-# idle V-to-I as in SETTLE, because these codes may not settle in time. The
-# points from 25 mV up share one enable (7 s a point at tt against 11 s), every
-# 25 mV to 0.2 V and then on to 0.85 V, past full scale at ff.
+# idle V-to-I as in SETTLE and each in a deck of its own, because these codes
+# may not settle in time and a deck of all five stopped after a point's
+# disable (design notes, section 35). The points from 25 mV up share one
+# enable (7 s a point at tt against 11 s), every 25 mV to 0.2 V and then on to
+# 0.85 V, past full scale at ff.
 CODE_VOLTS = 0.667e-3
 VTOI_IDLE_POINTS = tuple(code * CODE_VOLTS for code in (0, 1, 2, 4, 8))
 VTOI_POINTS = tuple(0.025 * k for k in range(1, 9)) + (0.3, 0.45, 0.6, 0.76, 0.85)
@@ -38,11 +40,14 @@ VTOI_POINTS = tuple(0.025 * k for k in range(1, 9)) + (0.3, 0.45, 0.6, 0.76, 0.8
 # Three single-thread ngspice runs at a time, the longest first.
 WORKERS = 3
 
+# Name in error messages, set by a bench that borrows these runs
+BENCH = "model"
+
 
 def environment(name):
     value = os.environ.get(name, "")
     if not value:
-        raise SystemExit(f"model: {name} is not set; run the bench through signoff")
+        raise SystemExit(f"{BENCH}: {name} is not set; run the bench through signoff")
     return value
 
 
@@ -52,11 +57,11 @@ def environment(name):
 def kit_buffer(folder):
     """sg13g2_buf_1 from the kit's netlist, which the channel's logic outputs drive."""
     if not os.path.isfile(KIT_CELLS):
-        raise SystemExit(f"model: kit netlist missing: {KIT_CELLS}")
+        raise SystemExit(f"{BENCH}: kit netlist missing: {KIT_CELLS}")
     text = open(KIT_CELLS).read()
     found = re.search(r"^\.subckt sg13g2_buf_1 .*?^\.ends.*?$", text, re.S | re.M | re.I)
     if not found:
-        raise SystemExit("model: sg13g2_buf_1 not found in the kit netlist")
+        raise SystemExit(f"{BENCH}: sg13g2_buf_1 not found in the kit netlist")
     path = os.path.join(folder, "kit_buffer.spice")
     with open(path, "w") as handle:
         handle.write(found.group(0) + "\n")
@@ -97,7 +102,7 @@ def run(name, parts, params, folder, lines=()):
              if re.search(r"\berror\b|timestep too small|simulation\(s\) aborted|transient op started",
                           line, re.I) or any(slip in line for slip in measure.BRIDGE_SLIPS)]
     if result.returncode != 0 or stops:
-        raise SystemExit(f"model: {name} failed (exit {result.returncode}): "
+        raise SystemExit(f"{BENCH}: {name} failed (exit {result.returncode}): "
                          f"{stops[0] if stops else 'see run.log'}; {here}/run.log")
     return here
 
@@ -265,9 +270,10 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         full_scale = pool.submit(channel, folder)
         low_codes = pool.submit(channel_low, folder)
-        points = [pool.submit(transfer_run, folder, 0, VTOI_IDLE_POINTS, 1),
-                  pool.submit(transfer_run, folder, 1, VTOI_POINTS[0::2], 0),
+        points = [pool.submit(transfer_run, folder, 1, VTOI_POINTS[0::2], 0),
                   pool.submit(transfer_run, folder, 2, VTOI_POINTS[1::2], 0)]
+        points += [pool.submit(transfer_run, folder, f"0_{k}", (volts,), 1)
+                   for k, volts in enumerate(VTOI_IDLE_POINTS)]
         charge = pool.submit(charging, folder)
         hold = pool.submit(holding, folder)
         steps = pool.submit(pedestal_runs, folder)

@@ -10,6 +10,7 @@ WAVES.txt OUT.png` draws the rated pulse of one channel run alone.
 at codes 0 to 32 from the runs of `make transfer-low`, and
 `plot_datasheet.py transfer-low-run` prints the figures of one such run as
 its bench's post script."""
+import re
 import csv
 import glob
 import os
@@ -85,12 +86,60 @@ def pulse(run, out):
     pulse_of(os.path.join(run, "spec", "channel", "tt", "waves.txt"), out)
 
 
-def pulse_of(path, out):
+def pulse_of(path, out, title="Rated pulse, code 1023, high range"):
     waves = measure.read_waves(path)
     fig, axes = figure()
     axes.plot(measure.need(waves, "time") * 1e6, measure.iout_of(waves) * 1e6, linewidth=1.0)
-    dress(axes, "time (us)", "cathodic current (uA)", "Rated pulse, code 1023, high range", legend=False)
+    dress(axes, "time (us)", "cathodic current (uA)", title, legend=False)
     finish(fig, out, path)
+
+
+def asymmetric_pulse(run, out):
+    """The asym_balance row's run at tt."""
+    found = glob.glob(os.path.join(run, "spec", "balance", "tt_asym_1*code_a_255*", "waves.txt"))
+    if len(found) != 1:
+        raise SystemExit(f"plot_datasheet.py: {len(found)} asymmetric balance runs at tt in {run}, one expected")
+    pulse_of(found[0], out, "CODE 1020 for 50 us, CODE_A 255 for 200 us, high range, tt")
+
+
+def trim_samples(run):
+    """Untrimmed (short phases) and trimmed mismatch of each sample of the trim bench, in %.
+
+    Returns the sample numbers and one array for each of untrimmed, trimmed,
+    cold_low and hot_high, signed.
+    """
+    names = ("untrimmed_search_signed_pct", "trimmed_signed_pct",
+             "trimmed_cold_low_signed_pct", "trimmed_hot_high_signed_pct")
+    logs = glob.glob(os.path.join(run, "spec", "trim", "tt_sample_*", "command.log"))
+    if not logs:
+        raise ValueError(f"no trim samples under {run}")
+    samples, values = [], []
+    for path in logs:
+        figures = {}
+        for line in open(path).read().splitlines():
+            match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+            if match:
+                figures[match.group(1)] = match.group(2)
+        try:
+            values.append([float(figures[name]) for name in names])
+        except (KeyError, ValueError) as error:
+            raise ValueError(f"{path}: no figure {error}") from None
+        samples.append(int(re.search(r"tt_sample_(\d+)", path).group(1)))
+    order = np.argsort(samples)
+    table = np.array(values)[order]
+    return np.array(samples)[order], table[:, 0], table[:, 1], table[:, 2], table[:, 3]
+
+
+def trim(run, out):
+    samples, untrimmed, trimmed, cold, hot = trim_samples(run)
+    fig, axes = figure()
+    axes.plot(samples, untrimmed, "o", label="untrimmed, 20 us phases")
+    axes.plot(samples, trimmed, "s", label="trimmed, rated pulse")
+    axes.plot(samples, cold, "v", markersize=4, label="trimmed, 0 C and 3.0 V")
+    axes.plot(samples, hot, "^", markersize=4, label="trimmed, 70 C and 3.6 V")
+    axes.axhline(0, color="black", linewidth=0.5)
+    dress(axes, "sample", "anodic less cathodic (%)", "Full scale, high range, tt, one word a sample")
+    finish(fig, out, "the trim runs")
 
 
 def supply(run, out):
@@ -402,6 +451,8 @@ def main(argv):
     pulse(run, "doc/pulse.png")
     supply(run, "doc/supply.png")
     compliance(run, "doc/compliance.png")
+    asymmetric_pulse(run, "doc/asym_pulse.png")
+    trim(run, "doc/trim.png")
     rewrite("doc/datasheet.rst", "characteristics",
             table(run, ["signoff/stim.limits.toml", "signoff/stim.toml"]))
     rewrite("doc/datasheet.rst", "supply", supply_table(run))

@@ -30,15 +30,17 @@ class Cycle:
     """
 
     def __init__(self, code=1023, busy_at=3.2e-6, phase=100, gap=50, dis=20, i_cat=477e-6, i_ano=-477e-6,
-                 cat_width=None, ano_width=None, cat_delay=0.0, settle_us=15, extra_clocks=0, spikes=()):
+                 cat_width=None, ano_width=None, cat_delay=0.0, settle_us=15, extra_clocks=0, spikes=(),
+                 ano_phase=None):
         self.code, self.busy_at, self.phase, self.gap, self.dis = code, busy_at, phase, gap, dis
         self.i_cat, self.i_ano, self.cat_delay, self.spikes = i_cat, i_ano, cat_delay, spikes
         self.settle = busy_at + 1e-6 + (2 * code + 1) * CLOCK
         self.cathodic = self.settle + settle_us * 1e-6
         length = phase * 1e-6 + extra_clocks * CLOCK
+        ano_length = (phase if ano_phase is None else ano_phase) * 1e-6 + extra_clocks * CLOCK
         self.anodic = self.cathodic + length + gap * 1e-6
         self.sink = (self.cathodic + CLOCK, self.cathodic + length)
-        self.mirror = (self.anodic + CLOCK, self.anodic + length)
+        self.mirror = (self.anodic + CLOCK, self.anodic + ano_length)
         self.cat_current = (self.sink[0] + cat_delay,
                             self.sink[0] + cat_width if cat_width is not None else self.sink[1])
         self.ano_current = (self.mirror[0],
@@ -353,6 +355,111 @@ def test_balance_run_ends_in_the_anodic_edge_fails():
     waves = cut(low_code_pulse(), Cycle(code=16).mirror[1] + 1e-6)
     with pytest.raises(ValueError):
         measure.balance(waves)
+
+
+def asym_pulse(code=1020, code2=255, phase=50, ano_phase=200, i_cat=1020 * LSB_HIGH, i_ano=None,
+               anodic_us=None, **options):
+    """An asymmetric cycle as the balance deck writes it, with CODE_A in v(pcode2)."""
+    i_ano = -code2 * LSB_HIGH if i_ano is None else i_ano
+    cycle = Cycle(code=code, phase=phase, ano_phase=ano_phase, gap=5, i_cat=i_cat, i_ano=i_ano, **options)
+    settings = {"v(pcode)": code, "v(pphase)": phase, "v(pgap)": 5, "v(phr)": 1, "v(pcode2)": code2,
+                "v(pano)": ano_phase if anodic_us is None else anodic_us}
+    return channel_waves([cycle], cycle.mirror[1] + 3e-6, None, settings)
+
+
+def test_balance_asymmetric_known_mismatch_both_orders():
+    # CODE 1020 for 50 us against CODE_A 255 for 200 us; the windows are one
+    # clock short of their pins, so the anodic charge is 200/50 of the width ratio
+    widths = (50e-6 - CLOCK, 200e-6 - CLOCK)
+    for factor in (0.99, 1.02):
+        figures = measure.balance(asym_pulse(i_ano=-factor * 255 * LSB_HIGH))
+        expected = factor * 255 * widths[1] / (1020 * widths[0]) - 1
+        assert figures["mismatch_signed_pct"] == pytest.approx(100 * expected, rel=1e-3)
+        assert figures["anodic_us"] == pytest.approx(1e6 * widths[1], rel=1e-6)
+
+
+def test_balance_asymmetric_anodic_code_sets_the_expected_current():
+    with pytest.raises(ValueError, match="code 255 anodic"):
+        measure.balance(asym_pulse(i_ano=-0.2 * 255 * LSB_HIGH))
+    figures = measure.balance(asym_pulse(i_ano=-0.8 * 255 * LSB_HIGH))
+    assert figures["mismatch_signed_pct"] < -19
+
+
+def test_balance_net_charge_in_lsb():
+    # CODE 4 at 4.3 LSB for 20 us against CODE_A 1 at 1.3 LSB for 80 us. The
+    # cathodic current over CODE is larger than the ideal LSB, so the ideal one
+    # is the unit; at 0.9 of the ideal current the measured one is.
+    lsb = LSB_HIGH
+    widths = (20e-6 - CLOCK, 80e-6 - CLOCK)
+    for scale in (1.0, 0.9):
+        waves = asym_pulse(code=4, code2=1, phase=20, ano_phase=80,
+                           i_cat=scale * 4.3 * lsb, i_ano=-scale * 1.3 * lsb)
+        figures = measure.balance(waves)
+        net = scale * lsb * (1.3 * widths[1] - 4.3 * widths[0])
+        unit = min(lsb, scale * 4.3 * lsb / 4)
+        assert figures["net_lsb"] == pytest.approx(net / (unit * 20e-6), rel=1e-3)
+        if scale == 1.0:
+            assert figures["net_lsb"] == pytest.approx((1.3 * widths[1] - 4.3 * widths[0]) / 20e-6, rel=1e-3)
+
+
+def test_balance_anodic_width_against_its_trimmed_pin():
+    # The window is one clock short of 200 us, and 200 (1 + 3/1024) us is
+    # 3008.79 clocks, so 3009 clocks are wanted
+    plain = measure.balance(asym_pulse())
+    trimmed = measure.balance(asym_pulse(anodic_us=200 * (1 + 3 / 1024)))
+    assert plain["anodic_width_error_us"] == pytest.approx(1e6 * CLOCK, rel=1e-6)
+    assert trimmed["anodic_width_error_us"] == pytest.approx(1e6 * 10 * CLOCK, rel=1e-6)
+
+
+C1_NODE, C2_NODE = measure.HOLD_NODES
+
+
+def split_waves(v1=0.68, v2=0.678, rise=1.2e-3, f1=0.68, f2=0.6795, i_ano=None):
+    """Rated pulse with the hold nodes, M1's source and LOAD2's line.
+
+    C1 rises by rise while LOAD2 runs, and sits at v1 in CATHODIC; C2 sits at v2
+    in ANODIC. M1's source is f1 and f2 in the two phases.
+    """
+    waves = pulse_waves(stop=Cycle().mirror[1] + 3e-6, i_ano=i_ano if i_ano is not None else -477e-6)
+    t, cycle = waves["time"], Cycle()
+    load2 = (cycle.settle - 1023 * CLOCK, cycle.settle)
+    waves[measure.LOAD2_LINE] = trapezoid(t, *load2, LOGIC)
+    c1 = np.interp(t, [0, load2[0] + 1e-6, load2[0] + 2e-6], [v1 - rise, v1 - rise, v1])
+    waves[C1_NODE] = c1
+    waves[C2_NODE] = np.interp(t, [0, cycle.anodic], [v2, v2])
+    waves[measure.FOLLOWER_NODE] = np.interp(t, [0, cycle.anodic - 1e-6, cycle.anodic], [f1, f1, f2])
+    return waves
+
+
+def test_balance_split_known_stages():
+    # Anodic current 0.3 % low: the held levels give -0.294 %, the V-to-I
+    # +0.0735 %, the path the rest
+    figures = measure.balance(split_waves(i_ano=-0.997 * 477e-6))
+    assert figures["split_coupling_pct"] == pytest.approx(-100 * 1.2e-3 / 0.68, rel=1e-6)
+    assert figures["split_hold_pct"] == pytest.approx(100 * (0.678 / 0.68 - 1), rel=1e-6)
+    assert figures["split_vtoi_pct"] == pytest.approx(100 * ((0.6795 / 0.68) / (0.678 / 0.68) - 1), rel=1e-6)
+    assert figures["split_path_pct"] == pytest.approx(100 * (0.997 / (0.6795 / 0.68) - 1), rel=1e-4)
+    assert figures["split_edges_pct"] == pytest.approx(0, abs=1e-3)
+    total = sum(figures[f"split_{name}_pct"] for name in ("hold", "vtoi", "path", "edges"))
+    assert total == pytest.approx(figures["mismatch_signed_pct"], abs=2e-3)
+
+
+def test_balance_split_sign_follows_the_higher_level():
+    high = measure.balance(split_waves(v2=0.682))
+    low = measure.balance(split_waves(v2=0.678))
+    assert high["split_hold_pct"] > 0 > low["split_hold_pct"]
+
+
+def test_balance_split_left_out_without_its_vectors():
+    waves = split_waves()
+    del waves[measure.FOLLOWER_NODE]
+    assert "split_hold_pct" not in measure.balance(waves)
+
+
+def test_balance_split_left_out_at_a_level_not_above_zero(capsys):
+    figures = measure.balance(split_waves(v2=-0.0004))
+    assert "split_hold_pct" not in figures
+    assert "split left out" in capsys.readouterr().err
 
 
 # Linearity

@@ -313,3 +313,43 @@ def test_run_cut_short_without_a_stop_fails(tmp_path):
     (tmp_path / "spec" / "transfer_low" / "ff_first_7_high_range_0" / "run.log").write_text("no stop\n")
     with pytest.raises(ValueError, match="ff_first_7_high_range_0"):
         plot_datasheet.low_code_transfer(folder)
+
+
+# Trim samples
+TRIM_NAMES = ("untrimmed_search_signed_pct", "trimmed_signed_pct",
+              "trimmed_cold_low_signed_pct", "trimmed_hot_high_signed_pct")
+
+
+def trim_folder(tmp_path, samples):
+    for number, values in samples.items():
+        folder = tmp_path / "spec" / "trim" / f"tt_sample_{number}"
+        folder.mkdir(parents=True)
+        lines = ["trim_word = 3"] + [f"{name} = {value}" for name, value in zip(TRIM_NAMES, values)]
+        (folder / "command.log").write_text("\n".join(lines) + "\n")
+    return str(tmp_path)
+
+
+def test_trim_samples_in_sample_order(tmp_path):
+    run = trim_folder(tmp_path, {10: (0.3, -0.02, 0.05, -0.07), 2: (-0.4, 0.01, -0.03, 0.04)})
+    samples, untrimmed, trimmed, cold, hot = plot_datasheet.trim_samples(run)
+    assert list(samples) == [2, 10]
+    assert list(untrimmed) == [-0.4, 0.3]
+    assert list(trimmed) == [0.01, -0.02]
+    assert list(cold) == [-0.03, 0.05] and list(hot) == [0.04, -0.07]
+
+
+def test_trim_sample_without_a_figure_fails(tmp_path):
+    run = trim_folder(tmp_path, {1: (0.3, -0.02, 0.05)})
+    with pytest.raises(ValueError, match="trimmed_hot_high_signed_pct"):
+        plot_datasheet.trim_samples(run)
+
+
+def test_trim_sample_with_a_garbled_figure_fails(tmp_path):
+    run = trim_folder(tmp_path, {1: (0.3, "nan%", 0.05, 0.1)})
+    with pytest.raises(ValueError, match="sample_1"):
+        plot_datasheet.trim_samples(run)
+
+
+def test_no_trim_samples_fails(tmp_path):
+    with pytest.raises(ValueError, match="no trim samples"):
+        plot_datasheet.trim_samples(str(tmp_path))

@@ -7,14 +7,18 @@ module sequencer_reset_tb;
 
     localparam real PERIOD = 1000.0 / 15.0;
 
-    logic       clk     = 1'b0;
-    logic       rst_n   = 1'b0;
-    logic       trig    = 1'b0;
-    logic [9:0] code    = 10'd64;
-    logic       range   = 1'b1;
-    logic [7:0] t_phase = 8'd2;
-    logic [7:0] t_gap   = 8'd5;
-    logic [7:0] t_dis   = 8'd1;
+    logic       clk      = 1'b0;
+    logic       rst_n    = 1'b0;
+    logic       trig     = 1'b0;
+    logic [9:0] code     = 10'd64;
+    logic       range    = 1'b1;
+    logic [7:0] t_phase  = 8'd2;
+    logic [7:0] t_gap    = 8'd5;
+    logic [7:0] t_dis    = 8'd1;
+    logic       asym     = 1'b1;
+    logic [9:0] code_a   = 10'd48;
+    logic [7:0] t_anodic = 8'd2;
+    logic [5:0] trim     = -6'sd3;
 
     logic busy, chg1, chg2, cs_run, rel1, rel2, reli, sel1, sel2;
     logic en, hi, rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off;
@@ -45,7 +49,7 @@ module sequencer_reset_tb;
             if (busy === 1'b1) cycle_seen = 1'b1;
         end
 
-    // A cycle of CODE 64 reaches ANODIC within the 500 clocks after the trigger
+    // A cycle of CODE 64 and CODE_A 48 reaches ANODIC within the 500 clocks after the trigger
     initial begin
         repeat (4) @(negedge clk);
         #(PERIOD / 4) rst_n = 1'b1;

@@ -7,9 +7,10 @@ module sequencer_smoke_tb;
 
     localparam real PERIOD = 1000.0 / 15.0;
 
-    logic       clk = 1'b0, rst_n = 1'b0, trig = 1'b0, range = 1'b1;
-    logic [9:0] code = 10'd1023;
-    logic [7:0] t_phase = 8'd100, t_gap = 8'd50, t_dis = 8'd20;
+    logic       clk = 1'b0, rst_n = 1'b0, trig = 1'b0, range = 1'b1, asym = 1'b0;
+    logic [9:0] code = 10'd1023, code_a = 10'd0;
+    logic [7:0] t_phase = 8'd100, t_gap = 8'd50, t_dis = 8'd20, t_anodic = 8'd0;
+    logic [5:0] trim = 6'd0;
     logic busy, chg1, chg2, cs_run, rel1, rel2, reli, sel1, sel2;
     logic en, hi, rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off;
     int   errors = 0;
@@ -58,8 +59,8 @@ module sequencer_smoke_tb;
         pulse_trig();
         wait (busy);
         wait (!busy);
-        expect_count("cathodic drive", cat_clocks, 15 * 100 - 1);
-        expect_count("anodic drive", ano_clocks, 15 * 100 - 1);
+        expect_count("cathodic drive", cat_clocks, 15 * 100);
+        expect_count("anodic drive", ano_clocks, 15 * 100);
         if (overlap_sink || overlap_mirror) begin
             $display("FAIL OUT joined while a dump was closed");
             errors++;

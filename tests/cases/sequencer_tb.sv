@@ -111,25 +111,34 @@ module sequencer_tb;
     localparam int R_SAFE_LINES     = 44;
     localparam int R_SAFE_CURRENT   = 45;
     localparam int R_RELEASE_START  = 46;
-    localparam int RULES            = 47;
+    localparam int R_DRIVE_CATHODIC = 47;
+    localparam int R_DRIVE_GAP      = 48;
+    localparam int R_DRIVE_ANODIC   = 49;
+    localparam int R_NO_ANODIC      = 50;
+    localparam int RULES            = 51;
 
     string case_name  = "power-up with TRIG high";
     int    failures   = 0;
     int    case_start = 0;
     bit    reported [RULES];
+    bit    fresh      = 1'b1;
 
     // ------------------------------------------------------------------------
     // Sequencer and channel model
     // ------------------------------------------------------------------------
     // TRIG is high and RST_N low from time 0 for the power-up case.
-    logic       clk     = 1'b0;
-    logic       rst_n   = 1'b0;
-    logic       trig    = 1'b1;
-    logic [9:0] code    = 10'd16;
-    logic       range   = 1'b1;
-    logic [7:0] t_phase = 8'd2;
-    logic [7:0] t_gap   = 8'd5;
-    logic [7:0] t_dis   = 8'd1;
+    logic       clk      = 1'b0;
+    logic       rst_n    = 1'b0;
+    logic       trig     = 1'b1;
+    logic [9:0] code     = 10'd16;
+    logic       range    = 1'b1;
+    logic [7:0] t_phase  = 8'd2;
+    logic [7:0] t_gap    = 8'd5;
+    logic [7:0] t_dis    = 8'd1;
+    logic       asym     = 1'b0;
+    logic [9:0] code_a   = 10'd0;
+    logic [7:0] t_anodic = 8'd0;
+    logic [5:0] trim     = 6'd0;
 
     logic busy, chg1, chg2, cs_run, rel1, rel2, reli, sel1, sel2;
     logic en, hi, rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off;
@@ -144,7 +153,8 @@ module sequencer_tb;
 
     logic [16:0] outputs;
     logic [16:0] previous;
-    bit          monitoring = 1'b0;
+    real         last_current = 0.0;
+    bit          monitoring   = 1'b0;
 
     assign outputs = {busy, chg1, chg2, cs_run, rel1, rel2, reli, sel1, sel2,
                       en, hi, rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off};
@@ -163,6 +173,7 @@ module sequencer_tb;
     task automatic begin_case(input string name);
         case_name  = name;
         case_start = failures;
+        fresh      = 1'b1;
         for (int r = 0; r < RULES; r++) reported[r] = 1'b0;
     endtask
 
@@ -228,45 +239,112 @@ module sequencer_tb;
             fail(R_STRAY_CURRENT, {"the output current is ", microamps(i_out), " with OUT on neither path"});
     endtask
 
+    // A clock with the outputs and current of the clock before it gets the same
+    // verdicts, so it is checked again only at the start of a case.
     always @(negedge clk) begin
-        if (monitoring) check_clock();
-        previous = outputs;
+        if (monitoring && (fresh || outputs !== previous || i_out != last_current || unknown !== 1'b0))
+            check_clock();
+        fresh        = !monitoring;
+        previous     = outputs;
+        last_current = i_out;
     end
 
     always @(posedge clk)
         if (monitoring && unknown !== 1'b0) fail(R_UNKNOWN, "a control input of the model is X or Z");
 
     // ------------------------------------------------------------------------
+    // Pulse settings
+    // ------------------------------------------------------------------------
+    typedef struct packed {
+        logic [9:0] code;
+        logic       range;
+        logic [7:0] phase;
+        logic [7:0] gap;
+        logic [7:0] dis;
+        logic       asym;
+        logic [9:0] code_a;
+        logic [7:0] anodic;
+        logic [5:0] trim;
+    } pulse_t;
+
+    function automatic pulse_t symmetric(input int code_in, input bit range_in, input int phase_in,
+                                         input int gap_in, input int dis_in);
+        pulse_t p;
+        p       = '0;
+        p.code  = code_in;
+        p.range = range_in;
+        p.phase = phase_in;
+        p.gap   = gap_in;
+        p.dis   = dis_in;
+        return p;
+    endfunction
+
+    function automatic pulse_t asymmetric(input pulse_t p, input int code_a_in, input int anodic_in);
+        p.asym   = 1'b1;
+        p.code_a = code_a_in;
+        p.anodic = anodic_in;
+        return p;
+    endfunction
+
+    function automatic pulse_t trimmed(input pulse_t p, input int trim_in);
+        p.trim = trim_in;
+        return p;
+    endfunction
+
+    // ------------------------------------------------------------------------
     // Expected cycle
     // ------------------------------------------------------------------------
-    // Clock indices from the first clock with BUSY high
+    // Clock indices from the first clock with BUSY high. A phase state lasts
+    // one clock more than its drive on OUT, and GAP one clock less than the
+    // time OUT is left undriven between the phases.
     int plan_load1, plan_space, plan_load2, plan_settle, plan_cathodic;
     int plan_gap, plan_anodic, plan_discharge, plan_end;
-    bit plan_phases;
+    int plan_code2, plan_cathodic_drive, plan_gap_drive, plan_anodic_drive;
+    bit plan_phases, plan_anodic_phase;
 
-    function automatic void plan(input int code_in, input int phase_in, input int gap_in, input int dis_in);
-        int gap_us, dis_clocks;
-        gap_us      = (gap_in < 5) ? 5 : gap_in;
-        dis_clocks  = (dis_in == 0) ? 1 : 15 * dis_in;
-        plan_phases = (code_in != 0) && (phase_in != 0);
+    // Anodic drive in clocks, 15 T (1 + TRIM/1024) with halves rounded up.
+    // The product is a multiple of 1/1024 below 2^12, so the real arithmetic is exact.
+    function automatic int anodic_drive(input int width_us, input int trim_in);
+        return $rtoi($floor(15.0 * width_us * (1.0 + trim_in / 1024.0) + 0.5));
+    endfunction
+
+    function automatic void plan(input pulse_t p);
+        int gap_us, dis_clocks, anodic_us;
+        gap_us     = (p.gap < 5) ? 5 : p.gap;
+        dis_clocks = (p.dis == 0) ? 1 : 15 * p.dis;
+        anodic_us  = p.asym ? p.anodic : p.phase;
+
+        plan_phases         = (p.code != 0) && (p.phase != 0);
+        plan_anodic_phase   = plan_phases && (!p.asym || (p.code_a != 0 && p.anodic != 0));
+        plan_code2          = p.asym ? p.code_a : p.code;
+        plan_cathodic_drive = plan_phases ? 15 * p.phase : 0;
+        plan_gap_drive      = 15 * gap_us;
+        plan_anodic_drive   = plan_anodic_phase ? anodic_drive(anodic_us, $signed(p.trim)) : 0;
+
+        plan_load1     = -1;
+        plan_space     = -1;
+        plan_load2     = -1;
+        plan_settle    = -1;
+        plan_cathodic  = -1;
+        plan_gap       = -1;
+        plan_anodic    = -1;
+        plan_discharge = 15;
         if (plan_phases) begin
-            plan_load1     = 15;
-            plan_space     = plan_load1 + code_in;
-            plan_load2     = plan_space + 1;
-            plan_settle    = plan_load2 + code_in;
+            plan_load1 = 15;
+            if (plan_anodic_phase) begin
+                plan_space  = plan_load1 + p.code;
+                plan_load2  = plan_space + 1;
+                plan_settle = plan_load2 + plan_code2;
+            end else begin
+                plan_settle = plan_load1 + p.code;
+            end
             plan_cathodic  = plan_settle + 225;
-            plan_gap       = plan_cathodic + 15 * phase_in;
-            plan_anodic    = plan_gap + 15 * gap_us;
-            plan_discharge = plan_anodic + 15 * phase_in;
-        end else begin
-            plan_load1     = -1;
-            plan_space     = -1;
-            plan_load2     = -1;
-            plan_settle    = -1;
-            plan_cathodic  = -1;
-            plan_gap       = -1;
-            plan_anodic    = -1;
-            plan_discharge = 15;
+            plan_gap       = plan_cathodic + plan_cathodic_drive + 1;
+            plan_discharge = plan_gap + plan_gap_drive - 1;
+            if (plan_anodic_phase) begin
+                plan_anodic    = plan_discharge;
+                plan_discharge = plan_anodic + plan_anodic_drive + 1;
+            end
         end
         plan_end = plan_discharge + dis_clocks;
     endfunction
@@ -274,27 +352,63 @@ module sequencer_tb;
     // ------------------------------------------------------------------------
     // Recorded cycle
     // ------------------------------------------------------------------------
-    logic [16:0] trace   [TRACE_DEPTH];
-    real         current [TRACE_DEPTH];
+    // The cycle is kept as runs of clocks with the same outputs and current,
+    // which keeps the analysis of a long phase short in Icarus.
+    logic [16:0] run_lines   [TRACE_DEPTH];
+    real         run_current [TRACE_DEPTH];
+    int          run_start   [TRACE_DEPTH];
+    int          runs;
     int          trace_length;
 
+    task automatic record(input logic [16:0] lines, input real amps);
+        if (runs == 0 || lines !== run_lines[runs - 1] || amps != run_current[runs - 1]) begin
+            run_lines[runs]   = lines;
+            run_current[runs] = amps;
+            run_start[runs]   = trace_length;
+            runs++;
+        end
+        trace_length++;
+    endtask
+
+    function automatic int run_end(input int r);
+        return (r + 1 < runs) ? run_start[r + 1] : trace_length;
+    endfunction
+
     function automatic int first_high(input int line, input int from);
-        for (int k = from; k < trace_length; k++)
-            if (trace[k][line] === 1'b1) return k;
+        for (int r = 0; r < runs; r++)
+            if (run_end(r) > from && run_lines[r][line] === 1'b1)
+                return (run_start[r] > from) ? run_start[r] : from;
         return -1;
     endfunction
 
     function automatic int first_low(input int line, input int from);
-        for (int k = from; k < trace_length; k++)
-            if (trace[k][line] !== 1'b1) return k;
+        for (int r = 0; r < runs; r++)
+            if (run_end(r) > from && run_lines[r][line] !== 1'b1)
+                return (run_start[r] > from) ? run_start[r] : from;
         return trace_length;
     endfunction
 
+    // Clocks with a line high, and the first and last of them
+    task automatic count_high(input int line, output int clocks, output int first, output int last);
+        clocks = 0;
+        first  = -1;
+        last   = -1;
+        for (int r = 0; r < runs; r++)
+            if (run_lines[r][line] === 1'b1) begin
+                clocks += run_end(r) - run_start[r];
+                if (first < 0) first = run_start[r];
+                last = run_end(r) - 1;
+            end
+    endtask
+
     task automatic expect_lines(input int rule, input string state, input int from, input int to,
                                 input logic [16:0] high, input logic [16:0] low);
-        for (int k = from; k < to; k++)
-            if ((trace[k] & high) !== high || (trace[k] & low) !== 17'd0) begin
-                fail(rule, $sformatf("%s clock %0d:%s", state, k - from, wrong_lines(trace[k], high, low)));
+        int k;
+        for (int r = 0; r < runs; r++)
+            if (run_end(r) > from && run_start[r] < to &&
+                ((run_lines[r] & high) !== high || (run_lines[r] & low) !== 17'd0)) begin
+                k = (run_start[r] > from) ? run_start[r] : from;
+                fail(rule, $sformatf("%s clock %0d:%s", state, k - from, wrong_lines(run_lines[r], high, low)));
                 return;
             end
     endtask
@@ -310,30 +424,56 @@ module sequencer_tb;
     // corner passes while a wrong code or range fails. Where the lower level
     // falls below zero, as at codes 1 to 5, the current must still have the
     // sign of its phase.
-    task automatic check_current(input int code_in, input bit range_in);
-        real full, lsb, target, upper, lower;
+    task automatic level_bounds(input int code_in, input bit range_in, output real lower, output real upper);
+        real full, lsb, target;
         full   = range_in ? FULL_HIGH : FULL_LOW;
         lsb    = full / 1023.0;
         target = code_in * lsb;
         upper  = target * (1.0 + LEVEL_TOL) + OFFSET_LSB * lsb;
         lower  = target * (1.0 - LEVEL_TOL) - OFFSET_LSB * lsb;
         if (lower < 0.0) lower = 0.0;
+    endtask
 
-        for (int k = 0; k < trace_length; k++) begin
-            if (plan_phases && k > plan_cathodic && k < plan_gap) begin
-                if (!(current[k] > lower && current[k] <= upper))
-                    fail(R_LEVEL_CATHODIC, $sformatf("cathodic current %s at clock %0d of the phase, expected above %s and at most %s",
-                                                     microamps(current[k]), k - plan_cathodic,
-                                                     microamps(lower), microamps(upper)));
-            end else if (plan_phases && k > plan_anodic && k < plan_discharge) begin
-                if (!(-current[k] > lower && -current[k] <= upper))
-                    fail(R_LEVEL_ANODIC, $sformatf("anodic current %s at clock %0d of the phase, expected below %s and at least %s",
-                                                   microamps(current[k]), k - plan_anodic,
-                                                   microamps(-lower), microamps(-upper)));
-            end else if (current[k] != 0.0) begin
+    // First clock of the window [from, to) within run r, or -1
+    function automatic int in_window(input int r, input int from, input int to);
+        int first;
+        first = (run_start[r] > from) ? run_start[r] : from;
+        return (first < to && first < run_end(r)) ? first : -1;
+    endfunction
+
+    task automatic check_current(input pulse_t p);
+        real lower, upper, lower2, upper2, amps;
+        int  cathodic_from, cathodic_to, anodic_from, anodic_to, k;
+        level_bounds(p.code, p.range, lower, upper);
+        level_bounds(plan_code2, p.range, lower2, upper2);
+
+        cathodic_from = plan_phases ? plan_cathodic + 1 : 0;
+        cathodic_to   = plan_phases ? plan_gap : 0;
+        anodic_from   = plan_anodic_phase ? plan_anodic + 1 : 0;
+        anodic_to     = plan_anodic_phase ? plan_discharge : 0;
+
+        for (int r = 0; r < runs; r++) begin
+            amps = run_current[r];
+
+            k = in_window(r, cathodic_from, cathodic_to);
+            if (k >= 0 && !(amps > lower && amps <= upper))
+                fail(R_LEVEL_CATHODIC, $sformatf("cathodic current %s at clock %0d of the phase, expected above %s and at most %s",
+                                                 microamps(amps), k - plan_cathodic,
+                                                 microamps(lower), microamps(upper)));
+
+            k = in_window(r, anodic_from, anodic_to);
+            if (k >= 0 && !(-amps > lower2 && -amps <= upper2))
+                fail(R_LEVEL_ANODIC, $sformatf("anodic current %s at clock %0d of the phase, expected below %s and at least %s",
+                                               microamps(amps), k - plan_anodic,
+                                               microamps(-lower2), microamps(-upper2)));
+
+            // First clock of the run outside both phases
+            k = run_start[r];
+            if (k >= cathodic_from && k < cathodic_to) k = cathodic_to;
+            if (k >= anodic_from && k < anodic_to)     k = anodic_to;
+            if (k < run_end(r) && amps != 0.0)
                 fail(R_ZERO, $sformatf("current %s at clock %0d of the cycle, outside both phases",
-                                       microamps(current[k]), k));
-            end
+                                       microamps(amps), k));
         end
     endtask
 
@@ -341,22 +481,22 @@ module sequencer_tb;
     // Cycle analysis
     // ------------------------------------------------------------------------
     // State boundaries are found from the outputs. CATHODIC and ANODIC start
-    // one clock before their path reaches OUT.
-    task automatic analyse(input int code_in, input bit range_in, input int phase_in, input int gap_in,
-                           input int dis_in);
+    // one clock before their path reaches OUT. Without an anodic phase, DISCHARGE
+    // is found where EN falls.
+    task automatic analyse(input pulse_t p);
         int seen_load1, seen_space, seen_load2, seen_settle, seen_cathodic;
         int seen_gap, seen_anodic, seen_discharge, seen_select2;
-        int gap_us, dis_clocks;
+        int dis_clocks, sink_clocks, mirror_clocks, first_sink, last_sink, first_mirror, last_mirror;
+        logic [16:0] c2_held, c2_idle;
 
-        gap_us     = (gap_in < 5) ? 5 : gap_in;
-        dis_clocks = (dis_in == 0) ? 1 : 15 * dis_in;
+        dis_clocks = (p.dis == 0) ? 1 : 15 * p.dis;
 
         expect_length(R_LEN_BUSY, "BUSY", trace_length, plan_end);
-        check_current(code_in, range_in);
+        check_current(p);
 
-        for (int k = 0; k < trace_length; k++)
-            if (trace[k][B_EN] === 1'b1 && trace[k][B_HI] !== range_in) begin
-                fail(R_RANGE, $sformatf("hi differs from the RANGE sampled at TRIG (%0d)", range_in));
+        for (int r = 0; r < runs; r++)
+            if (run_lines[r][B_EN] === 1'b1 && run_lines[r][B_HI] !== p.range) begin
+                fail(R_RANGE, $sformatf("hi differs from the RANGE sampled at TRIG (%0d)", p.range));
                 break;
             end
 
@@ -367,6 +507,27 @@ module sequencer_tb;
             return;
         end
 
+        // Drive on OUT over the whole cycle
+        count_high(B_SK_OUT, sink_clocks, first_sink, last_sink);
+        count_high(B_RM_OUT, mirror_clocks, first_mirror, last_mirror);
+        if (sink_clocks != plan_cathodic_drive)
+            fail(R_DRIVE_CATHODIC, $sformatf("sk_out was high for %0d clocks, expected %0d",
+                                             sink_clocks, plan_cathodic_drive));
+        if (mirror_clocks != plan_anodic_drive)
+            fail(R_DRIVE_ANODIC, $sformatf("rm_out was high for %0d clocks, expected %0d",
+                                           mirror_clocks, plan_anodic_drive));
+        if (plan_anodic_phase && last_sink >= 0 && first_mirror >= 0 &&
+            first_mirror - last_sink - 1 != plan_gap_drive)
+            fail(R_DRIVE_GAP, $sformatf("OUT was undriven for %0d clocks between the phases, expected %0d",
+                                        first_mirror - last_sink - 1, plan_gap_drive));
+
+        // C2 takes no part in a pulse without an anodic phase
+        c2_held = plan_anodic_phase ? M_REL2 : 17'd0;
+        c2_idle = plan_anodic_phase ? 17'd0 : M_CHG2 | M_REL2 | M_SEL2;
+        if (!plan_anodic_phase)
+            expect_lines(R_NO_ANODIC, "without an anodic phase,", 0, trace_length, 17'd0,
+                         M_CHG2 | M_REL2 | M_SEL2 | M_RM_OUT);
+
         // Boundaries
         seen_load1 = first_high(B_CHG1, 0);
         if (seen_load1 < 0) begin
@@ -374,79 +535,106 @@ module sequencer_tb;
             return;
         end
         seen_space = first_low(B_CHG1, seen_load1);
-        seen_load2 = first_high(B_CHG2, seen_space);
-        if (seen_load2 < 0) begin
-            fail(R_SEEN, "chg2 never rose after LOAD1, LOAD2 not seen");
-            return;
+        if (plan_anodic_phase) begin
+            seen_load2 = first_high(B_CHG2, seen_space);
+            if (seen_load2 < 0) begin
+                fail(R_SEEN, "chg2 never rose after LOAD1, LOAD2 not seen");
+                return;
+            end
+            seen_settle = first_low(B_CHG2, seen_load2);
+        end else begin
+            seen_load2  = seen_space;
+            seen_settle = seen_space;
         end
-        seen_settle   = first_low(B_CHG2, seen_load2);
         seen_cathodic = first_high(B_SK_OUT, seen_settle) - 1;
         if (seen_cathodic < 0) begin
-            fail(R_SEEN, "sk_out never rose after LOAD2, CATHODIC not seen");
+            fail(R_SEEN, "sk_out never rose after the loads, CATHODIC not seen");
             return;
         end
-        seen_gap    = first_low(B_SK_OUT, seen_cathodic + 1);
-        seen_anodic = first_high(B_RM_OUT, seen_gap) - 1;
-        if (seen_anodic < 0) begin
-            fail(R_SEEN, "rm_out never rose after CATHODIC, ANODIC not seen");
-            return;
+        seen_gap = first_low(B_SK_OUT, seen_cathodic + 1);
+        if (plan_anodic_phase) begin
+            seen_anodic = first_high(B_RM_OUT, seen_gap) - 1;
+            if (seen_anodic < 0) begin
+                fail(R_SEEN, "rm_out never rose after CATHODIC, ANODIC not seen");
+                return;
+            end
+            seen_discharge = first_low(B_RM_OUT, seen_anodic + 1);
+        end else begin
+            seen_discharge = first_low(B_EN, seen_gap);
+            seen_anodic    = seen_discharge;
         end
-        seen_discharge = first_low(B_RM_OUT, seen_anodic + 1);
 
         // State lengths
-        expect_length(R_LEN_RESET,     "RESET",     seen_load1,                     15);
-        expect_length(R_LEN_LOAD1,     "LOAD1",     seen_space - seen_load1,        code_in);
-        expect_length(R_LEN_SPACE,     "SPACE",     seen_load2 - seen_space,        1);
-        expect_length(R_LEN_LOAD2,     "LOAD2",     seen_settle - seen_load2,       code_in);
+        expect_length(R_LEN_RESET, "RESET", seen_load1, 15);
+        if (plan_anodic_phase) begin
+            expect_length(R_LEN_LOAD1, "LOAD1", seen_space - seen_load1,  p.code);
+            expect_length(R_LEN_SPACE, "SPACE", seen_load2 - seen_space,  1);
+            expect_length(R_LEN_LOAD2, "LOAD2", seen_settle - seen_load2, plan_code2);
+        end else begin
+            expect_length(R_LEN_LOAD1, "LOAD1", seen_settle - seen_load1, p.code);
+        end
         expect_length(R_LEN_SETTLE,    "SETTLE",    seen_cathodic - seen_settle,    225);
-        expect_length(R_LEN_CATHODIC,  "CATHODIC",  seen_gap - seen_cathodic,       15 * phase_in);
-        expect_length(R_LEN_GAP,       "GAP",       seen_anodic - seen_gap,         15 * gap_us);
-        expect_length(R_LEN_ANODIC,    "ANODIC",    seen_discharge - seen_anodic,   15 * phase_in);
+        expect_length(R_LEN_CATHODIC,  "CATHODIC",  seen_gap - seen_cathodic,       plan_cathodic_drive + 1);
+        expect_length(R_LEN_GAP,       "GAP",       seen_anodic - seen_gap,         plan_gap_drive - 1);
+        if (plan_anodic_phase)
+            expect_length(R_LEN_ANODIC, "ANODIC",   seen_discharge - seen_anodic,   plan_anodic_drive + 1);
         expect_length(R_LEN_DISCHARGE, "DISCHARGE", trace_length - seen_discharge, dis_clocks);
 
         // Lines in each state
         expect_lines(R_IN_RESET, "RESET", 0, seen_load1,
                      17'd0, M_CHARGE | M_REL1 | M_REL2 | M_RELI | M_SELECT | M_EN | M_STEERING);
         expect_lines(R_IN_LOAD1, "LOAD1", seen_load1, seen_space,
-                     M_CHG1 | M_CS_RUN | M_REL1, M_CHG2 | M_SELECT | M_EN | M_STEERING);
-        expect_lines(R_IN_SPACE, "SPACE", seen_space, seen_load2,
-                     M_REL1, M_CHARGE | M_SELECT | M_EN | M_STEERING);
-        expect_lines(R_IN_LOAD2, "LOAD2", seen_load2, seen_settle,
-                     M_CHG2 | M_CS_RUN | M_REL1 | M_REL2, M_CHG1 | M_SELECT | M_EN | M_STEERING);
+                     M_CHG1 | M_CS_RUN | M_REL1, M_CHG2 | M_SELECT | M_EN | M_STEERING | c2_idle);
+        if (plan_anodic_phase) begin
+            expect_lines(R_IN_SPACE, "SPACE", seen_space, seen_load2,
+                         M_REL1, M_CHARGE | M_SELECT | M_EN | M_STEERING);
+            expect_lines(R_IN_LOAD2, "LOAD2", seen_load2, seen_settle,
+                         M_CHG2 | M_CS_RUN | M_REL1 | M_REL2, M_CHG1 | M_SELECT | M_EN | M_STEERING);
+        end
 
         expect_lines(R_IN_SETTLE, "SETTLE", seen_settle, seen_settle + 1,
-                     M_EN | M_RELI | M_REL1,
-                     M_CHARGE | M_SELECT | M_STEERING);
+                     M_EN | M_RELI | M_REL1 | c2_held,
+                     M_CHARGE | M_SELECT | M_STEERING | c2_idle);
         expect_lines(R_IN_SETTLE, "SETTLE", seen_settle + 1, seen_cathodic,
-                     M_EN | M_RELI | M_REL1 | M_SEL1,
-                     M_CHARGE | M_SEL2 | M_STEERING);
+                     M_EN | M_RELI | M_REL1 | M_SEL1 | c2_held,
+                     M_CHARGE | M_SEL2 | M_STEERING | c2_idle);
 
         expect_lines(R_IN_CATHODIC, "CATHODIC", seen_cathodic, seen_cathodic + 1,
-                     M_EN | M_DIS_OFF | M_RELI | M_REL1 | M_SEL1,
-                     M_CHARGE | M_SEL2 | M_STEERING);
+                     M_EN | M_DIS_OFF | M_RELI | M_REL1 | M_SEL1 | c2_held,
+                     M_CHARGE | M_SEL2 | M_STEERING | c2_idle);
         expect_lines(R_IN_CATHODIC, "CATHODIC", seen_cathodic + 1, seen_gap,
-                     M_EN | M_DIS_OFF | M_RELI | M_REL1 | M_SEL1 | M_SK_OUT | M_SK_RUN,
-                     M_CHARGE | M_SEL2 | M_RM_AWAY | M_RM_OUT | M_RM_DUMP);
+                     M_EN | M_DIS_OFF | M_RELI | M_REL1 | M_SEL1 | M_SK_OUT | M_SK_RUN | c2_held,
+                     M_CHARGE | M_SEL2 | M_RM_AWAY | M_RM_OUT | M_RM_DUMP | c2_idle);
 
-        // OTA input reset for exactly the first clock of GAP, then C2 selected
+        // OTA input reset for exactly the first clock of GAP, then C2 selected, or
+        // for the whole of GAP when no anodic phase follows
         expect_lines(R_IN_GAP, "GAP", seen_gap, seen_gap + 1,
-                     M_EN | M_REL2 | M_RM_AWAY | M_RM_DUMP, M_CHARGE | M_SELECT | M_RELI | M_RM_OUT | M_SK_OUT | M_SK_RUN);
-        expect_lines(R_IN_GAP, "GAP", seen_gap + 1, seen_anodic,
-                     M_EN | M_REL2 | M_RELI | M_RM_AWAY | M_RM_DUMP, M_CHARGE | M_SEL1 | M_RM_OUT | M_SK_OUT | M_SK_RUN);
-        seen_select2 = first_high(B_SEL2, seen_gap);
-        if (seen_select2 < 0 || seen_select2 >= seen_anodic)
-            fail(R_IN_GAP, "C2 was not selected in GAP");
-        else if (seen_select2 < seen_gap + 2)
-            fail(R_IN_GAP, $sformatf("sel2 rose at GAP clock %0d, before the OTA input release", seen_select2 - seen_gap));
+                     M_EN | M_RM_AWAY | M_RM_DUMP | c2_held,
+                     M_CHARGE | M_SELECT | M_RELI | M_RM_OUT | M_SK_OUT | M_SK_RUN | c2_idle);
+        if (plan_anodic_phase)
+            expect_lines(R_IN_GAP, "GAP", seen_gap + 1, seen_anodic,
+                         M_EN | M_RELI | M_RM_AWAY | M_RM_DUMP | c2_held,
+                         M_CHARGE | M_SEL1 | M_RM_OUT | M_SK_OUT | M_SK_RUN | c2_idle);
         else
-            expect_lines(R_IN_GAP, "GAP after sel2 rose", seen_select2, seen_anodic, M_SEL2, 17'd0);
+            expect_lines(R_IN_GAP, "GAP", seen_gap + 1, seen_anodic,
+                         M_EN | M_RM_AWAY | M_RM_DUMP | c2_held,
+                         M_CHARGE | M_SELECT | M_RELI | M_RM_OUT | M_SK_OUT | M_SK_RUN | c2_idle);
+        if (plan_anodic_phase) begin
+            seen_select2 = first_high(B_SEL2, seen_gap);
+            if (seen_select2 < 0 || seen_select2 >= seen_anodic)
+                fail(R_IN_GAP, "C2 was not selected in GAP");
+            else if (seen_select2 < seen_gap + 2)
+                fail(R_IN_GAP, $sformatf("sel2 rose at GAP clock %0d, before the OTA input release", seen_select2 - seen_gap));
+            else
+                expect_lines(R_IN_GAP, "GAP after sel2 rose", seen_select2, seen_anodic, M_SEL2, 17'd0);
 
-        expect_lines(R_IN_ANODIC, "ANODIC", seen_anodic, seen_anodic + 1,
-                     M_EN | M_DIS_OFF | M_RELI | M_REL2 | M_SEL2 | M_RM_AWAY | M_RM_DUMP,
-                     M_CHARGE | M_SEL1 | M_RM_OUT | M_SK_OUT | M_SK_RUN);
-        expect_lines(R_IN_ANODIC, "ANODIC", seen_anodic + 1, seen_discharge,
-                     M_EN | M_DIS_OFF | M_RELI | M_REL2 | M_SEL2 | M_RM_AWAY | M_RM_OUT,
-                     M_CHARGE | M_SEL1 | M_RM_DUMP | M_SK_OUT | M_SK_RUN);
+            expect_lines(R_IN_ANODIC, "ANODIC", seen_anodic, seen_anodic + 1,
+                         M_EN | M_DIS_OFF | M_RELI | M_REL2 | M_SEL2 | M_RM_AWAY | M_RM_DUMP,
+                         M_CHARGE | M_SEL1 | M_RM_OUT | M_SK_OUT | M_SK_RUN);
+            expect_lines(R_IN_ANODIC, "ANODIC", seen_anodic + 1, seen_discharge,
+                         M_EN | M_DIS_OFF | M_RELI | M_REL2 | M_SEL2 | M_RM_AWAY | M_RM_OUT,
+                         M_CHARGE | M_SEL1 | M_RM_DUMP | M_SK_OUT | M_SK_RUN);
+        end
 
         // The mirror stays in its dump through DISCHARGE, so the end edge of
         // ANODIC meets the dump and not the sink diode.
@@ -492,17 +680,20 @@ module sequencer_tb;
     endtask
 
     // Trigger one cycle and record one sample a clock until BUSY falls
-    task automatic run_cycle(input int code_in, input bit range_in, input int phase_in, input int gap_in,
-                             input int dis_in, input int action, input int reset_index);
+    task automatic run_cycle(input pulse_t p, input int action, input int reset_index);
         bit started;
         int limit, index;
 
-        code    = code_in;
-        range   = range_in;
-        t_phase = phase_in;
-        t_gap   = gap_in;
-        t_dis   = dis_in;
-        plan(code_in, phase_in, gap_in, dis_in);
+        code     = p.code;
+        range    = p.range;
+        t_phase  = p.phase;
+        t_gap    = p.gap;
+        t_dis    = p.dis;
+        asym     = p.asym;
+        code_a   = p.code_a;
+        t_anodic = p.anodic;
+        trim     = p.trim;
+        plan(p);
 
         @(negedge clk);
         trig    = 1'b1;
@@ -517,15 +708,21 @@ module sequencer_tb;
             return;
         end
 
-        // New settings one clock edge after the start must not reach this cycle
+        // New settings one clock edge after the start must not reach this cycle.
+        // The new TRIM moves the anodic width by a clock or more from T = 3 up.
         if (action & CHANGE) begin
-            code    = (code_in >= 512) ? 10'd16 : 10'd1023;
-            range   = ~range_in;
-            t_phase = phase_in + 3;
-            t_gap   = gap_in + 4;
-            t_dis   = dis_in + 2;
+            code     = (p.code >= 512) ? 10'd16 : 10'd1023;
+            range    = ~p.range;
+            t_phase  = p.phase + 3;
+            t_gap    = p.gap + 4;
+            t_dis    = p.dis + 2;
+            asym     = ~p.asym;
+            code_a   = (p.code_a >= 512) ? 10'd16 : 10'd1023;
+            t_anodic = p.anodic + 5;
+            trim     = p.trim[5] ? 6'sd31 : -6'sd32;
         end
 
+        runs         = 0;
         trace_length = 0;
         limit        = plan_end + 100;
         while (trace_length < limit) begin
@@ -533,16 +730,15 @@ module sequencer_tb;
             index = trace_length;
             if (index == 2) trig = 1'b0;
             if (busy !== 1'b1) break;
-            trace[index]   = outputs;
-            current[index] = i_out;
-            trace_length++;
+            record(outputs, i_out);
 
             if (action & RETRIGGER) begin
                 if (index == 8 || index == plan_settle + 50 || index == plan_cathodic + 10 ||
-                    index == plan_gap + 10 || index == plan_anodic + 10 || index == plan_discharge + 1)
+                    index == plan_gap + 10 || (plan_anodic >= 0 && index == plan_anodic + 10) ||
+                    index == plan_discharge + 1)
                     trig = 1'b1;
                 if (index == 11 || index == plan_settle + 53 || index == plan_cathodic + 13 ||
-                    index == plan_gap + 13 || index == plan_anodic + 13)
+                    index == plan_gap + 13 || (plan_anodic >= 0 && index == plan_anodic + 13))
                     trig = 1'b0;
             end
 
@@ -558,7 +754,7 @@ module sequencer_tb;
             return;
         end
 
-        analyse(code_in, range_in, phase_in, gap_in, dis_in);
+        analyse(p);
 
         // A TRIG still high from the cycle falls in IDLE
         expect_quiet(40, R_RESTART, "a second cycle started without a rising TRIG in IDLE");
@@ -566,9 +762,13 @@ module sequencer_tb;
         expect_quiet(10, R_RESTART, "a second cycle started without a rising TRIG in IDLE");
     endtask
 
+    task automatic pulse_cycle(input pulse_t p);
+        run_cycle(p, PLAIN, 0);
+    endtask
+
     task automatic plain_cycle(input int code_in, input bit range_in, input int phase_in, input int gap_in,
                                input int dis_in);
-        run_cycle(code_in, range_in, phase_in, gap_in, dis_in, PLAIN, 0);
+        run_cycle(symmetric(code_in, range_in, phase_in, gap_in, dis_in), PLAIN, 0);
     endtask
 
     // Reset in one state of a short cycle, then a whole cycle to show IDLE was reached
@@ -578,7 +778,7 @@ module sequencer_tb;
             @(negedge clk);
             reset_now();
         end else begin
-            run_cycle(16, 1'b1, 5, 5, 5, RESET_AT, index);
+            run_cycle(symmetric(16, 1'b1, 5, 5, 5), RESET_AT, index);
         end
         plain_cycle(16, 1'b1, 5, 5, 5);
         end_case();
@@ -587,8 +787,14 @@ module sequencer_tb;
     // ------------------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------------------
-    int widths [5] = '{0, 1, 4, 5, 255};
-    int codes  [7] = '{0, 1, 4, 8, 16, 512, 1023};
+    int widths  [5] = '{0, 1, 4, 5, 255};
+    int codes   [7] = '{0, 1, 4, 8, 16, 512, 1023};
+    int codes_a [5] = '{0, 1, 16, 255, 1023};
+    int anodics [4] = '{0, 1, 5, 255};
+    int trims   [5] = '{-32, -1, 0, 1, 31};
+    int spans   [4] = '{1, 10, 100, 255};
+
+    pulse_t pulse;
 
     initial begin
         // TRIG high from power-up through reset release
@@ -629,21 +835,81 @@ module sequencer_tb;
             end_case();
         end
 
+        // Asymmetric pulse
+        begin_case("ASYM 0 with CODE_A 100 and T_ANODIC 7");
+        pulse      = asymmetric(symmetric(16, 1'b1, 2, 5, 1), 100, 7);
+        pulse.asym = 1'b0;
+        pulse_cycle(pulse);
+        end_case();
+
+        begin_case("ASYM 1");
+        pulse_cycle(asymmetric(symmetric(16, 1'b1, 2, 5, 1), 64, 4));
+        end_case();
+
+        for (int c = 0; c < 5; c++) begin
+            begin_case($sformatf("ASYM 1 CODE_A %0d", codes_a[c]));
+            pulse_cycle(asymmetric(symmetric(16, 1'b1, 2, 5, 1), codes_a[c], 2));
+            end_case();
+        end
+        for (int w = 0; w < 4; w++) begin
+            begin_case($sformatf("ASYM 1 T_ANODIC %0d", anodics[w]));
+            pulse_cycle(asymmetric(symmetric(16, 1'b1, 2, 5, 1), 32, anodics[w]));
+            end_case();
+        end
+
+        begin_case("ASYM 1 CODE_A 0 T_ANODIC 0 T_GAP 1, low range");
+        pulse_cycle(asymmetric(symmetric(16, 1'b0, 3, 1, 2), 0, 0));
+        end_case();
+        begin_case("ASYM 1 CODE 0");
+        pulse_cycle(asymmetric(symmetric(0, 1'b1, 2, 5, 1), 64, 4));
+        end_case();
+        begin_case("ASYM 1 T_PHASE 0");
+        pulse_cycle(asymmetric(symmetric(16, 1'b1, 0, 5, 1), 64, 4));
+        end_case();
+
+        // Anodic trim, through T_PHASE and through T_ANODIC
+        for (int w = 0; w < 4; w++)
+            for (int t = 0; t < 5; t++) begin
+                begin_case($sformatf("TRIM %0d T_PHASE %0d", trims[t], spans[w]));
+                pulse_cycle(trimmed(symmetric(16, 1'b1, spans[w], 5, 0), trims[t]));
+                end_case();
+                begin_case($sformatf("TRIM %0d ASYM 1 T_ANODIC %0d", trims[t], spans[w]));
+                pulse_cycle(trimmed(asymmetric(symmetric(16, 1'b1, 1, 5, 0), 48, spans[w]), trims[t]));
+                end_case();
+            end
+
+        // Widths of 232.5 and 487.5 clocks, rounded up
+        begin_case("TRIM -32 ASYM 1 T_ANODIC 16");
+        pulse_cycle(trimmed(asymmetric(symmetric(16, 1'b1, 1, 5, 0), 48, 16), -32));
+        end_case();
+        begin_case("TRIM 16 T_PHASE 32");
+        pulse_cycle(trimmed(symmetric(16, 1'b1, 32, 5, 0), 16));
+        end_case();
+
         // Settings sampled at TRIG
         begin_case("settings changed after TRIG, high range");
-        run_cycle(512, 1'b1, 3, 6, 2, CHANGE, 0);
+        run_cycle(symmetric(512, 1'b1, 3, 6, 2), CHANGE, 0);
         end_case();
         begin_case("settings changed after TRIG, low range");
-        run_cycle(16, 1'b0, 4, 1, 0, CHANGE, 0);
+        run_cycle(symmetric(16, 1'b0, 4, 1, 0), CHANGE, 0);
+        end_case();
+        begin_case("settings changed after TRIG, ASYM 1");
+        run_cycle(trimmed(asymmetric(symmetric(16, 1'b1, 3, 5, 1), 100, 7), 31), CHANGE, 0);
+        end_case();
+        begin_case("settings changed after TRIG, ASYM 1 CODE_A 0");
+        run_cycle(trimmed(asymmetric(symmetric(16, 1'b1, 3, 5, 1), 0, 7), -5), CHANGE, 0);
+        end_case();
+        begin_case("settings changed after TRIG, ASYM 1 T_ANODIC 0");
+        run_cycle(asymmetric(symmetric(16, 1'b1, 3, 5, 1), 64, 0), CHANGE, 0);
         end_case();
 
         // A TRIG taken in a cycle would also sample the changed settings
         begin_case("TRIG during a cycle");
-        run_cycle(16, 1'b1, 2, 5, 2, CHANGE | RETRIGGER, 0);
+        run_cycle(symmetric(16, 1'b1, 2, 5, 2), CHANGE | RETRIGGER, 0);
         end_case();
 
         // Reset in every state
-        plan(16, 5, 5, 5);
+        plan(symmetric(16, 1'b1, 5, 5, 5));
         reset_in("IDLE",      -1);
         reset_in("RESET",     5);
         reset_in("LOAD1",     plan_load1 + 5);
@@ -675,7 +941,7 @@ module sequencer_tb;
 
     // Every cycle has its own limit, so this only stops a bench that hangs
     initial begin
-        #20ms;
+        #40ms;
         $fatal(1, "sequencer_tb: watchdog expired in case %s", case_name);
     end
 

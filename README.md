@@ -118,29 +118,49 @@ The ports of stim_channel are listed in the following table.
 | T_PHASE[7:0] | logic | cathodic and anodic width in us, sampled when BUSY rises |
 | T_GAP[7:0] | logic | interphase width in us, 5 or more (a smaller value runs 5) |
 | T_DIS[7:0] | logic | discharge time in us before BUSY falls |
+| ASYM | logic | 0: CODE sets both phases and T_PHASE both widths; 1: CODE_A sets the anodic level and T_ANODIC its width |
+| CODE_A[9:0] | logic | anodic amplitude code with ASYM = 1; 0 leaves out the anodic phase |
+| T_ANODIC[7:0] | logic | anodic width in us with ASYM = 1; 0 leaves out the anodic phase |
+| TRIM[5:0] | logic | two's complement, -32 to 31: the anodic phase lasts 15 T (1 + TRIM/1024) clocks, to the nearest clock (halves up), T being T_ANODIC with ASYM = 1 and T_PHASE otherwise |
 | BUSY | logic | high from the start of a cycle to the end of DISCHARGE |
 
 TRIG passes a two-flop synchroniser, and the settings are sampled on the clock
-edge at which BUSY rises, so they must be held from TRIG until then.
+edge at which BUSY rises, so they must be held from TRIG until then. A change
+while BUSY is high takes effect in the next cycle.
+
+With ASYM = 1, CODE_A = 0 or T_ANODIC = 0 gives a cathodic phase with passive
+recovery: LOAD1, SETTLE, CATHODIC, GAP and DISCHARGE, with C2 held in reset and
+never selected. TRIM is meant to come from fuses and stays static. It moves the
+anodic width off its pin by design, by T/1024 a step to the nearest clock, so
+its resolution is one anodic clock (0.067 % at 100 us, 0.67 % at 10 us), and
+at T = 1 every word gives 15 clocks. The pulse_timing row is judged at TRIM = 0.
 
 ## 6. Sequence
 
 One cycle is listed in the following table. Timed states count a 1 MHz tick from
-a divide-by-15 prescaler that restarts at every state entry, and the clock is
-gated in IDLE.
+a divide-by-15 prescaler that restarts at every state entry, the phase states
+add or drop the one clock given, and the clock is gated in IDLE.
 
 | State | Length | Action |
 | --- | --- | --- |
 | RESET | 1 us | C1, C2 and the OTA input reset, source to dump |
 | LOAD1 | CODE clocks | source into C1 |
 | SPACE | 1 clock | source to dump |
-| LOAD2 | CODE clocks | source into C2 |
+| LOAD2 | CODE clocks, CODE_A with ASYM = 1 | source into C2 |
 | SETTLE | 15 us | OTA input released, C1 selected a clock later, V-to-I on, sink to its dump |
-| CATHODIC | T_PHASE us | sink moved from its dump onto OUT on the second clock |
-| GAP | T_GAP us | sink moved back to its dump and the range mirror into its own dump on the first clock, OTA input reset for a clock, C2 selected |
-| ANODIC | T_PHASE us | range mirror moved from its dump onto OUT on the second clock |
+| CATHODIC | T_PHASE us and 1 clock | sink moved from its dump onto OUT on the second clock, for exactly 15 T_PHASE clocks |
+| GAP | T_GAP us less 1 clock | sink moved back to its dump and the range mirror into its own dump on the first clock, OTA input reset for a clock, C2 selected |
+| ANODIC | 15 T (1 + TRIM/1024) clocks and 1 clock | range mirror moved from its dump onto OUT on the second clock |
 | DISCHARGE | T_DIS us (one clock for 0) | V-to-I off, range mirror back in its dump, discharge switch closed |
 | IDLE | until TRIG | safe state, discharge switch closed |
+
+Each current path reaches OUT on the second clock of its phase state, so
+CATHODIC and ANODIC each run one clock past their width and GAP one clock
+short of its own. OUT is then driven for exactly 15 T_PHASE clocks, by
+neither path for exactly 15 T_GAP clocks, and again for the anodic width,
+so an asymmetric pulse keeps its charge ratio. The anodic width is summed one
+step a clock from the start of the cycle, T steps of 15 (1024 + TRIM)/1024,
+in place of a multiplier.
 
 Outside GAP, ANODIC and DISCHARGE the range mirror runs into the sink diode,
 which is also its path in reset and in the safe state. While the V-to-I is off,
@@ -173,9 +193,11 @@ The whole-channel decks use trapezoidal integration, with steps of up to 2 us
 in the balance bench, 200 ns in the linearity bench, 0.5 us in the settling
 bench and 1 us in the channel and compliance benches. At short phases the
 balance and linearity benches take steps of T_PHASE/20 and T_PHASE/100, down
-to 50 ns, so that the logic bridge never runs ahead of the analog time, and
-the measurement script fails any run whose log shows that it did (design
-notes, section 40). Every transient bench uses the KLU solver except the loop
+to 50 ns. The balance bench also places time points every 50 ns around each
+state change of the sequencer (benches/step_guard.inc), so that the logic
+bridge never has to cut a step back and run ahead of the analog time, and the
+measurement script fails any run whose log shows that it did (design notes,
+sections 40 and 41). Every transient bench uses the KLU solver except the loop
 and start-up benches (design notes, section 29).
 
 The linearity bench runs codes 1, 2, 4, 8, 16, 512 and 1023 with T_PHASE = 20
@@ -230,8 +252,11 @@ codes 1, 4 and 8. It runs three ngspice processes at a time.
 
 The sequencer bench (`sequencer`, scripts/sequencer_bench.sh) runs the
 self-checking testbench tests/cases/sequencer_tb.sv around the model in Icarus
-(45 cases, every state length, steering order, sampled settings and output
-level) and the reset test tests/cases/sequencer_reset_tb.sv, in about 4 s. The
+(104 cases, every state length, steering order, sampled settings and output
+level, the time OUT is driven in each phase and between them, ASYM, CODE_A 0
+to 1023, T_ANODIC 0 to 255, and TRIM -32 to 31 at T of 1, 10, 100 and 255
+against round(15 T (1 + TRIM/1024)) computed in the testbench) and the reset
+test tests/cases/sequencer_reset_tb.sv, in about 5 s. The
 flow bench (`sequencer_flow`, scripts/sequencer_flow.sh) places and routes the
 sequencer with the stock OpenROAD flow for ihp-sg13g2 (flow/sequencer: 15 MHz
 clock, CORNERS = slow fast, a 5 % derate) on four threads, and prints the worst
