@@ -55,7 +55,8 @@ rrst  rst_s  RST_N 1k
 rtrig trig_s TRIG  1k
 
 * Static settings
-* anodic_code carries CODE_A, because decks use code_a for a cycle's code.
+* anodic_code carries CODE_A, because decks use code_a for a cycle's code,
+* and trim sets the words of both ranges.
 xpins VSS RANGE
 + CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 + T_PHASE7 T_PHASE6 T_PHASE5 T_PHASE4 T_PHASE3 T_PHASE2 T_PHASE1 T_PHASE0
@@ -63,13 +64,14 @@ xpins VSS RANGE
 + T_DIS7 T_DIS6 T_DIS5 T_DIS4 T_DIS3 T_DIS2 T_DIS1 T_DIS0
 + ASYM CODE_A9 CODE_A8 CODE_A7 CODE_A6 CODE_A5 CODE_A4 CODE_A3 CODE_A2 CODE_A1 CODE_A0
 + T_ANODIC7 T_ANODIC6 T_ANODIC5 T_ANODIC4 T_ANODIC3 T_ANODIC2 T_ANODIC1 T_ANODIC0
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ TRIM_HIGH5 TRIM_HIGH4 TRIM_HIGH3 TRIM_HIGH2 TRIM_HIGH1 TRIM_HIGH0
++ TRIM_LOW5 TRIM_LOW4 TRIM_LOW3 TRIM_LOW2 TRIM_LOW1 TRIM_LOW0
 + setting_pins
 + code={code} code2={code2} code3={code3} code4={code4} code5={code5} code6={code6} code7={code7}
 + t_code2={t_trig2-2u} t_code3={t_trig3-2u} t_code4={t_trig4-2u}
 + t_code5={t_trig5-2u} t_code6={t_trig6-2u} t_code7={t_trig7-2u}
 + high_range={high_range} t_phase={t_phase} t_gap={t_gap} t_dis={t_dis}
-+ asym={asym} anodic_code={anodic_code} t_anodic={t_anodic} trim={trim}
++ asym={asym} anodic_code={anodic_code} t_anodic={t_anodic} trim_high={trim} trim_low={trim}
 
 * Channel
 xdut VDD VDDL VSS IREF OUT RET BUSY clk RST_N TRIG RANGE
@@ -79,7 +81,8 @@ xdut VDD VDDL VSS IREF OUT RET BUSY clk RST_N TRIG RANGE
 + T_DIS7 T_DIS6 T_DIS5 T_DIS4 T_DIS3 T_DIS2 T_DIS1 T_DIS0
 + ASYM CODE_A9 CODE_A8 CODE_A7 CODE_A6 CODE_A5 CODE_A4 CODE_A3 CODE_A2 CODE_A1 CODE_A0
 + T_ANODIC7 T_ANODIC6 T_ANODIC5 T_ANODIC4 T_ANODIC3 T_ANODIC2 T_ANODIC1 T_ANODIC0
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ TRIM_HIGH5 TRIM_HIGH4 TRIM_HIGH3 TRIM_HIGH2 TRIM_HIGH1 TRIM_HIGH0
++ TRIM_LOW5 TRIM_LOW4 TRIM_LOW3 TRIM_LOW2 TRIM_LOW1 TRIM_LOW0
 + stim_channel
 
 .ends channel_rig

@@ -37,7 +37,8 @@ xpins 0 RANGE
 + T_DIS7 T_DIS6 T_DIS5 T_DIS4 T_DIS3 T_DIS2 T_DIS1 T_DIS0
 + ASYM CODE_A9 CODE_A8 CODE_A7 CODE_A6 CODE_A5 CODE_A4 CODE_A3 CODE_A2 CODE_A1 CODE_A0
 + T_ANODIC7 T_ANODIC6 T_ANODIC5 T_ANODIC4 T_ANODIC3 T_ANODIC2 T_ANODIC1 T_ANODIC0
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ TRIM_HIGH5 TRIM_HIGH4 TRIM_HIGH3 TRIM_HIGH2 TRIM_HIGH1 TRIM_HIGH0
++ TRIM_LOW5 TRIM_LOW4 TRIM_LOW3 TRIM_LOW2 TRIM_LOW1 TRIM_LOW0
 + setting_pins
 + code={code} high_range={high_range} t_phase={t_phase} t_gap={t_gap} t_dis={t_dis}
 
@@ -49,7 +50,8 @@ xseq VDDL 0 clk RST_N TRIG
 + T_DIS0 T_DIS1 T_DIS2 T_DIS3 T_DIS4 T_DIS5 T_DIS6 T_DIS7
 + ASYM CODE_A0 CODE_A1 CODE_A2 CODE_A3 CODE_A4 CODE_A5 CODE_A6 CODE_A7 CODE_A8 CODE_A9
 + T_ANODIC0 T_ANODIC1 T_ANODIC2 T_ANODIC3 T_ANODIC4 T_ANODIC5 T_ANODIC6 T_ANODIC7
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
++ TRIM_LOW0 TRIM_LOW1 TRIM_LOW2 TRIM_LOW3 TRIM_LOW4 TRIM_LOW5
++ TRIM_HIGH0 TRIM_HIGH1 TRIM_HIGH2 TRIM_HIGH3 TRIM_HIGH4 TRIM_HIGH5
 + BUSY chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_away rm_out rm_dump sk_out sk_run dis_off
 + sequencer_cells
 

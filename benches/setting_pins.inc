@@ -11,10 +11,11 @@
 + T_DIS7 T_DIS6 T_DIS5 T_DIS4 T_DIS3 T_DIS2 T_DIS1 T_DIS0
 + ASYM CODE_A9 CODE_A8 CODE_A7 CODE_A6 CODE_A5 CODE_A4 CODE_A3 CODE_A2 CODE_A1 CODE_A0
 + T_ANODIC7 T_ANODIC6 T_ANODIC5 T_ANODIC4 T_ANODIC3 T_ANODIC2 T_ANODIC1 T_ANODIC0
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ TRIM_HIGH5 TRIM_HIGH4 TRIM_HIGH3 TRIM_HIGH2 TRIM_HIGH1 TRIM_HIGH0
++ TRIM_LOW5 TRIM_LOW4 TRIM_LOW3 TRIM_LOW2 TRIM_LOW1 TRIM_LOW0
 + code=0 code2=0 code3=0 code4=0 code5=0 code6=0 code7=0
 + t_code2=1 t_code3=2 t_code4=3 t_code5=4 t_code6=5 t_code7=6
-+ high_range=0 t_phase=0 t_gap=0 t_dis=0 asym=0 anodic_code=0 t_anodic=0 trim=0
++ high_range=0 t_phase=0 t_gap=0 t_dis=0 asym=0 anodic_code=0 t_anodic=0 trim_high=0 trim_low=0
 
 vrange RANGE VSS {vdd_logic*high_range}
 
@@ -142,12 +143,19 @@ vt_anodic2 T_ANODIC2 VSS {vdd_logic*bit_of(t_anodic, 4)}
 vt_anodic1 T_ANODIC1 VSS {vdd_logic*bit_of(t_anodic, 2)}
 vt_anodic0 T_ANODIC0 VSS {vdd_logic*bit_of(t_anodic, 1)}
 
-* TRIM in two's complement
-vtrim5 TRIM5 VSS {vdd_logic*bit_of(trim + 64*(trim < 0), 32)}
-vtrim4 TRIM4 VSS {vdd_logic*bit_of(trim + 64*(trim < 0), 16)}
-vtrim3 TRIM3 VSS {vdd_logic*bit_of(trim + 64*(trim < 0), 8)}
-vtrim2 TRIM2 VSS {vdd_logic*bit_of(trim + 64*(trim < 0), 4)}
-vtrim1 TRIM1 VSS {vdd_logic*bit_of(trim + 64*(trim < 0), 2)}
-vtrim0 TRIM0 VSS {vdd_logic*bit_of(trim + 64*(trim < 0), 1)}
+* Trim words in two's complement
+vtrim_high5 TRIM_HIGH5 VSS {vdd_logic*bit_of(trim_high + 64*(trim_high < 0), 32)}
+vtrim_high4 TRIM_HIGH4 VSS {vdd_logic*bit_of(trim_high + 64*(trim_high < 0), 16)}
+vtrim_high3 TRIM_HIGH3 VSS {vdd_logic*bit_of(trim_high + 64*(trim_high < 0), 8)}
+vtrim_high2 TRIM_HIGH2 VSS {vdd_logic*bit_of(trim_high + 64*(trim_high < 0), 4)}
+vtrim_high1 TRIM_HIGH1 VSS {vdd_logic*bit_of(trim_high + 64*(trim_high < 0), 2)}
+vtrim_high0 TRIM_HIGH0 VSS {vdd_logic*bit_of(trim_high + 64*(trim_high < 0), 1)}
+
+vtrim_low5 TRIM_LOW5 VSS {vdd_logic*bit_of(trim_low + 64*(trim_low < 0), 32)}
+vtrim_low4 TRIM_LOW4 VSS {vdd_logic*bit_of(trim_low + 64*(trim_low < 0), 16)}
+vtrim_low3 TRIM_LOW3 VSS {vdd_logic*bit_of(trim_low + 64*(trim_low < 0), 8)}
+vtrim_low2 TRIM_LOW2 VSS {vdd_logic*bit_of(trim_low + 64*(trim_low < 0), 4)}
+vtrim_low1 TRIM_LOW1 VSS {vdd_logic*bit_of(trim_low + 64*(trim_low < 0), 2)}
+vtrim_low0 TRIM_LOW0 VSS {vdd_logic*bit_of(trim_low + 64*(trim_low < 0), 1)}
 
 .ends setting_pins

@@ -7,7 +7,8 @@
 + T_GAP7 T_GAP6 T_GAP5 T_GAP4 T_GAP3 T_GAP2 T_GAP1 T_GAP0
 + T_DIS7 T_DIS6 T_DIS5 T_DIS4 T_DIS3 T_DIS2 T_DIS1 T_DIS0
 + ASYM CODE_A9 CODE_A8 CODE_A7 CODE_A6 CODE_A5 CODE_A4 CODE_A3 CODE_A2 CODE_A1 CODE_A0
-+ T_ANODIC7 T_ANODIC6 T_ANODIC5 T_ANODIC4 T_ANODIC3 T_ANODIC2 T_ANODIC1 T_ANODIC0 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ T_ANODIC7 T_ANODIC6 T_ANODIC5 T_ANODIC4 T_ANODIC3 T_ANODIC2 T_ANODIC1 T_ANODIC0 TRIM_HIGH5 TRIM_HIGH4 TRIM_HIGH3 TRIM_HIGH2 TRIM_HIGH1 TRIM_HIGH0
++ TRIM_LOW5 TRIM_LOW4 TRIM_LOW3 TRIM_LOW2 TRIM_LOW1 TRIM_LOW0
 
 * Input pins into the event domain
 * clk is an event-driven node, so the 15 MHz clock adds no analog time points.
@@ -15,12 +16,14 @@ apins [RST_N TRIG RANGE CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1
 + CODE0 T_PHASE7 T_PHASE6 T_PHASE5 T_PHASE4 T_PHASE3 T_PHASE2 T_PHASE1 T_PHASE0 T_GAP7 T_GAP6
 + T_GAP5 T_GAP4 T_GAP3 T_GAP2 T_GAP1 T_GAP0 T_DIS7 T_DIS6 T_DIS5 T_DIS4 T_DIS3 T_DIS2 T_DIS1 T_DIS0
 + ASYM CODE_A9 CODE_A8 CODE_A7 CODE_A6 CODE_A5 CODE_A4 CODE_A3 CODE_A2 CODE_A1 CODE_A0
-+ T_ANODIC7 T_ANODIC6 T_ANODIC5 T_ANODIC4 T_ANODIC3 T_ANODIC2 T_ANODIC1 T_ANODIC0 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0]
++ T_ANODIC7 T_ANODIC6 T_ANODIC5 T_ANODIC4 T_ANODIC3 T_ANODIC2 T_ANODIC1 T_ANODIC0 TRIM_HIGH5 TRIM_HIGH4 TRIM_HIGH3 TRIM_HIGH2 TRIM_HIGH1 TRIM_HIGH0
++ TRIM_LOW5 TRIM_LOW4 TRIM_LOW3 TRIM_LOW2 TRIM_LOW1 TRIM_LOW0]
 + [rst_n_d trig_d range_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d
 + code0_d t_phase7_d t_phase6_d t_phase5_d t_phase4_d t_phase3_d t_phase2_d t_phase1_d t_phase0_d t_gap7_d t_gap6_d
 + t_gap5_d t_gap4_d t_gap3_d t_gap2_d t_gap1_d t_gap0_d t_dis7_d t_dis6_d t_dis5_d t_dis4_d t_dis3_d t_dis2_d t_dis1_d t_dis0_d
 + asym_d code_a9_d code_a8_d code_a7_d code_a6_d code_a5_d code_a4_d code_a3_d code_a2_d code_a1_d code_a0_d
-+ t_anodic7_d t_anodic6_d t_anodic5_d t_anodic4_d t_anodic3_d t_anodic2_d t_anodic1_d t_anodic0_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] pin_in
++ t_anodic7_d t_anodic6_d t_anodic5_d t_anodic4_d t_anodic3_d t_anodic2_d t_anodic1_d t_anodic0_d trim_high5_d trim_high4_d trim_high3_d trim_high2_d trim_high1_d trim_high0_d
++ trim_low5_d trim_low4_d trim_low3_d trim_low2_d trim_low1_d trim_low0_d] pin_in
 .model pin_in adc_bridge(in_low={0.3*vdd_logic} in_high={0.7*vdd_logic})
 
 * Sequencer
@@ -35,7 +38,8 @@ apins [RST_N TRIG RANGE CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1
 aseq [clk rst_n_d trig_d range_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
 + t_phase7_d t_phase6_d t_phase5_d t_phase4_d t_phase3_d t_phase2_d t_phase1_d t_phase0_d t_gap7_d t_gap6_d t_gap5_d t_gap4_d t_gap3_d t_gap2_d t_gap1_d t_gap0_d t_dis7_d t_dis6_d t_dis5_d t_dis4_d t_dis3_d t_dis2_d t_dis1_d t_dis0_d
 + asym_d code_a9_d code_a8_d code_a7_d code_a6_d code_a5_d code_a4_d code_a3_d code_a2_d code_a1_d code_a0_d
-+ t_anodic7_d t_anodic6_d t_anodic5_d t_anodic4_d t_anodic3_d t_anodic2_d t_anodic1_d t_anodic0_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
++ t_anodic7_d t_anodic6_d t_anodic5_d t_anodic4_d t_anodic3_d t_anodic2_d t_anodic1_d t_anodic0_d trim_high5_d trim_high4_d trim_high3_d trim_high2_d trim_high1_d trim_high0_d
++ trim_low5_d trim_low4_d trim_low3_d trim_low2_d trim_low1_d trim_low0_d]
 + [busy_d chg1_d chg2_d cs_run_d rel1_d rel2_d reli_d sel1_d sel2_d en_d hi_d rm_away_d rm_out_d rm_dump_d sk_out_d sk_run_d dis_off_d] sequencer_logic
 
 * Output skew

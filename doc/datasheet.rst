@@ -46,32 +46,34 @@ in the safe state until VDDL is valid.
 
 The ports of stim_channel are listed in the following table.
 
-=============  =======  ==========================================================
-Port           Domain   Function
-=============  =======  ==========================================================
-VDD, VSS       analog   3.0 V to 3.6 V supply and ground
-VDDL           logic    1.08 V to 1.32 V supply
-IREF           analog   250 nA drawn out of the pin, one PMOS VGS below VDD
-OUT            analog   stimulating electrode
-RET            analog   return electrode, held at VDD/2 outside the IP
-CLK            logic    15 MHz clock
-RST_N          logic    asynchronous reset, active low
-TRIG           logic    a rising edge in IDLE starts one cycle
-CODE[9:0]      logic    amplitude code
-RANGE          logic    0 for x7, 1 for x70
-T_PHASE[7:0]   logic    cathodic and anodic width in us
-T_GAP[7:0]     logic    interphase width in us, 5 or more (a smaller value runs 5)
-T_DIS[7:0]     logic    discharge time in us before BUSY falls
-ASYM           logic    0: CODE and T_PHASE set both phases; 1: CODE_A and T_ANODIC
-                        set the anodic phase
-CODE_A[9:0]    logic    anodic amplitude code with ASYM = 1; 0 leaves out the anodic
-                        phase
-T_ANODIC[7:0]  logic    anodic width in us with ASYM = 1; 0 leaves out the anodic phase
-TRIM[5:0]      logic    two's complement, -32 to 31; the anodic width is
-                        15 T (1 + TRIM/1024) clocks to the nearest clock, halves up,
-                        T being T_ANODIC with ASYM = 1 and T_PHASE otherwise
-BUSY           logic    high from the start of a cycle to the end of DISCHARGE
-=============  =======  ==========================================================
+==============  =======  ==========================================================
+Port            Domain   Function
+==============  =======  ==========================================================
+VDD, VSS        analog   3.0 V to 3.6 V supply and ground
+VDDL            logic    1.08 V to 1.32 V supply
+IREF            analog   250 nA drawn out of the pin, one PMOS VGS below VDD
+OUT             analog   stimulating electrode
+RET             analog   return electrode, held at VDD/2 outside the IP
+CLK             logic    15 MHz clock
+RST_N           logic    asynchronous reset, active low
+TRIG            logic    a rising edge in IDLE starts one cycle
+CODE[9:0]       logic    amplitude code
+RANGE           logic    0 for x7, 1 for x70
+T_PHASE[7:0]    logic    cathodic and anodic width in us
+T_GAP[7:0]      logic    interphase width in us, 5 or more (a smaller value runs 5)
+T_DIS[7:0]      logic    discharge time in us before BUSY falls
+ASYM            logic    0: CODE and T_PHASE set both phases; 1: CODE_A and T_ANODIC
+                         set the anodic phase
+CODE_A[9:0]     logic    anodic amplitude code with ASYM = 1; 0 leaves out the anodic
+                         phase
+T_ANODIC[7:0]   logic    anodic width in us with ASYM = 1; 0 leaves out the anodic phase
+TRIM_LOW[5:0]   logic    trim word of the low range, two's complement, -32 to 31;
+                         the anodic width is 15 T (1 + TRIM/1024) clocks to the
+                         nearest clock, halves up, T being T_ANODIC with ASYM = 1
+                         and T_PHASE otherwise
+TRIM_HIGH[5:0]  logic    trim word of the high range, as TRIM_LOW
+BUSY            logic    high from the start of a cycle to the end of DISCHARGE
+==============  =======  ==========================================================
 
 TRIG passes a two-flop synchroniser, so a cycle starts two to three clocks after
 the rising edge of TRIG. Every setting is sampled on the clock edge at which
@@ -80,8 +82,9 @@ takes effect in the next cycle.
 
 With ASYM = 1, CODE_A = 0 or T_ANODIC = 0 gives a cathodic phase with passive
 recovery (LOAD1, SETTLE, CATHODIC, GAP and DISCHARGE), with C2 held in reset and
-never selected and the OTA input held in reset through GAP. TRIM is meant to
-come from fuses. It moves the anodic width off its pin by design, by T/1024 a
+never selected and the OTA input held in reset through GAP. The trim words
+are meant to come from fuses, one for each range, and the sequencer takes the
+word of the range it samples. TRIM moves the anodic width off its pin by design, by T/1024 a
 step to the nearest clock, so its resolution is one anodic clock (0.067 % at
 100 us, 0.67 % at 10 us), and at T = 1 every word gives 15 clocks. The
 phase-width row (pulse_timing) is judged at TRIM = 0.

@@ -15,7 +15,8 @@ module sequencer (
     input  logic       asym,
     input  logic [9:0] code_a,
     input  logic [7:0] t_anodic,
-    input  logic [5:0] trim,
+    input  logic [5:0] trim_low,
+    input  logic [5:0] trim_high,
     output logic       busy,
     output logic       chg1,
     output logic       chg2,
@@ -120,13 +121,13 @@ module sequencer (
             phase_q  <= t_phase;
             gap_q    <= (t_gap < 8'(GAP_MIN_US)) ? 8'(GAP_MIN_US) : t_gap;
             dis_q    <= t_dis;
-            trim_q   <= trim;
+            trim_q   <= range ? trim_high : trim_low;
         end
 
     // Anodic width in clocks
     // 15 T (1 + TRIM/1024) to the nearest clock, halves rounded up, with T from
-    // T_ANODIC when ASYM is high and from T_PHASE otherwise. TRIM is two's
-    // complement. The width is summed in T steps of 15 (1024 + TRIM) from 512,
+    // T_ANODIC when ASYM is high and from T_PHASE otherwise, and TRIM the two's
+    // complement word of the range. The width is summed in T steps of 15 (1024 + TRIM) from 512,
     // one a clock from the trigger, in place of a multiplier. The sum is complete
     // within 255 clocks, and ANODIC starts at least 333 clocks after the trigger.
     logic [10:0] trim_scale;

@@ -8,7 +8,7 @@
 module sequencer_cosim (
     input  logic [13:0] ctl_in,
     input  logic [23:0] time_in,
-    input  logic [24:0] mode_in,
+    input  logic [30:0] mode_in,
     output logic [16:0] ctl_out
 );
 
@@ -21,10 +21,11 @@ module sequencer_cosim (
         .t_phase (time_in[23:16]),
         .t_gap   (time_in[15:8]),
         .t_dis   (time_in[7:0]),
-        .asym     (mode_in[24]),
-        .code_a   (mode_in[23:14]),
-        .t_anodic (mode_in[13:6]),
-        .trim     (mode_in[5:0]),
+        .asym      (mode_in[30]),
+        .code_a    (mode_in[29:20]),
+        .t_anodic  (mode_in[19:12]),
+        .trim_high (mode_in[11:6]),
+        .trim_low  (mode_in[5:0]),
         .busy    (ctl_out[16]),
         .chg1    (ctl_out[15]),
         .chg2    (ctl_out[14]),

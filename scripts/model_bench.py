@@ -216,6 +216,7 @@ def channel_parts(folder, bench):
             f".include {os.path.join(ROOT, 'benches', 'setting_pins.inc')}",
             f".include {os.path.join(ROOT, 'benches', 'channel_rig.inc')}",
             f".include {os.path.join(ROOT, 'benches', 'cycle_timing.inc')}",
+            f".include {os.path.join(ROOT, 'benches', 'step_guard.inc')}",
             os.path.join(BLOCKS, bench)]
 
 

@@ -7,7 +7,8 @@ The untrimmed mismatch at full scale comes from a cycle with short phases,
 the trim word from that mismatch, and the trimmed mismatch from the rated
 pulse on the same sample, then at 0 C and 3.0 V and at 70 C and 3.6 V. The
 range is high unless SIGNOFF_HIGH_RANGE is 0, and SIGNOFF_CODE16 = 1 adds the
-rated pulse at code 16, untrimmed and trimmed. A failed run, a missing figure
+rated pulse at code 16, untrimmed and trimmed. The word is set on both
+ranges' trim inputs, and the sequencer takes the one of the range it runs. A failed run, a missing figure
 or a word outside the trim's range exits non-zero.
 """
 import os
@@ -21,7 +22,6 @@ import model_bench  # noqa: E402
 model_bench.BENCH = "trim"
 
 BALANCE = os.path.join(model_bench.ROOT, "benches", "balance.sp")
-STEP_GUARD = os.path.join(model_bench.ROOT, "benches", "step_guard.inc")
 TRIM_MIN, TRIM_MAX = -32, 31
 TRIM_STEP = 1 / 1024
 
@@ -37,8 +37,7 @@ SUPPLY_POINTS = {"cold_low": (0, 3.0), "hot_high": (70, 3.6)}
 # Runs
 # ---------------------------------------------------------------------------
 def balance_body(folder):
-    """benches/balance.sp without its includes, which the channel parts and the
-    step guard replace."""
+    """benches/balance.sp without its includes, which the channel parts replace."""
     lines = [line for line in open(BALANCE).read().splitlines()
              if not line.lower().startswith(".include")]
     path = os.path.join(folder, "balance_body.sp")
@@ -54,8 +53,7 @@ def balance(name, folder, settings, point=None):
     the corner's header, and the last .temp and .param of a deck stand.
     """
     here = os.path.join(folder, name)
-    parts = (model_bench.channel_parts(here, "channel_fs.sp")[:-1]
-             + [f".include {STEP_GUARD}", balance_body(folder)])
+    parts = model_bench.channel_parts(here, "channel_fs.sp")[:-1] + [balance_body(folder)]
     lines = [] if point is None else [f".temp {point[0]}", f".param vdd = {point[1]}"]
     model_bench.run(name, parts, settings, folder, lines)
     waves = measure.read_waves(os.path.join(here, "waves.txt"))
@@ -85,7 +83,7 @@ def trim_word(mismatch_pct):
 def main():
     folder = model_bench.environment("SIGNOFF_DIR")
     high_range = int(float(os.environ.get("SIGNOFF_HIGH_RANGE", "1")))
-    code16 = os.environ.get("SIGNOFF_CODE16", "0") == "1"
+    code16 = float(os.environ.get("SIGNOFF_CODE16", "0")) == 1
     full = {"code": 1023, "high_range": high_range}
 
     try:

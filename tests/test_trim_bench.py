@@ -86,3 +86,22 @@ def test_figures_of_a_sample(monkeypatch, tmp_path, capsys):
     assert seen["search"][0].get("trim", 0) == 0 and seen["search"][0]["t_phase"] == 20
     assert seen["rated"][0]["trim"] == 3 and seen["rated"][0]["t_phase"] == 100
     assert seen["cold_low"][1] == (0, 3.0) and seen["hot_high"][1] == (70, 3.6)
+
+
+def test_code16_runs_when_asked(monkeypatch, tmp_path, capsys):
+    # signoff passes an at value as a number, so 1.0 asks for the code-16 runs
+    seen = []
+
+    def run(name, _folder, settings, point=None):
+        seen.append((name, settings))
+        return (-0.3, 0.0) if name == "search" else (0.01, 0.0)
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CODE16", "1.0")
+    monkeypatch.setenv("SIGNOFF_HIGH_RANGE", "0.0")
+    monkeypatch.setattr(trim_bench, "balance", run)
+    trim_bench.main()
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert lines["high_range"] == "0"
+    assert [settings["trim"] for name, settings in seen if name.startswith("code16")] == [0, 3]
+    assert all(settings["code"] == 16 for name, settings in seen if name.startswith("code16"))

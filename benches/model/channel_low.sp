@@ -17,6 +17,15 @@ xrig OUT RET BUSY 0 channel_rig
 + code={code_a} code2={code_b} code3={code_c} t_trig2={t_trig_b} t_trig3={t_trig_c}
 + high_range={high_range} t_phase={t_phase} t_gap={t_gap} t_dis={t_dis}
 
+* Time points around every state change of the three cycles, so the logic
+* bridge never cuts a step back (design notes, section 41)
+xguard_a 0 step_guard code={code_a} code2={code_a} t_phase={t_phase} t_gap={t_gap}
++ anodic_clocks={15*t_phase} t_dis={t_dis}
+xguard_b 0 step_guard t_trig={t_trig_b} code={code_b} code2={code_b} t_phase={t_phase} t_gap={t_gap}
++ anodic_clocks={15*t_phase} t_dis={t_dis}
+xguard_c 0 step_guard t_trig={t_trig_c} code={code_c} code2={code_c} t_phase={t_phase} t_gap={t_gap}
++ anodic_clocks={15*t_phase} t_dis={t_dis}
+
 * Settings as nodes for the measurements
 vpa     pa     0 {code_a}
 vpb     pb     0 {code_b}

@@ -21,7 +21,7 @@ module stim_model_sweep;
     logic       asym     = 1'b0;
     logic [9:0] code_a   = '0;
     logic [7:0] t_anodic = '0;
-    logic [5:0] trim     = '0;
+    logic [5:0] trim_low = '0, trim_high = '0;
     logic       busy, chg1, chg2, cs_run, rel1, rel2, reli, sel1, sel2;
     logic       en, hi, rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off;
     real        i_out, i_1, v_c1, v_c2;

@@ -18,7 +18,8 @@ module sequencer_reset_tb;
     logic       asym     = 1'b1;
     logic [9:0] code_a   = 10'd48;
     logic [7:0] t_anodic = 8'd2;
-    logic [5:0] trim     = -6'sd3;
+    logic [5:0] trim_low  = -6'sd3;
+    logic [5:0] trim_high = 6'sd5;
 
     logic busy, chg1, chg2, cs_run, rel1, rel2, reli, sel1, sel2;
     logic en, hi, rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off;

@@ -10,7 +10,7 @@ module sequencer_smoke_tb;
     logic       clk = 1'b0, rst_n = 1'b0, trig = 1'b0, range = 1'b1, asym = 1'b0;
     logic [9:0] code = 10'd1023, code_a = 10'd0;
     logic [7:0] t_phase = 8'd100, t_gap = 8'd50, t_dis = 8'd20, t_anodic = 8'd0;
-    logic [5:0] trim = 6'd0;
+    logic [5:0] trim_low = 6'd0, trim_high = 6'd0;
     logic busy, chg1, chg2, cs_run, rel1, rel2, reli, sel1, sel2;
     logic en, hi, rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off;
     int   errors = 0;

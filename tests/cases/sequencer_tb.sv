@@ -138,7 +138,8 @@ module sequencer_tb;
     logic       asym     = 1'b0;
     logic [9:0] code_a   = 10'd0;
     logic [7:0] t_anodic = 8'd0;
-    logic [5:0] trim     = 6'd0;
+    logic [5:0] trim_low  = 6'd0;
+    logic [5:0] trim_high = 6'd0;
 
     logic busy, chg1, chg2, cs_run, rel1, rel2, reli, sel1, sel2;
     logic en, hi, rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off;
@@ -692,7 +693,9 @@ module sequencer_tb;
         asym     = p.asym;
         code_a   = p.code_a;
         t_anodic = p.anodic;
-        trim     = p.trim;
+        // The word of the other range differs, so reading the wrong one shows.
+        trim_high = p.range ? p.trim : p.trim ^ 6'h25;
+        trim_low  = p.range ? p.trim ^ 6'h25 : p.trim;
         plan(p);
 
         @(negedge clk);
@@ -719,7 +722,8 @@ module sequencer_tb;
             asym     = ~p.asym;
             code_a   = (p.code_a >= 512) ? 10'd16 : 10'd1023;
             t_anodic = p.anodic + 5;
-            trim     = p.trim[5] ? 6'sd31 : -6'sd32;
+            trim_high = p.trim[5] ? 6'sd31 : -6'sd32;
+            trim_low  = p.trim[5] ? 6'sd31 : -6'sd32;
         end
 
         runs         = 0;
@@ -877,6 +881,13 @@ module sequencer_tb;
                 pulse_cycle(trimmed(asymmetric(symmetric(16, 1'b1, 1, 5, 0), 48, spans[w]), trims[t]));
                 end_case();
             end
+
+        // Each range takes its own word
+        for (int t = 0; t < 5; t += 4) begin
+            begin_case($sformatf("TRIM %0d T_PHASE 100, low range", trims[t]));
+            pulse_cycle(trimmed(symmetric(16, 1'b0, 100, 5, 0), trims[t]));
+            end_case();
+        end
 
         // Widths of 232.5 and 487.5 clocks, rounded up
         begin_case("TRIM -32 ASYM 1 T_ANODIC 16");

@@ -121,7 +121,7 @@ The ports of stim_channel are listed in the following table.
 | ASYM | logic | 0: CODE sets both phases and T_PHASE both widths; 1: CODE_A sets the anodic level and T_ANODIC its width |
 | CODE_A[9:0] | logic | anodic amplitude code with ASYM = 1; 0 leaves out the anodic phase |
 | T_ANODIC[7:0] | logic | anodic width in us with ASYM = 1; 0 leaves out the anodic phase |
-| TRIM[5:0] | logic | two's complement, -32 to 31: the anodic phase lasts 15 T (1 + TRIM/1024) clocks, to the nearest clock (halves up), T being T_ANODIC with ASYM = 1 and T_PHASE otherwise |
+| TRIM_LOW[5:0], TRIM_HIGH[5:0] | logic | trim word of the low and of the high range, two's complement, -32 to 31: the anodic phase lasts 15 T (1 + TRIM/1024) clocks, to the nearest clock (halves up), TRIM being the word of the range and T being T_ANODIC with ASYM = 1 and T_PHASE otherwise |
 | BUSY | logic | high from the start of a cycle to the end of DISCHARGE |
 
 TRIG passes a two-flop synchroniser, and the settings are sampled on the clock
@@ -130,7 +130,9 @@ while BUSY is high takes effect in the next cycle.
 
 With ASYM = 1, CODE_A = 0 or T_ANODIC = 0 gives a cathodic phase with passive
 recovery: LOAD1, SETTLE, CATHODIC, GAP and DISCHARGE, with C2 held in reset and
-never selected. TRIM is meant to come from fuses and stays static. It moves the
+never selected. The trim words are meant to come from fuses and stay static.
+Each range has its own, because the words found on the same samples differ
+by up to two steps between the ranges (section 10). TRIM moves the
 anodic width off its pin by design, by T/1024 a step to the nearest clock, so
 its resolution is one anodic clock (0.067 % at 100 us, 0.67 % at 10 us), and
 at T = 1 every word gives 15 clocks. The pulse_timing row is judged at TRIM = 0.
@@ -450,24 +452,27 @@ balance case that stopped at review (code 5, low range, T_PHASE = 10, tt)
 runs through in the balance bench with a mismatch of 11.13 %, most of it
 edge charge.
 
-## 10. Layout
+## 11. Layout
 
 ctdac_core, the charging source and the hold-capacitor pair, is drawn by
 scripts/layout_ctdac_core.py from the kit's PCells. C1 and C2 are eight
 45.59 um cap_cmim units each, interleaved in a 4 x 4 common-centroid array
 (rows ABBA, BAAB, BAAB, ABBA) inside a ring of 20 dummy units whose plates are
-tied to VSS. The top plates reach TopMetal2 straps in channels between the rows,
-with a VSS shield between the C1 and C2 straps. The reference, source and
-cascode-bias PMOS devices share one NWell row with each pair centred on the bias
-source. The core measures 309.8 um by 397.8 um. `signoff run
-signoff/ctdac_core.toml` finds no DRC error in the kit's KLayout deck (antenna
-and density rules are not run) and an LVS match of 42 devices and 20 ports, and
-every bench of the channel simulates its C-only extraction (791 fF of wiring,
-45 fF from C1 to C2).
+tied to VSS. The top plates reach TopMetal2 straps in channels between the rows.
+A VSS grid on TopMetal1 fills the gaps between the columns and the channels,
+with windows for the tabs, and VSS covers on TopMetal2 lie over the top and
+bottom edges of every row, so no field line joins a C1 unit or strap to a C2
+one (design notes, section 17). The reference, source and cascode-bias PMOS
+devices share one NWell row with each pair centred on the bias source. The
+core measures 321.8 um by 397.8 um. `signoff run signoff/ctdac_core.toml`
+finds no DRC error in the kit's KLayout deck (antenna and density rules are
+not run) and an LVS match of 42 devices and 20 ports, and every bench of the
+channel simulates its C-only extraction (1065 fF of wiring, 436.5 fF on c1
+and 431.4 fF on c2, none between them in Magic's model).
 
 ![ctdac_core layout](doc/ctdac_core.png)
 
-## 11. Open items
+## 12. Open items
 
 `.ci/run` prints signoff/pending, the list of open items. It holds one row. In
 the low range, phases of 1 to 5 us at the lowest codes carry under a quarter
