@@ -34,7 +34,7 @@ The blocks and their signal flow are shown below.
                  ▲                      ▲                   ▲                               ▲
                  └─────── level_shifter x 16 (VDDL → VDD) ◄── vddl_monitor (safe state) ────┘
                                         ▲
-    CLK, RST_N, TRIG, CODE, RANGE, T_* ─►[sequencer]
+    CLK, RST_N, TRIG, CODE, RANGE, T_*, ASYM, CODE_A, TRIM_* ─►[sequencer]
 
 The analog blocks use sg13_hv devices on VDD. The sequencer is synthesisable
 SystemVerilog on sg13g2_stdcell at VDDL, and every control reaches its switch
@@ -130,46 +130,53 @@ Stretch rows are printed and gate nothing.
 .. The table below is written by scripts/plot_datasheet.py from the run named above.
 .. begin characteristics
 
-=====================  ================================================================================================================  ==============  ====  ========  =========  ========  =========================================  ==============
-Row                    Parameter                                                                                                         Limit           Unit  tt        ss         ff        View                                       Bench
-=====================  ================================================================================================================  ==============  ====  ========  =========  ========  =========================================  ==============
-pulse_typical          Full-scale cathodic current, high range, code 1023 (477.4 uA +-5%)                                                453.5 to 501.3  uA    469.8                          schematic, extracted core                  channel
-pulse_corners          Full-scale cathodic current, high range, code 1023, untrimmed                                                     350 to 650      uA    469.8     390.2      575       schematic, extracted core                  channel
-pulse_timing           Largest error of cathodic, interphase and anodic widths against their pins                                        at most 1.0     us    0.0678    0.06627    0.06925   schematic, extracted core                  channel
-endpoint_linearity     Code 512 against the line through codes 16 and 1023                                                               at most 2.0     LSB   0.5389    0.05819    0.8835    schematic, extracted core                  linearity
-droop                  Droop on C2 over 250 us, extracted core                                                                           at most 0.667   mV                         0.05504   schematic, extracted core                  droop
-charge_balance         Anodic-to-cathodic charge mismatch at full scale, before discharge, untrimmed                                     at most 2.0     %     0.6494    0.5981     0.8482    schematic, extracted core                  balance
-compliance_cathodic    Output span holding full-scale high-range sink current within 1%                                                  at least 2.2    V               2.647                schematic, extracted core                  compliance
-compliance_anodic      Output span holding full-scale high-range source current within 1%                                                at least 2.2    V               2.615                schematic, extracted core                  compliance
-idle_power             Power between pulses, from a transient                                                                            at most 40      uW    18.7                           schematic, extracted core, kit-cell logic  idle
-phase_margin           V-to-I loop phase margin                                                                                          at least 55     deg   65.99     70.2       61.45     schematic, extracted core                  loop
-power_up               Largest output current while the supplies ramp, reset held                                                        at most 0.47    uA    0.04141   0.06192    0.02302   schematic, extracted core                  startup
-settling               Cathodic current within 0.5 LSB of its final value (stretch)                                                      at most 5       us    0.006777  0.00727    0.007333  schematic, extracted core                  settle
-inl                    INL over codes 16 to 1023, high range, endpoint line                                                              at most 1.0     LSB   0.0534    0.0362     0.2081    model                                      model
-dnl                    DNL over codes 16 to 1023, high range                                                                             at most 0.5     LSB   0.0037    0.0012     0.007     model                                      model
-inl_stretch            INL over codes 16 to 1023, high range (stretch)                                                                   at most 0.5     LSB   0.0534    0.0362     0.2081    model                                      model
-model_agreement        Model against transistors, full-scale cathodic current                                                            at most 1.0     %     0.0005    0.0008     0.0013    model                                      model
-logic_bench            Self-checking RTL bench around the model                                                                          at most 0             0                              RTL                                        sequencer
-logic_reset            Outputs unknown after reset, Icarus                                                                               at most 0             0                              RTL                                        sequencer
-setup_slack_slow       Routed sequencer, slow corner, 5% derate                                                                          at least 0      ns    50.27                          routed layout                              sequencer_flow
-setup_slack_fast       Routed sequencer, fast corner, 5% derate                                                                          at least 0      ns    51.97                          routed layout                              sequencer_flow
-hold_slack_slow        Routed sequencer, slow corner, 5% derate                                                                          at least 0      ns    0.3787                         routed layout                              sequencer_flow
-hold_slack_fast        Routed sequencer, fast corner, 5% derate                                                                          at least 0      ns    0.1261                         routed layout                              sequencer_flow
-route_violations       Routed sequencer, detailed-route violations                                                                       at most 0             0                              routed layout                              sequencer_flow
-edge_peak              Largest OUT current near a phase edge, over the phase current                                                     at most 1.5           1.27      1.265      1.217     schematic, extracted core                  channel
-edge_charge            Net edge charge of each phase, over the phase charge                                                              at most 0.05    %     0.001267  0.0007463  0.002178  schematic, extracted core                  channel
-balance_low_code       Anodic-to-cathodic charge mismatch at code 16, before discharge                                                   at most 2.0     %     0.8019    0.5496     1.415     schematic, extracted core                  balance
-low_code_linearity     Cathodic current over the phase at codes 1, 2, 4 and 8, against the line through codes 16 and 1023, T_PHASE = 20  at most 1.0     LSB   0.1284    0.1528     0.1336    schematic, extracted core                  linearity
-low_code_balance       Net charge of one cycle at codes 1, 4 and 8, T_PHASE = 20 and T_GAP = 5, over one LSB of current for one phase    at most 1.0     LSB   0.2024    0.3001     0.09044   schematic, extracted core                  linearity
-droop_low_code         Droop on C2 over 250 us at code 16, extracted core                                                                at most 0.667   mV                         0.004133  schematic, extracted core                  droop
-enable_overshoot       Output current overshoot after the V-to-I is enabled, high range                                                  at most 20      %               0.1194               schematic, extracted core                  enable_step
-enable_settling        Output current within 0.5 LSB after the V-to-I is enabled, within the 15 us SETTLE state                          at most 15      us              8.053                schematic, extracted core                  enable_step
-phase_margin_mismatch  V-to-I loop phase margin with fixed-seed mismatch, code 1023, high range                                          at least 55     deg                        61.05     schematic, extracted core                  loop
-startup_vcasp          Range mirror cascode bias within 1 % of its final value, from the start of the VDD ramp                           at most 100     us    54.2      71.2       50.37     schematic, extracted core                  startup
-startup_casc           Charging source cascode bias within 1 % of its final value, from the start of the VDD ramp                        at most 100     us    50.38     50         49.99     schematic, extracted core                  startup
-startup_force          Monitor output forcing the safe state within 1 % of VDD, from the start of the VDD ramp                           at most 100     us    49.5      49.5       49.5      schematic, extracted core                  startup
-model_low_code         Model against transistors, cathodic current over the phase at codes 1, 4 and 8, high range, T_PHASE = 20          at most 0.5     LSB   0.0373    0.0371     0.0623    model                                      model
-=====================  ================================================================================================================  ==============  ====  ========  =========  ========  =========================================  ==============
+===============================  ==============================================================================================================================  ==============  ====  ========  =========  ========  =========================================  ==============
+Row                              Parameter                                                                                                                       Limit           Unit  tt        ss         ff        View                                       Bench
+===============================  ==============================================================================================================================  ==============  ====  ========  =========  ========  =========================================  ==============
+pulse_typical                    Full-scale cathodic current, high range, code 1023 (477.4 uA +-5%)                                                              453.5 to 501.3  uA    466.8                          schematic, extracted core                  channel
+pulse_corners                    Full-scale cathodic current, high range, code 1023, untrimmed                                                                   350 to 650      uA    466.8     387.8      570.8     schematic, extracted core                  channel
+pulse_timing                     Largest error of cathodic, interphase and anodic widths against their pins                                                      at most 1.0     us    0.001132  0.001659   0.002588  schematic, extracted core                  channel
+endpoint_linearity               Code 512 against the line through codes 16 and 1023                                                                             at most 2.0     LSB   0.5437    0.06038    0.8841    schematic, extracted core                  linearity
+droop                            Droop on C2 over 250 us, extracted core                                                                                         at most 0.667   mV                         0.05465   schematic, extracted core                  droop
+charge_balance                   Anodic-to-cathodic charge mismatch at full scale, before discharge, untrimmed                                                   at most 2.0     %     0.4324    0.5122     0.4704    schematic, extracted core                  balance
+compliance_cathodic              Output span holding full-scale high-range sink current within 1%                                                                at least 2.2    V               2.647                schematic, extracted core                  compliance
+compliance_anodic                Output span holding full-scale high-range source current within 1%                                                              at least 2.2    V               2.622                schematic, extracted core                  compliance
+idle_power                       Power between pulses, from a transient                                                                                          at most 40      uW    18.84                          schematic, extracted core, kit-cell logic  idle
+phase_margin                     V-to-I loop phase margin                                                                                                        at least 55     deg   65.99     70.2       61.45     schematic, extracted core                  loop
+power_up                         Largest output current while the supplies ramp, reset held                                                                      at most 0.47    uA    0.04141   0.06219    0.02302   schematic, extracted core                  startup
+settling                         Cathodic current within 0.5 LSB of its final value (stretch)                                                                    at most 5       us    0.006911  0.006572   0.007483  schematic, extracted core                  settle
+inl                              INL over codes 16 to 1023, high range, endpoint line                                                                            at most 1.0     LSB   0.0551    0.0361     0.2129    model                                      model
+dnl                              DNL over codes 16 to 1023, high range                                                                                           at most 0.5     LSB   0.0038    0.0012     0.0071    model                                      model
+inl_stretch                      INL over codes 16 to 1023, high range (stretch)                                                                                 at most 0.5     LSB   0.0551    0.0361     0.2129    model                                      model
+model_agreement                  Model against transistors, full-scale cathodic current                                                                          at most 1.0     %     0.0002    0.001      0.0009    model                                      model
+logic_bench                      Self-checking RTL bench around the model                                                                                        at most 0             0                              RTL                                        sequencer
+logic_reset                      Outputs unknown after reset, Icarus                                                                                             at most 0             0                              RTL                                        sequencer
+setup_slack_slow                 Routed sequencer, slow corner, 5% derate                                                                                        at least 0      ns    50.11                          routed layout                              sequencer_flow
+setup_slack_fast                 Routed sequencer, fast corner, 5% derate                                                                                        at least 0      ns    51.89                          routed layout                              sequencer_flow
+hold_slack_slow                  Routed sequencer, slow corner, 5% derate                                                                                        at least 0      ns    0.3636                         routed layout                              sequencer_flow
+hold_slack_fast                  Routed sequencer, fast corner, 5% derate                                                                                        at least 0      ns    0.1201                         routed layout                              sequencer_flow
+route_violations                 Routed sequencer, detailed-route violations                                                                                     at most 0             0                              routed layout                              sequencer_flow
+edge_peak                        Largest OUT current near a phase edge, over the phase current                                                                   at most 1.5           1.271     1.265      1.217     schematic, extracted core                  channel
+edge_charge                      Net edge charge of each phase, over the phase charge                                                                            at most 0.05    %     0.001266  0.0007471  0.002182  schematic, extracted core                  channel
+balance_low_code                 Anodic-to-cathodic charge mismatch at code 16, before discharge                                                                 at most 2.0     %     0.4684    0.2454     1.037     schematic, extracted core                  balance
+low_code_linearity               Cathodic current over the phase at codes 1, 2, 4 and 8, against the line through codes 16 and 1023, T_PHASE = 20                at most 1.0     LSB   0.1241    0.1469     0.1302    schematic, extracted core                  linearity
+low_code_balance                 Net charge of one cycle at codes 1, 4 and 8, T_PHASE = 20 and T_GAP = 5, over one LSB of current for one phase                  at most 1.0     LSB   0.2188    0.3173     0.1696    schematic, extracted core                  linearity
+droop_low_code                   Droop on C2 over 250 us at code 16, extracted core                                                                              at most 0.667   mV                         0.003654  schematic, extracted core                  droop
+asym_balance                     Asymmetric pulse, CODE 1020 for T_PHASE 50 against CODE_A 255 for T_ANODIC 200, T_GAP 5, high range, before discharge           at most 2.0     %     0.0168    0.009552   0.0264    schematic, extracted core                  balance
+asym_balance_mismatch            As asym_balance, with fixed-seed mismatch                                                                                       at most 2.0     %     1.311                          schematic, extracted core                  balance
+asym_balance_low_code            Net charge of CODE 4 for T_PHASE 20 against CODE_A 1 for T_ANODIC 80, T_GAP 5, high range, over one LSB of current for T_PHASE  at most 1.0     LSB   0.681     0.7188     0.8457    schematic, extracted core                  balance
+asym_balance_low_code_low_range  As asym_balance_low_code, low range                                                                                             at most 1.0     LSB   1.061     1.17       0.9568    schematic, extracted core                  balance
+droop_longest_hold               Droop on C2 floating 525 us (SETTLE, T_PHASE 255, T_GAP 255) and selected 255 us (T_ANODIC 255), extracted core                 at most 0.667   mV                         0.1708    schematic, extracted core                  droop
+trimmed_balance                  Mismatch of the rated pulse at full scale, high range, with the sample's trim word                                              at most 0.15    %     0.07324                        schematic, extracted core                  trim
+trimmed_balance_tv               As trimmed_balance, worst of 0 C and 3.0 V and of 70 C and 3.6 V, same word                                                     at most 0.3     %     0.07363                        schematic, extracted core                  trim
+enable_overshoot                 Output current overshoot after the V-to-I is enabled, high range                                                                at most 20      %               0.1185               schematic, extracted core                  enable_step
+enable_settling                  Output current within 0.5 LSB after the V-to-I is enabled, within the 15 us SETTLE state                                        at most 15      us              9.283                schematic, extracted core                  enable_step
+phase_margin_mismatch            V-to-I loop phase margin with fixed-seed mismatch, code 1023, high range                                                        at least 55     deg                        61.09     schematic, extracted core                  loop
+startup_vcasp                    Range mirror cascode bias within 1 % of its final value, from the start of the VDD ramp                                         at most 100     us    54.2      71.19      50.37     schematic, extracted core                  startup
+startup_casc                     Charging source cascode bias within 1 % of its final value, from the start of the VDD ramp                                      at most 100     us    50.43     50.02      49.99     schematic, extracted core                  startup
+startup_force                    Monitor output forcing the safe state within 1 % of VDD, from the start of the VDD ramp                                         at most 100     us    49.5      49.5       49.5      schematic, extracted core                  startup
+model_low_code                   Model against transistors, cathodic current over the phase at codes 1, 4 and 8, high range, T_PHASE = 20                        at most 0.5     LSB   0.0612    0.0668     0.0511    model                                      model
+===============================  ==============================================================================================================================  ==============  ====  ========  =========  ========  =========================================  ==============
 
 .. end characteristics
 
@@ -329,30 +336,59 @@ clock gated.
 ========================  ====  =====  =====  ======
 Quantity                  Unit  tt     ss     ff
 ========================  ====  =====  =====  ======
-VDD current in SETTLE     uA    966.5  803.0  1182.4
-VDD current in CATHODIC   uA    496.7  412.9  607.3
-VDD current in GAP        uA    486.2  404.3  594.2
-VDD current in ANODIC     uA    486.2  404.3  594.1
-Idle power, VDD and VDDL  uW    18.70
-Idle power, VDDL (logic)  uW    2.83
+VDD current in SETTLE     uA    960.2  798.3  1173.8
+VDD current in CATHODIC   uA    493.5  410.5  602.9
+VDD current in GAP        uA    484.7  403.2  592.2
+VDD current in ANODIC     uA    484.7  403.2  592.2
+Idle power, VDD and VDDL  uW    18.84
+Idle power, VDDL (logic)  uW    2.97
 ========================  ====  =====  =====  ======
 
 .. end supply
 
-11. Layout
+11. Asymmetric pulse and trim
+=============================
+
+With ASYM = 1 the anodic phase takes its own level and width (CODE_A for
+T_ANODIC us), and the charges balance by design when CODE x T_PHASE equals
+CODE_A x T_ANODIC. The pulse of the asymmetric rows is shown below at tt
+(balance bench, schematic with the extracted core, from the run named in
+section 4). Its mismatch is 0.010 % to 0.026 % over the corners without
+mismatch, and at most 1.31 % over 10 fixed-seed samples at tt, because the
+OTA's offset and the sink's ratio no longer cancel between a full-scale and a
+quarter-scale phase.
+
+.. image:: asym_pulse.png
+
+The trim words of each sample are found at test from a full-scale cycle with
+20 us phases and checked at the rated pulse, at 27 C and 3.3 V, at 0 C and
+3.0 V, and at 70 C and 3.6 V, on 10 fixed-seed samples at tt in the high
+range. The untrimmed and trimmed mismatch of each sample is shown below. The
+words run from -3 to +1, and the trimmed mismatch is at most 0.073 % (0.074 %
+over the two temperature and supply points). Without mismatch the rated pulse
+is balanced within 0.01 % at every corner (balance bench run on its own at
+tt, ss and ff, README section 10), so the trim takes out the mismatch of the
+sink and of the hold capacitors. Offsets such as the edge
+charge are not trimmed.
+
+.. image:: trim.png
+
+12. Layout
 ==========
 
 The drawn core is ctdac_core, the charging source and the hold-capacitor pair.
 C1 and C2 are eight 45.59 um cap_cmim units each, interleaved in a 4 x 4
-common-centroid array inside a ring of 20 dummy units, and the source devices
-share one NWell row in common centroid. The core measures 309.8 um by 397.8 um,
-passes the kit's DRC deck (antenna and density rules are not run) and matches
-its schematic in LVS. Every bench simulates its C-only extraction. The other
-blocks are not drawn.
+common-centroid array inside a ring of 20 dummy units, with a VSS grid between
+the units and VSS covers over the row edges, so the extraction finds no
+capacitance between C1 and C2. The source devices share one NWell row in
+common centroid. The core measures 321.8 um by 397.8 um, passes the kit's DRC
+deck (antenna and density rules are not run) and matches its schematic in
+LVS. Every bench simulates its C-only extraction. The other blocks are not
+drawn.
 
 .. image:: ctdac_core.png
 
-12. Limitations
+13. Limitations
 ===============
 
 A reset in the middle of CATHODIC is simulated outside sign-off by `make
@@ -379,6 +415,14 @@ of the wrong sign, because each phase's edges add a few tenths of a pC
 against it. The code at which a short low-range phase delivers its charge
 can be read from that table, and in the high range every code from 1 does so
 from T_PHASE = 2 at every corner.
+
+In the low range the asymmetric pulse at the lowest codes (CODE 4 for 20 us
+against CODE_A 1 for 80 us) leaves a net charge of up to 1.17 LSB of one
+phase (ss), against 1 LSB, because the phase edges carry 12 % to 15 % of its
+charge and do not cancel between phases of different widths; the high range
+gives at most 0.85 LSB. Outside sign-off, four of ten mismatch samples of the
+low range's trim search stopped with ``Timestep too small`` (README, section
+10).
 
 The following are not run in sign-off: droop at tt and ss (the row is set at ff and 70 C,
 where leakage is greatest), the antenna and density rules on the drawn core,

@@ -231,10 +231,12 @@ columns and the strap channels, with windows for the tabs, and VSS covers on
 TopMetal2 lie over the top and bottom edges of every row. The extraction has
 no capacitance left between c1 and c2 (Magic's model, no field solver), and
 each hold node gains about 114 fF to VSS, alike on both (436.5 fF and 431.4 fF
-of wiring). The core is 12 um wider. The systematic mismatch of the rated
-pulse is now -0.0006 % at tt, +0.0015 % at ss and -0.0107 % at ff, from the
-mirror and sink path (-0.011 % to -0.026 %) and the held levels (+0.014 % to
-+0.017 %), and the asymmetric pulse above gives +0.10 % at tt.
+of wiring). The core is 12 um wider. With the select dummies of section 42 as well,
+the systematic mismatch of the rated pulse is now +0.0007 % at tt, +0.0029 %
+at ss and -0.0082 % at ff, from the mirror and sink path (-0.011 % to
+-0.026 %) and the held levels (+0.015 % to +0.019 %), and the asymmetric
+pulse above gives +0.017 % at tt (balance bench, working tree of 995bdd5 and
+its clean-clone CI).
 
 18. Unused steering port of the core
 ====================================
@@ -781,8 +783,10 @@ the gate area returned only half of it. Each capacitor stood 0.19 mV (tt),
 
 Three attempts were made. The error of I1 is taken against the held voltage
 over Rf at held voltages of 0.667 mV to 5.3 mV, from the model bench's V-to-I
-decks, and the net charge from the balance bench, high and low range, in LSB.
-The figures of each attempt are given in the following table.
+decks, and the net charge from the balance bench's decks, high and low range,
+in LSB: attempt 2 rerun in a copy of the tree with its cells, attempt 3 from
+the clean-clone CI of 995bdd5. The figures of each attempt are given in the
+following table.
 
 +---+-------------------------------------+-----------------------+---------------------------+
 | # | Change                              | I1 error, tt / ss /   | Net charge, high / low,   |

@@ -288,3 +288,53 @@ low-power idle and the array, and are not built yet.
 |     |                                          |          | the code-16 balance by up to 0.27 %, so   |                                                |
 |     |                                          |          | it is kept                                |                                                |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+
+6. Review of the signed-off channel and of the plan for modes and trim
+======================================================================
+
+Section 10 of the plan (modes, trim, drawn output path, CPU) was given to a
+reviewer with the specification and the whole plan, and the signed-off
+channel was read and run against two review cases (H1 to H7 and G1 to G5).
+The findings that concern whole-clock phases, asymmetric pulses, the trim and
+its CPU are listed in the following table. H1 to H6 were answered by earlier
+changes. G2 and G4 belong to the low-power idle, which is not built yet.
+
++------+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| Id   | Failing case                             | Severity | Fix                                       | Covered by                                     |
++======+==========================================+==========+===========================================+================================================+
+| G1   | The trim search as first planned (10     | serious  | Trim search in CI on the high range at tt | Clean-clone CI of 995bdd5: 4322 core-seconds   |
+|      | samples, two ranges, four runs of about  |          | only, its untrimmed run with 20 us        | (1.20 core-hours), of which the trim bench 552 |
+|      | 410 us each) and 30 asymmetric runs add  |          | phases; the asymmetric row with mismatch  | and the asymmetric rows 276; README, section 8 |
+|      | more whole-channel transient than the    |          | samples at tt only and without them at    |                                                |
+|      | specification's rows, 2.5 to 4 core-     |          | tt, ss and ff; the low range's trim and   |                                                |
+|      | hours, past CI's 120 minutes on two      |          | code 16 as make trim-ranges; the new runs |                                                |
+|      | cores                                    |          | priced by cycles in the README's budget   |                                                |
++------+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| G2   | LP sampled in IDLE while the clock is    | serious  | Belongs to the low-power idle, which is   | None yet                                       |
+|      | gated there, so no register sees it      |          | not built yet                             |                                                |
+|      | until the next TRIG                      |          |                                           |                                                |
++------+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| G3   | Each phase drove OUT for 15 N - 1        | moderate | CATHODIC and ANODIC each one clock longer | Sequencer bench: drive times checked in all    |
+|      | clocks. Symmetric pulses cancel the lost |          | and GAP one clock shorter, so OUT is      | 106 cases; pulse_timing 0.0026 us worst (ff,   |
+|      | clock, asymmetric ones do not (CODE 1020 |          | driven for exactly 15 N clocks in each    | 0.069 us before); asym_balance 0.026 % worst   |
+|      | for 2 us against CODE_A 255 for 8 us     |          | phase and left for exactly 15 T_GAP       |                                                |
+|      | gives 2.6 % more anodic charge)          |          | clocks between them                       |                                                |
++------+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| G4   | WAKE of about 20 us is too short for     | moderate | Belongs to the low-power idle, which is   | None yet                                       |
+|      | vbnc and casc                            |          | not built yet                             |                                                |
++------+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| G5   | TRIM moves the anodic width off its pin  | moderate | The anodic width is defined as 15 T (1 +  | Sequencer bench: TRIM -32, -1, 0, 1 and 31 at  |
+|      | (TRIM = -10 at the rated pulse gives     |          | TRIM/1024) clocks to the nearest clock in | T of 1, 10, 100 and 255 in both modes, and     |
+|      | 1.07 us against the 1.0 us pulse_timing  |          | the README and datasheet; pulse_timing is | each range's own word; trim bench: every       |
+|      | row)                                     |          | judged at TRIM = 0; each trimmed rated    | trimmed width within 0.16 ns of its computed   |
+|      |                                          |          | run is checked against the computed width | value                                          |
++------+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| H7   | Systematic balance at full scale, no     | moderate | Mismatch split by stage in the balance    | Balance bench at the rated pulse without       |
+|      | mismatch, tt: anodic charge 0.353 %      |          | bench (coupling, held levels, V-to-I,     | mismatch: +0.001 %, +0.003 % and -0.008 % at   |
+|      | below the cathodic. The 45 fF between C1 |          | path, edges); the coupling removed in the | tt, ss and ff, against -0.353 %, -0.319 % and  |
+|      | and C2 lifted C1 by 0.184 % while C2     |          | drawn core by a VSS grid between the      | -0.402 % before; README, section 10            |
+|      | loaded, and C1's reset in GAP pulled the |          | units and VSS covers over the row edges;  |                                                |
+|      | floating C2 down by about as much again; |          | note 17 corrected. What is left (path     |                                                |
+|      | design note 17 called the coupling a     |          | -0.011 % to -0.026 %, held levels +0.015  |                                                |
+|      | common gain term                         |          | % to +0.019 %) goes to the trim           |                                                |
++------+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+

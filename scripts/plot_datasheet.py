@@ -96,7 +96,7 @@ def pulse_of(path, out, title="Rated pulse, code 1023, high range"):
 
 def asymmetric_pulse(run, out):
     """The asym_balance row's run at tt."""
-    found = glob.glob(os.path.join(run, "spec", "balance", "tt_asym_1*code_a_255*", "waves.txt"))
+    found = glob.glob(os.path.join(run, "spec", "balance", "tt_asym_1*code_a_255*t_phase_50", "waves.txt"))
     if len(found) != 1:
         raise SystemExit(f"plot_datasheet.py: {len(found)} asymmetric balance runs at tt in {run}, one expected")
     pulse_of(found[0], out, "CODE 1020 for 50 us, CODE_A 255 for 200 us, high range, tt")

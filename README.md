@@ -25,7 +25,7 @@ The blocks and their signal flow are shown below.
               ▲                      ▲                   ▲                               ▲
               └─────── level_shifter x 16 (VDDL → VDD) ◄── vddl_monitor (safe state) ────┘
                                      ▲
- CLK, RST_N, TRIG, CODE, RANGE, T_* ─►[sequencer]  (SystemVerilog, d_cosim in ngspice)
+ CLK, RST_N, TRIG, CODE, RANGE, T_*, ASYM, CODE_A, TRIM_* ─►[sequencer]  (SystemVerilog, d_cosim in ngspice)
 ```
 
 ## 2. Results
@@ -33,16 +33,14 @@ The blocks and their signal flow are shown below.
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row of the
 specification and of the project at tt, ss and ff with the view it comes from,
 and the curves of the channel. Its figures come from `bash .ci/run` on a clean
-clone of commit 2dd32bb. Every row was met (34 of 34 items of stim, in 115 bench
-runs with none stopped), every planted fault was caught (4 of 4), and stim ended
-SIGNOFF PASS. The drawn core's own configuration, `signoff run
+clone of commit 995bdd5. Every row was met but one (40 of 41 items of stim, in
+146 bench runs with none stopped), every planted fault was caught (5 of 5), and
+stim ended SIGNOFF OPEN: the open row, the low range's asymmetric pulse at the
+lowest codes, stands in signoff/pending with its figures after three recorded
+attempts (section 10). The drawn core's own configuration, `signoff run
 signoff/ctdac_core.toml`, ended SIGNOFF PASS in the same run. The whole `bash
-.ci/run` took 733 s on 8 cores and 4252 core-seconds (1.18 core-hours, against a
-budget of 2.5). The clean-clone CI of 7168f07, which adds documents and a
-clean-up of the measurement script with no change of behaviour, gave every
-figure unchanged,
-SIGNOFF PASS for both configurations, 753 s and 4367 core-seconds (1.21
-core-hours). The transistor rows are from the schematic with ctdac_core
+.ci/run` took 765 s on 8 cores and 4322 core-seconds (1.20 core-hours, against
+a budget of 2.5). The transistor rows are from the schematic with ctdac_core
 simulated from its C-only extraction, the idle bench runs the synthesised
 sequencer as kit-cell transistors, the linearity rows come from the real-number
 model, and the slack rows from the routed sequencer.
@@ -92,7 +90,8 @@ from build/signoff/stim, and `python3 scripts/cpu_by_bench.py
 build/signoff/stim/spec` prints its core-seconds by bench. `make transfer-low`
 simulates codes 0 to 32 in both ranges at every corner and draws
 doc/transfer_low.png, and `make short-phases` runs the linearity bench at
-phases of 1 to 10 us (section 9). `make pads` writes the merged pad cell of
+phases of 1 to 10 us (section 9), and `make trim-ranges` the trim bench in
+both ranges with code 16 (section 10). `make pads` writes the merged pad cell of
 the benches from the kit's netlist. `make python-packages` installs numpy,
 matplotlib and pytest where one is missing, and the main job and the tests
 depend on it.
@@ -218,10 +217,10 @@ against it).
 
 | Row | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| low_code_linearity | 1 LSB | 0.128 | 0.153 | 0.134 |
-| low_code_balance | 1 LSB | 0.202 | 0.300 | 0.090 |
-| enable_settling, codes 1, 16, 1023 | 15 us | | 8.05 | |
-| model_low_code | 0.5 LSB | 0.037 | 0.037 | 0.062 |
+| low_code_linearity | 1 LSB | 0.124 | 0.147 | 0.130 |
+| low_code_balance | 1 LSB | 0.219 | 0.317 | 0.170 |
+| enable_settling, codes 1, 16, 1023 | 15 us | | 9.28 | |
+| model_low_code | 0.5 LSB | 0.061 | 0.067 | 0.051 |
 
 The balance bench prints, beside the mismatch, its sign (anodic less cathodic),
 the largest OUT current near any phase edge and the net charge that the edges
@@ -235,12 +234,18 @@ its phase charge.
 
 | Corner, range | Mismatch, signed | Edge peak | Cathodic edge charge | Anodic edge charge |
 | --- | --- | --- | --- | --- |
-| tt, low | -0.73 % | 284 uA | 0.82 % | 0.50 % |
-| tt, high | -0.80 % | 251 uA | 0.070 % | 0.046 % |
-| ss, low | -0.40 % | 151 uA | 0.53 % | 0.15 % |
-| ss, high | -0.55 % | 110 uA | 0.028 % | 0.006 % |
-| ff, low | -1.41 % | 411 uA | 1.01 % | 0.84 % |
-| ff, high | -1.14 % | 394 uA | 0.097 % | 0.083 % |
+| tt, low | -0.38 % | 284 uA | 0.84 % | 0.51 % |
+| tt, high | -0.47 % | 251 uA | 0.072 % | 0.047 % |
+| ss, low | -0.09 % | 152 uA | 0.55 % | 0.15 % |
+| ss, high | -0.25 % | 110 uA | 0.029 % | 0.006 % |
+| ff, low | -1.04 % | 411 uA | 1.04 % | 0.86 % |
+| ff, high | -0.77 % | 394 uA | 0.099 % | 0.085 % |
+
+The asymmetric and trim rows run on the balance bench and on the trim bench
+(`trim`, scripts/trim_bench.py), and droop_longest_hold on the droop bench with
+C2 left floating for 525 us before its select and held 255 us after it. The
+balance bench also splits the signed mismatch of each run into the stages of
+the current path. All of them are described with their figures in section 10.
 
 The model bench (`model`, scripts/model_bench.py) runs at each corner inside
 the sign-off. It simulates the blocks through the configuration's own netlist
@@ -274,25 +279,31 @@ time, against a budget of 2.5 core-hours, so that CI lands within its
 and that of 2dd32bb ran on the same 8-core machine with nothing beside them.
 Their figures are given in the following table.
 
-| Bench | Runs, before / after | d363ac0, core-s | 2dd32bb, core-s |
-| --- | --- | --- | --- |
-| balance | 66 / 66 | 2740 | 1186 |
-| linearity | 6 / 6 | 1411 | 695 |
-| model | 3 / 3 | 1126 | 509 |
-| idle | 1 / 1 | 478 | 311 |
-| sequencer_flow | 1 / 1 | 308 | 196 |
-| settle | 3 / 3 | 372 | 127 |
-| startup | 3 / 3 | 249 | 73 |
-| channel | 3 / 3 | 258 | 77 |
-| enable_step | 3 / 3 | 35 | 28 |
-| loop | 12 / 22 | 21 | 26 |
-| compliance | 1 / 1 | 81 | 18 |
-| droop | 2 / 2 | 31 | 13 |
-| sequencer | 1 / 1 | 5 | 4 |
-| benches in all | 105 / 115 | 7114 | 3264 |
-| whole run, as .ci/run prints it | | 7692 (2.14 core-hours, 1221 s wall) | 4252 (1.18 core-hours, 733 s wall) |
+| Bench | Runs, d363ac0 / 2dd32bb / 995bdd5 | d363ac0, core-s | 2dd32bb, core-s | 995bdd5, core-s |
+| --- | --- | --- | --- | --- |
+| balance | 66 / 66 / 85 | 2740 | 1186 | 1254 |
+| trim | - / - / 10 | | | 552 |
+| linearity | 6 / 6 / 6 | 1411 | 695 | 558 |
+| model | 3 / 3 / 3 | 1126 | 509 | 383 |
+| idle | 1 / 1 / 1 | 478 | 311 | 398 |
+| sequencer_flow | 1 / 1 / 1 | 308 | 196 | 199 |
+| settle | 3 / 3 / 3 | 372 | 127 | 89 |
+| startup | 3 / 3 / 3 | 249 | 73 | 50 |
+| channel | 3 / 3 / 3 | 258 | 77 | 59 |
+| enable_step | 3 / 3 / 3 | 35 | 28 | 18 |
+| loop | 12 / 22 / 22 | 21 | 26 | 21 |
+| compliance | 1 / 1 / 1 | 81 | 18 | 11 |
+| droop | 2 / 2 / 4 | 31 | 13 | 23 |
+| sequencer | 1 / 1 / 1 | 5 | 4 | 5 |
+| benches in all | 105 / 115 / 146 | 7114 | 3264 | 3619 |
+| whole run, as .ci/run prints it | | 7692 (2.14 core-hours, 1221 s wall) | 4252 (1.18 core-hours, 733 s wall) | 4322 (1.20 core-hours, 765 s wall) |
 
-The other CPU of the run is the unit tests, the builds, the drawn core's
+The clean-clone CI of 995bdd5 adds the asymmetric rows, the trim bench and
+the longest hold, and ran on the same machine with nothing beside it. A first
+clean-clone CI of fc846fc, the same benches without the trim word per range,
+ran beside other simulations on that machine and took 6085 core-seconds, so
+this machine's figure for one run can move by a third with its load. The other
+CPU of the run is the unit tests, the builds, the drawn core's
 configuration and the planted faults, two of which run the model bench at
 every corner. The phase_margin_mismatch row and the sink_cascode_gate fault
 are new in this change, and take about 10 and about 500 core-seconds.
@@ -349,8 +360,8 @@ sequencer, 4992 MOS instances of kit cells, and has no pads or logic buffers.
 | Total | | | 449 | 337 |
 
 CPU is budgeted by cycles, so that a later mode can be priced before it
-lands. The budget of today's rows is given in the following table, from the
-profile above and the CI of 2dd32bb. A new whole-channel cycle costs about
+lands. The budget of the rows is given in the following table, from the
+profile above and the CI of 2dd32bb, with the new rows from the CI of 995bdd5. A new whole-channel cycle costs about
 1500 time points at about 0.011 s a point, about 17 core-seconds on this
 machine, for each corner, sample and setting that its row runs.
 
@@ -365,50 +376,57 @@ machine, for each corner, sample and setting that its row runs.
 | enable_step | 3 | enable step, no cycle | 800 a run | 0.012 | 28 |
 | idle | 1 | idle with the gate-level sequencer | 1460 a run | 0.19 | 311 |
 | model | 3, and 6 more in the two faults on the inl row | block benches, a full-scale cycle and three low-code cycles | | | 509 |
+| balance, asym_balance rows | 13: three corners, and 10 samples at tt | 1 | 1700 | 0.0089 | 196 (995bdd5) |
+| balance, asym_balance_low_code rows | 6: two ranges, three corners | 1 | 1520 | 0.0088 | 80 (995bdd5) |
+| trim | 10 samples at tt | 4: a search cycle and three rated cycles | 1820 | 0.0075 | 552 (995bdd5) |
+| droop, droop_longest_hold | 2 at ff | C2 held 790 us, no cycle | | | 10 (995bdd5) |
 
-Every row's worst figure before and after the change is given in the
-following table, from spec/values.csv of the two CI runs above (schematic
-with the extracted core, and the model). No figure moved by more than a
-tenth of its margin.
+Every row's worst figure in the three CI runs above is given in the following
+table, from their spec/values.csv (schematic with the extracted core, and the
+model). Between d363ac0 and 2dd32bb no figure moved by more than a tenth of
+its margin. Between 2dd32bb and 995bdd5 the phases became whole clocks
+(pulse_timing), the hold capacitors lost their coupling (charge_balance and
+balance_low_code), and the select dummies and the wiring grid moved the full
+scale by -0.6 %. The new rows are listed in section 10.
 
-| Row | Limit | d363ac0 | 2dd32bb |
-| --- | --- | --- | --- |
-| pulse_typical | 453.5 to 501.3 uA | 469.9 (tt) | 469.8 (tt) |
-| pulse_corners | 350 to 650 uA | 390.2 (ss) | 390.2 (ss) |
-| pulse_timing | at most 1.0 us | 0.06925 (ff) | 0.06925 (ff) |
-| endpoint_linearity | at most 2.0 LSB | 0.8841 (ff high_range=0) | 0.8835 (ff high_range=0) |
-| droop | at most 0.667 mV | 0.05578 (ff) | 0.05504 (ff) |
-| charge_balance | at most 2.0 % | 0.7939 (ff high_range=0 sample 3) | 0.8482 (ff high_range=0 sample 7) |
-| compliance_cathodic | at least 2.2 V | 2.651 (ss) | 2.647 (ss) |
-| compliance_anodic | at least 2.2 V | 2.612 (ss) | 2.615 (ss) |
-| idle_power | at most 40 uW | 18.7 (tt) | 18.7 (tt) |
-| phase_margin | at least 55 deg | 61.45 (ff code=1023 high_range=1) | 61.45 (ff code=1023 high_range=1) |
-| power_up | at most 0.47 uA | 0.06302 (ss) | 0.06192 (ss) |
-| settling | at most 5 us | 0.006828 (tt) | 0.007333 (ff) |
-| inl | at most 1.0 LSB | 0.2079 (ff) | 0.2081 (ff) |
-| dnl | at most 0.5 LSB | 0.007 (ff) | 0.007 (ff) |
-| inl_stretch | at most 0.5 LSB | 0.2079 (ff) | 0.2081 (ff) |
-| model_agreement | at most 1.0 % | 0.0013 (ss) | 0.0013 (ff) |
-| logic_bench | at most 0 | 0 (tt) | 0 (tt) |
-| logic_reset | at most 0 | 0 (tt) | 0 (tt) |
-| setup_slack_slow | at least 0 ns | 50.27 (tt) | 50.27 (tt) |
-| setup_slack_fast | at least 0 ns | 51.97 (tt) | 51.97 (tt) |
-| hold_slack_slow | at least 0 ns | 0.3787 (tt) | 0.3787 (tt) |
-| hold_slack_fast | at least 0 ns | 0.1261 (tt) | 0.1261 (tt) |
-| route_violations | at most 0 | 0 (tt) | 0 (tt) |
-| edge_peak | at most 1.5 | 1.272 (tt) | 1.27 (tt) |
-| edge_charge | at most 0.05 % | 0.002151 (ff) | 0.002178 (ff) |
-| balance_low_code | at most 2.0 % | 1.4 (ff code=16 high_range=0) | 1.415 (ff code=16 high_range=0) |
-| low_code_linearity | at most 1.0 LSB | 0.1483 (ss high_range=0) | 0.1528 (ss high_range=0) |
-| low_code_balance | at most 1.0 LSB | 0.2942 (ss high_range=0) | 0.3001 (ss high_range=0) |
-| droop_low_code | at most 0.667 mV | 0.004044 (ff code=16) | 0.004133 (ff code=16) |
-| enable_overshoot | at most 20 % | 0.1194 (ss code=16) | 0.1194 (ss code=16) |
-| enable_settling | at most 15 us | 8.053 (ss code=1) | 8.053 (ss code=1) |
-| phase_margin_mismatch | at least 55 deg | - | 61.05 (ff code=1023 high_range=1 sample 9) |
-| startup_vcasp | at most 100 us | 71.23 (ss) | 71.2 (ss) |
-| startup_casc | at most 100 us | 50.37 (tt) | 50.38 (tt) |
-| startup_force | at most 100 us | 49.5 (ss) | 49.5 (ss) |
-| model_low_code | at most 0.5 LSB | 0.0642 (ff) | 0.0623 (ff) |
+| Row | Limit | d363ac0 | 2dd32bb | 995bdd5 |
+| --- | --- | --- | --- | --- |
+| pulse_typical | 453.5 to 501.3 uA | 469.9 (tt) | 469.8 (tt) | 466.8 (tt) |
+| pulse_corners | 350 to 650 uA | 390.2 (ss) | 390.2 (ss) | 387.8 (ss) |
+| pulse_timing | at most 1.0 us | 0.06925 (ff) | 0.06925 (ff) | 0.002588 (ff) |
+| endpoint_linearity | at most 2.0 LSB | 0.8841 (ff high_range=0) | 0.8835 (ff high_range=0) | 0.8841 (ff high_range=0) |
+| droop | at most 0.667 mV | 0.05578 (ff) | 0.05504 (ff) | 0.05465 (ff) |
+| charge_balance | at most 2.0 % | 0.7939 (ff high_range=0 sample 3) | 0.8482 (ff high_range=0 sample 7) | 0.5122 (ss high_range=0 sample 2) |
+| compliance_cathodic | at least 2.2 V | 2.651 (ss) | 2.647 (ss) | 2.647 (ss) |
+| compliance_anodic | at least 2.2 V | 2.612 (ss) | 2.615 (ss) | 2.622 (ss) |
+| idle_power | at most 40 uW | 18.7 (tt) | 18.7 (tt) | 18.84 (tt) |
+| phase_margin | at least 55 deg | 61.45 (ff code=1023 high_range=1) | 61.45 (ff code=1023 high_range=1) | 61.45 (ff code=1023 high_range=1) |
+| power_up | at most 0.47 uA | 0.06302 (ss) | 0.06192 (ss) | 0.06219 (ss) |
+| settling | at most 5 us | 0.006828 (tt) | 0.007333 (ff) | 0.007483 (ff) |
+| inl | at most 1.0 LSB | 0.2079 (ff) | 0.2081 (ff) | 0.2129 (ff) |
+| dnl | at most 0.5 LSB | 0.007 (ff) | 0.007 (ff) | 0.0071 (ff) |
+| inl_stretch | at most 0.5 LSB | 0.2079 (ff) | 0.2081 (ff) | 0.2129 (ff) |
+| model_agreement | at most 1.0 % | 0.0013 (ss) | 0.0013 (ff) | 0.001 (ss) |
+| logic_bench | at most 0 | 0 (tt) | 0 (tt) | 0 (tt) |
+| logic_reset | at most 0 | 0 (tt) | 0 (tt) | 0 (tt) |
+| setup_slack_slow | at least 0 ns | 50.27 (tt) | 50.27 (tt) | 50.11 (tt) |
+| setup_slack_fast | at least 0 ns | 51.97 (tt) | 51.97 (tt) | 51.89 (tt) |
+| hold_slack_slow | at least 0 ns | 0.3787 (tt) | 0.3787 (tt) | 0.3636 (tt) |
+| hold_slack_fast | at least 0 ns | 0.1261 (tt) | 0.1261 (tt) | 0.1201 (tt) |
+| route_violations | at most 0 | 0 (tt) | 0 (tt) | 0 (tt) |
+| edge_peak | at most 1.5 | 1.272 (tt) | 1.27 (tt) | 1.271 (tt) |
+| edge_charge | at most 0.05 % | 0.002151 (ff) | 0.002178 (ff) | 0.002182 (ff) |
+| balance_low_code | at most 2.0 % | 1.4 (ff code=16 high_range=0) | 1.415 (ff code=16 high_range=0) | 1.037 (ff code=16 high_range=0) |
+| low_code_linearity | at most 1.0 LSB | 0.1483 (ss high_range=0) | 0.1528 (ss high_range=0) | 0.1469 (ss high_range=0) |
+| low_code_balance | at most 1.0 LSB | 0.2942 (ss high_range=0) | 0.3001 (ss high_range=0) | 0.3173 (ss high_range=0) |
+| droop_low_code | at most 0.667 mV | 0.004044 (ff code=16) | 0.004133 (ff code=16) | 0.003654 (ff code=16) |
+| enable_overshoot | at most 20 % | 0.1194 (ss code=16) | 0.1194 (ss code=16) | 0.1185 (ss code=16) |
+| enable_settling | at most 15 us | 8.053 (ss code=1) | 8.053 (ss code=1) | 9.283 (ss code=1) |
+| phase_margin_mismatch | at least 55 deg | - | 61.05 (ff code=1023 high_range=1 sample 9) | 61.09 (ff code=1023 high_range=1 sample 9) |
+| startup_vcasp | at most 100 us | 71.23 (ss) | 71.2 (ss) | 71.19 (ss) |
+| startup_casc | at most 100 us | 50.37 (tt) | 50.38 (tt) | 50.43 (tt) |
+| startup_force | at most 100 us | 49.5 (ss) | 49.5 (ss) | 49.5 (ss) |
+| model_low_code | at most 0.5 LSB | 0.0642 (ff) | 0.0623 (ff) | 0.0668 (ss) |
 
 ## 9. Short phases
 
@@ -452,6 +470,125 @@ balance case that stopped at review (code 5, low range, T_PHASE = 10, tt)
 runs through in the balance bench with a mismatch of 11.13 %, most of it
 edge charge.
 
+## 10. Asymmetric pulses and trim
+
+With ASYM = 1 the anodic phase takes its own level and width, CODE_A for
+T_ANODIC us, as the second hold capacitor of the time-to-current stimulator
+paper allows ("A Multi-Channel Stimulator With High-Resolution
+Time-to-Current Conversion for Vagal-Cardiac Neuromodulation", Section III).
+The charges balance by design when CODE x T_PHASE equals CODE_A x T_ANODIC,
+and the phases are whole clocks on OUT, so no clock is lost between them.
+The asymmetric pulse of the rows, CODE 1020 for 50 us against CODE_A 255 for
+200 us at the shortest gap, is shown below at tt (balance bench, schematic
+with the extracted core, clean-clone CI of 995bdd5).
+
+![Asymmetric pulse at tt](doc/asym_pulse.png)
+
+The rows of the asymmetric pulse are given in the following table, worst
+figure at each corner, from the clean-clone CI of 995bdd5 (schematic with the
+extracted core). asym_balance runs without mismatch at each corner and with
+10 fixed-seed samples at tt (asym_balance_mismatch). The low-code rows give the
+net charge of one cycle against one LSB of current over T_PHASE, the LSB being
+the smaller of the ideal one and the cathodic current over CODE.
+
+| Row | Setting | Limit | tt | ss | ff |
+| --- | --- | --- | --- | --- | --- |
+| asym_balance | CODE 1020, 50 us; CODE_A 255, 200 us; T_GAP 5; high range | 2 % | 0.017 | 0.010 | 0.026 |
+| asym_balance_mismatch | as above, 10 samples | 2 % | 1.31 | | |
+| asym_balance_low_code | CODE 4, 20 us; CODE_A 1, 80 us; T_GAP 5; high range | 1 LSB | 0.681 | 0.719 | 0.846 |
+| asym_balance_low_code_low_range | as above, low range | 1 LSB | 1.061 | 1.170 | 0.957 |
+| droop_longest_hold | T_PHASE = T_GAP = T_ANODIC = 255, codes 16 and 1023 | 0.667 mV | | | 0.171 |
+
+The signed mismatch of the 10 samples runs from -1.14 % to +1.31 %. The OTA's
+offset and the sink's ratio no longer cancel between a full-scale cathodic
+phase and a quarter-scale anodic one, and the balance bench's split puts
+about equal parts of the spread on the V-to-I and on the mirror and sink. The
+low range misses its low-code row: its phase edges carry 12 % to 15 % of the
+charge at codes 1 and 4 and do not cancel between phases of 20 us and 80 us.
+Three attempts are recorded in design notes, section 42, and the row stands
+in signoff/pending.
+
+The balance bench splits the signed mismatch of every run into the stages of
+the current path: C1's rise while C2 loads (coupling), C2's level in ANODIC
+against C1's in CATHODIC (hold, which holds the coupling), the V-to-I's own
+part, the range mirror and sink (path), and the edges and widths. At the rated
+pulse without mismatch the split is given in the following table, in percent
+of the cathodic charge, before and after the hold capacitors' coupling was
+removed from the drawn core. Before is the sequencer of this change with the
+core as drawn at d7e1a89, after is the working tree of 995bdd5 (balance bench,
+schematic with the extracted core).
+
+| Corner | Mismatch | Coupling | Hold | V-to-I | Path | Edges |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt, before | -0.353 | -0.184 | -0.335 | 0.000 | -0.017 | -0.001 |
+| ss, before | -0.319 | -0.168 | -0.307 | 0.000 | -0.011 | -0.001 |
+| ff, before | -0.402 | -0.203 | -0.375 | 0.000 | -0.026 | -0.000 |
+| tt, after | +0.001 | -0.005 | +0.019 | 0.000 | -0.017 | -0.001 |
+| ss, after | +0.003 | -0.004 | +0.015 | 0.000 | -0.011 | -0.001 |
+| ff, after | -0.008 | -0.004 | +0.019 | 0.000 | -0.026 | -0.000 |
+
+Before, the 45 fF between C1 and C2 lifted C1 while C2 loaded, and C1's reset
+at the start of GAP pulled the floating C2 down by as much again, so the hold
+stage lost twice the coupling (design notes, section 17). What is left after
+the change, under 0.03 %, is left to the trim: the sink's 1:1 ratio and the
+mirror's output voltage, which differ between the phases, and the two
+capacitors' pedestals.
+
+The trim lengthens or shortens the anodic phase by TRIM/1024 of its width, so
+it trims the gain part of the balance and leaves offsets, such as the edge
+charge, as they are. The trim bench (`trim`) finds the word of each sample at
+test, from a full-scale cycle with 20 us phases and the shortest gap, sets it
+and measures the rated pulse on the same sample at 27 C and 3.3 V, at 0 C and
+3.0 V, and at 70 C and 3.6 V. It runs on 10 fixed-seed samples at tt in the
+high range inside CI, and prints the word, the untrimmed and trimmed mismatch
+with their signs and the trimmed anodic width against 15 T (1 + TRIM/1024)
+clocks. The samples of the clean-clone CI of 995bdd5 are shown below. The
+words run from -3 to +1, the trimmed mismatch is at most 0.073 % against the
+row's 0.15 % (trimmed_balance), the worst of the two temperature and supply
+points 0.074 % against 0.3 % (trimmed_balance_tv), and every trimmed anodic
+width lies within 0.16 ns of its computed value.
+
+![Untrimmed and trimmed mismatch](doc/trim.png)
+
+`make trim-ranges` runs the trim bench outside sign-off on the same 10
+samples in each range, each sample also running code 16 at the rated pulse
+untrimmed and with its word. It was run once on the benches and circuits of
+995bdd5 (schematic with the extracted core). Its results are given in the
+following table, signed, anodic less cathodic, in %. In the low range four of
+the ten samples stopped with ``Timestep too small`` and gave no figures:
+samples 5 and 10 at the end of CATHODIC of the trimmed rated pulse at 0 C and
+3.0 V (255.76 us, the same instant without the step guard), and samples 4 and
+9 in their untrimmed code-16 runs, in SETTLE (7.85 us) and at the end of
+CATHODIC (121.5 us). They stand in signoff/pending.
+
+| Range | Sample | Word | Untrimmed, 20 us | Trimmed | 0 C, 3.0 V | 70 C, 3.6 V | Code 16 untrimmed | Code 16 trimmed |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| low | 1 | +0 | -0.013 | -0.021 | +0.025 | -0.191 | -0.132 | -0.132 |
+| low | 2 | -5 | +0.444 | -0.036 | +0.022 | -0.228 | +0.720 | +0.247 |
+| low | 3 | +2 | -0.150 | +0.041 | +0.072 | -0.107 | -0.333 | -0.132 |
+| low | 6 | +1 | -0.063 | -0.003 | +0.027 | -0.155 | -0.501 | -0.435 |
+| low | 7 | +3 | -0.296 | -0.038 | -0.010 | -0.182 | -0.950 | -0.685 |
+| low | 8 | +0 | +0.009 | -0.001 | +0.033 | -0.156 | -0.213 | -0.213 |
+| high | 1 | +0 | -0.014 | -0.011 | -0.004 | -0.021 | -0.259 | -0.259 |
+| high | 2 | -3 | +0.258 | -0.008 | +0.009 | -0.030 | +0.347 | +0.079 |
+| high | 3 | +1 | -0.066 | +0.003 | +0.007 | +0.001 | -0.407 | -0.341 |
+| high | 4 | +0 | -0.032 | -0.030 | -0.026 | -0.035 | -0.728 | -0.728 |
+| high | 5 | +0 | -0.011 | -0.008 | -0.003 | -0.015 | -0.296 | -0.296 |
+| high | 6 | +0 | +0.017 | +0.020 | +0.023 | +0.013 | -0.484 | -0.484 |
+| high | 7 | +1 | -0.142 | -0.073 | -0.071 | -0.074 | -0.953 | -0.887 |
+| high | 8 | +0 | +0.008 | +0.010 | +0.016 | +0.003 | -0.327 | -0.327 |
+| high | 9 | +1 | -0.090 | -0.020 | -0.013 | -0.031 | -0.447 | -0.381 |
+| high | 10 | +1 | -0.101 | -0.032 | -0.031 | -0.034 | -0.927 | -0.860 |
+
+On the same sample the two ranges' words differ by up to two steps (sample 2:
+-5 against -3, sample 7: +3 against +1), 0.2 % of the anodic charge, more
+than the trimmed row allows, so each range has its own word (TRIM_LOW and
+TRIM_HIGH). In the low range the trimmed mismatch stays within 0.041 % at
+test and 0.072 % at 0 C and 3.0 V, but moves by -0.11 % to -0.23 % at 70 C
+and 3.6 V. Code 16 keeps its offset part, because the edge charge does not
+scale with width: after the trim it lies between -0.89 % and +0.25 %, most
+often negative, against -0.95 % to +0.72 % untrimmed.
+
 ## 11. Layout
 
 ctdac_core, the charging source and the hold-capacitor pair, is drawn by
@@ -474,11 +611,17 @@ and 431.4 fF on c2, none between them in Magic's model).
 
 ## 12. Open items
 
-`.ci/run` prints signoff/pending, the list of open items. It holds one row. In
-the low range, phases of 1 to 5 us at the lowest codes carry under a quarter
-of their current, or current of the wrong sign, because each phase's edges
-add a few tenths of a pC against it (section 9). This is outside every row of
-the specification and of the project, which set T_PHASE = 20 or 100.
+`.ci/run` prints signoff/pending, the list of open items. It holds three
+rows. In the low range, phases of 1 to 5 us at the lowest codes carry under a
+quarter of their current, or current of the wrong sign, because each phase's
+edges add a few tenths of a pC against it (section 9). This is outside every
+row of the specification and of the project, which set T_PHASE = 20 or 100.
+The same edges keep the low range's asymmetric pulse at the lowest codes
+above its limit (asym_balance_low_code_low_range, 1.17 LSB at ss against 1,
+section 10), after three recorded attempts. Both need a dump held at OUT's
+voltage, which is not designed yet. Four of the ten samples of `make
+trim-ranges` in the low range stopped with ``Timestep too small``, two at the
+end of CATHODIC at 0 C and 3.0 V and two in their code-16 runs (section 10).
 
 `make transfer-low` (codes 0 to 32, both ranges, every corner) ran all of its
 30 runs to their end on commit 3a421ee, where two runs at tt in the low range
