@@ -127,9 +127,10 @@ module sequencer (
     // Anodic width in clocks
     // 15 T (1 + TRIM/1024) to the nearest clock, halves rounded up, with T from
     // T_ANODIC when ASYM is high and from T_PHASE otherwise, and TRIM the two's
-    // complement word of the range. The width is summed in T steps of 15 (1024 + TRIM) from 512,
-    // one a clock from the trigger, in place of a multiplier. The sum is complete
-    // within 255 clocks, and ANODIC starts at least 333 clocks after the trigger.
+    // complement word of the range. The width is summed in T steps of
+    // 15 (1024 + TRIM) from 512, one a clock from the trigger, in place of a
+    // multiplier. The sum is complete within 255 clocks, and ANODIC starts at
+    // least 333 clocks after the trigger.
     logic [10:0] trim_scale;
     logic [14:0] anodic_step;
     logic [7:0]  steps_left;

@@ -8,8 +8,9 @@ the trim word from that mismatch, and the trimmed mismatch from the rated
 pulse on the same sample, then at 0 C and 3.0 V and at 70 C and 3.6 V. The
 range is high unless SIGNOFF_HIGH_RANGE is 0, and SIGNOFF_CODE16 = 1 adds the
 rated pulse at code 16, untrimmed and trimmed. The word is set on both
-ranges' trim inputs, and the sequencer takes the one of the range it runs. A failed run, a missing figure
-or a word outside the trim's range exits non-zero.
+ranges' trim inputs, and the sequencer takes the one of the range it runs. A
+failed run, a missing figure or a word outside the trim's range exits
+non-zero.
 """
 import os
 import resource
