@@ -46,7 +46,7 @@ xmirror  VDD VSS id out sink_in hi hi_b high low low high high low low range_mir
 vmid     mid_s  0     {vdd/2}
 rout     mid_s  out   1k
 xbias    VDD VSS IREF vbnc bias_gen
-xout     VDD VSS vbnc sink_in out ret low high low high low high high low output_stage
+xout     VDD VSS vbnc sink_in out ret low high low high low high high output_stage
 rret     mid_s  ret   100
 
 .ac dec 40 0.1 1g

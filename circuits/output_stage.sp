@@ -2,7 +2,7 @@
 * output_stage.sp  cascoded 1:1 sink, steering and discharge switch
 * ----------------------------------------------------------------------------
 
-.subckt output_stage VDD VSS vbnc sink_in out ret sk_out sk_out_b sk_run sk_run_b dis_off dis_off_b en en_b
+.subckt output_stage VDD VSS vbnc sink_in out ret sk_out sk_out_b sk_run sk_run_b dis_off dis_off_b en
 
 * ---- matched pair --------------------------------------------------------
 xmi    si        sink_in   VSS       VSS       sg13_hv_nmos w=540u l=6u ng=54 as=116p ad=103p ps=635.2u pd=544.6u  $ W/L 90 and 3240 um2 for under 0.35% sigma at 47.7 uA
@@ -28,14 +28,9 @@ xdp2   dump      dump      dmid      VDD       sg13_hv_pmos w=400u l=0.5u ng=40 
 
 * ---- bleed ---------------------------------------------------------------
 * A small sink unit keeps the stack biased while the sink is on OUT, so the
-* end edge of the phase meets the dump level of its start edge. The bleed
-* switch is a transmission gate like the dump switches, because at low
-* currents the dump sits above 2 V, where the NMOS half alone only followed
-* it from below and left sb a node of a few nanoamperes that stopped runs
-* (design notes, section 43).
+* end edge of the phase meets the dump level of its start edge.
 xmb    sb        sink_in   VSS       VSS       sg13_hv_nmos w=10u l=6u as=5p ad=5p ps=21u pd=21u  $ one finger of xmo, 1/54 of the sink
 xbs    dump      en        sb        VSS       sg13_hv_nmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u  $ bleed switch, on with en
-xbsp   dump      en_b      sb        VDD       sg13_hv_pmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u  $ its PMOS half, for a dump above 2 V
 
 * ---- discharge switch -----------------------------------------------------
 xdn    out       dis_off_b ret       VSS       sg13_hv_nmos w=10u l=0.45u as=5p ad=5p ps=21u pd=21u  $ with xdp about 300 Ohm near VDD/2

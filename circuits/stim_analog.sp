@@ -39,7 +39,7 @@ xvi VDD VSS IREF vhold id en_h en_hb vi_gate vi_gate vi_converter
 xrm VDD VSS id OUT sink_in hi_h hi_hb rm_away_h rm_away_hb rm_out_h rm_out_hb
 + rm_dump_h rm_dump_hb en_hb range_mirror
 xout VDD VSS vbnc sink_in OUT RET sk_out_h sk_out_hb
-+ sk_run_h sk_run_hb dis_off_h dis_off_hb en_h en_hb output_stage
++ sk_run_h sk_run_hb dis_off_h dis_off_hb en_h output_stage
 
 * Wire loads
 xcw_vhold vhold VSS cparasitic c=20f

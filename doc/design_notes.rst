@@ -819,3 +819,33 @@ mirror and sink add 3 % to 5 % at a few tens of nA, and C2's level stands
 6 % of code 1 above C1's. The edges need a dump held at OUT's voltage, the
 later step named for the edge figures at code 16, so the low range's row
 stays pending with its figures.
+
+43. Stops traced to nodes of a few nanoamperes
+==============================================
+
+Four low-range samples of ``make trim-ranges`` (tt, 10 samples, 995bdd5)
+stopped with ``Timestep too small``, naming a diode or clamp of OUT's pad: two
+at the end of CATHODIC of the trimmed rated pulse at 0 C and 3.0 V
+(255.76 us), one in SETTLE of an untrimmed code-16 run (7.85 us) and one at
+the end of that run's CATHODIC (121.5 us). Each stop came again when its deck
+was run alone with the same cells. In the SETTLE case no control line moved,
+and the node moving fastest was the V-to-I's bleed node, which fell from
+1.40 V to 0.34 V over the last two steps (0.32 us and 0.47 us). While the
+V-to-I is enabled, the switch from that node to id is off, and xbleed pulls it
+towards VSS with about 3 nA through 2 fF and two junctions. In the last case
+the drifting node was sb, the drain of the sink's bleed finger, at 2.42 V
+against a dump at 2.60 V and moving by 1.3 V/s. Its NMOS switch, gated at VDD,
+only followed the dump from below and passed the finger's 14 nA in weak
+inversion.
+
+The bleed node is now held at VSS by a switch on en while the V-to-I is
+enabled. With that change the SETTLE case and both cases at 0 C ran to their
+end (the same decks with only the V-to-I's cell changed). A PMOS half beside
+the sink's bleed switch, making it a transmission gate like the dump
+switches, let the fourth case run to its end as well, but with both changes
+the start-up bench stopped at tt with ``Timestep too small`` at 18.1 us, as
+the monitor's force line rose through 0.3 V on a VDD of 0.54 V, while either
+change alone let it run. The PMOS half is therefore not in, and the fourth
+case stays listed with its trigger found. The pad diode that ngspice names
+marks where Newton gave up, as section 36 found. Whether the stops of
+sections 36, 39 and 40 had the same trigger was not run.

@@ -172,7 +172,7 @@ vm_id id id_vi 0
 xrm   VDD 0 id OUT sink_rm hi_h hi_hb rm_away_h rm_away_hb rm_out_h rm_out_hb
 + rm_dump_h rm_dump_hb en_hb range_mirror
 vm_sink sink_rm sink_in 0
-xout  VDD 0 vbnc sink_in OUT RET sk_out_h sk_out_hb sk_run_h sk_run_hb dis_off_h dis_off_hb en_h en_hb output_stage
+xout  VDD 0 vbnc sink_in OUT RET sk_out_h sk_out_hb sk_run_h sk_run_hb dis_off_h dis_off_hb en_h output_stage
 
 * Wire loads, as in stim_analog
 xcw_vhold   vhold   0 cparasitic c=20f
