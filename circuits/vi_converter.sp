@@ -77,6 +77,6 @@ xfol   VSS IREF gate fb id vi_follower
 * (design notes, section 43).
 xbleed bleed  nbias  VSS  VSS sg13_hv_nmos w=0.3u l=30u  as=0.15p ad=0.15p ps=1.6u pd=1.6u ; 1/100 of xload1, about 3 nA at tt
 xbsw   id     en_b   bleed VSS sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; off when enabled, pA against the 6.7 nA LSB
-xbclr  bleed  en     VSS   VSS sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; holds the bleed node at VSS when enabled
+xbclr  bleed  en     VSS   VSS sg13_hv_nmos w=0.3u l=30u   as=0.15p ad=0.15p ps=1.6u pd=1.6u ; weak, so id is not pulled while xbsw still conducts
 xcw4   bleed  VSS    cparasitic c=2f
 .ends vi_converter

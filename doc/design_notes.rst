@@ -839,13 +839,19 @@ only followed the dump from below and passed the finger's 14 nA in weak
 inversion.
 
 The bleed node is now held at VSS by a switch on en while the V-to-I is
-enabled. With that change the SETTLE case and both cases at 0 C ran to their
-end (the same decks with only the V-to-I's cell changed). A PMOS half beside
-the sink's bleed switch, making it a transmission gate like the dump
-switches, let the fourth case run to its end as well, but with both changes
-the start-up bench stopped at tt with ``Timestep too small`` at 18.1 us, as
-the monitor's force line rose through 0.3 V on a VDD of 0.54 V, while either
-change alone let it run. The PMOS half is therefore not in, and the fourth
-case stays listed with its trigger found. The pad diode that ngspice names
-marks where Newton gave up, as section 36 found. Whether the stops of
-sections 36, 39 and 40 had the same trigger was not run.
+enabled. A clamp of 0.3/0.45 um let the SETTLE case and both cases at 0 C run
+to their end (the same decks with only the V-to-I's cell changed), but it
+conducted together with the bleed switch while en and en_b crossed, pulled
+id down, and raised the enable-step overshoot at code 16 from 0.12 % to 6.6 %
+(clean-clone CI of 6b632ce). The clamp is now 0.3/30 um, which still holds the
+node within nanoseconds and gives 0.12 % again, and with it all four decks
+ran to their end. A PMOS half beside the sink's bleed switch, making it a
+transmission gate like the dump switches, was tried as well: with it and the
+first clamp the start-up bench stopped at tt with ``Timestep too small`` at
+18.1 us, as the monitor's force line rose through 0.3 V on a VDD of 0.54 V,
+while either change alone ran, so it is not in. Note that a device added to a
+block moves the mismatch draws of the devices after it, so the decks run
+again are not the same samples as the ones that stopped, and the reruns of
+``make trim-ranges`` (README, section 10) are the test. The pad diode that
+ngspice names marks where Newton gave up, as section 36 found. Whether the
+stops of sections 36, 39 and 40 had the same trigger was not run.
