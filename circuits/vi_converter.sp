@@ -71,12 +71,8 @@ xfol   VSS IREF gate fb id vi_follower
 * disable bleed
 * A part whose OTA offset is below -1.3 mV keeps M1 off while disabled. A few
 * nanoamperes from the OTA's load mirror then keep the range mirror and the
-* sink diode biased, so only the gate has to come up at SETTLE. While enabled
-* the bleed node is held at VSS. Left to xbleed alone it crept down to VSS
-* through SETTLE, and whole-channel runs stopped with 'Timestep too small'
-* (design notes, section 43).
+* sink diode biased, so only the gate has to come up at SETTLE.
 xbleed bleed  nbias  VSS  VSS sg13_hv_nmos w=0.3u l=30u  as=0.15p ad=0.15p ps=1.6u pd=1.6u ; 1/100 of xload1, about 3 nA at tt
 xbsw   id     en_b   bleed VSS sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; off when enabled, pA against the 6.7 nA LSB
-xbclr  bleed  en     VSS   VSS sg13_hv_nmos w=0.3u l=30u   as=0.15p ad=0.15p ps=1.6u pd=1.6u ; weak, so id is not pulled while xbsw still conducts
 xcw4   bleed  VSS    cparasitic c=2f
 .ends vi_converter

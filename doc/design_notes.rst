@@ -820,8 +820,8 @@ mirror and sink add 3 % to 5 % at a few tens of nA, and C2's level stands
 later step named for the edge figures at code 16, so the low range's row
 stays pending with its figures.
 
-43. Stops traced to nodes of a few nanoamperes
-==============================================
+43. Stops in the trim search of the low range
+=============================================
 
 Four low-range samples of ``make trim-ranges`` (tt, 10 samples, 995bdd5)
 stopped with ``Timestep too small``, naming a diode or clamp of OUT's pad: two
@@ -834,24 +834,27 @@ and the node moving fastest was the V-to-I's bleed node, which fell from
 V-to-I is enabled, the switch from that node to id is off, and xbleed pulls it
 towards VSS with about 3 nA through 2 fF and two junctions. In the last case
 the drifting node was sb, the drain of the sink's bleed finger, at 2.42 V
-against a dump at 2.60 V and moving by 1.3 V/s. Its NMOS switch, gated at VDD,
-only followed the dump from below and passed the finger's 14 nA in weak
-inversion.
+against a dump at 2.60 V and moving by 1.3 V/s, because its NMOS switch,
+gated at VDD, only followed the dump from below.
 
-The bleed node is now held at VSS by a switch on en while the V-to-I is
-enabled. A clamp of 0.3/0.45 um let the SETTLE case and both cases at 0 C run
-to their end (the same decks with only the V-to-I's cell changed), but it
-conducted together with the bleed switch while en and en_b crossed, pulled
-id down, and raised the enable-step overshoot at code 16 from 0.12 % to 6.6 %
-(clean-clone CI of 6b632ce). The clamp is now 0.3/30 um, which still holds the
-node within nanoseconds and gives 0.12 % again, and with it all four decks
-ran to their end. A PMOS half beside the sink's bleed switch, making it a
-transmission gate like the dump switches, was tried as well: with it and the
-first clamp the start-up bench stopped at tt with ``Timestep too small`` at
-18.1 us, as the monitor's force line rose through 0.3 V on a VDD of 0.54 V,
-while either change alone ran, so it is not in. Note that a device added to a
-block moves the mismatch draws of the devices after it, so the decks run
-again are not the same samples as the ones that stopped, and the reruns of
-``make trim-ranges`` (README, section 10) are the test. The pad diode that
-ngspice names marks where Newton gave up, as section 36 found. Whether the
-stops of sections 36, 39 and 40 had the same trigger was not run.
+Three changes were tried, each with a clean-clone CI or the stopped decks.
+
+- A clamp of the bleed node to VSS on en (0.3/0.45 um) let the SETTLE case
+  and both cases at 0 C run to their end, and its CI (6b632ce) passed, but it
+  conducted together with the bleed switch while en and en_b crossed, pulled
+  id down, and raised the enable-step overshoot at code 16 from 0.12 % to
+  6.6 %.
+- A PMOS half beside the sink's bleed switch let the fourth case run as well,
+  but with the clamp the start-up bench stopped at tt at 18.1 us, as the
+  monitor's force line rose through 0.3 V on a VDD of 0.54 V, while either
+  change alone ran.
+- A weak clamp (0.3/30 um) gave the overshoot of 0.12 % again and let all four
+  decks run, but its CI (a84dc4d) stopped in the high-range trim search of
+  sample 10 at 201.76 us, naming the same pad diode.
+
+A device added to a block moves the mismatch draws of the devices after it,
+so a deck run again after such a change is not the same sample, and a stop
+that goes away with it is not shown to be fixed. No change is kept: the
+channel is as at 995bdd5, and the four stops stand in signoff/pending. The
+pad diode that ngspice names marks where Newton gave up, as section 36 found,
+and the trigger common to these stops is not found.
