@@ -559,7 +559,9 @@ the ten samples stopped with ``Timestep too small`` and gave no figures:
 samples 5 and 10 at the end of CATHODIC of the trimmed rated pulse at 0 C and
 3.0 V (255.76 us, the same instant without the step guard), and samples 4 and
 9 in their untrimmed code-16 runs, in SETTLE (7.85 us) and at the end of
-CATHODIC (121.5 us). They stand in signoff/pending.
+CATHODIC (121.5 us). They stand in signoff/pending. What moved at each stop,
+and three changes tried against them, none kept, are in design notes,
+section 43.
 
 | Range | Sample | Word | Untrimmed, 20 us | Trimmed | 0 C, 3.0 V | 70 C, 3.6 V | Code 16 untrimmed | Code 16 trimmed |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -621,7 +623,8 @@ above its limit (asym_balance_low_code_low_range, 1.17 LSB at ss against 1,
 section 10), after three recorded attempts. Both need a dump held at OUT's
 voltage, which is not designed yet. Four of the ten samples of `make
 trim-ranges` in the low range stopped with ``Timestep too small``, two at the
-end of CATHODIC at 0 C and 3.0 V and two in their code-16 runs (section 10).
+end of CATHODIC at 0 C and 3.0 V and two in their code-16 runs (section 10);
+their common trigger is not found (design notes, section 43).
 
 `make transfer-low` (codes 0 to 32, both ranges, every corner) ran all of its
 30 runs to their end on commit 3a421ee, where two runs at tt in the low range
