@@ -94,7 +94,7 @@ xls_en    VDD VDDL 0 en_l   force en     en_b     level_shifter
 x    VDD 0 IREF vhold chg1 chg1_b chg2 chg2_b cs_run cs_run_b
 +    rel1 rel1_b rel2 rel2_b reli reli_b sel1 sel1_b sel2 sel2_b ctdac_core
 
-xvi  VDD 0 IREF vhold id en en_b vi_gate vi_gate vi_converter
+xvi  VDD 0 IREF vhold id en en_b vi_gate vi_gate 0 VDD vi_converter
 rid  VDD id 10k
 
 * ----------------------------------------------------------------------------

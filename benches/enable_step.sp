@@ -56,12 +56,13 @@ xbuf_rm_dump  rm_dump  low  VDDL 0 sg13g2_buf_1
 xbuf_sk_out   sk_out   high VDDL 0 sg13g2_buf_1
 xbuf_sk_run   sk_run   high VDDL 0 sg13g2_buf_1
 xbuf_dis_off  dis_off  high VDDL 0 sg13g2_buf_1
+xbuf_pd       pd       low  VDDL 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
 * Channel
 * ----------------------------------------------------------------------------
 xana VDD VDDL 0 IREF OUT RET
-+ chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_away rm_out rm_dump sk_out sk_run dis_off stim_analog
++ chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_away rm_out rm_dump sk_out sk_run dis_off pd stim_analog
 
 * Held charge
 * C1 holds the code's voltage, as LOAD1 leaves it. A held node has no DC path,

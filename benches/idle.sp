@@ -57,7 +57,7 @@ xseq VDDL 0 clk RST_N TRIG
 
 * Analog channel
 xana VDD VDDL 0 IREF OUT RET
-+ chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_away rm_out rm_dump sk_out sk_run dis_off stim_analog
++ chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_away rm_out rm_dump sk_out sk_run dis_off 0 stim_analog
 
 * Supplies as nodes for the measurement
 vpvdd  pvdd  0 {vdd}

@@ -35,17 +35,17 @@ rcode    code_s vhold 10k
 * The probe sits between the OTA output (driver) and M1's gate (load). One run
 * drives the series source, the other the shunt current, and the two ratios are
 * combined, so the result holds whatever the two impedances are.
-xvi      VDD VSS IREF vhold id high low ota gate vi_converter
+xvi      VDD VSS IREF vhold id high low ota gate low high vi_converter
 vinject  gate   ota   dc 0 ac 1
 iinject  0      ota   dc 0 ac 0
 
 * ----------------------------------------------------------------------------
 * Range mirror load, current into the sink input
 * ----------------------------------------------------------------------------
-xmirror  VDD VSS id out sink_in hi hi_b high low low high high low low range_mirror
+xmirror  VDD VSS id out sink_in hi hi_b high low low high high low low low high range_mirror
 vmid     mid_s  0     {vdd/2}
 rout     mid_s  out   1k
-xbias    VDD VSS IREF vbnc bias_gen
+xbias    VDD VSS IREF vbnc low high bias_gen
 xout     VDD VSS vbnc sink_in out ret low high low high low high high output_stage
 rret     mid_s  ret   100
 

@@ -38,9 +38,10 @@ xbuf_rm_dump   rm_dump   0 VDDL 0 sg13g2_buf_1
 xbuf_sk_out   sk_out   0 VDDL 0 sg13g2_buf_1
 xbuf_sk_run   sk_run   0 VDDL 0 sg13g2_buf_1
 xbuf_dis_off  dis_off  0 VDDL 0 sg13g2_buf_1
+xbuf_pd       pd       0 VDDL 0 sg13g2_buf_1
 
 xana VDD VDDL 0 IREF OUT RET
-+ chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_away rm_out rm_dump sk_out sk_run dis_off stim_analog
++ chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_away rm_out rm_dump sk_out sk_run dis_off pd stim_analog
 .ends ramped_channel
 
 * VDD first, and VDDL first

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt range_mirror VDD VSS id out sink_in hi hi_b rm_away rm_away_b rm_out rm_out_b
-+ rm_dump rm_dump_b en_b
++ rm_dump rm_dump_b en_b pd pd_b
 
 * ---- cascode bias ---------------------------------------------------------
 * One fixed bias serves the input cascode and every output cascode. It is

@@ -2,7 +2,7 @@
 * stim_analog.sp  analog channel with its level shifters
 * ----------------------------------------------------------------------------
 .subckt stim_analog VDD VDDL VSS IREF OUT RET
-+ chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_away rm_out rm_dump sk_out sk_run dis_off
++ chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_away rm_out rm_dump sk_out sk_run dis_off pd
 
 * Supply monitor
 xmon VDD VDDL VSS force vddl_monitor
@@ -24,20 +24,21 @@ xls_rm_dump   VDD VDDL VSS rm_dump   force rm_dump_h   rm_dump_hb  level_shifter
 xls_sk_out   VDD VDDL VSS sk_out   force sk_out_h   sk_out_hb  level_shifter
 xls_sk_run   VDD VDDL VSS sk_run   force sk_run_h   sk_run_hb  level_shifter
 xls_dis_off  VDD VDDL VSS dis_off  force dis_off_h  dis_off_hb level_shifter
+xls_pd       VDD VDDL VSS pd       force pd_h       pd_hb      level_shifter
 
 * Charging source and hold capacitors
 xcore VDD VSS IREF vhold chg1_h chg1_hb chg2_h chg2_hb cs_run_h cs_run_hb
 + rel1_h rel1_hb rel2_h rel2_hb reli_h reli_hb sel1_h sel1_hb sel2_h sel2_hb ctdac_core
 
 * Bias
-xbias VDD VSS IREF vbnc bias_gen
+xbias VDD VSS IREF vbnc pd_h pd_hb bias_gen
 
 * V-to-I converter
-xvi VDD VSS IREF vhold id en_h en_hb vi_gate vi_gate vi_converter
+xvi VDD VSS IREF vhold id en_h en_hb vi_gate vi_gate pd_h pd_hb vi_converter
 
 * Range mirror and output stage
 xrm VDD VSS id OUT sink_in hi_h hi_hb rm_away_h rm_away_hb rm_out_h rm_out_hb
-+ rm_dump_h rm_dump_hb en_hb range_mirror
++ rm_dump_h rm_dump_hb en_hb pd_h pd_hb range_mirror
 xout VDD VSS vbnc sink_in OUT RET sk_out_h sk_out_hb
 + sk_run_h sk_run_hb dis_off_h dis_off_hb en_h output_stage
 

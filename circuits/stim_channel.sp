@@ -108,6 +108,6 @@ xbuf_dis_off  dis_off    dis_off_q  VDDL VSS sg13g2_buf_1
 
 * Analog channel
 xana VDD VDDL VSS IREF OUT RET
-+ chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_away rm_out rm_dump sk_out sk_run dis_off stim_analog
++ chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_away rm_out rm_dump sk_out sk_run dis_off VSS stim_analog
 
 .ends stim_channel

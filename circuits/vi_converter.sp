@@ -62,7 +62,7 @@ xcw5   drain  VSS    cparasitic c=2f
 * ----------------------------------------------------------------------------
 * Converter
 * ----------------------------------------------------------------------------
-.subckt vi_converter VDD VSS IREF vhold id en en_b ota gate
+.subckt vi_converter VDD VSS IREF vhold id en en_b ota gate pd pd_b
 * ota and gate are one net in the channel. They are separate ports so that the
 * loop bench can break the loop between the OTA output and M1's gate.
 xota   VDD VSS IREF vhold fb ota en_b nbias vi_ota

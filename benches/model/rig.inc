@@ -166,11 +166,11 @@ xls_dis_off  VDD VDDL 0 dis_off  force dis_off_h  dis_off_hb  level_shifter
 * between the range mirror and the sink diode.
 xcore VDD 0 IREF vhold chg1_h chg1_hb chg2_h chg2_hb cs_run_h cs_run_hb
 + rel1_h rel1_hb rel2_h rel2_hb reli_h reli_hb sel1_h sel1_hb sel2_h sel2_hb ctdac_core
-xbias VDD 0 IREF vbnc bias_gen
-xvi   VDD 0 IREF vhold id_vi en_h en_hb vi_gate vi_gate vi_converter
+xbias VDD 0 IREF vbnc 0 VDD bias_gen
+xvi   VDD 0 IREF vhold id_vi en_h en_hb vi_gate vi_gate 0 VDD vi_converter
 vm_id id id_vi 0
 xrm   VDD 0 id OUT sink_rm hi_h hi_hb rm_away_h rm_away_hb rm_out_h rm_out_hb
-+ rm_dump_h rm_dump_hb en_hb range_mirror
++ rm_dump_h rm_dump_hb en_hb 0 VDD range_mirror
 vm_sink sink_rm sink_in 0
 xout  VDD 0 vbnc sink_in OUT RET sk_out_h sk_out_hb sk_run_h sk_run_hb dis_off_h dis_off_hb en_h output_stage
 
