@@ -10,10 +10,16 @@
 * kept off the diode node and decoupled, because the steering node swings
 * about 2 V at the anodic edge and couples in through the cascode overlap.
 * Charge on the diode node would come back 70 times larger at the output.
-xbp1   vb1       vb1       VDD       VDD       sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u  $ two stacked diodes put vcasp about 1.7 V below VDD
+xbp1   vb1       vb1       top       VDD       sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u  $ two stacked diodes put vcasp about 1.7 V below VDD
 xbp2   vcasp     vcasp     vb1       VDD       sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u  $ and track the PMOS threshold
 xbn    vcasp     vcasp     VSS       VSS       sg13_hv_nmos w=0.5u l=60u as=0.25p ad=0.25p ps=2u pd=2u  $ long L holds the branch near 0.5 uA
 xcb    vcasp     VDD       cap_cmim w=60u l=60u  $ about 5 pF, over 20 times the cascode overlap
+
+* ---- power-down -----------------------------------------------------------
+* In low-power idle the branch is cut from VDD and vcasp is held at VSS, so
+* every cascode stays fully on and the diode node keeps the bleed's bias.
+xoff   top       pd        VDD       VDD       sg13_hv_pmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u  $ a few mV at 0.5 uA
+xhold  vcasp     pd        VSS       VSS       sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u  $ holds vcasp at VSS, pA when off
 
 * ---- input side -----------------------------------------------------------
 xmd    dd        id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u  $ unit: L for matching, W/L 2.5 for headroom at 8.4 uA
@@ -64,6 +70,7 @@ xbs    dump      en_b      db        VDD       sg13_hv_pmos w=2u l=0.45u as=1p a
 * ---- wire loads -----------------------------------------------------------
 xwid   id        VSS       cparasitic c=5f
 xwvcasp vcasp     VSS       cparasitic c=5f
+xwtop  top       VSS       cparasitic c=2f
 xwdd   dd        VSS       cparasitic c=5f
 xwd7   d7        VSS       cparasitic c=5f
 xwd63  d63       VSS       cparasitic c=5f

@@ -548,15 +548,15 @@ def settle(waves):
     return {"settle_us": figures}
 
 
-def startup_time(t, v, start, stop):
-    """Time from start until v stays within 1 % (at least 10 mV) of its final value.
+def startup_time(t, v, start, stop, floor=0.01):
+    """Time from start until v stays within 1 % (at least floor) of its final value.
 
     The final value is the average of the last 10 us before stop, and v must hold
     it for the last 20 us. A node that is already at its final value when its
     supply starts has not started, and fails like one that never settles.
     """
     final = average(t, v, stop - 10e-6, stop)
-    band = max(0.01 * abs(final), 0.01)
+    band = max(0.01 * abs(final), floor)
     error = np.abs(v - final)
     hold = (t >= stop - 20e-6) & (t <= stop)
     if np.any(error[hold] > band):
@@ -611,6 +611,24 @@ def startup(waves):
     return figures
 
 
+# Bias nodes at the end of low-power idle, each with the least band that
+# still means settled. The standing current is read on M1's source, 0.1 mV
+# across Rf being 1 nA. The two diode nodes sit in weak inversion, where 1 mV
+# is about 3 % of their current.
+WAKE_NODES = {"vbnc": 0.01, "vcasp": 0.01, "gate": 0.01, "fb": 1e-4, "sink": 1e-3, "diode": 1e-3}
+
+
+def wake(waves):
+    t = need(waves, "time")
+    release = setting(waves, "v(prel)")
+    figures = {}
+    for node, floor in WAKE_NODES.items():
+        time, _ = startup_time(t, need(waves, node), release, t[-1], floor)
+        figures[f"wake_{node}_us"] = 1e6 * time
+    figures["wake_us"] = max(figures.values())
+    return figures
+
+
 BENCHES = {
     "channel": channel,
     "balance": balance,
@@ -618,6 +636,7 @@ BENCHES = {
     "compliance": compliance,
     "settle": settle,
     "startup": startup,
+    "wake": wake,
 }
 
 

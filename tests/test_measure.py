@@ -851,6 +851,52 @@ def test_startup_missing_node_fails():
         measure.startup(waves)
 
 
+# Wake from low-power idle
+def wake_waves(taus=None):
+    """Every bias node leaves its rail at 5 us and settles with its own time constant."""
+    t = START_T
+    taus = dict.fromkeys(measure.WAKE_NODES, 5e-6) if taus is None else taus
+    finals = {"vbnc": 1.4, "vcasp": 1.55, "gate": 0.45, "fb": 6e-3, "sink": 0.45, "diode": 2.7}
+    waves = {"time": t, "v(prel)": np.full_like(t, 5e-6)}
+    for node, final in finals.items():
+        waves[node] = settling_node(5e-6, final, taus[node])
+    waves["vbnc"] = 3.3 - settling_node(5e-6, 1.9, taus["vbnc"])
+    return waves
+
+
+def test_wake_bands():
+    # 1 % of each final value, or the node's floor where that is larger
+    figures = measure.wake(wake_waves())
+    assert figures["wake_vbnc_us"] == pytest.approx(5 * np.log(1.9 / 0.014), rel=0.01)
+    assert figures["wake_vcasp_us"] == pytest.approx(5 * np.log(100), rel=0.01)
+    assert figures["wake_gate_us"] == pytest.approx(5 * np.log(45), rel=0.01)
+    assert figures["wake_fb_us"] == pytest.approx(5 * np.log(60), rel=0.01)
+    assert figures["wake_sink_us"] == pytest.approx(5 * np.log(100), rel=0.01)
+
+
+@pytest.mark.parametrize("slow", ["vcasp", "fb"])
+def test_wake_worst_node(slow):
+    taus = dict.fromkeys(measure.WAKE_NODES, 2e-6)
+    taus[slow] = 20e-6
+    figures = measure.wake(wake_waves(taus))
+    assert figures["wake_us"] == pytest.approx(figures[f"wake_{slow}_us"])
+    assert figures["wake_us"] > 5 * figures["wake_gate_us"]
+
+
+def test_wake_needs_every_node():
+    waves = wake_waves()
+    del waves["fb"]
+    with pytest.raises(ValueError):
+        measure.wake(waves)
+
+
+def test_wake_node_that_never_left_its_rail():
+    waves = wake_waves()
+    waves["vcasp"] = np.full_like(waves["time"], 1.55)
+    with pytest.raises(ValueError):
+        measure.wake(waves)
+
+
 # Input files
 def test_read_waves_missing_file(tmp_path):
     with pytest.raises(OSError):
