@@ -18,7 +18,7 @@ vmid  mid 0 {vdd/2}
 .param code2={asym ? code_a : code}
 .param t_anodic_trimmed={(asym ? t_anodic : t_phase)*(1 + trim/1024)}
 
-* Channel, triggered at 3 us
+* Channel, triggered at 3 us, its cycle starting with WAKE
 xrig OUT RET BUSY 0 channel_rig
 + code={code} high_range={high_range} t_phase={t_phase} t_gap={t_gap} t_dis={t_dis}
 + asym={asym} anodic_code={code_a} t_anodic={t_anodic} trim={trim}
@@ -39,7 +39,7 @@ xguard 0 step_guard code={code} code2={code2} t_phase={t_phase} t_gap={t_gap}
 * Trapezoidal steps of up to 2 us, or the shorter phase over 20 down to 50 ns,
 * so that a short phase keeps points of its own between its edges.
 .param t_shorter={min(t_phase, t_anodic_trimmed)}
-.tran 0.1u {3u + anodic_end2_s(code, code2, t_phase, t_gap, t_anodic_trimmed) + 3u} 0
+.tran 0.1u {3u + wake_us*1u + anodic_end2_s(code, code2, t_phase, t_gap, t_anodic_trimmed) + 3u} 0
 + {max(50n, min(2u, t_shorter*50n))}
 
 .control

@@ -22,7 +22,7 @@ vpphase pphase 0 {t_phase}
 vpgap   pgap   0 {t_gap}
 
 * Trapezoidal steps of up to 1 us (design notes, section 40).
-.tran 0.1u {3u + cycle_s(code, t_phase, t_gap, t_dis) + 3u} 0 1u
+.tran 0.1u {3u + wake_us*1u + cycle_s(code, t_phase, t_gap, t_dis) + 3u} 0 1u
 
 .control
 save v(out) v(ret) v(busy) v(xrig.xdut.en) v(xrig.xdut.sk_out) v(xrig.xdut.rm_out)

@@ -5,7 +5,7 @@
 + code=1023 code2=1023 code3=1023 code4=1023 code5=1023 code6=1023 code7=1023
 + high_range=1 t_phase=100 t_gap=50 t_dis=20 asym=0 anodic_code=0 t_anodic=0 trim=0
 + t_reset=1u t_trig=3u t_trig2=1 t_trig3=2 t_trig4=3 t_trig5=4 t_trig6=5 t_trig7=6
-+ t_reset_again=3
++ t_reset_again=3 lp=0 t_lp_off=1
 
 * Supplies and reference
 vdd   vdd_s  VSS {vdd}
@@ -54,6 +54,10 @@ vtrig trig_s VSS pwl(0 0
 rrst  rst_s  RST_N 1k
 rtrig trig_s TRIG  1k
 
+* Low-power idle from the start, when lp is set, until t_lp_off
+vlp lp_s VSS pwl(0 {lp*vdd_logic} {t_lp_off} {lp*vdd_logic} {t_lp_off+5n} 0)
+rlp lp_s LP 1k
+
 * Static settings
 * anodic_code carries CODE_A, because decks use code_a for a cycle's code,
 * and trim sets the words of both ranges.
@@ -74,7 +78,7 @@ xpins VSS RANGE
 + asym={asym} anodic_code={anodic_code} t_anodic={t_anodic} trim_high={trim} trim_low={trim}
 
 * Channel
-xdut VDD VDDL VSS IREF OUT RET BUSY clk RST_N TRIG RANGE
+xdut VDD VDDL VSS IREF OUT RET BUSY clk RST_N TRIG LP RANGE
 + CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 + T_PHASE7 T_PHASE6 T_PHASE5 T_PHASE4 T_PHASE3 T_PHASE2 T_PHASE1 T_PHASE0
 + T_GAP7 T_GAP6 T_GAP5 T_GAP4 T_GAP3 T_GAP2 T_GAP1 T_GAP0

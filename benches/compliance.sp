@@ -3,12 +3,13 @@
 .options method=trap reltol=1e-3 klu
 .include circuits/stim_analog.sp
 .include circuits/stim_channel.sp
+.include benches/cycle_timing.inc
 .include benches/setting_pins.inc
 .include benches/channel_rig.inc
 
 * OUT swept from VSS to VDD in each phase through 10 Ohm, at VDD/2 elsewhere
 * The plateau of each phase starts 5 us after its nominal edge.
-.param t_cat={3.2u + 1u + (2*code + 1)/15e6 + 15u}
+.param t_cat={3u + wake_us*1u + cathodic_s(code)}
 .param t_ano={t_cat + t_phase*1u + t_gap*1u}
 vsweep drive 0 pwl(0 {vdd/2}
 + {t_cat+2u} {vdd/2} {t_cat+4u} 0 {t_cat+5u} 0 {t_cat+90u} {vdd} {t_cat+92u} {vdd/2}

@@ -5,12 +5,17 @@
 * measurements take every phase window from the steering lines, so these only
 * size runs and place triggers.
 
+* WAKE
+* The first cycle after reset, and every cycle from low-power idle, runs WAKE
+* between the trigger and RESET. wake_us must equal the sequencer's WAKE_US.
+.param wake_us = 100
+
 * SETTLE
 .func settle_us(c) {15}
 
 * Start of CATHODIC
 * The trigger synchroniser takes up to three clocks (0.2 us), then RESET, LOAD1,
-* SPACE and LOAD2 follow. LOAD2 lasts c2 clocks (CODE_A of an asymmetric pulse).
+* SPACE and LOAD2 follow. The times leave out WAKE. LOAD2 lasts c2 clocks (CODE_A of an asymmetric pulse).
 .func cathodic2_s(c, c2) {(0.2 + 1 + settle_us(c))*1u + (c + c2 + 1)/15e6}
 .func cathodic_s(c) {cathodic2_s(c, c)}
 

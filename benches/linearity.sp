@@ -14,7 +14,7 @@ rret  RET mid 100
 vmid  mid 0 {vdd/2}
 
 * Seven cycles, one per code, each triggered when the last has ended
-.param t_trig_b={3u     + cycle_s(code_a, t_phase, t_gap, t_dis)}
+.param t_trig_b={3u + wake_us*1u + cycle_s(code_a, t_phase, t_gap, t_dis)}
 .param t_trig_c={t_trig_b + cycle_s(code_b, t_phase, t_gap, t_dis)}
 .param t_trig_d={t_trig_c + cycle_s(code_c, t_phase, t_gap, t_dis)}
 .param t_trig_e={t_trig_d + cycle_s(code_d, t_phase, t_gap, t_dis)}

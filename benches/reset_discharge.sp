@@ -3,6 +3,7 @@
 .options method=gear reltol=1e-3 klu
 .include circuits/stim_analog.sp
 .include circuits/stim_channel.sp
+.include benches/cycle_timing.inc
 .include benches/setting_pins.inc
 .include benches/channel_rig.inc
 
@@ -14,8 +15,9 @@ cdl   el  RET 10n
 rret  RET mid 100
 vmid  mid 0 {vdd/2}
 
-* Cathodic starts about 155.6 us after the trigger at 3 us; RST_N falls 50 us into it.
-.param t_cathodic = {3.2u + 1u + (2*code + 1)/15e6 + 15u}
+* Cathodic starts about 255.6 us after the trigger at 3 us, WAKE included, and
+* RST_N falls 50 us into it.
+.param t_cathodic = {3u + wake_us*1u + cathodic_s(code)}
 .param t_cut = {t_cathodic + 50u}
 .param t_read = {t_cut + 50u}
 

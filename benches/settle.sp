@@ -14,7 +14,7 @@ rret  RET mid 100
 vmid  mid 0 {vdd/2}
 
 * Two cycles, the second triggered when the first has ended
-.param t_trig_b={3u + cycle_s(code_a, t_phase, t_gap, t_dis)}
+.param t_trig_b={3u + wake_us*1u + cycle_s(code_a, t_phase, t_gap, t_dis)}
 xrig OUT RET BUSY 0 channel_rig
 + code={code_a} code2={code_b} code3={code_b} t_trig2={t_trig_b} t_trig3=1
 + high_range={high_range} t_phase={t_phase} t_gap={t_gap} t_dis={t_dis}

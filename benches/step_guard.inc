@@ -5,8 +5,9 @@
 * change to five after it, so no analog step there is longer than the logic
 * bridge's 60 ns latency, and the bridge never has to cut a step back. Away
 * from them the step limit of the deck stands. The changes are counted in
-* clocks from the third clock edge after the trigger, where RESET starts
-* (one clock early or late is inside the window).
+* clocks from the third clock edge after the trigger, where WAKE or RESET
+* starts (one clock early or late is inside the window). wakes = 0 marks a
+* cycle that starts awake.
 
 * Window of one state change at time t
 .func guard_at(t, k) {t - 3/15e6 + k*50n}
@@ -20,9 +21,10 @@ vpoints points VSS pwl(
 
 * State changes of one cycle
 * code2 and anodic_clocks are the lengths of LOAD2 and ANODIC in clocks.
-.subckt step_guard VSS t_trig=3u code=1023 code2=1023 t_phase=100 t_gap=50 anodic_clocks=1500 t_dis=1
+.subckt step_guard VSS t_trig=3u wakes=1 code=1023 code2=1023 t_phase=100 t_gap=50 anodic_clocks=1500 t_dis=1
 .param clock = {1/15e6}
-.param t_reset = {t_trig + 3*clock}
+.param t_wake = {t_trig + 3*clock}
+.param t_reset = {t_wake + wakes*wake_us*1u}
 .param t_load1 = {t_reset + 15*clock}
 .param t_load2 = {t_load1 + (code + 1)*clock}
 .param t_settle = {t_load2 + code2*clock}
@@ -31,6 +33,7 @@ vpoints points VSS pwl(
 .param t_anodic = {t_gap_start + (15*max(t_gap, 5) - 1)*clock}
 .param t_discharge = {t_anodic + (anodic_clocks + 1)*clock}
 .param t_idle = {t_discharge + max(15*t_dis, 1)*clock}
+xwake      VSS guard_window t={t_wake}
 xreset     VSS guard_window t={t_reset}
 xload1     VSS guard_window t={t_load1}
 xspace     VSS guard_window t={t_load2 - clock}

@@ -18,7 +18,7 @@ vmid  mid 0 {vdd/2}
 .param cycles_run={min(7, last - first + 1)}
 
 * End of each slot's cycle, one after the other
-.param end_a={3u    + cycle_s(code_a, t_phase, t_gap, t_dis)}
+.param end_a={3u + wake_us*1u + cycle_s(code_a, t_phase, t_gap, t_dis)}
 .param end_b={end_a + cycle_s(code_b, t_phase, t_gap, t_dis)}
 .param end_c={end_b + cycle_s(code_c, t_phase, t_gap, t_dis)}
 .param end_d={end_c + cycle_s(code_d, t_phase, t_gap, t_dis)}

@@ -611,6 +611,23 @@ def startup(waves):
     return figures
 
 
+def wake_cycle(waves):
+    """Cathodic current of a cycle from low-power idle against the next one, awake.
+
+    Each current is the average over the sink's window, so the edges, which the
+    two cycles share, stay in both.
+    """
+    t, i = need(waves, "time"), iout_of(waves)
+    codes = cycle_codes(waves)
+    if len(codes) != 2 or codes[0] != codes[1]:
+        raise ValueError(f"expected two cycles of one code, got codes {codes}")
+    lsb = ideal_lsb(setting(waves, "v(phr)"))
+    woken, awake = (average(t, i, *window["cathodic"]) for window in cycles(waves, codes, anodic=False))
+    for current, label in ((woken, "cycle from low-power idle"), (awake, "awake cycle")):
+        expect_current(current, codes[0] * lsb, label)
+    return {"wake_ua": 1e6 * woken, "awake_ua": 1e6 * awake, "wake_error_lsb": abs(woken - awake) / lsb}
+
+
 # Bias nodes at the end of low-power idle, each with the least band that
 # still means settled. The standing current is read on M1's source, 0.1 mV
 # across Rf being 1 nA. The two diode nodes sit in weak inversion, where 1 mV
@@ -637,6 +654,7 @@ BENCHES = {
     "settle": settle,
     "startup": startup,
     "wake": wake,
+    "wake_cycle": wake_cycle,
 }
 
 

@@ -18,7 +18,7 @@ vpgap   pgap   0 {t_gap}
 
 * Trapezoidal steps of up to 1 us, as in the channel bench. cathodic_s comes
 * from the cycle timing, which the model bench includes.
-.tran 0.1u {3u + cathodic_s(code) + t_phase*1u + 2u} 0 1u
+.tran 0.1u {3u + wake_us*1u + cathodic_s(code) + t_phase*1u + 2u} 0 1u
 
 .control
 save v(out) v(ret) v(busy) v(xrig.xdut.sk_out) v(pcode) v(pphase) v(pgap)

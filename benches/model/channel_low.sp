@@ -11,7 +11,7 @@ vmid  mid 0 {vdd/2}
 * Each trigger leaves t_slack after the last cycle's nominal end, from the
 * cycle timing that the model bench includes.
 .param t_slack = 10u
-.param t_trig_b  = {3u + cycle_s(code_a, t_phase, t_gap, t_dis) + t_slack}
+.param t_trig_b  = {3u + wake_us*1u + cycle_s(code_a, t_phase, t_gap, t_dis) + t_slack}
 .param t_trig_c  = {t_trig_b + cycle_s(code_b, t_phase, t_gap, t_dis) + t_slack}
 xrig OUT RET BUSY 0 channel_rig
 + code={code_a} code2={code_b} code3={code_c} t_trig2={t_trig_b} t_trig3={t_trig_c}
@@ -21,9 +21,9 @@ xrig OUT RET BUSY 0 channel_rig
 * bridge never cuts a step back (design notes, section 41)
 xguard_a 0 step_guard code={code_a} code2={code_a} t_phase={t_phase} t_gap={t_gap}
 + anodic_clocks={15*t_phase} t_dis={t_dis}
-xguard_b 0 step_guard t_trig={t_trig_b} code={code_b} code2={code_b} t_phase={t_phase} t_gap={t_gap}
+xguard_b 0 step_guard t_trig={t_trig_b} wakes=0 code={code_b} code2={code_b} t_phase={t_phase} t_gap={t_gap}
 + anodic_clocks={15*t_phase} t_dis={t_dis}
-xguard_c 0 step_guard t_trig={t_trig_c} code={code_c} code2={code_c} t_phase={t_phase} t_gap={t_gap}
+xguard_c 0 step_guard t_trig={t_trig_c} wakes=0 code={code_c} code2={code_c} t_phase={t_phase} t_gap={t_gap}
 + anodic_clocks={15*t_phase} t_dis={t_dis}
 
 * Settings as nodes for the measurements
