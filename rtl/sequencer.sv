@@ -7,6 +7,7 @@ module sequencer (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       trig,
+    input  logic       lp,
     input  logic [9:0] code,
     input  logic       range,
     input  logic [7:0] t_phase,
@@ -33,7 +34,8 @@ module sequencer (
     output logic       rm_dump,
     output logic       sk_out,
     output logic       sk_run,
-    output logic       dis_off
+    output logic       dis_off,
+    output logic       pd
 );
 
     typedef enum logic [3:0] {
@@ -46,13 +48,15 @@ module sequencer (
         CATHODIC  = 4'd6,
         GAP       = 4'd7,
         ANODIC    = 4'd8,
-        DISCHARGE = 4'd9
+        DISCHARGE = 4'd9,
+        WAKE      = 4'd10
     } state_t;
 
     localparam int TICK_CLOCKS = 15;
     localparam int RESET_US    = 1;
     localparam int SETTLE_US   = 15;
     localparam int GAP_MIN_US  = 5;
+    localparam int WAKE_US     = 100;
 
     // Reset synchroniser on the free-running clock
     logic [1:0] rst_sync;
@@ -86,6 +90,30 @@ module sequencer (
     // The edge detector is armed two clocks after reset release. The transistor
     // netlist started a cycle when a flop captured at the release edge itself.
     assign start = trig_sync[1] & ~trig_last & armed[1] & (state == IDLE);
+
+    // Low-power idle
+    // The awake flag is cleared from the next value of pd, on the edge that
+    // powers the bias down, so a TRIG in the clock after a one-clock pd pulse
+    // still finds the flag clear and runs WAKE. pd is held low on a start edge,
+    // so LP and TRIG on one clock cannot pulse it in a cycle that skips WAKE.
+    logic [1:0] lp_sync;
+    logic       pd_next;
+    logic       wake_done;
+    logic       awake;
+
+    assign pd_next = lp_sync[1] & (state == IDLE) & ~start;
+
+    always_ff @(posedge clk or negedge rst_n_sync)
+        if (!rst_n_sync) begin
+            lp_sync <= 2'b00;
+            pd      <= 1'b0;
+            awake   <= 1'b0;
+        end else begin
+            lp_sync <= {lp_sync[0], lp};
+            pd      <= pd_next;
+            if (pd_next)        awake <= 1'b0;
+            else if (wake_done) awake <= 1'b1;
+        end
 
     // Clock gate, closed in IDLE
     logic gclk;
@@ -173,7 +201,11 @@ module sequencer (
     always_comb begin
         state_next = state;
         case (state)
-            IDLE:      if (start) state_next = RESET;
+            IDLE:      if (start) begin
+                           if (awake) state_next = RESET;
+                           else       state_next = WAKE;
+                       end
+            WAKE:      if (wake_done) state_next = RESET;
             RESET:     if (us_done(sub, usec, 8'(RESET_US))) begin
                            if (code_q == '0 || phase_q == '0) state_next = DISCHARGE;
                            else                               state_next = LOAD1;
@@ -195,6 +227,8 @@ module sequencer (
             default:   state_next = IDLE;
         endcase
     end
+
+    assign wake_done = (state == WAKE) && us_done(sub, usec, 8'(WAKE_US));
 
     always_ff @(posedge gclk or negedge rst_n_sync)
         if (!rst_n_sync) begin
@@ -224,7 +258,7 @@ module sequencer (
     // Outputs are registered from the next state, so they change with the state and never glitch.
     // Each current path swaps between OUT and its dump on one edge, one clock into its
     // phase, so no output node floats. Without an anodic phase, C2 stays in reset
-    // and is never selected.
+    // and is never selected. WAKE raises BUSY alone.
     state_t     after;
     logic [1:0] age_next;
     logic       busy_d, chg1_d, chg2_d, cs_run_d, rel1_d, rel2_d, reli_d, sel1_d, sel2_d;

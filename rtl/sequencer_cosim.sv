@@ -6,13 +6,14 @@
 // The Icarus bridge passes at most 32 bits on one port, so the pins are split
 // into control, timing and anodic-setting vectors.
 module sequencer_cosim (
-    input  logic [13:0] ctl_in,
+    input  logic [14:0] ctl_in,
     input  logic [23:0] time_in,
     input  logic [30:0] mode_in,
-    output logic [16:0] ctl_out
+    output logic [17:0] ctl_out
 );
 
     sequencer core (
+        .lp      (ctl_in[14]),
         .clk     (ctl_in[13]),
         .rst_n   (ctl_in[12]),
         .trig    (ctl_in[11]),
@@ -26,6 +27,7 @@ module sequencer_cosim (
         .t_anodic  (mode_in[19:12]),
         .trim_high (mode_in[11:6]),
         .trim_low  (mode_in[5:0]),
+        .pd      (ctl_out[17]),
         .busy    (ctl_out[16]),
         .chg1    (ctl_out[15]),
         .chg2    (ctl_out[14]),

@@ -15,7 +15,7 @@ module stim_model_sweep;
     localparam real MARGIN   = 5000.0;
     localparam int  SAMPLES  = 91;
 
-    logic       clk = 1'b0, rst_n = 1'b0, trig = 1'b0, range = 1'b1;
+    logic       clk = 1'b0, rst_n = 1'b0, trig = 1'b0, lp = 1'b0, range = 1'b1;
     logic [9:0] code = '0;
     logic [7:0] t_phase, t_gap, t_dis = 8'(T_DIS);
     logic       asym     = 1'b0;
@@ -23,7 +23,7 @@ module stim_model_sweep;
     logic [7:0] t_anodic = '0;
     logic [5:0] trim_low = '0, trim_high = '0;
     logic       busy, chg1, chg2, cs_run, rel1, rel2, reli, sel1, sel2;
-    logic       en, hi, rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off;
+    logic       en, hi, rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off, pd;
     real        i_out, i_1, v_c1, v_c2;
     logic       unknown;
 

@@ -10,6 +10,7 @@ module sequencer_reset_tb;
     logic       clk      = 1'b0;
     logic       rst_n    = 1'b0;
     logic       trig     = 1'b0;
+    logic       lp       = 1'b0;
     logic [9:0] code     = 10'd64;
     logic       range    = 1'b1;
     logic [7:0] t_phase  = 8'd2;
@@ -22,14 +23,14 @@ module sequencer_reset_tb;
     logic [5:0] trim_high = 6'sd5;
 
     logic busy, chg1, chg2, cs_run, rel1, rel2, reli, sel1, sel2;
-    logic en, hi, rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off;
+    logic en, hi, rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off, pd;
 
     always #(PERIOD / 2) clk = ~clk;
 
     sequencer dut (.*);
 
-    logic [16:0] outputs;
-    assign outputs = {busy, chg1, chg2, cs_run, rel1, rel2, reli, sel1, sel2,
+    logic [17:0] outputs;
+    assign outputs = {pd, busy, chg1, chg2, cs_run, rel1, rel2, reli, sel1, sel2,
                       en, hi, rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off};
 
     // X or Z bits on both clock edges after release
@@ -37,9 +38,9 @@ module sequencer_reset_tb;
     bit released     = 1'b0;
     bit cycle_seen   = 1'b0;
 
-    function automatic int count_unknown(input logic [16:0] value);
+    function automatic int count_unknown(input logic [17:0] value);
         int count = 0;
-        for (int b = 0; b < 17; b++)
+        for (int b = 0; b < 18; b++)
             if (value[b] === 1'bx || value[b] === 1'bz) count++;
         return count;
     endfunction
@@ -50,8 +51,13 @@ module sequencer_reset_tb;
             if (busy === 1'b1) cycle_seen = 1'b1;
         end
 
-    // A cycle of CODE 64 and CODE_A 48 reaches ANODIC within the 500 clocks after the trigger
+    // The first cycle after reset runs WAKE, and a cycle of CODE 64 and CODE_A 48
+    // then reaches ANODIC within 500 clocks. LP is raised after it, so pd is
+    // also seen high.
+    int wake_clocks;
+
     initial begin
+        wake_clocks = 15 * dut.WAKE_US;
         repeat (4) @(negedge clk);
         #(PERIOD / 4) rst_n = 1'b1;
         released = 1'b1;
@@ -60,7 +66,9 @@ module sequencer_reset_tb;
         trig = 1'b1;
         repeat (4) @(negedge clk);
         trig = 1'b0;
-        repeat (500) @(negedge clk);
+        repeat (wake_clocks + 500) @(negedge clk);
+        lp = 1'b1;
+        repeat (20) @(negedge clk);
 
         if (!cycle_seen) $display("note: the trigger started no cycle, so only IDLE was seen");
         $display("unknown_outputs = %0d", unknown_bits);

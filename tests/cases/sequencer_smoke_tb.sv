@@ -7,12 +7,12 @@ module sequencer_smoke_tb;
 
     localparam real PERIOD = 1000.0 / 15.0;
 
-    logic       clk = 1'b0, rst_n = 1'b0, trig = 1'b0, range = 1'b1, asym = 1'b0;
+    logic       clk = 1'b0, rst_n = 1'b0, trig = 1'b0, lp = 1'b0, range = 1'b1, asym = 1'b0;
     logic [9:0] code = 10'd1023, code_a = 10'd0;
     logic [7:0] t_phase = 8'd100, t_gap = 8'd50, t_dis = 8'd20, t_anodic = 8'd0;
     logic [5:0] trim_low = 6'd0, trim_high = 6'd0;
     logic busy, chg1, chg2, cs_run, rel1, rel2, reli, sel1, sel2;
-    logic en, hi, rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off;
+    logic en, hi, rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off, pd;
     int   errors = 0;
 
     always #(PERIOD / 2) clk = ~clk;

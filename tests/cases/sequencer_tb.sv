@@ -115,7 +115,14 @@ module sequencer_tb;
     localparam int R_DRIVE_GAP      = 48;
     localparam int R_DRIVE_ANODIC   = 49;
     localparam int R_NO_ANODIC      = 50;
-    localparam int RULES            = 51;
+    localparam int R_PD_BUSY        = 51;
+    localparam int R_WAKE_SKIPPED   = 52;
+    localparam int R_WAKE_EXTRA     = 53;
+    localparam int R_IN_WAKE        = 54;
+    localparam int R_PD_TIMING      = 55;
+    localparam int R_WAKE_PLAN      = 56;
+    localparam int R_LATENCY        = 57;
+    localparam int RULES            = 58;
 
     string case_name  = "power-up with TRIG high";
     int    failures   = 0;
@@ -130,6 +137,7 @@ module sequencer_tb;
     logic       clk      = 1'b0;
     logic       rst_n    = 1'b0;
     logic       trig     = 1'b1;
+    logic       lp       = 1'b0;
     logic [9:0] code     = 10'd16;
     logic       range    = 1'b1;
     logic [7:0] t_phase  = 8'd2;
@@ -142,7 +150,7 @@ module sequencer_tb;
     logic [5:0] trim_high = 6'd0;
 
     logic busy, chg1, chg2, cs_run, rel1, rel2, reli, sel1, sel2;
-    logic en, hi, rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off;
+    logic en, hi, rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off, pd;
     real  i_out, i_1, v_c1, v_c2;
     logic unknown;
 
@@ -254,6 +262,28 @@ module sequencer_tb;
         if (monitoring && unknown !== 1'b0) fail(R_UNKNOWN, "a control input of the model is X or Z");
 
     // ------------------------------------------------------------------------
+    // Power-down and the awake flag
+    // ------------------------------------------------------------------------
+    // The bench keeps its own awake flag, cleared by reset and by every clock
+    // with pd high, and set once a cycle has run its WAKE. A cycle started with
+    // the flag clear must run WAKE, and one started with it set must not.
+    int wake_clocks;
+    bit expect_awake = 1'b0;
+    int pd_clocks    = 0;
+
+    always @(negedge clk) begin
+        if (rst_n !== 1'b1) expect_awake = 1'b0;
+        if (pd === 1'b1) begin
+            expect_awake = 1'b0;
+            pd_clocks++;
+        end
+        if (monitoring && $isunknown(pd))
+            fail(R_UNKNOWN, "pd is X or Z");
+        if (monitoring && pd === 1'b1 && busy !== 1'b0)
+            fail(R_PD_BUSY, "pd is high in a clock with BUSY high");
+    end
+
+    // ------------------------------------------------------------------------
     // Pulse settings
     // ------------------------------------------------------------------------
     typedef struct packed {
@@ -295,10 +325,11 @@ module sequencer_tb;
     // ------------------------------------------------------------------------
     // Expected cycle
     // ------------------------------------------------------------------------
-    // Clock indices from the first clock with BUSY high. A phase state lasts
-    // one clock more than its drive on OUT, and GAP one clock less than the
-    // time OUT is left undriven between the phases.
-    int plan_load1, plan_space, plan_load2, plan_settle, plan_cathodic;
+    // Clock indices from the first clock with BUSY high, so a cycle with WAKE
+    // has every later state WAKE's clocks further on. A phase state lasts one
+    // clock more than its drive on OUT, and GAP one clock less than the time
+    // OUT is left undriven between the phases.
+    int plan_wake, plan_load1, plan_space, plan_load2, plan_settle, plan_cathodic;
     int plan_gap, plan_anodic, plan_discharge, plan_end;
     int plan_code2, plan_cathodic_drive, plan_gap_drive, plan_anodic_drive;
     bit plan_phases, plan_anodic_phase;
@@ -309,7 +340,7 @@ module sequencer_tb;
         return $rtoi($floor(15.0 * width_us * (1.0 + trim_in / 1024.0) + 0.5));
     endfunction
 
-    function automatic void plan(input pulse_t p);
+    function automatic void plan(input pulse_t p, input bit wake);
         int gap_us, dis_clocks, anodic_us;
         gap_us     = (p.gap < 5) ? 5 : p.gap;
         dis_clocks = (p.dis == 0) ? 1 : 15 * p.dis;
@@ -322,6 +353,7 @@ module sequencer_tb;
         plan_gap_drive      = 15 * gap_us;
         plan_anodic_drive   = plan_anodic_phase ? anodic_drive(anodic_us, $signed(p.trim)) : 0;
 
+        plan_wake      = wake ? wake_clocks : 0;
         plan_load1     = -1;
         plan_space     = -1;
         plan_load2     = -1;
@@ -329,9 +361,9 @@ module sequencer_tb;
         plan_cathodic  = -1;
         plan_gap       = -1;
         plan_anodic    = -1;
-        plan_discharge = 15;
+        plan_discharge = plan_wake + 15;
         if (plan_phases) begin
-            plan_load1 = 15;
+            plan_load1 = plan_wake + 15;
             if (plan_anodic_phase) begin
                 plan_space  = plan_load1 + p.code;
                 plan_load2  = plan_space + 1;
@@ -361,6 +393,12 @@ module sequencer_tb;
     int          runs;
     int          trace_length;
 
+    // Rising edges from TRIG to the start, clocks of BUSY alone, and rising
+    // edges from TRIG to the edge that enters CATHODIC
+    int start_delay;
+    int seen_quiet;
+    int latency;
+
     task automatic record(input logic [16:0] lines, input real amps);
         if (runs == 0 || lines !== run_lines[runs - 1] || amps != run_current[runs - 1]) begin
             run_lines[runs]   = lines;
@@ -385,6 +423,13 @@ module sequencer_tb;
     function automatic int first_low(input int line, input int from);
         for (int r = 0; r < runs; r++)
             if (run_end(r) > from && run_lines[r][line] !== 1'b1)
+                return (run_start[r] > from) ? run_start[r] : from;
+        return trace_length;
+    endfunction
+
+    function automatic int first_active(input int from);
+        for (int r = 0; r < runs; r++)
+            if (run_end(r) > from && (run_lines[r] & ~M_BUSY) !== 17'd0)
                 return (run_start[r] > from) ? run_start[r] : from;
         return trace_length;
     endfunction
@@ -485,7 +530,7 @@ module sequencer_tb;
     // one clock before their path reaches OUT. Without an anodic phase, DISCHARGE
     // is found where EN falls.
     task automatic analyse(input pulse_t p);
-        int seen_load1, seen_space, seen_load2, seen_settle, seen_cathodic;
+        int seen_reset_end, seen_load1, seen_space, seen_load2, seen_settle, seen_cathodic;
         int seen_gap, seen_anodic, seen_discharge, seen_select2;
         int dis_clocks, sink_clocks, mirror_clocks, first_sink, last_sink, first_mirror, last_mirror;
         logic [16:0] c2_held, c2_idle;
@@ -494,6 +539,17 @@ module sequencer_tb;
 
         expect_length(R_LEN_BUSY, "BUSY", trace_length, plan_end);
         check_current(p);
+
+        // WAKE and RESET raise BUSY alone, so together they end at the first other line.
+        seen_reset_end = first_active(0);
+        seen_quiet     = seen_reset_end;
+        if (plan_wake > 0 && seen_reset_end < plan_wake)
+            fail(R_WAKE_SKIPPED, $sformatf("the cycle started with the awake flag clear but BUSY rose alone for only %0d clocks, so WAKE (%0d clocks) was cut or skipped",
+                                           seen_reset_end, plan_wake));
+        if (plan_wake == 0 && seen_reset_end >= wake_clocks)
+            fail(R_WAKE_EXTRA, $sformatf("the cycle started with the awake flag set but BUSY rose alone for %0d clocks, as if WAKE ran",
+                                         seen_reset_end));
+        expect_lines(R_IN_WAKE, "WAKE", 0, plan_wake, M_BUSY, ~M_BUSY);
 
         for (int r = 0; r < runs; r++)
             if (run_lines[r][B_EN] === 1'b1 && run_lines[r][B_HI] !== p.range) begin
@@ -552,6 +608,7 @@ module sequencer_tb;
             fail(R_SEEN, "sk_out never rose after the loads, CATHODIC not seen");
             return;
         end
+        latency = start_delay + seen_cathodic;
         seen_gap = first_low(B_SK_OUT, seen_cathodic + 1);
         if (plan_anodic_phase) begin
             seen_anodic = first_high(B_RM_OUT, seen_gap) - 1;
@@ -566,7 +623,7 @@ module sequencer_tb;
         end
 
         // State lengths
-        expect_length(R_LEN_RESET, "RESET", seen_load1, 15);
+        expect_length(R_LEN_RESET, plan_wake > 0 ? "WAKE and RESET" : "RESET", seen_load1, plan_wake + 15);
         if (plan_anodic_phase) begin
             expect_length(R_LEN_LOAD1, "LOAD1", seen_space - seen_load1,  p.code);
             expect_length(R_LEN_SPACE, "SPACE", seen_load2 - seen_space,  1);
@@ -582,7 +639,7 @@ module sequencer_tb;
         expect_length(R_LEN_DISCHARGE, "DISCHARGE", trace_length - seen_discharge, dis_clocks);
 
         // Lines in each state
-        expect_lines(R_IN_RESET, "RESET", 0, seen_load1,
+        expect_lines(R_IN_RESET, "RESET", plan_wake, seen_load1,
                      17'd0, M_CHARGE | M_REL1 | M_REL2 | M_RELI | M_SELECT | M_EN | M_STEERING);
         expect_lines(R_IN_LOAD1, "LOAD1", seen_load1, seen_space,
                      M_CHG1 | M_CS_RUN | M_REL1, M_CHG2 | M_SELECT | M_EN | M_STEERING | c2_idle);
@@ -675,10 +732,34 @@ module sequencer_tb;
             fail(R_SAFE_LINES, {"at RST_N low,", wrong_lines(outputs, 17'd0, M_SAFE)});
         if (i_out != 0.0)
             fail(R_SAFE_CURRENT, {"at RST_N low the output current is ", microamps(i_out)});
+        if (pd !== 1'b0)
+            fail(R_SAFE_LINES, "at RST_N low, pd on");
         repeat (5) @(negedge clk);
         release_reset();
         expect_quiet(20, R_RELEASE_START, "BUSY rose after reset release with TRIG low");
     endtask
+
+    // LP around the trigger and during a cycle
+    // With lp_step_on, LP moves to lp_step_level lp_step clocks after TRIG rises,
+    // or before it when lp_step is negative. Both change at falling edges and pass
+    // equal synchronisers, so their synchronised edges are lp_step clocks apart.
+    // lp_rise_at and lp_fall_at move LP at a clock of the recorded cycle.
+    bit   lp_step_on    = 1'b0;
+    int   lp_step       = 0;
+    bit   lp_step_level = 1'b1;
+    int   lp_rise_at    = -1;
+    int   lp_fall_at    = -1;
+    event trig_raised;
+
+    always @(trig_raised)
+        if (lp_step_on && lp_step > 0) begin
+            repeat (lp_step) @(negedge clk);
+            lp = lp_step_level;
+        end
+
+    // WAKE expected of the last cycle, and clocks with pd high before its start
+    bit cycle_wake;
+    int start_pd_clocks;
 
     // Trigger one cycle and record one sample a clock until BUSY falls
     task automatic run_cycle(input pulse_t p, input int action, input int reset_index);
@@ -696,20 +777,30 @@ module sequencer_tb;
         // The word of the other range differs, so reading the wrong one shows.
         trim_high = p.range ? p.trim : p.trim ^ 6'h25;
         trim_low  = p.range ? p.trim ^ 6'h25 : p.trim;
-        plan(p);
-
+        latency = -1;
         @(negedge clk);
-        trig    = 1'b1;
+        if (lp_step_on && lp_step < 0) begin
+            lp = lp_step_level;
+            repeat (-lp_step) @(negedge clk);
+        end
+        trig = 1'b1;
+        if (lp_step_on && lp_step == 0) lp = lp_step_level;
+        -> trig_raised;
+
         started = 1'b0;
         for (int k = 0; k < 6 && !started; k++) begin
             @(posedge clk);
             #1 started = (busy === 1'b1);
+            start_delay = k + 1;
         end
         if (!started) begin
             fail(R_START, "TRIG started no cycle");
             trig = 1'b0;
             return;
         end
+        cycle_wake      = !expect_awake;
+        start_pd_clocks = pd_clocks;
+        plan(p, cycle_wake);
 
         // New settings one clock edge after the start must not reach this cycle.
         // The new TRIM moves the anodic width by a clock or more from T = 3 up.
@@ -736,13 +827,19 @@ module sequencer_tb;
             if (busy !== 1'b1) break;
             record(outputs, i_out);
 
+            if (index == lp_rise_at) lp = 1'b1;
+            if (index == lp_fall_at) lp = 1'b0;
+            if (plan_wake > 0 && index == plan_wake) expect_awake = 1'b1;
+
             if (action & RETRIGGER) begin
                 if (index == 8 || index == plan_settle + 50 || index == plan_cathodic + 10 ||
                     index == plan_gap + 10 || (plan_anodic >= 0 && index == plan_anodic + 10) ||
-                    index == plan_discharge + 1)
+                    index == plan_discharge + 1 ||
+                    (plan_wake > 0 && (index == plan_wake / 2 || index == plan_wake - 2)))
                     trig = 1'b1;
                 if (index == 11 || index == plan_settle + 53 || index == plan_cathodic + 13 ||
-                    index == plan_gap + 13 || (plan_anodic >= 0 && index == plan_anodic + 13))
+                    index == plan_gap + 13 || (plan_anodic >= 0 && index == plan_anodic + 13) ||
+                    (plan_wake > 0 && (index == plan_wake / 2 + 3 || index == plan_wake + 2)))
                     trig = 1'b0;
             end
 
@@ -801,6 +898,8 @@ module sequencer_tb;
     pulse_t pulse;
 
     initial begin
+        wake_clocks = 15 * dut.WAKE_US;
+
         // TRIG high from power-up through reset release
         begin_case("power-up with TRIG high");
         repeat (5) @(negedge clk);
@@ -920,7 +1019,7 @@ module sequencer_tb;
         end_case();
 
         // Reset in every state
-        plan(symmetric(16, 1'b1, 5, 5, 5));
+        plan(symmetric(16, 1'b1, 5, 5, 5), 1'b0);
         reset_in("IDLE",      -1);
         reset_in("RESET",     5);
         reset_in("LOAD1",     plan_load1 + 5);
