@@ -122,7 +122,8 @@ module sequencer_tb;
     localparam int R_PD_TIMING      = 55;
     localparam int R_WAKE_PLAN      = 56;
     localparam int R_LATENCY        = 57;
-    localparam int RULES            = 58;
+    localparam int R_LEN_WAKE       = 58;
+    localparam int RULES            = 59;
 
     string case_name  = "power-up with TRIG high";
     int    failures   = 0;
@@ -271,12 +272,22 @@ module sequencer_tb;
     bit expect_awake = 1'b0;
     int pd_clocks    = 0;
 
+    // IDLE clocks since BUSY fell, counting from 1, and that count when pd last rose
+    int   idle_clocks  = 0;
+    int   pd_rise_idle = -1;
+    logic pd_last      = 1'b0;
+
     always @(negedge clk) begin
         if (rst_n !== 1'b1) expect_awake = 1'b0;
         if (pd === 1'b1) begin
             expect_awake = 1'b0;
             pd_clocks++;
         end
+
+        idle_clocks = (busy === 1'b0) ? idle_clocks + 1 : 0;
+        if (pd === 1'b1 && pd_last !== 1'b1) pd_rise_idle = idle_clocks;
+        pd_last = pd;
+
         if (monitoring && $isunknown(pd))
             fail(R_UNKNOWN, "pd is X or Z");
         if (monitoring && pd === 1'b1 && busy !== 1'b0)
@@ -543,10 +554,10 @@ module sequencer_tb;
         // WAKE and RESET raise BUSY alone, so together they end at the first other line.
         seen_reset_end = first_active(0);
         seen_quiet     = seen_reset_end;
-        if (plan_wake > 0 && seen_reset_end < plan_wake)
-            fail(R_WAKE_SKIPPED, $sformatf("the cycle started with the awake flag clear but BUSY rose alone for only %0d clocks, so WAKE (%0d clocks) was cut or skipped",
-                                           seen_reset_end, plan_wake));
-        if (plan_wake == 0 && seen_reset_end >= wake_clocks)
+        if (plan_wake > 0 && seen_reset_end < plan_wake + 15)
+            fail(R_WAKE_SKIPPED, $sformatf("the cycle started with the awake flag clear but BUSY rose alone for only %0d clocks of WAKE and RESET's %0d, so WAKE was cut or skipped",
+                                           seen_reset_end, plan_wake + 15));
+        if (plan_wake == 0 && seen_reset_end >= wake_clocks + 15)
             fail(R_WAKE_EXTRA, $sformatf("the cycle started with the awake flag set but BUSY rose alone for %0d clocks, as if WAKE ran",
                                          seen_reset_end));
         expect_lines(R_IN_WAKE, "WAKE", 0, plan_wake, M_BUSY, ~M_BUSY);
@@ -623,7 +634,8 @@ module sequencer_tb;
         end
 
         // State lengths
-        expect_length(R_LEN_RESET, plan_wake > 0 ? "WAKE and RESET" : "RESET", seen_load1, plan_wake + 15);
+        if (plan_wake > 0) expect_length(R_LEN_RESET, "WAKE and RESET", seen_load1, plan_wake + 15);
+        else               expect_length(R_LEN_RESET, "RESET", seen_load1, 15);
         if (plan_anodic_phase) begin
             expect_length(R_LEN_LOAD1, "LOAD1", seen_space - seen_load1,  p.code);
             expect_length(R_LEN_SPACE, "SPACE", seen_load2 - seen_space,  1);
@@ -886,6 +898,72 @@ module sequencer_tb;
     endtask
 
     // ------------------------------------------------------------------------
+    // Low-power idle
+    // ------------------------------------------------------------------------
+    function automatic string from_trig(input int clocks);
+        string side, unit;
+        if (clocks == 0) return "with TRIG";
+        side = "after";
+        unit = "clocks";
+        if (clocks < 0) begin
+            side   = "before";
+            clocks = -clocks;
+        end
+        if (clocks == 1) unit = "clock";
+        return $sformatf("%0d %s %s TRIG", clocks, unit, side);
+    endfunction
+
+    // WAKE planned for the last cycle from the pd the bench saw
+    task automatic expect_wake(input bit want, input string reason);
+        if (cycle_wake && !want)
+            fail(R_WAKE_PLAN, {"the cycle started with the awake flag clear, expected set since ", reason});
+        if (!cycle_wake && want)
+            fail(R_WAKE_PLAN, {"the cycle started with the awake flag set, expected clear since ", reason});
+    endtask
+
+    // LP moved at a falling edge, and pd following it through the two
+    // synchroniser flops and its own
+    task automatic move_lp(input bit level);
+        int clocks;
+        if (lp === level) return;
+        @(negedge clk);
+        lp     = level;
+        clocks = 0;
+        while (pd !== level && clocks < 10) begin
+            @(negedge clk);
+            clocks++;
+        end
+        if (clocks != 3)
+            fail(R_PD_TIMING, $sformatf("pd %s %0d clocks after LP, expected 3", level ? "rose" : "fell", clocks));
+    endtask
+
+    // pd high in IDLE, so the next cycle runs WAKE, and LP low again
+    task automatic sleep();
+        move_lp(1'b1);
+        repeat (10) @(negedge clk);
+        move_lp(1'b0);
+    endtask
+
+    task automatic wake_up(input pulse_t p);
+        if (!expect_awake) pulse_cycle(p);
+    endtask
+
+    // Reset in or just after WAKE clears the flag, so the next cycle wakes again
+    task automatic reset_in_wake(input string where, input int index);
+        pulse_t p;
+        p = symmetric(16, 1'b1, 5, 5, 5);
+        begin_case({"RST_N low ", where});
+        sleep();
+        run_cycle(p, RESET_AT, index);
+        expect_wake(1'b1, "pd was high in IDLE");
+        pulse_cycle(p);
+        expect_wake(1'b1, "reset clears the flag");
+        pulse_cycle(p);
+        expect_wake(1'b0, "the cycle before ran WAKE");
+        end_case();
+    endtask
+
+    // ------------------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------------------
     int widths  [5] = '{0, 1, 4, 5, 255};
@@ -896,6 +974,8 @@ module sequencer_tb;
     int spans   [4] = '{1, 10, 100, 255};
 
     pulse_t pulse;
+    int     pd_before, quiet_wake, latency_wake;
+    int     lp_trims [3] = '{0, -32, 31};
 
     initial begin
         wake_clocks = 15 * dut.WAKE_US;
@@ -1043,6 +1123,176 @@ module sequencer_tb;
         trig = 1'b0;
         expect_quiet(20, R_RELEASE_START, "BUSY rose after TRIG fell");
         plain_cycle(16, 1'b1, 2, 5, 1);
+        end_case();
+
+        // LP with TRIG on an awake channel
+        pulse = symmetric(16, 1'b1, 2, 5, 1);
+        for (int d = -3; d <= 3; d++) begin
+            begin_case({"LP raised ", from_trig(d), ", awake"});
+            wake_up(pulse);
+            pd_before     = pd_clocks;
+            lp_step_on    = 1'b1;
+            lp_step       = d;
+            lp_step_level = 1'b1;
+            pulse_cycle(pulse);
+            lp_step_on    = 1'b0;
+            if (d < 0) expect_wake(1'b1, "LP came first");
+            else       expect_wake(1'b0, "TRIG came first");
+            if (start_pd_clocks - pd_before != ((d < 0) ? -d : 0))
+                fail(R_PD_TIMING, $sformatf("pd was high for %0d clocks before the start, expected %0d",
+                                            start_pd_clocks - pd_before, (d < 0) ? -d : 0));
+            if (pd_rise_idle != 2)
+                fail(R_PD_TIMING, $sformatf("pd rose at IDLE clock %0d after the cycle, expected 2", pd_rise_idle));
+            move_lp(1'b0);
+            end_case();
+        end
+
+        // LP falling around TRIG after LP idle
+        for (int d = -3; d <= 3; d++) begin
+            begin_case({"LP dropped ", from_trig(d), ", from LP idle"});
+            move_lp(1'b1);
+            repeat (10) @(negedge clk);
+            lp_step_on    = 1'b1;
+            lp_step       = d;
+            lp_step_level = 1'b0;
+            pulse_cycle(pulse);
+            lp_step_on    = 1'b0;
+            expect_wake(1'b1, "pd was high before TRIG");
+            end_case();
+        end
+
+        begin_case("LP raised and dropped in IDLE");
+        wake_up(pulse);
+        move_lp(1'b1);
+        expect_quiet(30, R_RELEASE_START, "BUSY rose with LP high and TRIG low");
+        move_lp(1'b0);
+        expect_quiet(10, R_RELEASE_START, "BUSY rose after LP fell with TRIG low");
+        pulse_cycle(pulse);
+        expect_wake(1'b1, "pd was high in IDLE");
+        pulse_cycle(pulse);
+        expect_wake(1'b0, "the cycle before ran WAKE");
+        end_case();
+
+        begin_case("LP raised and dropped during a cycle");
+        wake_up(pulse);
+        plan(pulse, 1'b0);
+        lp_rise_at = plan_load1 + 3;
+        lp_fall_at = plan_gap + 5;
+        pd_before  = pd_clocks;
+        pulse_cycle(pulse);
+        lp_rise_at = -1;
+        lp_fall_at = -1;
+        expect_wake(1'b0, "the channel was awake");
+        if (pd_clocks != pd_before)
+            fail(R_PD_TIMING, "pd rose although LP fell before the cycle ended");
+        pulse_cycle(pulse);
+        expect_wake(1'b0, "LP was high only inside the cycle before");
+        end_case();
+
+        begin_case("LP raised during a cycle and held into IDLE");
+        wake_up(pulse);
+        plan(pulse, 1'b0);
+        lp_rise_at = plan_cathodic + 5;
+        pulse_cycle(pulse);
+        lp_rise_at = -1;
+        expect_wake(1'b0, "the channel was awake");
+        if (pd_rise_idle != 2)
+            fail(R_PD_TIMING, $sformatf("pd rose at IDLE clock %0d after the cycle, expected 2", pd_rise_idle));
+        move_lp(1'b0);
+        pulse_cycle(pulse);
+        expect_wake(1'b1, "pd was high after the cycle before");
+        end_case();
+
+        begin_case("LP dropped in WAKE");
+        move_lp(1'b1);
+        repeat (10) @(negedge clk);
+        lp_fall_at = 100;
+        pulse_cycle(pulse);
+        lp_fall_at = -1;
+        expect_wake(1'b1, "pd was high before TRIG");
+        if (pd_clocks != start_pd_clocks)
+            fail(R_PD_TIMING, "pd rose after the cycle although LP fell in WAKE");
+        pulse_cycle(pulse);
+        expect_wake(1'b0, "the cycle before ran WAKE");
+        end_case();
+
+        // A decode of LP itself would skip WAKE here and load C1 on a cascode
+        // bias still on its way back from the rail.
+        begin_case("TRIG 1 us after LP falls");
+        wake_up(pulse);
+        move_lp(1'b1);
+        repeat (20) @(negedge clk);
+        lp = 1'b0;
+        repeat (14) @(negedge clk);
+        plain_cycle(1023, 1'b1, 2, 5, 1);
+        expect_wake(1'b1, "pd was high until 3 clocks after LP fell");
+        end_case();
+
+        begin_case("TRIG and settings changed during WAKE");
+        sleep();
+        run_cycle(trimmed(asymmetric(symmetric(16, 1'b1, 3, 5, 1), 100, 7), 31), CHANGE | RETRIGGER, 0);
+        expect_wake(1'b1, "pd was high in IDLE");
+        end_case();
+
+        reset_in_wake("early in WAKE", 10);
+        reset_in_wake("in the middle of WAKE", wake_clocks / 2);
+        reset_in_wake("in the last clock of WAKE", wake_clocks - 1);
+        reset_in_wake("in the first clock after WAKE", wake_clocks);
+        reset_in_wake("in RESET after WAKE", wake_clocks + 5);
+
+        begin_case("LP high through reset");
+        move_lp(1'b1);
+        reset_now();
+        if (pd !== 1'b1) fail(R_PD_TIMING, "pd is low 20 clocks after reset release with LP high");
+        pulse_cycle(pulse);
+        expect_wake(1'b1, "reset clears the flag");
+        move_lp(1'b0);
+        end_case();
+
+        // LP held high, so every cycle starts from LP idle, with asymmetric and
+        // trimmed pulses and their settings changed during WAKE
+        for (int t = 0; t < 3; t++) begin
+            begin_case($sformatf("LP held high, ASYM 1 TRIM %0d", lp_trims[t]));
+            move_lp(1'b1);
+            run_cycle(trimmed(asymmetric(symmetric(16, 1'b1, 3, 5, 1), 100, 16), lp_trims[t]), CHANGE, 0);
+            expect_wake(1'b1, "LP is held high");
+            if (pd_rise_idle != 2)
+                fail(R_PD_TIMING, $sformatf("pd rose at IDLE clock %0d after the cycle, expected 2", pd_rise_idle));
+            end_case();
+        end
+        for (int t = 1; t < 3; t++) begin
+            begin_case($sformatf("LP held high, TRIM %0d T_PHASE 100", lp_trims[t]));
+            run_cycle(trimmed(symmetric(16, 1'b1, 100, 5, 0), lp_trims[t]), CHANGE, 0);
+            expect_wake(1'b1, "LP is held high");
+            end_case();
+            begin_case($sformatf("LP held high, TRIM %0d ASYM 1 T_ANODIC 255", lp_trims[t]));
+            pulse_cycle(trimmed(asymmetric(symmetric(16, 1'b1, 1, 5, 0), 48, 255), lp_trims[t]));
+            expect_wake(1'b1, "LP is held high");
+            end_case();
+        end
+
+        // WAKE from the clocks of BUSY alone, against a cycle without it
+        begin_case("WAKE length");
+        sleep();
+        pulse_cycle(pulse);
+        quiet_wake = seen_quiet;
+        pulse_cycle(pulse);
+        expect_wake(1'b0, "the cycle before ran WAKE");
+        $display("wake: %0d clocks for WAKE_US %0d", quiet_wake - seen_quiet, dut.WAKE_US);
+        if (quiet_wake - seen_quiet != wake_clocks)
+            fail(R_LEN_WAKE, $sformatf("WAKE lasted %0d clocks, expected %0d", quiet_wake - seen_quiet, wake_clocks));
+        end_case();
+
+        begin_case("TRIG to CATHODIC latency, rated pulse");
+        sleep();
+        plain_cycle(1023, 1'b1, 100, 50, 20);
+        latency_wake = latency;
+        plain_cycle(1023, 1'b1, 100, 50, 20);
+        expect_wake(1'b0, "the cycle before ran WAKE");
+        $display("latency: %0d clocks from TRIG to CATHODIC with WAKE, %0d awake", latency_wake, latency);
+        if (latency_wake - latency != wake_clocks)
+            fail(R_LATENCY, $sformatf("WAKE added %0d clocks to the latency, expected %0d",
+                                      latency_wake - latency, wake_clocks));
         end_case();
 
         $display("failures = %0d", failures);
