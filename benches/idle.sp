@@ -1,5 +1,5 @@
 * idle: channel power between pulses, gate-level sequencer clocked at 15 MHz
-.param code=1023 high_range=1 t_phase=100 t_gap=50 t_dis=20
+.param code=1023 high_range=1 t_phase=100 t_gap=50 t_dis=20 lp=0
 * Trapezoidal integration and a tenfold gmin, because the gate-level run stopped
 * with 'timestep too small' at quiet nodes near the reset release (design notes,
 * section 22).
@@ -29,6 +29,14 @@ vrst  rst_s 0 pwl(0 0 1u 0 1.005u {vdd_logic})
 rrst  rst_s RST_N 1k
 rtrig TRIG 0 1k
 
+* Low-power idle
+* With lp set, the power-down line rises about 0.2 us after the reset release
+* and the cascode decoupling moves with its bias for a few hundred nanoseconds,
+* so the power is averaged from 2 us.
+vlp   lp_s 0 {lp*vdd_logic}
+rlp   lp_s LP 1k
+.param t_from = {lp ? 2u : 1u}
+
 * Static settings
 xpins 0 RANGE
 + CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
@@ -43,7 +51,7 @@ xpins 0 RANGE
 + code={code} high_range={high_range} t_phase={t_phase} t_gap={t_gap} t_dis={t_dis}
 
 * Gate-level sequencer on VDDL
-xseq VDDL 0 clk RST_N TRIG
+xseq VDDL 0 clk RST_N TRIG LP
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 RANGE
 + T_PHASE0 T_PHASE1 T_PHASE2 T_PHASE3 T_PHASE4 T_PHASE5 T_PHASE6 T_PHASE7
 + T_GAP0 T_GAP1 T_GAP2 T_GAP3 T_GAP4 T_GAP5 T_GAP6 T_GAP7
@@ -52,31 +60,40 @@ xseq VDDL 0 clk RST_N TRIG
 + T_ANODIC0 T_ANODIC1 T_ANODIC2 T_ANODIC3 T_ANODIC4 T_ANODIC5 T_ANODIC6 T_ANODIC7
 + TRIM_LOW0 TRIM_LOW1 TRIM_LOW2 TRIM_LOW3 TRIM_LOW4 TRIM_LOW5
 + TRIM_HIGH0 TRIM_HIGH1 TRIM_HIGH2 TRIM_HIGH3 TRIM_HIGH4 TRIM_HIGH5
-+ BUSY chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_away rm_out rm_dump sk_out sk_run dis_off
++ BUSY chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_away rm_out rm_dump sk_out sk_run dis_off pd
 + sequencer_cells
 
 * Analog channel
 xana VDD VDDL 0 IREF OUT RET
-+ chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_away rm_out rm_dump sk_out sk_run dis_off 0 stim_analog
++ chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_away rm_out rm_dump sk_out sk_run dis_off pd stim_analog
 
 * Supplies as nodes for the measurement
 vpvdd  pvdd  0 {vdd}
 vpvddl pvddl 0 {vdd_logic}
+vpfrom pfrom 0 {t_from}
+vplp   plp   0 {lp}
 
 .tran 5n 3u
 
 .control
-save vdd#branch vddl#branch v(pvdd) v(pvddl) v(out) v(ret)
+save vdd#branch vddl#branch v(pvdd) v(pvddl) v(pfrom) v(plp) v(out) v(ret) v(pd)
 run
 let p_analog = -v(pvdd)*vdd#branch
 let p_logic = -v(pvddl)*vddl#branch
-meas tran pa avg p_analog from=1u to=3u
-meas tran pl avg p_logic from=1u to=3u
+let t_from = v(pfrom)[0]
+meas tran pa avg p_analog from=$&t_from to=3u
+meas tran pl avg p_logic from=$&t_from to=3u
+meas tran pd_level avg v(pd) from=$&t_from to=3u
 let power_uw = 1e6*(pa + pl)
 let analog_uw = 1e6*pa
 let logic_uw = 1e6*pl
-echo "power_uw = $&power_uw"
-echo "analog_uw = $&analog_uw"
-echo "logic_uw = $&logic_uw"
+let pd_expected = v(plp)[0]*v(pvddl)[0]
+if abs(pd_level - pd_expected) < 0.1*v(pvddl)[0]
+  echo "power_uw = $&power_uw"
+  echo "analog_uw = $&analog_uw"
+  echo "logic_uw = $&logic_uw"
+else
+  echo "idle: the power-down line sits at $&pd_level V, not at $&pd_expected V"
+end
 .endc
 .end
