@@ -17,7 +17,7 @@ set_timing_derate -late  1.05
 
 # Port environment
 set inputs  [all_inputs -no_clocks]
-set strobes [get_ports {trig rst_n}]
+set strobes [get_ports {trig lp rst_n}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 set_load 0.01 [all_outputs]
@@ -26,8 +26,8 @@ set_load 0.01 [all_outputs]
 set_input_delay  -clock clk -max $io_delay $inputs
 set_input_delay  -clock clk -min 0.0       $inputs
 
-# TRIG and RST_N are asynchronous to CLK and pass two-stage synchronisers, so
-# their hold and removal checks are cut. The input delay still bounds setup.
+# TRIG, LP and RST_N are asynchronous to CLK and pass two-stage synchronisers,
+# so their hold and removal checks are cut. The input delay still bounds setup.
 set_false_path -hold -from $strobes
 
 # Output delays
