@@ -30,12 +30,13 @@ rrst  rst_s RST_N 1k
 rtrig TRIG 0 1k
 
 * Low-power idle
-* With lp set, the power-down line rises about 0.2 us after the reset release
-* and the cascode decoupling moves with its bias for a few hundred nanoseconds,
-* so the power is averaged from 2 us.
+* With lp set, the power-down line rises about 0.9 us after the reset release,
+* and the bias nodes and their decoupling reach their rails within about
+* 0.6 us, so the power is averaged over the fourth microsecond.
 vlp   lp_s 0 {lp*vdd_logic}
 rlp   lp_s LP 1k
-.param t_from = {lp ? 2u : 1u}
+.param t_from = {lp ? 3u : 1u}
+.param t_stop = {lp ? 4u : 3u}
 
 * Static settings
 xpins 0 RANGE
@@ -72,18 +73,20 @@ vpvdd  pvdd  0 {vdd}
 vpvddl pvddl 0 {vdd_logic}
 vpfrom pfrom 0 {t_from}
 vplp   plp   0 {lp}
+vpstop pstop 0 {t_stop}
 
-.tran 5n 3u
+.tran 5n {t_stop}
 
 .control
-save vdd#branch vddl#branch v(pvdd) v(pvddl) v(pfrom) v(plp) v(out) v(ret) v(pd)
+save vdd#branch vddl#branch v(pvdd) v(pvddl) v(pfrom) v(plp) v(pstop) v(out) v(ret) v(pd)
 run
 let p_analog = -v(pvdd)*vdd#branch
 let p_logic = -v(pvddl)*vddl#branch
 let t_from = v(pfrom)[0]
-meas tran pa avg p_analog from=$&t_from to=3u
-meas tran pl avg p_logic from=$&t_from to=3u
-meas tran pd_level avg v(pd) from=$&t_from to=3u
+let t_stop = v(pstop)[0]
+meas tran pa avg p_analog from=$&t_from to=$&t_stop
+meas tran pl avg p_logic from=$&t_from to=$&t_stop
+meas tran pd_level avg v(pd) from=$&t_from to=$&t_stop
 let power_uw = 1e6*(pa + pl)
 let analog_uw = 1e6*pa
 let logic_uw = 1e6*pl
