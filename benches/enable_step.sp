@@ -80,7 +80,7 @@ vpend pend 0 {t_stop}
 .tran 10n {t_stop} 0 0.1u
 
 .control
-save v(out) v(ret) v(pen) v(phr) v(pend) v(xana.xvi.fb) v(xana.vi_gate)
+save v(out) v(ret) v(pen) v(phr) v(pend) v(xana.xvi.fb) v(xana.vhold) v(xana.vi_gate)
 run
 let t_en = v(pen)[0]
 let t_end = v(pend)[0]
@@ -88,15 +88,11 @@ let lsb = 6.82e-6*(7 + 63*v(phr)[0])/1023
 let iout = (v(ret) - v(out))/1000
 
 * standing current before en
-* standing_na is the output current over seven, the ratio of the x7 group that
-* alone runs while disabled, so it holds M1's current and the disable bleed.
-* standing_mv is M1's source, which the closed loop holds at the OTA's offset
-* while its input sits at VSS.
+* The output current over seven, the ratio of the x7 group that alone runs
+* while disabled, so it holds M1's current and the disable bleed.
 let t_standing = t_en - 1u
 meas tran standing_a avg iout from=$&t_standing to=$&t_en
-meas tran standing_v avg v(xana.xvi.fb) from=$&t_standing to=$&t_en
 let standing_na = standing_a*1e9/7
-let standing_mv = standing_v*1e3
 
 * final value and overshoot
 * The peak window contains the final window, so the peak can never fall below
@@ -106,21 +102,33 @@ meas tran final_a avg iout from=$&t_final to=$&t_end
 meas tran peak_a max iout from=$&t_en to=$&t_end
 let overshoot_pct = 100*(peak_a - final_a)/final_a
 
+* loop error
+* M1's source less the held voltage over the last 5 us, which is the part's
+* OTA offset once the loop has settled.
+let loop_error = v(xana.xvi.fb) - v(xana.vhold)
+meas tran offset_v avg loop_error from=$&t_final to=$&t_end
+let offset_mv = offset_v*1e3
+
 * settling to 0.5 LSB
 * The figure is printed only when the last 5 us stay inside the band and M1's
 * gate stands still there. A part that starts with M1 off slews its gate up
 * from VSS for tens of microseconds with the output flat at the bleed's copy,
-* which the band alone would read as settled at once.
+* which the band alone would read as settled at once. A run whose current
+* never leaves the band after en has settled at en.
 let band = 0.5*lsb + 0*iout
 let error_a = abs(iout - final_a)
 meas tran tail_error max error_a from=$&t_final to=$&t_end
-meas tran t_settle when error_a=band fall=last
+meas tran step_error max error_a from=$&t_en to=$&t_end
 meas tran gate_high max v(xana.vi_gate) from=$&t_final to=$&t_end
 meas tran gate_low min v(xana.vi_gate) from=$&t_final to=$&t_end
-let settle_us = (t_settle - t_en)*1e6
+let settle_us = 0
+if step_error >= 0.5*lsb
+  meas tran t_settle when error_a=band fall=last
+  let settle_us = (t_settle - t_en)*1e6
+end
 let final_ua = final_a*1e6
 let gate_drift_mv = (gate_high - gate_low)*1e3
-print final_ua overshoot_pct standing_na standing_mv gate_drift_mv
+print final_ua overshoot_pct standing_na offset_mv gate_drift_mv
 if tail_error >= 0.5*lsb
   echo "enable_step: current still outside 0.5 LSB in the last 5 us"
 else
