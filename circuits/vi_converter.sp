@@ -8,11 +8,11 @@
 * The input pair has its bulk on VDD on purpose. The body effect lifts the
 * common source by about 0.7 V, so the pair stays saturated with both inputs
 * at 0 V above NMOS loads that sit near 0.65 V.
-.subckt vi_ota VDD VSS IREF inp inm out en_b mirror
+.subckt vi_ota VDD VSS IREF inp inm out en en_b pd
 
 * sources from the 3u/10u IREF diode
-xtail  tail   IREF   VDD  VDD sg13_hv_pmos w=12u l=10u ng=2 as=6p ad=3p  ps=26u pd=13u ; x4, 1.0 uA
-xsrc2  out    IREF   VDD  VDD sg13_hv_pmos w=18u l=10u ng=2 as=9p ad=4.5p ps=38u pd=19u ; x6, 1.5 uA
+xtail  tdrain IREF   VDD  VDD sg13_hv_pmos w=12u l=10u ng=2 as=6p ad=3p  ps=26u pd=13u ; x4, 1.0 uA
+xsrc2  sdrain IREF   ssrc VDD sg13_hv_pmos w=18u l=10u ng=2 as=9p ad=4.5p ps=38u pd=19u ; x6, 1.5 uA
 
 * input pair
 xinm   mirror inm    tail VDD sg13_hv_pmos w=20u l=2u ng=2 as=10p ad=5p  ps=42u pd=21u ; weak inversion for gm, area for offset
@@ -23,21 +23,40 @@ xload1 mirror mirror VSS  VSS sg13_hv_nmos w=8u  l=8u       as=4p  ad=4p  ps=17u
 xload2 first  mirror VSS  VSS sg13_hv_nmos w=8u  l=8u       as=4p  ad=4p  ps=17u pd=17u
 
 * second stage
-xgain2 out    first  VSS  VSS sg13_hv_nmos w=24u l=8u ng=2 as=12p ad=6p  ps=50u pd=25u ; 3x load density, no systematic offset
-
-* standing offset
-* While en is low the OTA input is held at VSS and the loop stays closed. The
-* switched sink pulls the first-stage output, so the OTA settles with about
-* 1.3 mV across its inputs and M1 carries about 13 to 18 nA with its gate at
-* its working level. At SETTLE the sink opens and M1 moves from there to the
-* code's current, where a gate starting at VSS would be slewed by gm x Vhold
-* alone, about 9 nA at code 1.
-xkeep  keep   mirror VSS  VSS sg13_hv_nmos w=0.5u l=14u    as=0.25p ad=0.25p ps=2u pd=2u ; about 18 nA, 1/28 of xload1
-xksw   first  en_b   keep VSS sg13_hv_nmos w=0.3u l=0.45u  as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xgain2 gdrain first  VSS  VSS sg13_hv_nmos w=24u l=8u ng=2 as=12p ad=6p  ps=50u pd=25u ; 3x load density, no systematic offset
 
 * compensation
 xrz    first  zero   VSS      rppd w=1u l=200u b=0                                      ; 51 kOhm, zero into the left half plane
 xcc    zero   out             cap_cmim w=26u l=26u                                      ; 1.0 pF, 1.1 MHz loop crossover
+
+* disabled output
+* While en is low the output stage lets go of the output, so M1's gate stays
+* on the replica outside, and the first-stage output is tied to the load
+* diode, where it sits in the closed loop. At SETTLE the loop then starts
+* from a balanced first stage and a gate at its working level, whatever the
+* OTA's offset. xsrc2 is steered to VSS, not cut, because a cut at its source
+* lifted IREF by 45 mV at every enable.
+xsout  sdrain en     out  VSS sg13_hv_nmos w=0.6u l=0.45u  as=0.3p ad=0.3p ps=2.2u pd=2.2u ; narrow, keeps its junction off the output, 12 mV at ss full scale
+xsdump sdrain en_b   VSS  VSS sg13_hv_nmos w=0.3u l=0.45u  as=0.15p ad=0.15p ps=1.6u pd=1.6u ; dumps 1.5 uA with volts to spare
+xgout  gdrain en     out  VSS sg13_hv_nmos w=0.6u l=0.45u  as=0.3p ad=0.3p ps=2.2u pd=2.2u ; as xsout, at the drain so xgain2 keeps its gm
+xfirst first  en_b   mirror VSS sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; carries only the pair's imbalance, least load on first
+
+* power-down
+* Each source is cut in its own branch, because IREF also biases the
+* reference diode outside the channel. The tail is cut at its drain and xsrc2
+* at its source, so the charge each throws onto IREF at release has the
+* opposite sign. With both cut at the drain IREF fell 52 mV at release, and
+* the run stopped there at ff. The load diode is held at VSS, and xfirst takes
+* the first-stage output and xgain2's gate with it.
+xtcut  tdrain pd     tail VDD sg13_hv_pmos w=4u  l=0.45u   as=2p  ad=2p  ps=9u  pd=9u   ; 4 mV at 1 uA
+xscut  ssrc   pd     VDD  VDD sg13_hv_pmos w=4u  l=0.45u   as=2p  ad=2p  ps=9u  pd=9u   ; 2 mV at 1.5 uA
+xmcl   mirror pd     VSS  VSS sg13_hv_nmos w=0.3u l=0.45u  as=0.15p ad=0.15p ps=1.6u pd=1.6u ; clamps a node with no current, minimum size
+
+* wire loads
+xcw1   tdrain VSS    cparasitic c=2f
+xcw2   sdrain VSS    cparasitic c=2f
+xcw3   gdrain VSS    cparasitic c=2f
+xcw4   ssrc   VSS    cparasitic c=2f
 .ends vi_ota
 
 * ----------------------------------------------------------------------------
@@ -65,14 +84,37 @@ xcw5   drain  VSS    cparasitic c=2f
 .subckt vi_converter VDD VSS IREF vhold id en en_b ota gate pd pd_b
 * ota and gate are one net in the channel. They are separate ports so that the
 * loop bench can break the loop between the OTA output and M1's gate.
-xota   VDD VSS IREF vhold fb ota en_b nbias vi_ota
+xota   VDD VSS IREF vhold fb ota en en_b pd vi_ota
 xfol   VSS IREF gate fb id vi_follower
 
+* M1 replica
+* A copy of IREF runs into three of M1's four fingers, and M1 with its gate on
+* that diode carries about 1.6 times the copy, more than the width ratio
+* because its drain sits higher. The diode stays on through the low-power
+* idle and feeds the bleed below.
+xrsrc  rdiode IREF   VDD  VDD sg13_hv_pmos w=0.3u l=40u  as=0.15p ad=0.15p ps=1.6u pd=1.6u ; about 8 nA, 1/40 of the IREF diode and more from the narrow channel
+xrdio  rdiode rdiode VSS  VSS sg13_hv_nmos w=30u l=1u ng=3 as=10p ad=10p ps=42u pd=42u ; M1's finger, so the two track over corners
+
+* standing current
+* While en is low the OTA's output stage lets go and M1's gate sits on the
+* replica, so M1 carries about 13 nA, and the range mirror's x7 group and the
+* sink diode seven times as much, set by IREF and not by the OTA's offset. An
+* offset built into the OTA would have to clear four sigma of its random
+* offset, about 5.4 mV, and code 1 would then start from code 9. In the
+* low-power idle the gate is held at VSS instead.
+xhen   gate   en_b   hold VSS sg13_hv_nmos w=0.3u l=0.45u  as=0.15p ad=0.15p ps=1.6u pd=1.6u ; minimum size, under 1 mV onto the gate at en
+xhpd   hold   pd_b   rdiode VSS sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; as xhen
+xgcl   gate   pd     VSS  VSS sg13_hv_nmos w=0.3u l=0.45u  as=0.15p ad=0.15p ps=1.6u pd=1.6u ; minimum size, pA against the OTA's output when off
+
 * disable bleed
-* A part whose OTA offset is below -1.3 mV keeps M1 off while disabled. A few
-* nanoamperes from the OTA's load mirror then keep the range mirror and the
-* sink diode biased, so only the gate has to come up at SETTLE.
-xbleed bleed  nbias  VSS  VSS sg13_hv_nmos w=0.3u l=30u  as=0.15p ad=0.15p ps=1.6u pd=1.6u ; 1/100 of xload1, about 3 nA at tt
+* A few nanoamperes from the replica keep the range mirror and the sink diode
+* biased while M1 is off in the low-power idle, so WAKE restores only the
+* OTA's bias and M1's gate.
+xbleed bleed  rdiode VSS  VSS sg13_hv_nmos w=7.5u l=1u  as=3.75p ad=3.75p ps=16u pd=16u ; a quarter of the replica, about 3 nA
 xbsw   id     en_b   bleed VSS sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; off when enabled, pA against the 6.7 nA LSB
+
+* wire loads
 xcw4   bleed  VSS    cparasitic c=2f
+xcw6   rdiode VSS    cparasitic c=5f
+xcw7   hold   VSS    cparasitic c=2f
 .ends vi_converter
