@@ -5,7 +5,7 @@
 + code=1023 code2=1023 code3=1023 code4=1023 code5=1023 code6=1023 code7=1023
 + high_range=1 t_phase=100 t_gap=50 t_dis=20 asym=0 anodic_code=0 t_anodic=0 trim=0
 + t_reset=1u t_trig=3u t_trig2=1 t_trig3=2 t_trig4=3 t_trig5=4 t_trig6=5 t_trig7=6
-+ t_reset_again=3 lp=0 t_lp_off=1
++ t_reset_again=3 t_lp_on=1 t_lp_off=2
 
 * Supplies and reference
 vdd   vdd_s  VSS {vdd}
@@ -54,8 +54,8 @@ vtrig trig_s VSS pwl(0 0
 rrst  rst_s  RST_N 1k
 rtrig trig_s TRIG  1k
 
-* Low-power idle from the start, when lp is set, until t_lp_off
-vlp lp_s VSS pwl(0 {lp*vdd_logic} {t_lp_off} {lp*vdd_logic} {t_lp_off+5n} 0)
+* LP high from t_lp_on to t_lp_off
+vlp lp_s VSS pwl(0 0 {t_lp_on} 0 {t_lp_on+5n} {vdd_logic} {t_lp_off} {vdd_logic} {t_lp_off+5n} 0)
 rlp lp_s LP 1k
 
 * Static settings

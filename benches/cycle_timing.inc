@@ -8,7 +8,7 @@
 * WAKE
 * The first cycle after reset, and every cycle from low-power idle, runs WAKE
 * between the trigger and RESET. wake_us must equal the sequencer's WAKE_US.
-.param wake_us = 100
+.param wake_us = 60
 
 * SETTLE
 .func settle_us(c) {15}

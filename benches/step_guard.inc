@@ -21,17 +21,20 @@ vpoints points VSS pwl(
 
 * State changes of one cycle
 * code2 and anodic_clocks are the lengths of LOAD2 and ANODIC in clocks.
+* anodic = 0 marks a cycle with no anodic phase, which runs no SPACE, LOAD2 or
+* ANODIC.
 .subckt step_guard VSS t_trig=3u wakes=1 code=1023 code2=1023 t_phase=100 t_gap=50 anodic_clocks=1500 t_dis=1
++ anodic=1
 .param clock = {1/15e6}
 .param t_wake = {t_trig + 3*clock}
 .param t_reset = {t_wake + wakes*wake_us*1u}
 .param t_load1 = {t_reset + 15*clock}
-.param t_load2 = {t_load1 + (code + 1)*clock}
-.param t_settle = {t_load2 + code2*clock}
+.param t_load2 = {t_load1 + (code + anodic)*clock}
+.param t_settle = {t_load2 + anodic*code2*clock}
 .param t_cathodic = {t_settle + 225*clock}
 .param t_gap_start = {t_cathodic + (15*t_phase + 1)*clock}
 .param t_anodic = {t_gap_start + (15*max(t_gap, 5) - 1)*clock}
-.param t_discharge = {t_anodic + (anodic_clocks + 1)*clock}
+.param t_discharge = {t_anodic + anodic*(anodic_clocks + 1)*clock}
 .param t_idle = {t_discharge + max(15*t_dis, 1)*clock}
 xwake      VSS guard_window t={t_wake}
 xreset     VSS guard_window t={t_reset}

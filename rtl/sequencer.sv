@@ -56,7 +56,7 @@ module sequencer (
     localparam int RESET_US    = 1;
     localparam int SETTLE_US   = 15;
     localparam int GAP_MIN_US  = 5;
-    localparam int WAKE_US     = 100;
+    localparam int WAKE_US     = 60;
 
     // Reset synchroniser on the free-running clock
     logic [1:0] rst_sync;

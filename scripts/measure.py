@@ -612,19 +612,19 @@ def startup(waves):
 
 
 def wake_cycle(waves):
-    """Cathodic current of a cycle from low-power idle against the next one, awake.
+    """Cathodic current of a cycle from low-power idle against an awake one before it.
 
     Each current is the average over the sink's window, so the edges, which the
-    two cycles share, stay in both.
+    two cycles share, stay in both. A part whose OTA offset exceeds the held
+    voltage of a low code gives no current in either cycle, so no current is
+    not an error here.
     """
     t, i = need(waves, "time"), iout_of(waves)
     codes = cycle_codes(waves)
     if len(codes) != 2 or codes[0] != codes[1]:
         raise ValueError(f"expected two cycles of one code, got codes {codes}")
     lsb = ideal_lsb(setting(waves, "v(phr)"))
-    woken, awake = (average(t, i, *window["cathodic"]) for window in cycles(waves, codes, anodic=False))
-    for current, label in ((woken, "cycle from low-power idle"), (awake, "awake cycle")):
-        expect_current(current, codes[0] * lsb, label)
+    awake, woken = (average(t, i, *window["cathodic"]) for window in cycles(waves, codes, anodic=False))
     return {"wake_ua": 1e6 * woken, "awake_ua": 1e6 * awake, "wake_error_lsb": abs(woken - awake) / lsb}
 
 

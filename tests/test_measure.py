@@ -853,7 +853,7 @@ def test_startup_missing_node_fails():
 
 # Wake from low-power idle
 def wake_cycle_waves(first_lsb, second_lsb, codes=(16, 16)):
-    """Two cycles of one code with no anodic current, the first from low-power idle."""
+    """Two cycles of one code with no anodic current, the second from low-power idle."""
     first = Cycle(code=16, phase=20, gap=5, dis=5, i_cat=first_lsb * LSB_HIGH, i_ano=0.0)
     second = Cycle(code=16, busy_at=first.end + 6e-6, phase=20, gap=5, dis=5, i_cat=second_lsb * LSB_HIGH, i_ano=0.0)
     return channel_waves([first, second], second.sink[1] + 3e-6,
@@ -864,8 +864,8 @@ def wake_cycle_waves(first_lsb, second_lsb, codes=(16, 16)):
 def test_wake_cycle_error_either_way(first, second):
     figures = measure.wake_cycle(wake_cycle_waves(first, second))
     assert figures["wake_error_lsb"] == pytest.approx(0.3, abs=0.01)
-    assert figures["wake_ua"] == pytest.approx(1e6 * first * LSB_HIGH, rel=1e-3)
-    assert figures["awake_ua"] == pytest.approx(1e6 * second * LSB_HIGH, rel=1e-3)
+    assert figures["awake_ua"] == pytest.approx(1e6 * first * LSB_HIGH, rel=1e-3)
+    assert figures["wake_ua"] == pytest.approx(1e6 * second * LSB_HIGH, rel=1e-3)
 
 
 def test_wake_cycle_needs_one_code():
@@ -873,9 +873,10 @@ def test_wake_cycle_needs_one_code():
         measure.wake_cycle(wake_cycle_waves(16, 16, codes=(16, 1023)))
 
 
-def test_wake_cycle_without_current_fails():
-    with pytest.raises(ValueError, match="no current"):
-        measure.wake_cycle(wake_cycle_waves(0.0, 16.0))
+def test_wake_cycle_without_current_in_one_cycle():
+    # A woken cycle that delivers nothing is 16 LSB from the awake one.
+    figures = measure.wake_cycle(wake_cycle_waves(16.0, 0.0))
+    assert figures["wake_error_lsb"] == pytest.approx(16.0, abs=0.01)
 
 
 def test_wake_cycle_missing_sink_line_fails():
