@@ -30,13 +30,20 @@ rrst  rst_s RST_N 1k
 rtrig TRIG 0 1k
 
 * Low-power idle
-* With lp set, the power-down line rises about 0.9 us after the reset release,
-* and the bias nodes and their decoupling reach their rails within about
-* 0.6 us, so the power is averaged over the fourth microsecond.
-vlp   lp_s 0 {lp*vdd_logic}
-rlp   lp_s LP 1k
-.param t_from = {lp ? 3u : 1u}
-.param t_stop = {lp ? 4u : 3u}
+* Under reset the sequencer drives pd and cs_run low, so with lp set the
+* analog side would start awake and need about 50 us to drift to its
+* low-power levels. OR gates hold the channel's pd and cs_run high from the
+* operating point to 2.5 us, after the sequencer has raised its own (about
+* 1.9 us), so the analog side starts from the DC point of low-power idle. Power is averaged over the fourth
+* microsecond, after the reset release has settled, with lp set or not.
+vlp     lp_s     0 {lp*vdd_logic}
+rlp     lp_s     LP 1k
+vpdhold pdhold_s 0 pwl(0 {lp*vdd_logic} 2.5u {lp*vdd_logic} 2.505u 0)
+rpdhold pdhold_s pdhold 1k
+xpdhold pd_channel pd pdhold VDDL 0 sg13g2_or2_1
+xcshold cs_run_channel cs_run pdhold VDDL 0 sg13g2_or2_1
+.param t_from = 3u
+.param t_stop = 4u
 
 * Static settings
 xpins 0 RANGE
@@ -66,7 +73,7 @@ xseq VDDL 0 clk RST_N TRIG LP
 
 * Analog channel
 xana VDD VDDL 0 IREF OUT RET
-+ chg1 chg2 cs_run rel1 rel2 reli sel1 sel2 en hi rm_away rm_out rm_dump sk_out sk_run dis_off pd stim_analog
++ chg1 chg2 cs_run_channel rel1 rel2 reli sel1 sel2 en hi rm_away rm_out rm_dump sk_out sk_run dis_off pd_channel stim_analog
 
 * Supplies as nodes for the measurement
 vpvdd  pvdd  0 {vdd}

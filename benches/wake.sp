@@ -24,14 +24,15 @@ vmid  mid 0   {vdd/2}
 * ----------------------------------------------------------------------------
 * Control lines
 * ----------------------------------------------------------------------------
-* Every line is low, as in IDLE. The operating point is the low-power idle,
-* whatever its length, and the power-down line falls at t_release.
+* Every line is low, as in IDLE, but the power-down line and cs_run, which the
+* sequencer raises with it. The operating point is the low-power idle,
+* whatever its length, and both lines fall at t_release.
 vpd   pd_s 0 pwl(0 {vdd_logic} {t_release} {vdd_logic} {t_release+5n} 0)
 rpd   pd_s pd_l 1k
 
 xbuf_chg1     chg1     0    VDDL 0 sg13g2_buf_1
 xbuf_chg2     chg2     0    VDDL 0 sg13g2_buf_1
-xbuf_cs_run   cs_run   0    VDDL 0 sg13g2_buf_1
+xbuf_cs_run   cs_run   pd_l VDDL 0 sg13g2_buf_1
 xbuf_rel1     rel1     0    VDDL 0 sg13g2_buf_1
 xbuf_rel2     rel2     0    VDDL 0 sg13g2_buf_1
 xbuf_reli     reli     0    VDDL 0 sg13g2_buf_1
@@ -60,6 +61,7 @@ vprel prel 0 {t_release}
 
 .control
 save v(prel) v(xana.vbnc) v(xana.xrm.vcasp) v(xana.vi_gate) v(xana.xvi.fb) v(xana.sink_in) v(xana.id)
++ v(xana.xcore.charge)
 run
 let vbnc = v(xana.vbnc)
 let vcasp = v(xana.xrm.vcasp)
@@ -67,8 +69,9 @@ let gate = v(xana.vi_gate)
 let fb = v(xana.xvi.fb)
 let sink = v(xana.sink_in)
 let diode = v(xana.id)
+let source = v(xana.xcore.charge)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(prel) vbnc vcasp gate fb sink diode
+wrdata waves.txt v(prel) vbnc vcasp gate fb sink diode source
 .endc
 .end

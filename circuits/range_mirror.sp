@@ -63,9 +63,12 @@ xdd2   dmid      dmid      VSS       VSS       sg13_hv_nmos w=80u l=0.5u ng=8 as
 * ---- bleed ----------------------------------------------------------------
 * One more unit keeps the stack biased while the mirror runs elsewhere. The
 * unbiased stack would sag through a 100 us phase, and the end edge of a phase
-* would then meet another dump level than its start edge.
+* would then meet another dump level than its start edge. While the V-to-I is
+* off the unit runs to VSS. Left open, its drain crept up to VDD on the
+* unit's subthreshold current, and runs stopped there (design notes, section 48).
 xmb    db        id        VDD       VDD       sg13_hv_pmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u  $ same unit as xmd
 xbs    dump      en_b      db        VDD       sg13_hv_pmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u  $ bleed switch, on with en
+xbc    db        en_b      VSS       VSS       sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ takes the unit while the switch is off, minimum size
 
 * ---- wire loads -----------------------------------------------------------
 xwid   id        VSS       cparasitic c=5f

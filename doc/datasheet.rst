@@ -32,9 +32,9 @@ The blocks and their signal flow are shown below.
             250 nA cascode        OTA + M1 + Rf        x7 / x70        └─► sink_in ─► cascoded 1:1 sink,
             C1, C2 (25 pF)        (100 kOhm rppd)      steering                       dumps, discharge ─► RET
                  ▲                      ▲                   ▲                               ▲
-                 └─────── level_shifter x 16 (VDDL → VDD) ◄── vddl_monitor (safe state) ────┘
+                 └─────── level_shifter x 17 (VDDL → VDD) ◄── vddl_monitor (safe state) ────┘
                                         ▲
-    CLK, RST_N, TRIG, CODE, RANGE, T_*, ASYM, CODE_A, TRIM_* ─►[sequencer]
+    CLK, RST_N, TRIG, LP, CODE, RANGE, T_*, ASYM, CODE_A, TRIM_* ─►[sequencer]
 
 The analog blocks use sg13_hv devices on VDD. The sequencer is synthesisable
 SystemVerilog on sg13g2_stdcell at VDDL, and every control reaches its switch
@@ -57,6 +57,9 @@ RET             analog   return electrode, held at VDD/2 outside the IP
 CLK             logic    15 MHz clock
 RST_N           logic    asynchronous reset, active low
 TRIG            logic    a rising edge in IDLE starts one cycle
+LP              logic    1: low-power idle, in which IDLE powers the bias down and the
+                         next cycle starts with WAKE; 0: the bias stays on between
+                         cycles
 CODE[9:0]       logic    amplitude code
 RANGE           logic    0 for x7, 1 for x70
 T_PHASE[7:0]    logic    cathodic and anodic width in us
@@ -78,7 +81,10 @@ BUSY            logic    high from the start of a cycle to the end of DISCHARGE
 TRIG passes a two-flop synchroniser, so a cycle starts two to three clocks after
 the rising edge of TRIG. Every setting is sampled on the clock edge at which
 BUSY rises and must be held from TRIG until then. A change while BUSY is high
-takes effect in the next cycle.
+takes effect in the next cycle. LP passes its own synchroniser on the
+free-running clock and may change at any time. The power-down line it drives
+rises three clocks after LP, only in IDLE and never on the edge that starts a
+cycle, and a change of LP during a cycle takes effect in the IDLE after it.
 
 With ASYM = 1, CODE_A = 0 or T_ANODIC = 0 gives a cathodic phase with passive
 recovery (LOAD1, SETTLE, CATHODIC, GAP and DISCHARGE), with C2 held in reset and
@@ -194,6 +200,8 @@ clock given. Every control output is registered.
 ===========  ==========================  ========================================================
 State        Length                      Action
 ===========  ==========================  ========================================================
+WAKE         60 us, only with the awake  BUSY high, every other line as in IDLE, bias released
+             flag clear                  from low-power idle
 RESET        1 us                        C1, C2 and the OTA input reset, source to dump
 LOAD1        CODE clocks                 source into C1
 SPACE        1 clock                     source to dump
@@ -209,7 +217,8 @@ ANODIC       the anodic width and        range mirror moved from its dump onto O
              1 clock                     clock
 DISCHARGE    T_DIS us, one clock for 0   V-to-I off, range mirror in its dump, discharge switch
                                          closed
-IDLE         until TRIG                  safe state, discharge switch closed, clock gated
+IDLE         until TRIG                  safe state, discharge switch closed, clock gated; with
+                                         LP, bias powered down and source stopped
 ===========  ==========================  ========================================================
 
 Each current path swaps between OUT and its dump on one clock edge, on the
@@ -225,18 +234,26 @@ end of ANODIC, which is 265 us at the rated pulse (T_PHASE = 100, T_GAP = 50).
 
 Outside GAP, ANODIC and DISCHARGE the range mirror runs into the sink diode,
 which is also its path in reset and in the safe state. While the V-to-I is off,
-its loop stays closed on an offset built into the OTA, so M1 carries a standing
-current of 2 to 3 LSB of I1 (about 13 to 18 nA) with its gate at its working
-level, and the mirror and the sink diode carry it too. At SETTLE the current
-path moves from that level to the code's, so SETTLE is 15 us for every code and
-the latency from the rising edge of TRIG to the start of CATHODIC is
+the OTA lets go of M1's gate, which sits on a replica diode of M1 fed from
+IREF, so M1 carries a standing current of about 13 nA (2 LSB of I1) whatever
+the OTA's offset, and the mirror and the sink diode carry it too. At SETTLE the
+current path moves from that level to the code's, so SETTLE is 15 us for every
+code.
+
+A cycle starts with WAKE when the awake flag is clear. Reset clears the flag,
+and so does every clock with the power-down line high, and the end of WAKE
+sets it. The latency from the rising edge of TRIG to the start of CATHODIC is
 
     two to three clock periods + 16 us + (CODE + CODE_A + 1) clock periods,
 
-with CODE_A = CODE when ASYM = 0, which depends on the codes only through the two loads (16.2 us at code 1, 152.7 us
-at code 1023). After VDD rises, the standing current needs 52 us at tt and ff and 82 us at
-ss (start-up bench, sink diode within 10 mV of its final level, from the start
-of the 50 us VDD ramp) before the first TRIG delivers a low code on time.
+with CODE_A = CODE when ASYM = 0, and 60 us more with WAKE. It depends on the
+codes only through the two loads (16.2 us at code 1 and 152.7 us at code 1023
+awake, 212.7 us at code 1023 with WAKE). The first cycle after reset runs
+WAKE, in which the standing current builds up after power-up. After VDD
+rises, that takes 62 us at tt, 83 us at ss and 56 us at ff (start-up bench,
+sink diode within 10 mV of its final level, from the start of the 50 us VDD
+ramp, commit ec2c2d4), so a first TRIG 22 us or more after the start of the
+ramp delivers a low code on time at every corner.
 
 6. Transfer curve
 =================
@@ -373,7 +390,7 @@ charge are not trimmed.
 
 .. image:: trim.png
 
-12. Layout
+13. Layout
 ==========
 
 The drawn core is ctdac_core, the charging source and the hold-capacitor pair.
@@ -388,7 +405,7 @@ drawn.
 
 .. image:: ctdac_core.png
 
-13. Limitations
+14. Limitations
 ===============
 
 A reset in the middle of CATHODIC is simulated outside sign-off by `make
@@ -397,16 +414,10 @@ after RST_N falls the capacitor holds 2.1 %, 2.9 % and 1.8 % of its voltage at
 tt, ss and ff, a time constant of 12 to 14 us through the discharge switch.
 
 The smallest usable code of a part is set by the OTA's untrimmed offset, which
-adds to the held voltage of every code. With 10 fixed-seed mismatch samples at
-ss (code 16, low range, enable-step bench during design) the final current
-spread with a sigma of 8.4 %, about 1.3 LSB, so codes below about 4 can deliver
-from nothing to twice their current on a given part. Every code from 1 up
+adds to the held voltage of every code (section 12). Every code from 1 up
 delivers its current on the schematic without mismatch (section 4, rows
-low_code_linearity and low_code_balance). A part whose offset lies below the
-standing offset of the disabled loop, about -1.3 mV, loses its standing
-current and starts its low codes late, as before the standing current was
-added. None of the 10 samples did. Code 1 still falls towards its final value
-through a short phase, by about 0.2 LSB over a 20 us phase.
+low_code_linearity and low_code_balance). Code 1 still falls towards its final
+value through a short phase, by about 0.2 LSB over a 20 us phase.
 
 Phases shorter than the rated 100 us are simulated outside sign-off by `make
 short-phases` at T_PHASE = 1, 2, 5 and 10 (README, section 9), where every run

@@ -858,3 +858,151 @@ that goes away with it is not shown to be fixed. No change is kept: the
 channel is as at 995bdd5, and the four stops stand in signoff/pending. The
 pad diode that ngspice names marks where Newton gave up, as section 36 found,
 and the trigger common to these stops is not found.
+
+44. Standing current held by a replica of M1
+============================================
+
+Section 38 left a part beyond about three sigma of the OTA's offset without a
+standing current. The enable-step bench at ss, code 4, low range, with 30
+fixed-seed samples (standing_settling row, commit 075c9d7) failed on 8 of
+them. Three settled in 18.0, 19.2 and 24.2 us, past the 15 us of SETTLE, and
+five never left about 11 nA within the run, with M1's gate climbing from VSS
+at about 6 mV/us. The standing current spread from 2.4 to 47.3 nA, because
+the offset built into the disabled OTA (1.19 mV at ss) is smaller than the
+OTA's random offset (sigma 1.32 to 1.37 mV at tt, ss and ff, from 30 samples
+each). The bench itself read five of these parts as settled within a few
+nanoseconds, because their flat output sat inside the band. It now also
+requires M1's gate to move by less than 1 mV in the last 5 us, and a current
+that never leaves the band after en reads zero.
+
+A larger built-in offset was tried first. With xkeep 2.0 um wide the offset
+was 5.9 mV at ss, 6.3 mV at tt and 7.0 mV at ff, and the row passed at ss
+(worst sample 12.94 us). However, code 1 in the low range then settled in
+17.95 us at tt and 16.76 us at ss, and code 16 overshot by 9.9 % at ff (19.9 %
+with 2.2 um). The range-select edge kicks the mirror diode down by about
+30 mV, and a large standing current comes back about 2.8 times larger for a
+moment. The change also cost about 0.75 uA of idle current, and it was not
+kept.
+
+While en is low the OTA's output stage now lets go of M1's gate. xsrc2 is
+steered to VSS and xgain2 is cut at its drain, and the gate is held on a
+replica diode of three of M1's fingers. The replica is fed by about 8 nA from
+a 0.3/40 um copy of IREF. The first-stage output is tied to the load diode,
+so the loop starts SETTLE from a balanced first stage. M1 then carries about
+13 nA set by IREF, whatever the offset. Over the same 30 samples the standing
+current is 14.5 to 17.9 nA, and the row's worst sample settles in 10.92 us at
+ss (11.98 us at tt and 14.10 us at ff, same samples). No idle current change
+could be measured. The figures are from runs of commit ec2c2d4. An offset
+built in to four sigma would have had to be about 5.4 mV, so code 1 would
+have started from the level of code 9.
+
+The OTA's offset is not cancelled, so a part at minus three sigma delivers
+nothing below code 7, and one at minus four sigma nothing below code 9, at
+every corner (datasheet, section 5).
+
+45. Charge onto IREF from the power-down switches
+==================================================
+
+IREF is the gate of the reference diode outside the channel, so every switch
+in a branch of the OTA that it biases must keep its charge off it. Cutting the
+second stage at its source on every enable lifted IREF by 45 mV and dropped
+M1's gate by 150 mV, so enable now steers xsrc2 to VSS instead. The power-down
+cuts first sat at both drains. At release IREF then fell by 52 mV, and the
+release run stopped with ``Timestep too small`` at ff, under gear and under
+trapezoidal integration, and with 5 ns edges through the level shifter. It ran
+only with 50 ns edges. The tail is now cut at its drain and xsrc2 at its
+source, so the two throw charge of opposite sign. IREF then dips by 25 mV at
+release and the run completes at every corner. The output switches were first
+2 and 8 um wide, and their junctions on the OTA's output cost about 0.3
+degrees of phase margin, so they are now 0.6 um wide. With every switch in
+place the loop's phase margin at code 1023 is 66.06 degrees at tt and 61.54
+degrees at ff, against 65.99 and 61.45 degrees before (loop bench, commit
+ec2c2d4).
+
+46. Bias nodes held at a rail, and the length of WAKE
+=====================================================
+
+In low-power idle each bias node is held at the rail at which its devices
+stay fully on, so that the paths still carrying the bleed stay closed. vcasp
+is held at VSS, because with the mirror's cascodes off the bleed would pull
+the diode node id to VSS and turn on the whole x7 group. vbnc is held at VDD,
+because with the sink's cascodes off the x7 current would lift the sink diode's
+gate towards VDD. From VDD the diode brings vbnc down faster than it charges
+up from VSS, because it then carries more than its 0.8 uA. When vbnc falls,
+the channel charge of the two 400 um cascodes leaves through their sources
+and drains, and pulls the sink diode's gate down by about 0.15 V (0.39 V to
+0.24 V at tt, wake bench, commit d11ca43, before the replica of section 44).
+The x7 copy of the standing current then recharges it.
+
+The wake bench starts from the DC point of low-power idle, so from an idle of
+any length, and times each node from the release of the power-down line to
+within 1 % of its final value. The floors are 10 mV for vbnc, vcasp and M1's
+gate, 0.1 mV across Rf for the standing current, and 1 mV for the two diode
+nodes. At ss (0 C, 3.0 V) the slowest node is vbnc at 34.0 us, and over 10
+fixed-seed samples it is 33.6 to 34.2 us. At ff the slowest is the sink
+diode at 38.3 us, 35.8 to 44.2 us over 10 samples. These are runs of commit
+1a53fb4. The plan's estimate of about 100 us assumed vbnc charged from VSS
+and a standing current built by the OTA's offset. WAKE is set to 60 us, which
+leaves a third of margin over the slowest sample.
+
+47. Power-down line late in the gate-level idle bench
+=====================================================
+
+With LP high from the start, the gate-level sequencer of the idle bench
+raised its power-down output 0.86 us after the reset release (1.868 us),
+although its pd_next input was high from 1.267 us. The RTL raises pd five
+clocks after the release (1.300 us), and so does the same netlist simulated
+alone, with or without a level shifter on pd (1.334 us, with the transistor
+flop's delay). The cause in the full bench is not found.
+
+The analog side then needs about 50 us to reach its low-power levels: the
+supply current was 1.44 uA 2 us after pd rose and 1.11 uA after 50 us (wake
+bench's channel with pd stepped, tt), because the mirror and sink diodes drift
+from the standing current to the bleed's. A 50 us gate-level run would take
+about half an hour, so the idle bench holds the channel's pd and cs_run high
+through two kit OR gates from its operating point to 2.5 us, after the
+sequencer has raised its own, and averages the power over the fourth
+microsecond with LP set or not. The bench fails if the sequencer's own pd is
+not at its expected level over that window.
+
+48. A bleed unit's drain left open
+==================================
+
+The wake-cycle bench at ff stopped with ``Timestep too small`` in DISCHARGE of
+its first cycle, code 1, low range (105.5 us nominal, 106.3 us on sample 8),
+naming a pad diode. The node moving fastest over the last steps was db, the
+drain of the range mirror's bleed unit, which rose from 2.42 V to 3.50 V in one
+step. While the V-to-I is off its switch to the dump is open, and only the
+unit's subthreshold current moved db towards VDD through 2 fF and its
+junctions. A minimum NMOS on en_b now takes the unit to VSS while the switch is
+open, which costs one unit of the standing current in idle (about 2 nA in
+low-power idle), and both runs then finish. This is the node class of design
+notes section 43 (a switched bleed left floating), but in the range mirror.
+Sample 4 at ff still stops at the release of the power-down line (414.63 us,
+naming the OTA's tdrain). A clamp of the pair's common source to VSS in
+low-power idle did not move that stop and was not kept. The
+wake_error_mismatch row runs at ss, where all 10 samples finish, and the ff
+samples are a listed miss in signoff/pending.
+
+49. Idle power in low-power idle
+================================
+
+The idle_lp_power row allows 6 uW at tt. The plan's budget was 0.75 uA of VDD
+for the reference, the charging source's cascode bias and the monitor, about
+2.5 uW, and about 3 uW of gated logic. Every figure below is from the idle
+bench at tt with the gate-level sequencer, the analog side from the DC point
+of low-power idle (section 47).
+
+- The OTA, bias_gen and the range mirror's cascode bias powered down as
+  planned, M1's gate at VSS and the bleed from the replica (commit 4dceded
+  with the idle bench of section 47): 7.33 uW, of which analog 3.65 uW
+  (1.11 uA) and logic 3.68 uW. The charging source still ran 250 nA into its
+  dump, which the plan's budget left out.
+- The charging source stopped in low-power idle: cs_run rises with pd, which
+  with both charge switches open leaves the source no path. 6.81 uW, analog
+  2.84 uW (0.86 uA) and logic 3.98 uW, because cs_run then ran on the
+  free-running clock. WAKE restores the source within 30 ns (wake bench,
+  wake_source_us), and the wake rows hold at code 1023.
+- Logic: the reset synchroniser and the arming flops, which hold their value
+  once armed, got their own clock gate, and cs_run went back to the gated
+  clock as the OR of its register and pd. Figure in the next paragraph.

@@ -58,21 +58,35 @@ module sequencer (
     localparam int GAP_MIN_US  = 5;
     localparam int WAKE_US     = 60;
 
-    // Reset synchroniser on the free-running clock
+    // Reset synchroniser and arming
+    // Once armed, these four flops hold their value until the next reset, so
+    // their clock is gated off to save its power in idle. A reset clears armed
+    // first, which opens the gate again.
     logic [1:0] rst_sync;
     logic       rst_n_sync;
+    logic [1:0] armed;
+    logic       sync_clk;
 
-    always_ff @(posedge clk or negedge rst_n)
+    sg13g2_lgcp_1 sync_gate (
+        .CLK  (clk),
+        .GATE (~armed[1]),
+        .GCLK (sync_clk)
+    );
+
+    always_ff @(posedge sync_clk or negedge rst_n)
         if (!rst_n) rst_sync <= 2'b00;
         else        rst_sync <= {rst_sync[0], 1'b1};
 
     assign rst_n_sync = rst_sync[1];
 
+    always_ff @(posedge sync_clk or negedge rst_n_sync)
+        if (!rst_n_sync) armed <= 2'b00;
+        else             armed <= {armed[0], 1'b1};
+
     // Trigger synchroniser and edge detector
     // trig_last resets high, so a TRIG held high through reset is not an edge.
     logic [1:0] trig_sync;
     logic       trig_last;
-    logic [1:0] armed;
     logic       start;
     state_t     state;
 
@@ -80,11 +94,9 @@ module sequencer (
         if (!rst_n_sync) begin
             trig_sync <= 2'b11;
             trig_last <= 1'b1;
-            armed     <= 2'b00;
         end else begin
             trig_sync <= {trig_sync[0], trig};
             trig_last <= trig_sync[1];
-            armed     <= {armed[0], 1'b1};
         end
 
     // The edge detector is armed two clocks after reset release. The transistor
@@ -294,15 +306,24 @@ module sequencer (
         sk_run_d  = sk_out_d;
     end
 
+    logic cs_run_q;
+
     always_ff @(posedge gclk or negedge rst_n_sync)
         if (!rst_n_sync) begin
-            {busy, chg1, chg2, cs_run, rel1, rel2, reli, sel1, sel2}     <= '0;
-            {en, hi, rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off}   <= '0;
+            {busy, chg1, chg2, cs_run_q, rel1, rel2, reli, sel1, sel2}  <= '0;
+            {en, hi, rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off} <= '0;
         end else begin
-            {busy, chg1, chg2, cs_run, rel1, rel2, reli, sel1, sel2} <=
+            {busy, chg1, chg2, cs_run_q, rel1, rel2, reli, sel1, sel2} <=
                 {busy_d, chg1_d, chg2_d, cs_run_d, rel1_d, rel2_d, reli_d, sel1_d, sel2_d};
             {en, hi, rm_away, rm_out, rm_dump, sk_out, sk_run, dis_off} <=
                 {en_d, hi_d, rm_away_d, rm_out_d, rm_dump_d, sk_out_d, sk_run_d, dis_off_d};
         end
+
+    // Charging source in low-power idle
+    // cs_run is also high with pd, which with both charge switches open leaves
+    // the source no path, so its 250 nA stops. Both terms are registered, and
+    // they never change in opposite directions on one edge (pd falls only on a
+    // start edge, where cs_run_q stays low), so the OR cannot glitch.
+    assign cs_run = cs_run_q | pd;
 
 endmodule

@@ -631,8 +631,10 @@ def wake_cycle(waves):
 # Bias nodes at the end of low-power idle, each with the least band that
 # still means settled. The standing current is read on M1's source, 0.1 mV
 # across Rf being 1 nA. The two diode nodes sit in weak inversion, where 1 mV
-# is about 3 % of their current.
-WAKE_NODES = {"vbnc": 0.01, "vcasp": 0.01, "gate": 0.01, "fb": 1e-4, "sink": 1e-3, "diode": 1e-3}
+# is about 3 % of their current. source is the charging source's output,
+# which floats up towards VDD while cs_run holds its dump open.
+WAKE_NODES = {"vbnc": 0.01, "vcasp": 0.01, "gate": 0.01, "fb": 1e-4, "sink": 1e-3, "diode": 1e-3,
+              "source": 0.01}
 
 
 def wake(waves):

@@ -230,11 +230,14 @@ def supply_table(run):
     currents = {corner: printed(os.path.join(run, "spec", "channel", corner, "post.log"),
                                 [f"supply_{state}_ua" for state in states]) for corner in CORNERS}
     idle = printed(os.path.join(run, "spec", "idle", "tt", "run.log"), ["power_uw", "analog_uw", "logic_uw"])
+    low = printed(os.path.join(run, "spec", "idle", "tt_lp_1", "run.log"), ["power_uw", "analog_uw", "logic_uw"])
     header = ("Quantity", "Unit", "tt", "ss", "ff")
     lines = [(f"VDD current in {state.upper()}", "uA", *(f"{currents[c][k]:.1f}" for c in CORNERS))
              for k, state in enumerate(states)]
     lines.append(("Idle power, VDD and VDDL", "uW", f"{idle[0]:.2f}", "", ""))
     lines.append(("Idle power, VDDL (logic)", "uW", f"{idle[2]:.2f}", "", ""))
+    lines.append(("Low-power idle, VDD and VDDL", "uW", f"{low[0]:.2f}", "", ""))
+    lines.append(("Low-power idle, VDDL (logic)", "uW", f"{low[2]:.2f}", "", ""))
     return rst_table(header, lines)
 
 

@@ -890,7 +890,8 @@ def wake_waves(taus=None):
     """Every bias node leaves its rail at 5 us and settles with its own time constant."""
     t = START_T
     taus = dict.fromkeys(measure.WAKE_NODES, 5e-6) if taus is None else taus
-    finals = {"vbnc": 1.4, "vcasp": 1.55, "gate": 0.45, "fb": 6e-3, "sink": 0.45, "diode": 2.7}
+    finals = {"vbnc": 1.4, "vcasp": 1.55, "gate": 0.45, "fb": 6e-3, "sink": 0.45, "diode": 2.7,
+              "source": 0.03}
     waves = {"time": t, "v(prel)": np.full_like(t, 5e-6)}
     for node, final in finals.items():
         waves[node] = settling_node(5e-6, final, taus[node])

@@ -74,10 +74,15 @@ def test_supply_table(tmp_path):
     idle = tmp_path / "spec" / "idle" / "tt"
     idle.mkdir(parents=True)
     idle.joinpath("run.log").write_text("power_uw = 18.0\nanalog_uw = 15.2\nlogic_uw = 2.8\n")
+    low = tmp_path / "spec" / "idle" / "tt_lp_1"
+    low.mkdir(parents=True)
+    low.joinpath("run.log").write_text("power_uw = 6.5\nanalog_uw = 2.9\nlogic_uw = 3.6\n")
     lines = plot_datasheet.supply_table(str(tmp_path))
     settle = cells(lines, "VDD current in SETTLE")
     assert settle[-3:] == ["960.0", "768.0", "1152.0"]
     assert cells(lines, "Idle power, VDDL")[-1] == "2.80"
+    assert cells(lines, "Low-power idle, VDD and VDDL")[-1] == "6.50"
+    assert cells(lines, "Low-power idle, VDDL")[-1] == "3.60"
 
 
 def test_supply_table_needs_every_figure(tmp_path):

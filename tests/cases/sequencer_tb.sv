@@ -220,8 +220,8 @@ module sequencer_tb;
             fail(R_CHARGE_SELECT, "a charge switch is on while a capacitor is selected");
         if (sel1 === 1'b1 && sel2 === 1'b1)
             fail(R_SELECT_BOTH, "sel1 and sel2 are on together");
-        if (cs_run !== (chg1 | chg2))
-            fail(R_SOURCE_PAIR, "cs_run does not follow chg1 and chg2");
+        if (cs_run !== (chg1 | chg2 | pd))
+            fail(R_SOURCE_PAIR, "cs_run does not follow chg1, chg2 and pd");
         if (sk_run !== sk_out)
             fail(R_SINK_PAIR, "sk_out and sk_run differ, so the sink and its dump did not swap on one edge");
         if (rm_away !== (rm_dump | rm_out))
@@ -241,7 +241,7 @@ module sequencer_tb;
         if ((sk_out === 1'b1 || rm_out === 1'b1) && (en !== 1'b1 || dis_off !== 1'b1))
             fail(R_OUT_DRIVE, "OUT is driven with the V-to-I off or the discharge switch closed");
 
-        if (busy === 1'b0 && (outputs & M_SAFE) !== 17'd0)
+        if (busy === 1'b0 && (outputs & M_SAFE & ~(pd === 1'b1 ? M_CS_RUN : 17'd0)) !== 17'd0)
             fail(R_IDLE_LINES, {"outside a cycle,", wrong_lines(outputs, 17'd0, M_SAFE)});
         if (busy === 1'b0 && i_out != 0.0)
             fail(R_IDLE_CURRENT, {"outside a cycle the output current is ", microamps(i_out)});

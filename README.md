@@ -23,9 +23,9 @@ The blocks and their signal flow are shown below.
          250 nA cascode        OTA + M1 + Rf        x7 / x70        └─► sink_in ─► cascoded 1:1 sink,
          C1, C2 (25 pF)        (100 kOhm rppd)      steering                       dumps, discharge ─► RET
               ▲                      ▲                   ▲                               ▲
-              └─────── level_shifter x 16 (VDDL → VDD) ◄── vddl_monitor (safe state) ────┘
+              └─────── level_shifter x 17 (VDDL → VDD) ◄── vddl_monitor (safe state) ────┘
                                      ▲
- CLK, RST_N, TRIG, CODE, RANGE, T_*, ASYM, CODE_A, TRIM_* ─►[sequencer]  (SystemVerilog, d_cosim in ngspice)
+ CLK, RST_N, TRIG, LP, CODE, RANGE, T_*, ASYM, CODE_A, TRIM_* ─►[sequencer]  (SystemVerilog, d_cosim in ngspice)
 ```
 
 ## 2. Results
@@ -112,6 +112,7 @@ The ports of stim_channel are listed in the following table.
 | CLK | logic | 15 MHz clock |
 | RST_N | logic | asynchronous reset, active low |
 | TRIG | logic | a rising edge in IDLE starts one cycle, two to three clocks later |
+| LP | logic | 1: low-power idle, in which IDLE powers the bias down and the next cycle starts with WAKE; 0: the bias stays on between cycles |
 | CODE[9:0] | logic | amplitude code, sampled when BUSY rises |
 | RANGE | logic | 0 for x7, 1 for x70, sampled when BUSY rises |
 | T_PHASE[7:0] | logic | cathodic and anodic width in us, sampled when BUSY rises |
@@ -126,6 +127,12 @@ The ports of stim_channel are listed in the following table.
 TRIG passes a two-flop synchroniser, and the settings are sampled on the clock
 edge at which BUSY rises, so they must be held from TRIG until then. A change
 while BUSY is high takes effect in the next cycle.
+
+LP passes its own two-flop synchroniser on the free-running clock, and the
+power-down line that it drives is registered on that clock. It rises three
+clocks after LP, only in IDLE and never on the clock edge that starts a cycle,
+and it falls when the cycle starts. LP may be changed at any time, and a
+change during a cycle takes effect in the IDLE that follows it.
 
 With ASYM = 1, CODE_A = 0 or T_ANODIC = 0 gives a cathodic phase with passive
 recovery: LOAD1, SETTLE, CATHODIC, GAP and DISCHARGE, with C2 held in reset and
@@ -144,6 +151,7 @@ add or drop the one clock given, and the clock is gated in IDLE.
 
 | State | Length | Action |
 | --- | --- | --- |
+| WAKE | 60 us, only when the awake flag is clear | BUSY high, every other line as in IDLE, bias released from low-power idle |
 | RESET | 1 us | C1, C2 and the OTA input reset, source to dump |
 | LOAD1 | CODE clocks | source into C1 |
 | SPACE | 1 clock | source to dump |
@@ -153,7 +161,7 @@ add or drop the one clock given, and the clock is gated in IDLE.
 | GAP | T_GAP us less 1 clock | sink moved back to its dump and the range mirror into its own dump on the first clock, OTA input reset for a clock, C2 selected |
 | ANODIC | 15 T (1 + TRIM/1024) clocks and 1 clock | range mirror moved from its dump onto OUT on the second clock |
 | DISCHARGE | T_DIS us (one clock for 0) | V-to-I off, range mirror back in its dump, discharge switch closed |
-| IDLE | until TRIG | safe state, discharge switch closed |
+| IDLE | until TRIG | safe state, discharge switch closed; with LP, bias powered down and source stopped |
 
 Each current path reaches OUT on the second clock of its phase state, so
 CATHODIC and ANODIC each run one clock past their width and GAP one clock
@@ -165,13 +173,22 @@ in place of a multiplier.
 
 Outside GAP, ANODIC and DISCHARGE the range mirror runs into the sink diode,
 which is also its path in reset and in the safe state. While the V-to-I is off,
-its loop stays closed on an offset built into the OTA, so M1 carries a standing
-current of about 13 to 18 nA (2 to 3 LSB of I1) with its gate at its working
-level, and the mirror and the sink diode carry it too. At SETTLE every node of
-the current path moves from that standing level to the code's level, so every
-code from 1 to 1023 has settled by the cathodic edge with SETTLE at 15 us for
-every code (design notes, section 32). After power-up the standing current
-needs about 80 us to build up before the first TRIG (datasheet, section 5).
+the OTA lets go of M1's gate, which then sits on a replica diode of M1 fed from
+IREF, so M1 carries a standing current of about 13 nA (2 LSB of I1) whatever
+the OTA's offset, and the mirror and the sink diode carry it too. At SETTLE
+the OTA takes the gate over from its working level, and every node of the
+current path moves from that standing level to the code's level, so every code
+from 1 to 1023 has settled by the cathodic edge with SETTLE at 15 us for every
+code (design notes, sections 32 and 44).
+
+An awake flag, cleared by reset and by the power-down line and set at the end
+of WAKE, decides whether a cycle starts with WAKE. The first cycle after reset
+therefore waits 60 us, in which the standing current builds up after power-up,
+and so does every cycle after a low-power idle, whatever LP reads at TRIG.
+From the rising edge of TRIG to the start of CATHODIC a cycle takes
+3 + 15 + CODE + 1 + CODE2 + 225 clocks, CODE2 being the code of LOAD2, and
+900 clocks more with WAKE: 2290 and 3190 clocks (152.7 us and 212.7 us) for
+the rated pulse.
 
 CODE = 0 or T_PHASE = 0 runs RESET and DISCHARGE only, so no current reaches OUT.
 RST_N low at any time returns to IDLE with the discharge switch closed, and a
@@ -194,7 +211,7 @@ The whole-channel decks use trapezoidal integration, with steps of up to 2 us
 in the balance bench, 200 ns in the linearity bench, 0.5 us in the settling
 bench and 1 us in the channel and compliance benches. At short phases the
 balance and linearity benches take steps of T_PHASE/20 and T_PHASE/100, down
-to 50 ns. The balance bench also places time points every 50 ns around each
+to 50 ns. The balance and wake-cycle benches also place time points every 50 ns around each
 state change of the sequencer (benches/step_guard.inc), so that the logic
 bridge never has to cut a step back and run ahead of the analog time, and the
 measurement script fails any run whose log shows that it did (design notes,
@@ -247,6 +264,17 @@ C2 left floating for 525 us before its select and held 255 us after it. The
 balance bench also splits the signed mismatch of each run into the stages of
 the current path. All of them are described with their figures in section 10.
 
+Four benches cover the low-power idle and the standing current, with their
+figures in section 11. The enable-step bench prints the standing current before
+en beside each settling time (standing_settling, 30 samples at ss), and it
+takes a run as settled only when M1's gate also moves by less than 1 mV over
+its last 5 us. The wake bench (benches/wake.sp) starts the analog channel from
+the DC point of low-power idle, releases the power-down line and times each
+bias node to 1 % of its final value. The wake-cycle bench
+(benches/wake_cycle.sp) runs a cycle from the DC point of the awake channel,
+then 300 us of low-power idle and a cycle with WAKE, and compares their
+cathodic currents. The idle bench runs with LP set or not.
+
 The model bench (`model`, scripts/model_bench.py) runs at each corner inside
 the sign-off. It simulates the blocks through the configuration's own netlist
 (benches/model: charging current, leakage and capacitance, pedestal, the V-to-I
@@ -259,11 +287,17 @@ codes 1, 4 and 8. It runs three ngspice processes at a time.
 
 The sequencer bench (`sequencer`, scripts/sequencer_bench.sh) runs the
 self-checking testbench tests/cases/sequencer_tb.sv around the model in Icarus
-(104 cases, every state length, steering order, sampled settings and output
+(141 cases, every state length, steering order, sampled settings and output
 level, the time OUT is driven in each phase and between them, ASYM, CODE_A 0
-to 1023, T_ANODIC 0 to 255, and TRIM -32 to 31 at T of 1, 10, 100 and 255
-against round(15 T (1 + TRIM/1024)) computed in the testbench) and the reset
-test tests/cases/sequencer_reset_tb.sv, in about 5 s. The
+to 1023, T_ANODIC 0 to 255, TRIM -32 to 31 at T of 1, 10, 100 and 255
+against round(15 T (1 + TRIM/1024)) computed in the testbench, and LP: raised
+at every clock from three before to three after TRIG's synchronised edge,
+raised and dropped in IDLE and during a cycle, TRIG 1 us after LP falls, TRIG
+and RST_N during WAKE, and LP with ASYM and the extreme trim words). The
+testbench keeps its own copy of the awake flag, fails any cycle that skips
+WAKE with the flag clear or runs it with the flag set, and fails pd high in a
+clock with BUSY. It also runs the reset test tests/cases/sequencer_reset_tb.sv,
+in about 7 s. The
 flow bench (`sequencer_flow`, scripts/sequencer_flow.sh) places and routes the
 sequencer with the stock OpenROAD flow for ihp-sg13g2 (flow/sequencer: 15 MHz
 clock, CORNERS = slow fast, a 5 % derate) on four threads, and prints the worst
@@ -591,7 +625,7 @@ and 3.6 V. Code 16 keeps its offset part, because the edge charge does not
 scale with width: after the trim it lies between -0.89 % and +0.25 %, most
 often negative, against -0.95 % to +0.72 % untrimmed.
 
-## 11. Layout
+## 12. Layout
 
 ctdac_core, the charging source and the hold-capacitor pair, is drawn by
 scripts/layout_ctdac_core.py from the kit's PCells. C1 and C2 are eight
@@ -611,7 +645,7 @@ and 431.4 fF on c2, none between them in Magic's model).
 
 ![ctdac_core layout](doc/ctdac_core.png)
 
-## 12. Open items
+## 13. Open items
 
 `.ci/run` prints signoff/pending, the list of open items. It holds three
 rows. In the low range, phases of 1 to 5 us at the lowest codes carry under a
