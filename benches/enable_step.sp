@@ -113,14 +113,19 @@ let offset_mv = offset_v*1e3
 * The figure is printed only when the last 5 us stay inside the band and M1's
 * gate stands still there. A part that starts with M1 off slews its gate up
 * from VSS for tens of microseconds with the output flat at the bleed's copy,
-* which the band alone would read as settled at once. A run whose current
-* never leaves the band after en has settled at en.
+* which the band alone would read as settled at once. A gate still falling
+* over a current under 0.5 LSB can take at most that current away, so such a
+* part, whose offset holds M1 off at this code, has settled too. A run whose
+* current never leaves the band after en has settled at en.
 let band = 0.5*lsb + 0*iout
 let error_a = abs(iout - final_a)
 meas tran tail_error max error_a from=$&t_final to=$&t_end
 meas tran step_error max error_a from=$&t_en to=$&t_end
 meas tran gate_high max v(xana.vi_gate) from=$&t_final to=$&t_end
 meas tran gate_low min v(xana.vi_gate) from=$&t_final to=$&t_end
+meas tran gate_start find v(xana.vi_gate) at=$&t_final
+let gate = v(xana.vi_gate)
+let gate_end = gate[length(gate) - 1]
 let settle_us = 0
 if step_error >= 0.5*lsb
   meas tran t_settle when error_a=band fall=last
@@ -128,11 +133,21 @@ if step_error >= 0.5*lsb
 end
 let final_ua = final_a*1e6
 let gate_drift_mv = (gate_high - gate_low)*1e3
-print final_ua overshoot_pct standing_na offset_mv gate_drift_mv
+let gate_rise_mv = (gate_end - gate_start)*1e3
+let moving = 0
+if gate_drift_mv >= 1
+  let moving = 1
+  if gate_rise_mv < 0
+    if abs(final_a) < 0.5*lsb
+      let moving = 0
+    end
+  end
+end
+print final_ua overshoot_pct standing_na offset_mv gate_drift_mv gate_rise_mv
 if tail_error >= 0.5*lsb
   echo "enable_step: current still outside 0.5 LSB in the last 5 us"
 else
-  if gate_drift_mv >= 1
+  if moving > 0
     echo "enable_step: M1's gate still moving in the last 5 us"
   else
     print settle_us

@@ -1005,4 +1005,12 @@ of low-power idle (section 47).
   wake_source_us), and the wake rows hold at code 1023.
 - Logic: the reset synchroniser and the arming flops, which hold their value
   once armed, got their own clock gate, and cs_run went back to the gated
-  clock as the OR of its register and pd. Figure in the next paragraph.
+  clock as the OR of its register and pd. 5.54 uW, analog 2.84 uW and logic
+  2.70 uW (commit fe7bef1), within the row. Each flop on the free-running
+  clock costs about 0.3 uW at 15 MHz, and seven remain: the trigger and LP
+  synchronisers, the edge detector, pd and the awake flag. The awake idle
+  power fell from 19.8 uW to 18.5 uW with it.
+
+The analog part that remains is the reference diode (250 nA), the charging
+source's cascode bias (250 nA, inside the drawn core), the supply monitor
+(about 250 nA) and the replica with the bleed and its copies (about 60 nA).
