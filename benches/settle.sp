@@ -7,6 +7,7 @@
 .include benches/cycle_timing.inc
 .include benches/setting_pins.inc
 .include benches/channel_rig.inc
+.include benches/step_guard.inc
 
 * Electrode load, RET held at VDD/2 through 100 Ohm
 rload OUT RET 1k
@@ -24,6 +25,13 @@ vpcode1 pcode1 0 {code_a}
 vpcode2 pcode2 0 {code_b}
 vpphase pphase 0 {t_phase}
 vphr    phr    0 {high_range}
+
+* Time points around every state change of both cycles, so the logic bridge
+* never cuts a step back (design notes, section 41)
+xguard_a 0 step_guard code={code_a} code2={code_a} t_phase={t_phase} t_gap={t_gap}
++ anodic_clocks={15*t_phase} t_dis={t_dis}
+xguard_b 0 step_guard t_trig={t_trig_b} wakes=0 code={code_b} code2={code_b} t_phase={t_phase}
++ t_gap={t_gap} anodic_clocks={15*t_phase} t_dis={t_dis}
 
 * The run ends 3 us after the second CATHODIC. Trapezoidal steps of up to 0.5 us
 * (design notes, section 40).

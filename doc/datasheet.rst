@@ -136,53 +136,58 @@ Stretch rows are printed and gate nothing.
 .. The table below is written by scripts/plot_datasheet.py from the run named above.
 .. begin characteristics
 
-===============================  ==============================================================================================================================  ==============  ====  ========  =========  ========  =========================================  ==============
-Row                              Parameter                                                                                                                       Limit           Unit  tt        ss         ff        View                                       Bench
-===============================  ==============================================================================================================================  ==============  ====  ========  =========  ========  =========================================  ==============
-pulse_typical                    Full-scale cathodic current, high range, code 1023 (477.4 uA +-5%)                                                              453.5 to 501.3  uA    466.8                          schematic, extracted core                  channel
-pulse_corners                    Full-scale cathodic current, high range, code 1023, untrimmed                                                                   350 to 650      uA    466.8     387.8      570.8     schematic, extracted core                  channel
-pulse_timing                     Largest error of cathodic, interphase and anodic widths against their pins                                                      at most 1.0     us    0.001132  0.001659   0.002588  schematic, extracted core                  channel
-endpoint_linearity               Code 512 against the line through codes 16 and 1023                                                                             at most 2.0     LSB   0.5437    0.06038    0.8841    schematic, extracted core                  linearity
-droop                            Droop on C2 over 250 us, extracted core                                                                                         at most 0.667   mV                         0.05465   schematic, extracted core                  droop
-charge_balance                   Anodic-to-cathodic charge mismatch at full scale, before discharge, untrimmed                                                   at most 2.0     %     0.4324    0.5122     0.4704    schematic, extracted core                  balance
-compliance_cathodic              Output span holding full-scale high-range sink current within 1%                                                                at least 2.2    V               2.647                schematic, extracted core                  compliance
-compliance_anodic                Output span holding full-scale high-range source current within 1%                                                              at least 2.2    V               2.622                schematic, extracted core                  compliance
-idle_power                       Power between pulses, from a transient                                                                                          at most 40      uW    18.84                          schematic, extracted core, kit-cell logic  idle
-phase_margin                     V-to-I loop phase margin                                                                                                        at least 55     deg   65.99     70.2       61.45     schematic, extracted core                  loop
-power_up                         Largest output current while the supplies ramp, reset held                                                                      at most 0.47    uA    0.04141   0.06219    0.02302   schematic, extracted core                  startup
-settling                         Cathodic current within 0.5 LSB of its final value (stretch)                                                                    at most 5       us    0.006911  0.006572   0.007483  schematic, extracted core                  settle
-inl                              INL over codes 16 to 1023, high range, endpoint line                                                                            at most 1.0     LSB   0.0551    0.0361     0.2129    model                                      model
-dnl                              DNL over codes 16 to 1023, high range                                                                                           at most 0.5     LSB   0.0038    0.0012     0.0071    model                                      model
-inl_stretch                      INL over codes 16 to 1023, high range (stretch)                                                                                 at most 0.5     LSB   0.0551    0.0361     0.2129    model                                      model
-model_agreement                  Model against transistors, full-scale cathodic current                                                                          at most 1.0     %     0.0002    0.001      0.0009    model                                      model
-logic_bench                      Self-checking RTL bench around the model                                                                                        at most 0             0                              RTL                                        sequencer
-logic_reset                      Outputs unknown after reset, Icarus                                                                                             at most 0             0                              RTL                                        sequencer
-setup_slack_slow                 Routed sequencer, slow corner, 5% derate                                                                                        at least 0      ns    50.11                          routed layout                              sequencer_flow
-setup_slack_fast                 Routed sequencer, fast corner, 5% derate                                                                                        at least 0      ns    51.89                          routed layout                              sequencer_flow
-hold_slack_slow                  Routed sequencer, slow corner, 5% derate                                                                                        at least 0      ns    0.3636                         routed layout                              sequencer_flow
-hold_slack_fast                  Routed sequencer, fast corner, 5% derate                                                                                        at least 0      ns    0.1201                         routed layout                              sequencer_flow
-route_violations                 Routed sequencer, detailed-route violations                                                                                     at most 0             0                              routed layout                              sequencer_flow
-edge_peak                        Largest OUT current near a phase edge, over the phase current                                                                   at most 1.5           1.271     1.265      1.217     schematic, extracted core                  channel
-edge_charge                      Net edge charge of each phase, over the phase charge                                                                            at most 0.05    %     0.001266  0.0007471  0.002182  schematic, extracted core                  channel
-balance_low_code                 Anodic-to-cathodic charge mismatch at code 16, before discharge                                                                 at most 2.0     %     0.4684    0.2454     1.037     schematic, extracted core                  balance
-low_code_linearity               Cathodic current over the phase at codes 1, 2, 4 and 8, against the line through codes 16 and 1023, T_PHASE = 20                at most 1.0     LSB   0.1241    0.1469     0.1302    schematic, extracted core                  linearity
-low_code_balance                 Net charge of one cycle at codes 1, 4 and 8, T_PHASE = 20 and T_GAP = 5, over one LSB of current for one phase                  at most 1.0     LSB   0.2188    0.3173     0.1696    schematic, extracted core                  linearity
-droop_low_code                   Droop on C2 over 250 us at code 16, extracted core                                                                              at most 0.667   mV                         0.003654  schematic, extracted core                  droop
-asym_balance                     Asymmetric pulse, CODE 1020 for T_PHASE 50 against CODE_A 255 for T_ANODIC 200, T_GAP 5, high range, before discharge           at most 2.0     %     0.0168    0.009552   0.0264    schematic, extracted core                  balance
-asym_balance_mismatch            As asym_balance, with fixed-seed mismatch                                                                                       at most 2.0     %     1.311                          schematic, extracted core                  balance
-asym_balance_low_code            Net charge of CODE 4 for T_PHASE 20 against CODE_A 1 for T_ANODIC 80, T_GAP 5, high range, over one LSB of current for T_PHASE  at most 1.0     LSB   0.681     0.7188     0.8457    schematic, extracted core                  balance
-asym_balance_low_code_low_range  As asym_balance_low_code, low range                                                                                             at most 1.0     LSB   1.061     1.17       0.9568    schematic, extracted core                  balance
-droop_longest_hold               Droop on C2 floating 525 us (SETTLE, T_PHASE 255, T_GAP 255) and selected 255 us (T_ANODIC 255), extracted core                 at most 0.667   mV                         0.1708    schematic, extracted core                  droop
-trimmed_balance                  Mismatch of the rated pulse at full scale, high range, with the sample's trim word                                              at most 0.15    %     0.07324                        schematic, extracted core                  trim
-trimmed_balance_tv               As trimmed_balance, worst of 0 C and 3.0 V and of 70 C and 3.6 V, same word                                                     at most 0.3     %     0.07363                        schematic, extracted core                  trim
-enable_overshoot                 Output current overshoot after the V-to-I is enabled, high range                                                                at most 20      %               0.1185               schematic, extracted core                  enable_step
-enable_settling                  Output current within 0.5 LSB after the V-to-I is enabled, within the 15 us SETTLE state                                        at most 15      us              9.283                schematic, extracted core                  enable_step
-phase_margin_mismatch            V-to-I loop phase margin with fixed-seed mismatch, code 1023, high range                                                        at least 55     deg                        61.09     schematic, extracted core                  loop
-startup_vcasp                    Range mirror cascode bias within 1 % of its final value, from the start of the VDD ramp                                         at most 100     us    54.2      71.19      50.37     schematic, extracted core                  startup
-startup_casc                     Charging source cascode bias within 1 % of its final value, from the start of the VDD ramp                                      at most 100     us    50.43     50.02      49.99     schematic, extracted core                  startup
-startup_force                    Monitor output forcing the safe state within 1 % of VDD, from the start of the VDD ramp                                         at most 100     us    49.5      49.5       49.5      schematic, extracted core                  startup
-model_low_code                   Model against transistors, cathodic current over the phase at codes 1, 4 and 8, high range, T_PHASE = 20                        at most 0.5     LSB   0.0612    0.0668     0.0511    model                                      model
-===============================  ==============================================================================================================================  ==============  ====  ========  =========  ========  =========================================  ==============
+===============================  ===================================================================================================================================================================================  ==============  ====  =========  =========  =========  =========================================  ==============
+Row                              Parameter                                                                                                                                                                            Limit           Unit  tt         ss         ff         View                                       Bench
+===============================  ===================================================================================================================================================================================  ==============  ====  =========  =========  =========  =========================================  ==============
+pulse_typical                    Full-scale cathodic current, high range, code 1023 (477.4 uA +-5%)                                                                                                                   453.5 to 501.3  uA    466.8                            schematic, extracted core                  channel
+pulse_corners                    Full-scale cathodic current, high range, code 1023, untrimmed                                                                                                                        350 to 650      uA    466.8      387.8      570.8      schematic, extracted core                  channel
+pulse_timing                     Largest error of cathodic, interphase and anodic widths against their pins                                                                                                           at most 1.0     us    0.001132   0.001659   0.002588   schematic, extracted core                  channel
+endpoint_linearity               Code 512 against the line through codes 16 and 1023                                                                                                                                  at most 2.0     LSB   0.5473     0.06341    0.8838     schematic, extracted core                  linearity
+droop                            Droop on C2 over 250 us, extracted core                                                                                                                                              at most 0.667   mV                          0.0546     schematic, extracted core                  droop
+charge_balance                   Anodic-to-cathodic charge mismatch at full scale, before discharge, untrimmed                                                                                                        at most 2.0     %     0.5152     0.5136     0.6542     schematic, extracted core                  balance
+compliance_cathodic              Output span holding full-scale high-range sink current within 1%                                                                                                                     at least 2.2    V                2.647                 schematic, extracted core                  compliance
+compliance_anodic                Output span holding full-scale high-range source current within 1%                                                                                                                   at least 2.2    V                2.622                 schematic, extracted core                  compliance
+idle_power                       Power between pulses, from a transient                                                                                                                                               at most 40      uW    18.53                            schematic, extracted core, kit-cell logic  idle
+phase_margin                     V-to-I loop phase margin                                                                                                                                                             at least 55     deg   66.06      70.18      61.54      schematic, extracted core                  loop
+power_up                         Largest output current while the supplies ramp, reset held                                                                                                                           at most 0.47    uA    0.04225    0.06227    0.02314    schematic, extracted core                  startup
+inl                              INL over codes 16 to 1023, high range, endpoint line                                                                                                                                 at most 1.0     LSB   0.0559     0.0332     0.2126     model                                      model
+dnl                              DNL over codes 16 to 1023, high range                                                                                                                                                at most 0.5     LSB   0.0038     0.0012     0.0072     model                                      model
+inl_stretch                      INL over codes 16 to 1023, high range (stretch)                                                                                                                                      at most 0.5     LSB   0.0559     0.0332     0.2126     model                                      model
+model_agreement                  Model against transistors, full-scale cathodic current                                                                                                                               at most 1.0     %     0.0003     0.0019     0.0006     model                                      model
+logic_bench                      Self-checking RTL bench around the model                                                                                                                                             at most 0             0                                RTL                                        sequencer
+logic_reset                      Outputs unknown after reset, Icarus                                                                                                                                                  at most 0             0                                RTL                                        sequencer
+setup_slack_slow                 Routed sequencer, slow corner, 5% derate                                                                                                                                             at least 0      ns    49.59                            routed layout                              sequencer_flow
+setup_slack_fast                 Routed sequencer, fast corner, 5% derate                                                                                                                                             at least 0      ns    51.69                            routed layout                              sequencer_flow
+hold_slack_slow                  Routed sequencer, slow corner, 5% derate                                                                                                                                             at least 0      ns    0.3503                           routed layout                              sequencer_flow
+hold_slack_fast                  Routed sequencer, fast corner, 5% derate                                                                                                                                             at least 0      ns    0.118                            routed layout                              sequencer_flow
+route_violations                 Routed sequencer, detailed-route violations                                                                                                                                          at most 0             0                                routed layout                              sequencer_flow
+edge_peak                        Largest OUT current near a phase edge, over the phase current                                                                                                                        at most 1.5           1.268      1.261      1.215      schematic, extracted core                  channel
+edge_charge                      Net edge charge of each phase, over the phase charge                                                                                                                                 at most 0.05    %     0.001267   0.0007476  0.002181   schematic, extracted core                  channel
+balance_low_code                 Anodic-to-cathodic charge mismatch at code 16, before discharge                                                                                                                      at most 2.0     %     0.5097     0.2956     1.066      schematic, extracted core                  balance
+low_code_linearity               Cathodic current over the phase at codes 1, 2, 4 and 8, against the line through codes 16 and 1023, T_PHASE = 20                                                                     at most 1.0     LSB   0.2506     0.2926     0.2695     schematic, extracted core                  linearity
+low_code_balance                 Net charge of one cycle at codes 1, 4 and 8, T_PHASE = 20 and T_GAP = 5, over one LSB of current for one phase                                                                       at most 1.0     LSB   0.2321     0.3297     0.07573    schematic, extracted core                  linearity
+droop_low_code                   Droop on C2 over 250 us at code 16, extracted core                                                                                                                                   at most 0.667   mV                          0.002958   schematic, extracted core                  droop
+asym_balance                     Asymmetric pulse, CODE 1020 for T_PHASE 50 against CODE_A 255 for T_ANODIC 200, T_GAP 5, high range, before discharge                                                                at most 2.0     %     0.01564    0.007208   0.02676    schematic, extracted core                  balance
+asym_balance_mismatch            As asym_balance, with fixed-seed mismatch                                                                                                                                            at most 2.0     %     1.396                            schematic, extracted core                  balance
+asym_balance_low_code            Net charge of CODE 4 for T_PHASE 20 against CODE_A 1 for T_ANODIC 80, T_GAP 5, high range, over one LSB of current for T_PHASE                                                       at most 1.0     LSB   0.6637     0.6989     0.8316     schematic, extracted core                  balance
+asym_balance_low_code_low_range  As asym_balance_low_code, low range                                                                                                                                                  at most 1.0     LSB   1.062      1.15       0.9758     schematic, extracted core                  balance
+droop_longest_hold               Droop on C2 floating 525 us (SETTLE, T_PHASE 255, T_GAP 255) and selected 255 us (T_ANODIC 255), extracted core                                                                      at most 0.667   mV                          0.1707     schematic, extracted core                  droop
+trimmed_balance                  Mismatch of the rated pulse at full scale, high range, with the sample's trim word                                                                                                   at most 0.15    %     0.04051                          schematic, extracted core                  trim
+trimmed_balance_tv               As trimmed_balance, worst of 0 C and 3.0 V and of 70 C and 3.6 V, same word                                                                                                          at most 0.3     %     0.05346                          schematic, extracted core                  trim
+enable_overshoot                 Output current overshoot after the V-to-I is enabled, high range                                                                                                                     at most 20      %                0.1166                schematic, extracted core                  enable_step
+enable_settling                  Output current within 0.5 LSB after the V-to-I is enabled, within the 15 us SETTLE state                                                                                             at most 15      us               8.444                 schematic, extracted core                  enable_step
+standing_settling                As enable_settling at code 4 in the low range, on fixed-seed mismatch samples, so that the parts with the least standing current and the largest offset against the code are judged  at most 15      us               14.91                 schematic, extracted core                  enable_step
+phase_margin_mismatch            V-to-I loop phase margin with fixed-seed mismatch, code 1023, high range                                                                                                             at least 55     deg                         61.18      schematic, extracted core                  loop
+startup_vcasp                    Range mirror cascode bias within 1 % of its final value, from the start of the VDD ramp                                                                                              at most 100     us    54.26      71.28      50.4       schematic, extracted core                  startup
+startup_casc                     Charging source cascode bias within 1 % of its final value, from the start of the VDD ramp                                                                                           at most 100     us    50.43      50.04      49.99      schematic, extracted core                  startup
+startup_force                    Monitor output forcing the safe state within 1 % of VDD, from the start of the VDD ramp                                                                                              at most 100     us    49.5       49.5       49.5       schematic, extracted core                  startup
+wake_settling                    Slowest of the bias nodes and the standing current within 1 % after power-down is released, within WAKE                                                                              at most 60      us               33.97      38.42      schematic, extracted core                  wake
+wake_settling_mismatch           As wake_settling, with fixed-seed mismatch                                                                                                                                           at most 60      us               34.22                 schematic, extracted core                  wake
+wake_error                       Cathodic current of a cycle from low-power idle against the next cycle, awake, T_PHASE 20                                                                                            at most 0.5     LSB   0.0003959  0.0002391  0.0002428  schematic, extracted core                  wake_cycle
+wake_error_mismatch              As wake_error at code 1, low range, with fixed-seed mismatch                                                                                                                         at most 0.5     LSB              0.0003143             schematic, extracted core                  wake_cycle
+idle_lp_power                    Power between pulses in low-power idle, from a transient with the gate-level sequencer                                                                                               at most 6       uW    5.535                            schematic, extracted core, kit-cell logic  idle
+model_low_code                   Model against transistors, cathodic current over the phase at codes 1, 4 and 8, high range, T_PHASE = 20                                                                             at most 0.5     LSB   0.0451     0.0584     0.0395     model                                      model
+===============================  ===================================================================================================================================================================================  ==============  ====  =========  =========  =========  =========================================  ==============
 
 .. end characteristics
 
@@ -350,16 +355,18 @@ clock gated.
 .. The table below is written by scripts/plot_datasheet.py from the run named in section 4.
 .. begin supply
 
-========================  ====  =====  =====  ======
-Quantity                  Unit  tt     ss     ff
-========================  ====  =====  =====  ======
-VDD current in SETTLE     uA    960.2  798.3  1173.8
-VDD current in CATHODIC   uA    493.5  410.5  602.9
-VDD current in GAP        uA    484.7  403.2  592.2
-VDD current in ANODIC     uA    484.7  403.2  592.2
-Idle power, VDD and VDDL  uW    18.84
-Idle power, VDDL (logic)  uW    2.97
-========================  ====  =====  =====  ======
+============================  ====  =====  =====  ======
+Quantity                      Unit  tt     ss     ff
+============================  ====  =====  =====  ======
+VDD current in SETTLE         uA    960.2  798.2  1173.8
+VDD current in CATHODIC       uA    493.4  410.4  602.9
+VDD current in GAP            uA    484.7  403.2  592.2
+VDD current in ANODIC         uA    484.7  403.2  592.2
+Idle power, VDD and VDDL      uW    18.53
+Idle power, VDDL (logic)      uW    2.69
+Low-power idle, VDD and VDDL  uW    5.54
+Low-power idle, VDDL (logic)  uW    2.70
+============================  ====  =====  =====  ======
 
 .. end supply
 
@@ -370,8 +377,8 @@ With ASYM = 1 the anodic phase takes its own level and width (CODE_A for
 T_ANODIC us), and the charges balance by design when CODE x T_PHASE equals
 CODE_A x T_ANODIC. The pulse of the asymmetric rows is shown below at tt
 (balance bench, schematic with the extracted core, from the run named in
-section 4). Its mismatch is 0.010 % to 0.026 % over the corners without
-mismatch, and at most 1.31 % over 10 fixed-seed samples at tt, because the
+section 4). Its mismatch is 0.007 % to 0.027 % over the corners without
+mismatch, and at most 1.40 % over 10 fixed-seed samples at tt, because the
 OTA's offset and the sink's ratio no longer cancel between a full-scale and a
 quarter-scale phase.
 
@@ -381,7 +388,7 @@ The trim words of each sample are found at test from a full-scale cycle with
 20 us phases and checked at the rated pulse, at 27 C and 3.3 V, at 0 C and
 3.0 V, and at 70 C and 3.6 V, on 10 fixed-seed samples at tt in the high
 range. The untrimmed and trimmed mismatch of each sample is shown below. The
-words run from -3 to +1, and the trimmed mismatch is at most 0.073 % (0.074 %
+words run from -2 to +2, and the trimmed mismatch is at most 0.041 % (0.053 %
 over the two temperature and supply points). Without mismatch the rated pulse
 is balanced within 0.01 % at every corner (balance bench run on its own at
 tt, ss and ff, README section 10), so the trim takes out the mismatch of the
@@ -389,6 +396,50 @@ sink and of the hold capacitors. Offsets such as the edge
 charge are not trimmed.
 
 .. image:: trim.png
+
+12. Low-power idle and offset
+=============================
+
+While the V-to-I is off, M1's gate sits on a replica diode of M1 fed from
+IREF, so M1 carries a standing current of about 13 nA whatever the OTA's
+offset (13.6 to 17.4 nA over 30 fixed-seed samples at ss). With LP = 1, IDLE
+powers down the OTA, the sink cascode bias and the range mirror's cascode
+bias, holds each of their nodes at a rail, and stops the charging source. The
+reference diode, the charging source's cascode bias, the supply monitor and
+the replica stay on, and a bleed from the replica keeps the mirror and sink
+diodes biased. The next cycle starts with 60 us of WAKE.
+
+The figures of the low-power idle are given in the following table, from the
+clean-clone CI named in the README (section 2), on the schematic with the
+extracted core. The idle figures come from the idle bench at tt with the
+gate-level sequencer.
+
+=================================================  =======  ======  ======  ======
+Quantity                                           Limit    tt      ss      ff
+=================================================  =======  ======  ======  ======
+Enable settling, code 4, low range, 30 samples     15 us            14.91
+Slowest bias node after WAKE starts                60 us            34.22   38.42
+Cycle from low-power idle against one awake        0.5 LSB  0.0004  0.0003  0.0002
+Idle power with LP = 1, VDD and VDDL               6 uW     5.54
+Idle power with LP = 0, VDD and VDDL               40 uW    18.53
+=================================================  =======  ======  ======  ======
+
+The ss figures of the first three lines include fixed-seed samples (30, 10 and
+10). In low-power idle the channel draws 0.86 uA from VDD and 2.70 uW from
+VDDL, where the free-running clock still reaches seven flops.
+
+The OTA's offset adds to the held voltage of every code and is not trimmed.
+Its sigma is 1.37 mV at tt, 1.35 mV at ss and 1.38 mV at ff (loop error at
+code 4 over 30 fixed-seed samples, enable-step bench, commit ec2c2d4). The
+smallest code that delivers current on a part is given in the following table
+for parts at the tail of that spread, at every corner.
+
+=========================  ===================
+Part's offset              Smallest usable code
+=========================  ===================
+minus three sigma          7
+minus four sigma           9
+=========================  ===================
 
 13. Layout
 ==========
@@ -428,10 +479,10 @@ can be read from that table, and in the high range every code from 1 does so
 from T_PHASE = 2 at every corner.
 
 In the low range the asymmetric pulse at the lowest codes (CODE 4 for 20 us
-against CODE_A 1 for 80 us) leaves a net charge of up to 1.17 LSB of one
+against CODE_A 1 for 80 us) leaves a net charge of up to 1.15 LSB of one
 phase (ss), against 1 LSB, because the phase edges carry 12 % to 15 % of its
 charge and do not cancel between phases of different widths; the high range
-gives at most 0.85 LSB. Outside sign-off, four of ten mismatch samples of the
+gives at most 0.83 LSB. Outside sign-off, four of ten mismatch samples of the
 low range's trim search stopped with ``Timestep too small`` (README, section
 10).
 

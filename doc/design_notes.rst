@@ -898,7 +898,19 @@ have started from the level of code 9.
 
 The OTA's offset is not cancelled, so a part at minus three sigma delivers
 nothing below code 7, and one at minus four sigma nothing below code 9, at
-every corner (datasheet, section 5).
+every corner (datasheet, section 12).
+
+The power-down switches of section 46 sit before the V-to-I in the netlist,
+so the same seeds later drew other offsets. On commit fe7bef1, sample 23 at ss
+had a loop error of -2.68 mV at code 4, whose held voltage is 2.67 mV, so its
+offset holds M1 off at that code. Its current fell from the standing level to
+18.5 nA, under 0.5 LSB, within the run, while M1's gate kept falling by 7.4 mV
+over the last 5 us, and the bench printed no figure. A gate that falls over a
+current under 0.5 LSB can take at most that current away, so the bench now
+reads such a run as settled when it enters the band. A rising gate, or a
+falling one over a larger current, still gives no figure. The row's worst
+sample is then sample 23 at 14.91 us (commit f17968a), within the 15 us of
+SETTLE, and the standing current of the 30 samples is 13.6 to 17.4 nA.
 
 45. Charge onto IREF from the power-down switches
 ==================================================
@@ -978,11 +990,12 @@ junctions. A minimum NMOS on en_b now takes the unit to VSS while the switch is
 open, which costs one unit of the standing current in idle (about 2 nA in
 low-power idle), and both runs then finish. This is the node class of design
 notes section 43 (a switched bleed left floating), but in the range mirror.
-Sample 4 at ff still stops at the release of the power-down line (414.63 us,
-naming the OTA's tdrain). A clamp of the pair's common source to VSS in
-low-power idle did not move that stop and was not kept. The
-wake_error_mismatch row runs at ss, where all 10 samples finish, and the ff
-samples are a listed miss in signoff/pending.
+Sample 4 at ff then still stopped at the release of the power-down line
+(414.63 us, naming the OTA's tdrain). A clamp of the pair's common source to
+VSS in low-power idle did not move that stop and was not kept. Once the
+charging source was stopped in low-power idle (section 49), all 10 samples at
+ff finished (commit f17968a), but that change does not touch the OTA, so the
+stop is not shown to be fixed. The wake_error_mismatch row runs at ss.
 
 49. Idle power in low-power idle
 ================================

@@ -208,8 +208,8 @@ The findings are listed in the following table.
 |     | cycles: 2 of 10 samples at ss, code 16,  |          | beyond about 3 sigma of the new offset    | every sample keeps a standing current of 1.9   |
 |     | low range settled in 16.7 and 21.6 us    |          | still start slowly                        | to 22.7 nA and settles in 5.4 to 8.0 us        |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
-| K2  | Low-power idle powers the OTA down, so   | serious  | Left to the low-power idle, which must    | not built yet; the wake row of the low-power   |
-|     | the standing current is lost and WAKE    |          | hold or rebuild the standing current      | idle                                           |
+| K2  | Low-power idle powers the OTA down, so   | serious  | Left to the low-power idle, which must    | Built with the low-power idle (section 7)      |
+|     | the standing current is lost and WAKE    |          | hold or rebuild the standing current      |                                                |
 |     | must rebuild it                          |          | within WAKE                               |                                                |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
 | K3  | Code 1 still falls through a 20 us       | moderate | The net-charge row is set at one LSB over | low_code_balance and model_low_code rows       |
@@ -237,8 +237,9 @@ The findings are listed in the following table.
 
 The low-code change was read as landed and run against cases that no row
 names. The findings that concern CI's CPU, the stops, the faults and the loop
-are listed in the following table. L4, L7, W1 and W3 to W5 belong to the
-low-power idle and the array, and are not built yet.
+are listed in the following table. L4, L7, W1 and W3 belong to the low-power
+idle and are in section 7. W4 and W5 belong to the array, which is not built
+yet.
 
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
 | Id  | Failing case                             | Severity | Fix                                       | Covered by                                     |
@@ -297,7 +298,7 @@ reviewer with the specification and the whole plan, and the signed-off
 channel was read and run against two review cases (H1 to H7 and G1 to G5).
 The findings that concern whole-clock phases, asymmetric pulses, the trim and
 its CPU are listed in the following table. H1 to H6 were answered by earlier
-changes. G2 and G4 belong to the low-power idle, which is not built yet.
+changes. G2 and G4 belong to the low-power idle and are in section 7.
 
 +------+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
 | Id   | Failing case                             | Severity | Fix                                       | Covered by                                     |
@@ -310,8 +311,8 @@ changes. G2 and G4 belong to the low-power idle, which is not built yet.
 |      | hours, past CI's 120 minutes on two      |          | code 16 as make trim-ranges; the new runs |                                                |
 |      | cores                                    |          | priced by cycles in the README's budget   |                                                |
 +------+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
-| G2   | LP sampled in IDLE while the clock is    | serious  | Belongs to the low-power idle, which is   | None yet                                       |
-|      | gated there, so no register sees it      |          | not built yet                             |                                                |
+| G2   | LP sampled in IDLE while the clock is    | serious  | Built with the low-power idle (section 7) | Section 7                                      |
+|      | gated there, so no register sees it      |          |                                           |                                                |
 |      | until the next TRIG                      |          |                                           |                                                |
 +------+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
 | G3   | Each phase drove OUT for 15 N - 1        | moderate | CATHODIC and ANODIC each one clock longer | Sequencer bench: drive times checked in all    |
@@ -320,8 +321,8 @@ changes. G2 and G4 belong to the low-power idle, which is not built yet.
 |      | for 2 us against CODE_A 255 for 8 us     |          | phase and left for exactly 15 T_GAP       |                                                |
 |      | gives 2.6 % more anodic charge)          |          | clocks between them                       |                                                |
 +------+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
-| G4   | WAKE of about 20 us is too short for     | moderate | Belongs to the low-power idle, which is   | None yet                                       |
-|      | vbnc and casc                            |          | not built yet                             |                                                |
+| G4   | WAKE of about 20 us is too short for     | moderate | Built with the low-power idle (section 7) | Section 7                                      |
+|      | vbnc and casc                            |          |                                           |                                                |
 +------+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
 | G5   | TRIM moves the anodic width off its pin  | moderate | The anodic width is defined as 15 T (1 +  | Sequencer bench: TRIM -32, -1, 0, 1 and 31 at  |
 |      | (TRIM = -10 at the rated pulse gives     |          | TRIM/1024) clocks to the nearest clock in | T of 1, 10, 100 and 255 in both modes, and     |
@@ -337,4 +338,62 @@ changes. G2 and G4 belong to the low-power idle, which is not built yet.
 |      | floating C2 down by about as much again; |          | note 17 corrected. What is left (path     |                                                |
 |      | design note 17 called the coupling a     |          | -0.011 % to -0.026 %, held levels +0.015  |                                                |
 |      | common gain term                         |          | % to +0.019 %) goes to the trim           |                                                |
++------+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+
+7. Low-power idle and the standing current
+==========================================
+
+The low-power idle and the standing current that every part keeps were built
+against the findings of sections 4 to 6 that concern them. They are listed in
+the following table with the runs that cover them. The figures are from the
+clean-clone CI of commit f17968a (schematic with the extracted core), except
+where a row names another run.
+
++------+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| Id   | Failing case                             | Severity | Fix                                       | Covered by                                     |
++======+==========================================+==========+===========================================+================================================+
+| G2   | LP sampled in IDLE while the clock is    | serious  | LP through a two-flop synchroniser on the | Sequencer bench: LP raised and dropped in IDLE |
+|      | gated there, so no register sees it      |          | free-running clock, the power-down line   | and during a cycle, and TRIG 1 us after LP     |
+|      | until the next TRIG; decoded directly,   |          | registered on that clock and asserted     | falls, where WAKE runs (141 cases, no failure) |
+|      | LP falling 1 us before TRIG would skip   |          | only in IDLE, and an awake flag, cleared  |                                                |
+|      | WAKE                                     |          | by reset and by the power-down line, that |                                                |
+|      |                                          |          | decides WAKE                              |                                                |
++------+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| G4   | WAKE of about 20 us is too short for     | moderate | vbnc held at VDD, from which its diode    | wake_settling rows: slowest node 34.0 us at ss |
+|      | vbnc and casc                            |          | brings it down faster; the charging       | and 38.4 us at ff, 34.2 us over 10 samples at  |
+|      |                                          |          | source's cascode bias stays on; WAKE set  | ss                                             |
+|      |                                          |          | to 60 us from the wake bench (design      |                                                |
+|      |                                          |          | notes, section 46)                        |                                                |
++------+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| K2   | Low-power idle powers the OTA down, so   | serious  | M1's gate is held at VSS in low-power     | wake_settling rows (the standing current read  |
+|      | the standing current is lost and WAKE    |          | idle and taken back to the replica of M1  | on M1's source among the nodes); wake_error    |
+|      | must rebuild it                          |          | at WAKE, which rebuilds the standing      | rows                                           |
+|      |                                          |          | current in about 13 us (design notes,     |                                                |
+|      |                                          |          | sections 44 and 46)                       |                                                |
++------+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| L4   | The filed low-power idle turned the OTA  | serious  | WAKE before RESET in every cycle from     | wake_error rows at tt, ss and ff, a cycle from |
+|      | off, so a cycle from it would start      |          | low-power idle; the wake row at codes 1,  | 300 us of low-power idle against one from the  |
+|      | unbiased, and a wake row at codes 16 and |          | 16 and 1023 in both ranges                | awake DC point: at most 0.0004 LSB; code 1,    |
+|      | 1023 would not see it                    |          |                                           | low range, 10 samples at ss: at most 0.0003    |
+|      |                                          |          |                                           | LSB                                            |
++------+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| L7   | Enable step at ss, code 4, low range, 30 | serious  | While disabled the OTA lets go of M1's    | standing_settling row, 30 samples at ss: at    |
+|      | fixed-seed samples: 5 settled in 16.2 to |          | gate, which sits on a replica diode of M1 | most 14.91 us, on a part whose offset holds M1 |
+|      | 26.0 us and 2 gave about 10.6 nA,        |          | fed from IREF, so the standing current no | off at code 4; standing current 13.6 to 17.4   |
+|      | because 7 of 30 lost the standing        |          | longer rests on the offset. A larger      | nA                                             |
+|      | current that the built-in offset should  |          | built-in offset was tried and not kept    |                                                |
+|      | hold                                     |          | (design notes, section 44)                |                                                |
++------+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| W1   | Low-power idle, then code 1 on a part    | serious  | The bleed into the mirror diode comes     | wake bench from that DC point (wake_settling   |
+|      | with 1.9 nA of standing current, ss, 0   |          | from the replica and stays on through     | rows); wake_error_mismatch row, code 1, low    |
+|      | C: the mirror and sink diodes drift      |          | low-power idle, and the standing current  | range, 10 samples at ss                        |
+|      | about 0.3 V and WAKE recharges them at   |          | no longer depends on the part; WAKE set   |                                                |
+|      | the part's own current, about 120 us     |          | with samples from the DC point of low-    |                                                |
+|      |                                          |          | power idle                                |                                                |
++------+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+
+| W3   | LP and TRIG raised on one clock on an    | moderate | The power-down line is registered from    | Sequencer bench: LP raised from three clocks   |
+|      | awake channel: the cycle skips WAKE      |          | LP, IDLE and not start, and the awake     | before to three after TRIG's synchronised      |
+|      | while the power-down line pulses for one |          | flag is cleared on the edge at which it   | edge; planted fault awake_flag_late.patch      |
+|      | clock                                    |          | rises                                     | (flag cleared a clock late) caught by the      |
+|      |                                          |          |                                           | logic_bench row                                |
 +------+------------------------------------------+----------+-------------------------------------------+------------------------------------------------+

@@ -33,14 +33,17 @@ The blocks and their signal flow are shown below.
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row of the
 specification and of the project at tt, ss and ff with the view it comes from,
 and the curves of the channel. Its figures come from `bash .ci/run` on a clean
-clone of commit 995bdd5. Every row was met but one (40 of 41 items of stim, in
-146 bench runs with none stopped), every planted fault was caught (5 of 5), and
-stim ended SIGNOFF OPEN: the open row, the low range's asymmetric pulse at the
-lowest codes, stands in signoff/pending with its figures after three recorded
-attempts (section 10). The drawn core's own configuration, `signoff run
-signoff/ctdac_core.toml`, ended SIGNOFF PASS in the same run. The whole `bash
-.ci/run` took 765 s on 8 cores and 4322 core-seconds (1.20 core-hours, against
-a budget of 2.5). The transistor rows are from the schematic with ctdac_core
+clone of commit f17968a. Every row was met but one (46 of 47 items of stim, in
+217 bench runs), every planted fault was caught (6 of 6), and stim ended
+SIGNOFF OPEN: the open row, the low range's asymmetric pulse at the lowest
+codes, stands in signoff/pending with its figures after three recorded
+attempts (section 10). One run of a stretch row, the settle bench at ss, gave
+no figure there, because the logic bridge cut a step back at its first ANODIC
+edge; that bench now places time points around every state change, as the
+balance bench does (section 7). The drawn core's own configuration, `signoff
+run signoff/ctdac_core.toml`, ended SIGNOFF PASS in the same run. The whole
+`bash .ci/run` took 1122 s on 8 cores and 5574 core-seconds (1.55
+core-hours, against a budget of 2.5). The transistor rows are from the schematic with ctdac_core
 simulated from its C-only extraction, the idle bench runs the synthesised
 sequencer as kit-cell transistors, the linearity rows come from the real-number
 model, and the slack rows from the routed sequencer.
@@ -211,8 +214,8 @@ The whole-channel decks use trapezoidal integration, with steps of up to 2 us
 in the balance bench, 200 ns in the linearity bench, 0.5 us in the settling
 bench and 1 us in the channel and compliance benches. At short phases the
 balance and linearity benches take steps of T_PHASE/20 and T_PHASE/100, down
-to 50 ns. The balance and wake-cycle benches also place time points every 50 ns around each
-state change of the sequencer (benches/step_guard.inc), so that the logic
+to 50 ns. The balance, settle and wake-cycle benches also place time points every 50 ns
+around each state change of the sequencer (benches/step_guard.inc), so that the logic
 bridge never has to cut a step back and run ahead of the analog time, and the
 measurement script fails any run whose log shows that it did (design notes,
 sections 40 and 41). Every transient bench uses the KLU solver except the loop
@@ -234,10 +237,10 @@ against it).
 
 | Row | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| low_code_linearity | 1 LSB | 0.124 | 0.147 | 0.130 |
-| low_code_balance | 1 LSB | 0.219 | 0.317 | 0.170 |
-| enable_settling, codes 1, 16, 1023 | 15 us | | 9.28 | |
-| model_low_code | 0.5 LSB | 0.061 | 0.067 | 0.051 |
+| low_code_linearity | 1 LSB | 0.251 | 0.293 | 0.270 |
+| low_code_balance | 1 LSB | 0.232 | 0.330 | 0.076 |
+| enable_settling, codes 1, 16, 1023 | 15 us | | 8.44 | |
+| model_low_code | 0.5 LSB | 0.045 | 0.058 | 0.040 |
 
 The balance bench prints, beside the mismatch, its sign (anodic less cathodic),
 the largest OUT current near any phase edge and the net charge that the edges
@@ -251,12 +254,12 @@ its phase charge.
 
 | Corner, range | Mismatch, signed | Edge peak | Cathodic edge charge | Anodic edge charge |
 | --- | --- | --- | --- | --- |
-| tt, low | -0.38 % | 284 uA | 0.84 % | 0.51 % |
-| tt, high | -0.47 % | 251 uA | 0.072 % | 0.047 % |
-| ss, low | -0.09 % | 152 uA | 0.55 % | 0.15 % |
-| ss, high | -0.25 % | 110 uA | 0.029 % | 0.006 % |
-| ff, low | -1.04 % | 411 uA | 1.04 % | 0.86 % |
-| ff, high | -0.77 % | 394 uA | 0.099 % | 0.085 % |
+| tt, low | -0.42 % | 284 uA | 0.84 % | 0.51 % |
+| tt, high | -0.51 % | 251 uA | 0.072 % | 0.047 % |
+| ss, low | -0.15 % | 152 uA | 0.55 % | 0.15 % |
+| ss, high | -0.30 % | 110 uA | 0.029 % | 0.006 % |
+| ff, low | -1.07 % | 411 uA | 1.04 % | 0.86 % |
+| ff, high | -0.79 % | 394 uA | 0.099 % | 0.085 % |
 
 The asymmetric and trim rows run on the balance bench and on the trim bench
 (`trim`, scripts/trim_bench.py), and droop_longest_hold on the droop bench with
@@ -313,27 +316,34 @@ time, against a budget of 2.5 core-hours, so that CI lands within its
 and that of 2dd32bb ran on the same 8-core machine with nothing beside them.
 Their figures are given in the following table.
 
-| Bench | Runs, d363ac0 / 2dd32bb / 995bdd5 | d363ac0, core-s | 2dd32bb, core-s | 995bdd5, core-s |
-| --- | --- | --- | --- | --- |
-| balance | 66 / 66 / 85 | 2740 | 1186 | 1254 |
-| trim | - / - / 10 | | | 552 |
-| linearity | 6 / 6 / 6 | 1411 | 695 | 558 |
-| model | 3 / 3 / 3 | 1126 | 509 | 383 |
-| idle | 1 / 1 / 1 | 478 | 311 | 398 |
-| sequencer_flow | 1 / 1 / 1 | 308 | 196 | 199 |
-| settle | 3 / 3 / 3 | 372 | 127 | 89 |
-| startup | 3 / 3 / 3 | 249 | 73 | 50 |
-| channel | 3 / 3 / 3 | 258 | 77 | 59 |
-| enable_step | 3 / 3 / 3 | 35 | 28 | 18 |
-| loop | 12 / 22 / 22 | 21 | 26 | 21 |
-| compliance | 1 / 1 / 1 | 81 | 18 | 11 |
-| droop | 2 / 2 / 4 | 31 | 13 | 23 |
-| sequencer | 1 / 1 / 1 | 5 | 4 | 5 |
-| benches in all | 105 / 115 / 146 | 7114 | 3264 | 3619 |
-| whole run, as .ci/run prints it | | 7692 (2.14 core-hours, 1221 s wall) | 4252 (1.18 core-hours, 733 s wall) | 4322 (1.20 core-hours, 765 s wall) |
+| Bench | Runs, d363ac0 / 2dd32bb / 995bdd5 / f17968a | d363ac0, core-s | 2dd32bb, core-s | 995bdd5, core-s | f17968a, core-s |
+| --- | --- | --- | --- | --- | --- |
+| balance | 66 / 66 / 85 / 85 | 2740 | 1186 | 1254 | 1223 |
+| trim | - / - / 10 / 10 |  |  | 552 | 555 |
+| linearity | 6 / 6 / 6 / 6 | 1411 | 695 | 558 | 462 |
+| model | 3 / 3 / 3 / 3 | 1126 | 509 | 383 | 391 |
+| idle | 1 / 1 / 1 / 2 | 478 | 311 | 398 | 875 |
+| sequencer_flow | 1 / 1 / 1 / 1 | 308 | 196 | 199 | 241 |
+| settle | 3 / 3 / 3 / 3 | 372 | 127 | 89 | 94 |
+| startup | 3 / 3 / 3 / 3 | 249 | 73 | 50 | 55 |
+| channel | 3 / 3 / 3 / 3 | 258 | 77 | 59 | 52 |
+| enable_step | 3 / 3 / 3 / 33 | 35 | 28 | 18 | 192 |
+| loop | 12 / 22 / 22 / 22 | 21 | 26 | 21 | 22 |
+| compliance | 1 / 1 / 1 / 1 | 81 | 18 | 11 | 12 |
+| droop | 2 / 2 / 4 / 4 | 31 | 13 | 23 | 16 |
+| sequencer | 1 / 1 / 1 / 1 | 5 | 4 | 5 | 10 |
+| wake_cycle | - / - / - / 28 | | | | 524 |
+| wake | - / - / - / 12 | | | | 55 |
+| benches in all | 105 / 115 / 146 / 217 | 7114 | 3264 | 3619 | 4778 |
+| whole run, as .ci/run prints it | | 7692 (2.14 core-hours, 1221 s wall) | 4252 (1.18 core-hours, 733 s wall) | 4322 (1.20 core-hours, 765 s wall) | 5574 (1.55 core-hours, 1122 s wall) |
 
 The clean-clone CI of 995bdd5 adds the asymmetric rows, the trim bench and
-the longest hold, and ran on the same machine with nothing beside it. A first
+the longest hold, and ran on the same machine with nothing beside it. That of
+f17968a adds the low-power idle and the standing current: the wake and
+wake-cycle benches, 30 enable-step samples at ss and a second idle run, and
+WAKE at the start of every bench's first cycle. The idle bench now runs 4 us
+in both of its runs, and its low-power run, about 440 s of one core, is the
+last to finish, which sets the wall time. A first
 clean-clone CI of fc846fc, the same benches without the trim word per range,
 ran beside other simulations on that machine and took 6085 core-seconds, so
 this machine's figure for one run can move by a third with its load. The other
@@ -395,7 +405,9 @@ sequencer, 4992 MOS instances of kit cells, and has no pads or logic buffers.
 
 CPU is budgeted by cycles, so that a later mode can be priced before it
 lands. The budget of the rows is given in the following table, from the
-profile above and the CI of 2dd32bb, with the new rows from the CI of 995bdd5. A new whole-channel cycle costs about
+profile above and the CI of 2dd32bb, with the new rows from the CIs of 995bdd5
+and f17968a. The points of the new runs are the time points that ngspice
+reports in each run's log. A new whole-channel cycle costs about
 1500 time points at about 0.011 s a point, about 17 core-seconds on this
 machine, for each corner, sample and setting that its row runs.
 
@@ -414,53 +426,62 @@ machine, for each corner, sample and setting that its row runs.
 | balance, asym_balance_low_code rows | 6: two ranges, three corners | 1 | 1520 | 0.0088 | 80 (995bdd5) |
 | trim | 10 samples at tt | 4: a search cycle and three rated cycles | 1820 | 0.0075 | 552 (995bdd5) |
 | droop, droop_longest_hold | 2 at ff | C2 held 790 us, no cycle | | | 10 (995bdd5) |
+| wake_cycle, wake_error rows | 28: codes 1, 16 and 1023, two ranges, three corners, and 10 samples at ss | 2, with 300 us of low-power idle between | 1400 | 0.0067 | 524 (f17968a) |
+| wake, wake_settling rows | 12: ss and ff, and 10 samples at ss | release of the power-down line, no cycle | 680 a run | 0.0067 | 55 (f17968a) |
+| enable_step, standing_settling | 30 samples at ss | enable step, no cycle | 640 a run | 0.009 | about 175 (f17968a) |
+| idle, idle_lp_power | 1 at tt | 4 us of low-power idle with the gate-level sequencer | 1940 a run | 0.22 | about 440 (f17968a) |
 
-Every row's worst figure in the three CI runs above is given in the following
+Every row's worst figure in the four CI runs above is given in the following
 table, from their spec/values.csv (schematic with the extracted core, and the
 model). Between d363ac0 and 2dd32bb no figure moved by more than a tenth of
 its margin. Between 2dd32bb and 995bdd5 the phases became whole clocks
 (pulse_timing), the hold capacitors lost their coupling (charge_balance and
 balance_low_code), and the select dummies and the wiring grid moved the full
-scale by -0.6 %. The new rows are listed in section 10.
+scale by -0.6 %. The new rows of 995bdd5 are listed in section 10. Between
+995bdd5 and f17968a the disabled V-to-I took its standing current from a
+replica of M1, and the devices added before the V-to-I moved the mismatch
+draws of every sample. low_code_linearity rose from 0.147 to 0.293 LSB (ss,
+low range), and charge_balance's worst sample moved from ss to ff. The rows of
+the low-power idle are listed in section 11.
 
-| Row | Limit | d363ac0 | 2dd32bb | 995bdd5 |
-| --- | --- | --- | --- | --- |
-| pulse_typical | 453.5 to 501.3 uA | 469.9 (tt) | 469.8 (tt) | 466.8 (tt) |
-| pulse_corners | 350 to 650 uA | 390.2 (ss) | 390.2 (ss) | 387.8 (ss) |
-| pulse_timing | at most 1.0 us | 0.06925 (ff) | 0.06925 (ff) | 0.002588 (ff) |
-| endpoint_linearity | at most 2.0 LSB | 0.8841 (ff high_range=0) | 0.8835 (ff high_range=0) | 0.8841 (ff high_range=0) |
-| droop | at most 0.667 mV | 0.05578 (ff) | 0.05504 (ff) | 0.05465 (ff) |
-| charge_balance | at most 2.0 % | 0.7939 (ff high_range=0 sample 3) | 0.8482 (ff high_range=0 sample 7) | 0.5122 (ss high_range=0 sample 2) |
-| compliance_cathodic | at least 2.2 V | 2.651 (ss) | 2.647 (ss) | 2.647 (ss) |
-| compliance_anodic | at least 2.2 V | 2.612 (ss) | 2.615 (ss) | 2.622 (ss) |
-| idle_power | at most 40 uW | 18.7 (tt) | 18.7 (tt) | 18.84 (tt) |
-| phase_margin | at least 55 deg | 61.45 (ff code=1023 high_range=1) | 61.45 (ff code=1023 high_range=1) | 61.45 (ff code=1023 high_range=1) |
-| power_up | at most 0.47 uA | 0.06302 (ss) | 0.06192 (ss) | 0.06219 (ss) |
-| settling | at most 5 us | 0.006828 (tt) | 0.007333 (ff) | 0.007483 (ff) |
-| inl | at most 1.0 LSB | 0.2079 (ff) | 0.2081 (ff) | 0.2129 (ff) |
-| dnl | at most 0.5 LSB | 0.007 (ff) | 0.007 (ff) | 0.0071 (ff) |
-| inl_stretch | at most 0.5 LSB | 0.2079 (ff) | 0.2081 (ff) | 0.2129 (ff) |
-| model_agreement | at most 1.0 % | 0.0013 (ss) | 0.0013 (ff) | 0.001 (ss) |
-| logic_bench | at most 0 | 0 (tt) | 0 (tt) | 0 (tt) |
-| logic_reset | at most 0 | 0 (tt) | 0 (tt) | 0 (tt) |
-| setup_slack_slow | at least 0 ns | 50.27 (tt) | 50.27 (tt) | 50.11 (tt) |
-| setup_slack_fast | at least 0 ns | 51.97 (tt) | 51.97 (tt) | 51.89 (tt) |
-| hold_slack_slow | at least 0 ns | 0.3787 (tt) | 0.3787 (tt) | 0.3636 (tt) |
-| hold_slack_fast | at least 0 ns | 0.1261 (tt) | 0.1261 (tt) | 0.1201 (tt) |
-| route_violations | at most 0 | 0 (tt) | 0 (tt) | 0 (tt) |
-| edge_peak | at most 1.5 | 1.272 (tt) | 1.27 (tt) | 1.271 (tt) |
-| edge_charge | at most 0.05 % | 0.002151 (ff) | 0.002178 (ff) | 0.002182 (ff) |
-| balance_low_code | at most 2.0 % | 1.4 (ff code=16 high_range=0) | 1.415 (ff code=16 high_range=0) | 1.037 (ff code=16 high_range=0) |
-| low_code_linearity | at most 1.0 LSB | 0.1483 (ss high_range=0) | 0.1528 (ss high_range=0) | 0.1469 (ss high_range=0) |
-| low_code_balance | at most 1.0 LSB | 0.2942 (ss high_range=0) | 0.3001 (ss high_range=0) | 0.3173 (ss high_range=0) |
-| droop_low_code | at most 0.667 mV | 0.004044 (ff code=16) | 0.004133 (ff code=16) | 0.003654 (ff code=16) |
-| enable_overshoot | at most 20 % | 0.1194 (ss code=16) | 0.1194 (ss code=16) | 0.1185 (ss code=16) |
-| enable_settling | at most 15 us | 8.053 (ss code=1) | 8.053 (ss code=1) | 9.283 (ss code=1) |
-| phase_margin_mismatch | at least 55 deg | - | 61.05 (ff code=1023 high_range=1 sample 9) | 61.09 (ff code=1023 high_range=1 sample 9) |
-| startup_vcasp | at most 100 us | 71.23 (ss) | 71.2 (ss) | 71.19 (ss) |
-| startup_casc | at most 100 us | 50.37 (tt) | 50.38 (tt) | 50.43 (tt) |
-| startup_force | at most 100 us | 49.5 (ss) | 49.5 (ss) | 49.5 (ss) |
-| model_low_code | at most 0.5 LSB | 0.0642 (ff) | 0.0623 (ff) | 0.0668 (ss) |
+| Row | Limit | d363ac0 | 2dd32bb | 995bdd5 | f17968a |
+| --- | --- | --- | --- | --- | --- |
+| pulse_typical | 453.5 to 501.3 uA | 469.9 (tt) | 469.8 (tt) | 466.8 (tt) | 466.8 (tt) |
+| pulse_corners | 350 to 650 uA | 390.2 (ss) | 390.2 (ss) | 387.8 (ss) | 387.8 (ss) |
+| pulse_timing | at most 1.0 us | 0.06925 (ff) | 0.06925 (ff) | 0.002588 (ff) | 0.002588 (ff) |
+| endpoint_linearity | at most 2.0 LSB | 0.8841 (ff high_range=0) | 0.8835 (ff high_range=0) | 0.8841 (ff high_range=0) | 0.8838 (ff high_range=0) |
+| droop | at most 0.667 mV | 0.05578 (ff) | 0.05504 (ff) | 0.05465 (ff) | 0.0546 (ff) |
+| charge_balance | at most 2.0 % | 0.7939 (ff high_range=0 sample 3) | 0.8482 (ff high_range=0 sample 7) | 0.5122 (ss high_range=0 sample 2) | 0.6542 (ff high_range=0 sample 7) |
+| compliance_cathodic | at least 2.2 V | 2.651 (ss) | 2.647 (ss) | 2.647 (ss) | 2.647 (ss) |
+| compliance_anodic | at least 2.2 V | 2.612 (ss) | 2.615 (ss) | 2.622 (ss) | 2.622 (ss) |
+| idle_power | at most 40 uW | 18.7 (tt) | 18.7 (tt) | 18.84 (tt) | 18.53 (tt) |
+| phase_margin | at least 55 deg | 61.45 (ff code=1023 high_range=1) | 61.45 (ff code=1023 high_range=1) | 61.45 (ff code=1023 high_range=1) | 61.54 (ff code=1023 high_range=1) |
+| power_up | at most 0.47 uA | 0.06302 (ss) | 0.06192 (ss) | 0.06219 (ss) | 0.06227 (ss) |
+| settling | at most 5 us | 0.006828 (tt) | 0.007333 (ff) | 0.007483 (ff) | no figure at ss (section 2) |
+| inl | at most 1.0 LSB | 0.2079 (ff) | 0.2081 (ff) | 0.2129 (ff) | 0.2126 (ff) |
+| dnl | at most 0.5 LSB | 0.007 (ff) | 0.007 (ff) | 0.0071 (ff) | 0.0072 (ff) |
+| inl_stretch | at most 0.5 LSB | 0.2079 (ff) | 0.2081 (ff) | 0.2129 (ff) | 0.2126 (ff) |
+| model_agreement | at most 1.0 % | 0.0013 (ss) | 0.0013 (ff) | 0.001 (ss) | 0.0019 (ss) |
+| logic_bench | at most 0 | 0 (tt) | 0 (tt) | 0 (tt) | 0 (tt) |
+| logic_reset | at most 0 | 0 (tt) | 0 (tt) | 0 (tt) | 0 (tt) |
+| setup_slack_slow | at least 0 ns | 50.27 (tt) | 50.27 (tt) | 50.11 (tt) | 49.59 (tt) |
+| setup_slack_fast | at least 0 ns | 51.97 (tt) | 51.97 (tt) | 51.89 (tt) | 51.69 (tt) |
+| hold_slack_slow | at least 0 ns | 0.3787 (tt) | 0.3787 (tt) | 0.3636 (tt) | 0.3503 (tt) |
+| hold_slack_fast | at least 0 ns | 0.1261 (tt) | 0.1261 (tt) | 0.1201 (tt) | 0.118 (tt) |
+| route_violations | at most 0 | 0 (tt) | 0 (tt) | 0 (tt) | 0 (tt) |
+| edge_peak | at most 1.5 | 1.272 (tt) | 1.27 (tt) | 1.271 (tt) | 1.268 (tt) |
+| edge_charge | at most 0.05 % | 0.002151 (ff) | 0.002178 (ff) | 0.002182 (ff) | 0.002181 (ff) |
+| balance_low_code | at most 2.0 % | 1.4 (ff code=16 high_range=0) | 1.415 (ff code=16 high_range=0) | 1.037 (ff code=16 high_range=0) | 1.066 (ff code=16 high_range=0) |
+| low_code_linearity | at most 1.0 LSB | 0.1483 (ss high_range=0) | 0.1528 (ss high_range=0) | 0.1469 (ss high_range=0) | 0.2926 (ss high_range=0) |
+| low_code_balance | at most 1.0 LSB | 0.2942 (ss high_range=0) | 0.3001 (ss high_range=0) | 0.3173 (ss high_range=0) | 0.3297 (ss high_range=0) |
+| droop_low_code | at most 0.667 mV | 0.004044 (ff code=16) | 0.004133 (ff code=16) | 0.003654 (ff code=16) | 0.002958 (ff code=16) |
+| enable_overshoot | at most 20 % | 0.1194 (ss code=16) | 0.1194 (ss code=16) | 0.1185 (ss code=16) | 0.1166 (ss code=16) |
+| enable_settling | at most 15 us | 8.053 (ss code=1) | 8.053 (ss code=1) | 9.283 (ss code=1) | 8.444 (ss code=1) |
+| phase_margin_mismatch | at least 55 deg | - | 61.05 (ff code=1023 high_range=1 sample 9) | 61.09 (ff code=1023 high_range=1 sample 9) | 61.18 (ff code=1023 high_range=1 sample 9) |
+| startup_vcasp | at most 100 us | 71.23 (ss) | 71.2 (ss) | 71.19 (ss) | 71.28 (ss) |
+| startup_casc | at most 100 us | 50.37 (tt) | 50.38 (tt) | 50.43 (tt) | 50.43 (tt) |
+| startup_force | at most 100 us | 49.5 (ss) | 49.5 (ss) | 49.5 (ss) | 49.5 (ss) |
+| model_low_code | at most 0.5 LSB | 0.0642 (ff) | 0.0623 (ff) | 0.0668 (ss) | 0.0584 (ss) |
 
 ## 9. Short phases
 
@@ -514,12 +535,12 @@ The charges balance by design when CODE x T_PHASE equals CODE_A x T_ANODIC,
 and the phases are whole clocks on OUT, so no clock is lost between them.
 The asymmetric pulse of the rows, CODE 1020 for 50 us against CODE_A 255 for
 200 us at the shortest gap, is shown below at tt (balance bench, schematic
-with the extracted core, clean-clone CI of 995bdd5).
+with the extracted core, clean-clone CI of f17968a).
 
 ![Asymmetric pulse at tt](doc/asym_pulse.png)
 
 The rows of the asymmetric pulse are given in the following table, worst
-figure at each corner, from the clean-clone CI of 995bdd5 (schematic with the
+figure at each corner, from the clean-clone CI of f17968a (schematic with the
 extracted core). asym_balance runs without mismatch at each corner and with
 10 fixed-seed samples at tt (asym_balance_mismatch). The low-code rows give the
 net charge of one cycle against one LSB of current over T_PHASE, the LSB being
@@ -527,13 +548,13 @@ the smaller of the ideal one and the cathodic current over CODE.
 
 | Row | Setting | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- | --- |
-| asym_balance | CODE 1020, 50 us; CODE_A 255, 200 us; T_GAP 5; high range | 2 % | 0.017 | 0.010 | 0.026 |
-| asym_balance_mismatch | as above, 10 samples | 2 % | 1.31 | | |
-| asym_balance_low_code | CODE 4, 20 us; CODE_A 1, 80 us; T_GAP 5; high range | 1 LSB | 0.681 | 0.719 | 0.846 |
-| asym_balance_low_code_low_range | as above, low range | 1 LSB | 1.061 | 1.170 | 0.957 |
+| asym_balance | CODE 1020, 50 us; CODE_A 255, 200 us; T_GAP 5; high range | 2 % | 0.016 | 0.007 | 0.027 |
+| asym_balance_mismatch | as above, 10 samples | 2 % | 1.40 | | |
+| asym_balance_low_code | CODE 4, 20 us; CODE_A 1, 80 us; T_GAP 5; high range | 1 LSB | 0.664 | 0.699 | 0.832 |
+| asym_balance_low_code_low_range | as above, low range | 1 LSB | 1.062 | 1.150 | 0.976 |
 | droop_longest_hold | T_PHASE = T_GAP = T_ANODIC = 255, codes 16 and 1023 | 0.667 mV | | | 0.171 |
 
-The signed mismatch of the 10 samples runs from -1.14 % to +1.31 %. The OTA's
+The signed mismatch of the 10 samples runs from -1.40 % to +1.27 %. The OTA's
 offset and the sink's ratio no longer cancel between a full-scale cathodic
 phase and a quarter-scale anodic one, and the balance bench's split puts
 about equal parts of the spread on the V-to-I and on the mirror and sink. The
@@ -576,11 +597,12 @@ and measures the rated pulse on the same sample at 27 C and 3.3 V, at 0 C and
 3.0 V, and at 70 C and 3.6 V. It runs on 10 fixed-seed samples at tt in the
 high range inside CI, and prints the word, the untrimmed and trimmed mismatch
 with their signs and the trimmed anodic width against 15 T (1 + TRIM/1024)
-clocks. The samples of the clean-clone CI of 995bdd5 are shown below. The
-words run from -3 to +1, the trimmed mismatch is at most 0.073 % against the
+clocks. The samples of the clean-clone CI of f17968a are shown below. The
+words run from -2 to +2, the trimmed mismatch is at most 0.041 % against the
 row's 0.15 % (trimmed_balance), the worst of the two temperature and supply
-points 0.074 % against 0.3 % (trimmed_balance_tv), and every trimmed anodic
-width lies within 0.16 ns of its computed value.
+points 0.053 % against 0.3 % (trimmed_balance_tv), and every trimmed anodic
+width lies within 0.16 ns of its computed value. The CI of 995bdd5, with other
+mismatch draws, gave words of -3 to +1 and 0.073 % and 0.074 %.
 
 ![Untrimmed and trimmed mismatch](doc/trim.png)
 
@@ -625,6 +647,70 @@ and 3.6 V. Code 16 keeps its offset part, because the edge charge does not
 scale with width: after the trim it lies between -0.89 % and +0.25 %, most
 often negative, against -0.95 % to +0.72 % untrimmed.
 
+## 11. Low-power idle and the standing current
+
+While the V-to-I is off, the OTA lets go of M1's gate and a switch holds it on
+a replica diode of three of M1's fingers, fed by about 8 nA from a copy of
+IREF. M1 then carries about 13 nA whatever the OTA's offset, and the range
+mirror's x7 group and the sink diode carry seven times as much, so every part
+starts SETTLE from a biased path (design notes, section 44). The standing
+current of the 30 fixed-seed samples of the standing_settling row is 13.6 to
+17.4 nA at ss.
+
+With LP set, IDLE powers down the OTA (its tail and second-stage sources cut
+in their own branches), bias_gen and the range mirror's cascode bias, and
+holds each node at the rail at which its devices stay on. vbnc is held at VDD,
+vcasp and M1's gate at VSS. cs_run rises with the power-down line, so with
+both charge switches open the charging source has no path and stops. The
+reference diode, the charging source's cascode bias, the supply monitor and
+the replica with its bleed stay on, and the bleed keeps the mirror and sink
+diodes biased. A cycle that starts with the awake flag clear runs WAKE for
+60 us first, which the wake bench sets from the DC point of low-power idle
+(design notes, section 46). The nodes' times to 1 % of their final values are
+given in the following table, from the clean-clone CI of commit f17968a. The
+ss column is the worst of the nominal run and 10 fixed-seed samples.
+
+| Node | Floor of the band | ss, us | ff, us |
+| --- | --- | --- | --- |
+| vbnc, sink cascode bias | 10 mV | 34.22 | 33.43 |
+| vcasp, mirror cascode bias | 10 mV | 16.01 | 4.44 |
+| M1's gate | 10 mV | 6.92 | 9.24 |
+| M1's standing current, on Rf | 0.1 mV | 13.25 | 14.73 |
+| sink diode | 1 mV | 29.46 | 38.42 |
+| mirror diode | 1 mV | 6.42 | 7.20 |
+| charging source output | 10 mV | 0.03 | 0.03 |
+
+The rows of this section are given in the following table, with their worst
+figures from the same run (schematic with the extracted core, and the
+gate-level sequencer for the idle rows).
+
+| Row | Limit | tt | ss | ff |
+| --- | --- | --- | --- | --- |
+| standing_settling, code 4, low range, 30 samples | 15 us | | 14.91 | |
+| wake_settling | 60 us | | 33.97 | 38.42 |
+| wake_settling_mismatch, 10 samples | 60 us | | 34.22 | |
+| wake_error, codes 1, 16, 1023, both ranges | 0.5 LSB | 0.0004 | 0.0002 | 0.0002 |
+| wake_error_mismatch, code 1, low range, 10 samples | 0.5 LSB | | 0.0003 | |
+| idle_lp_power | 6 uW | 5.54 | | |
+| idle_power | 40 uW | 18.53 | | |
+
+In low-power idle the channel draws 2.84 uW from VDD (0.86 uA: the reference
+diode 250 nA, the charging source's cascode bias 250 nA, the monitor about
+250 nA, the replica, the bleed and its copies about 60 nA) and 2.70 uW from
+VDDL. The logic's part is the free-running clock of seven flops (the TRIG and
+LP synchronisers, the edge detector, the power-down line and the awake flag),
+after the reset synchroniser was given its own clock gate (design notes,
+section 49). At 20 Hz the rated pulse itself averages about 9 uW (the supply
+currents of the datasheet, section 10, over one cycle), so low-power idle takes
+such a channel from about 28 uW to about 15 uW. WAKE adds 60 us of awake idle
+a cycle, under 0.03 uW at 20 Hz.
+
+The OTA's offset is not cancelled. Its sigma, from the loop error at code 4 in
+the low range over 30 fixed-seed samples (enable-step bench, commit ec2c2d4),
+is 1.368 mV at tt, 1.354 mV at ss and 1.381 mV at ff. A code's held voltage is
+0.667 mV, so a part at minus three sigma delivers no current below code 7, and
+a part at minus four sigma none below code 9, at every corner.
+
 ## 12. Layout
 
 ctdac_core, the charging source and the hold-capacitor pair, is drawn by
@@ -653,7 +739,7 @@ quarter of their current, or current of the wrong sign, because each phase's
 edges add a few tenths of a pC against it (section 9). This is outside every
 row of the specification and of the project, which set T_PHASE = 20 or 100.
 The same edges keep the low range's asymmetric pulse at the lowest codes
-above its limit (asym_balance_low_code_low_range, 1.17 LSB at ss against 1,
+above its limit (asym_balance_low_code_low_range, 1.15 LSB at ss against 1,
 section 10), after three recorded attempts. Both need a dump held at OUT's
 voltage, which is not designed yet. Four of the ten samples of `make
 trim-ranges` in the low range stopped with ``Timestep too small``, two at the
@@ -669,3 +755,11 @@ commit 275d0d6 is not run again as such. Its T_PHASE, range and corner are in
 
 A reset in the middle of CATHODIC with a series capacitor on the electrode is
 simulated outside CI by `make reset-discharge` (design review, R11).
+
+The low-power idle has no open row. In the idle bench, the gate-level
+sequencer raises its power-down line 0.86 us after the reset release, where
+the RTL and the same netlist simulated alone take five clocks, and the cause
+is not found (design notes, section 47). A stop of the wake-cycle bench at ff
+on one mismatch sample, at the release of the power-down line, went away with
+a change that does not touch the OTA, so it is not shown to be fixed (design
+notes, section 48).
