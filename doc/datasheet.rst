@@ -150,6 +150,7 @@ compliance_anodic                Output span holding full-scale high-range sourc
 idle_power                       Power between pulses, from a transient                                                                                                                                               at most 40      uW    18.53                            schematic, extracted core, kit-cell logic  idle
 phase_margin                     V-to-I loop phase margin                                                                                                                                                             at least 55     deg   66.06      70.18      61.54      schematic, extracted core                  loop
 power_up                         Largest output current while the supplies ramp, reset held                                                                                                                           at most 0.47    uA    0.04225    0.06227    0.02314    schematic, extracted core                  startup
+settling                         Cathodic current within 0.5 LSB of its final value (stretch)                                                                                                                         at most 5       us    0.006712   0.006483   0.00842    schematic, extracted core                  settle
 inl                              INL over codes 16 to 1023, high range, endpoint line                                                                                                                                 at most 1.0     LSB   0.0559     0.0332     0.2126     model                                      model
 dnl                              DNL over codes 16 to 1023, high range                                                                                                                                                at most 0.5     LSB   0.0038     0.0012     0.0072     model                                      model
 inl_stretch                      INL over codes 16 to 1023, high range (stretch)                                                                                                                                      at most 0.5     LSB   0.0559     0.0332     0.2126     model                                      model

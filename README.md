@@ -33,17 +33,19 @@ The blocks and their signal flow are shown below.
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row of the
 specification and of the project at tt, ss and ff with the view it comes from,
 and the curves of the channel. Its figures come from `bash .ci/run` on a clean
-clone of commit f17968a. Every row was met but one (46 of 47 items of stim, in
-217 bench runs), every planted fault was caught (6 of 6), and stim ended
-SIGNOFF OPEN: the open row, the low range's asymmetric pulse at the lowest
-codes, stands in signoff/pending with its figures after three recorded
-attempts (section 10). One run of a stretch row, the settle bench at ss, gave
-no figure there, because the logic bridge cut a step back at its first ANODIC
-edge; that bench now places time points around every state change, as the
-balance bench does (section 7). The drawn core's own configuration, `signoff
-run signoff/ctdac_core.toml`, ended SIGNOFF PASS in the same run. The whole
-`bash .ci/run` took 1122 s on 8 cores and 5574 core-seconds (1.55
-core-hours, against a budget of 2.5). The transistor rows are from the schematic with ctdac_core
+clone of commit 0ce9456. Every row was met but one (46 of 47 items of stim, in
+217 bench runs, every run with its figures), every planted fault was caught
+(6 of 6), and stim ended SIGNOFF OPEN: the open row, the low range's
+asymmetric pulse at the lowest codes, stands in signoff/pending with its
+figures after three recorded attempts (section 10). The drawn core's own
+configuration, `signoff run signoff/ctdac_core.toml`, ended SIGNOFF PASS in
+the same run. The whole `bash .ci/run` took 1154 s on 8 cores and 5682
+core-seconds (1.58 core-hours, against a budget of 2.5). The clean-clone CI of
+the commit before it, f17968a, which the other sections cite, gave the same
+figure for every row, but one run of a stretch row, the settle bench at ss,
+gave none there, because the logic bridge cut a step back at its first
+ANODIC edge. That bench now places time points around every state change, as
+the balance bench does (section 7), and measured 0.0065 us at ss in 0ce9456. The transistor rows are from the schematic with ctdac_core
 simulated from its C-only extraction, the idle bench runs the synthesised
 sequencer as kit-cell transistors, the linearity rows come from the real-number
 model, and the slack rows from the routed sequencer.
@@ -457,7 +459,7 @@ the low-power idle are listed in section 11.
 | idle_power | at most 40 uW | 18.7 (tt) | 18.7 (tt) | 18.84 (tt) | 18.53 (tt) |
 | phase_margin | at least 55 deg | 61.45 (ff code=1023 high_range=1) | 61.45 (ff code=1023 high_range=1) | 61.45 (ff code=1023 high_range=1) | 61.54 (ff code=1023 high_range=1) |
 | power_up | at most 0.47 uA | 0.06302 (ss) | 0.06192 (ss) | 0.06219 (ss) | 0.06227 (ss) |
-| settling | at most 5 us | 0.006828 (tt) | 0.007333 (ff) | 0.007483 (ff) | no figure at ss (section 2) |
+| settling | at most 5 us | 0.006828 (tt) | 0.007333 (ff) | 0.007483 (ff) | 0.00842 (ff), CI of 0ce9456 (section 2) |
 | inl | at most 1.0 LSB | 0.2079 (ff) | 0.2081 (ff) | 0.2129 (ff) | 0.2126 (ff) |
 | dnl | at most 0.5 LSB | 0.007 (ff) | 0.007 (ff) | 0.0071 (ff) | 0.0072 (ff) |
 | inl_stretch | at most 0.5 LSB | 0.2079 (ff) | 0.2081 (ff) | 0.2129 (ff) | 0.2126 (ff) |
