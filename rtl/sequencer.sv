@@ -322,8 +322,9 @@ module sequencer (
     // Charging source in low-power idle
     // cs_run is also high with pd, which with both charge switches open leaves
     // the source no path, so its 250 nA stops. Both terms are registered, and
-    // they never change in opposite directions on one edge (pd falls only on a
-    // start edge, where cs_run_q stays low), so the OR cannot glitch.
+    // they never change in opposite directions on one edge (pd falls only in
+    // IDLE or on the edge that leaves it, where cs_run_q stays low), so the OR
+    // cannot glitch.
     assign cs_run = cs_run_q | pd;
 
 endmodule
