@@ -76,7 +76,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout: build/gds/ctdac_core.gds
 
-build/gds/ctdac_core.gds: scripts/layout_ctdac_core.py | build
+build/gds/ctdac_core.gds: scripts/layout_ctdac_core.py scripts/layout_kit.py | build
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$@.new.gds -rd png=doc/ctdac_core.png \
 	    -r scripts/layout_ctdac_core.py

@@ -10,66 +10,13 @@ GDS_OUT = globals().get('gds', 'build/gds/ctdac_core.gds')
 PNG_OUT = globals().get('png', 'doc/ctdac_core.png')
 
 
-def stop(message):
-    sys.stderr.write('layout_ctdac_core: %s\n' % message)
-    sys.stderr.flush()
-    os._exit(1)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from layout_kit import Block, nm  # noqa: E402
 
-
-# ----------------------------------------------------------------------------
-# Kit and PCell library
-# ----------------------------------------------------------------------------
-
-KIT = os.path.join(os.environ.get('PDK_ROOT', ''), 'ihp-sg13g2')
-if not os.environ.get('PDK_ROOT') or not os.path.isdir(KIT):
-    stop('the IHP SG13G2 kit is not found under $PDK_ROOT (%s)' % KIT)
-
-layout = pya.Layout()
-layout.technology_name = 'sg13g2'
-layout.dbu = 0.001
-if pya.Library.library_by_name('SG13_dev') is None:
-    stop('the PCell library SG13_dev is not loaded; run with '
-         'KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout')
-
-top = layout.create_cell('ctdac_core')
-
-LAYERS = {
-    'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'Metal1': (8, 0),
-    'Via1': (19, 0), 'Metal2': (10, 0), 'Via2': (29, 0), 'Metal3': (30, 0),
-    'Metal3.pin': (30, 2), 'Metal5': (67, 0), 'TopVia1': (125, 0),
-    'TopMetal1': (126, 0), 'TopVia2': (133, 0), 'TopMetal2': (134, 0),
-    'NWell': (31, 0), 'ThickGateOx': (44, 0),
-}
-layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-
-
-def nm(value):
-    return int(round(value * 200.0)) * 5
-
-
-def rect(name, x0, y0, x1, y1):
-    top.shapes(layer[name]).insert(
-        pya.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
-
-
-def square(name, xc, yc, size):
-    rect(name, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
-
-
-def pcell(name, params):
-    cell = layout.create_cell(name, 'SG13_dev', params)
-    if cell is None:
-        stop('PCell %s is missing from SG13_dev' % name)
-    return cell
-
-
-def place(cell, x, y):
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(pya.Point(nm(x), nm(y)))))
-
-
-def shapes_of(cell, name):
-    region = pya.Region(cell.begin_shapes_rec(layer[name])).merged()
-    return sorted([polygon.bbox() for polygon in region.each()], key=lambda box: box.left)
+block = Block('ctdac_core')
+layout, top, layer, KIT = block.layout, block.top, block.layer, block.kit
+stop, rect, square = block.stop, block.rect, block.square
+pcell, place, shapes_of = block.pcell, block.place, block.shapes_of
 
 
 # ----------------------------------------------------------------------------
@@ -369,8 +316,7 @@ for y0, y1 in sorted(set(strap_y['A'])):
 for y0, y1 in sorted(set(strap_y['B'])):
     rect('TopMetal2', ARRAY_X + PITCH_X, y0, spine_x['B'] + SPINE / 2, y1)
 
-stack_tm2 = pcell('via_stack', {'b_layer': 'Metal3', 't_layer': 'TopMetal2',
-                                'vn_columns': 2, 'vn_rows': 2})
+stack_tm2 = block.via_stack('Metal3', 'TopMetal2')
 for side in 'AB':
     net = spine_net[side]
     top_y = max(y1 for y0, y1 in strap_y[side])
@@ -379,8 +325,7 @@ for side in 'AB':
     upper_x[net].append(spine_x[side])
 
 # sheet down to the VSS track
-stack_m5 = pcell('via_stack', {'b_layer': 'Metal3', 't_layer': 'Metal5',
-                               'vn_columns': 2, 'vn_rows': 2})
+stack_m5 = block.via_stack('Metal3', 'Metal5')
 for x in (nmos_x0 + 20.0, pmos_x0 + 40.0):
     rect('Metal5', x - 1.5, upper_y['VSS'] - 0.4, x + 1.5, ARRAY_Y - 4.0)
     place(stack_m5, x, upper_y['VSS'])
@@ -397,8 +342,7 @@ place(pcell('cmim', {'w': '%gu' % DECAP, 'l': '%gu' % DECAP}), decap_x, decap_y)
 casc_x = decap_x + 6.0
 vdd_x = decap_x + DECAP - 6.0
 rect('TopMetal1', casc_x - 1.0, decap_y + DECAP - 1.0, casc_x + 1.0, upper_y['casc'])
-place(pcell('via_stack', {'b_layer': 'Metal3', 't_layer': 'TopMetal1',
-                          'vn_columns': 2, 'vn_rows': 2}), casc_x, upper_y['casc'])
+place(block.via_stack('Metal3', 'TopMetal1'), casc_x, upper_y['casc'])
 upper_x['casc'].append(casc_x)
 rect('Metal5', vdd_x - 1.0, decap_y + DECAP, vdd_x + 1.0, upper_y['VDD'])
 place(stack_m5, vdd_x, upper_y['VDD'])
@@ -419,25 +363,10 @@ labels = [(net, upper_y[net], upper_x[net]) for net in PORTS_UPPER]
 labels += [(net, lower_y[net], lower_x[net] or [PORT_STUB[net]]) for net in LOWER_NETS
            if net not in ('IREF', 'stack', 'casc', 'nbias')]
 for net, y, xs in labels:
-    x = max(xs) + 0.5 - 0.2
-    rect('Metal3.pin', x - 0.2, y - TRACK_WIDTH / 2, x + 0.2, y + TRACK_WIDTH / 2)
-    top.shapes(layer['Metal3.pin']).insert(pya.Text(net, pya.Trans(pya.Point(nm(x), nm(y)))))
+    block.pin(net, 'Metal3', max(xs) + 0.5 - 0.2, y, TRACK_WIDTH / 2)
 
 # ----------------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------------
 
-os.makedirs(os.path.dirname(GDS_OUT) or '.', exist_ok=True)
-layout.write(GDS_OUT)
-box = top.dbbox()
-print('ctdac_core: %.1f um x %.1f um, %s' % (box.width(), box.height(), GDS_OUT))
-
-if PNG_OUT:
-    view = pya.LayoutView()
-    view.load_layout(GDS_OUT, 'sg13g2')
-    lyp = os.path.join(KIT, 'libs.tech', 'klayout', 'tech', 'sg13g2.lyp')
-    if os.path.isfile(lyp):
-        view.load_layer_props(lyp)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(PNG_OUT, 640, 640)
+block.write(GDS_OUT, PNG_OUT)
