@@ -57,7 +57,7 @@ PORTS      = {'upper': ['VDD', 'VDDL', 'VSS', 'out', 'out_b'], 'lower': ['in', '
 # ----------------------------------------------------------------------------
 
 DEVICE_GAP   = 1.5      # Activ to Activ inside a group
-WELL_GAP     = 4.0      # Activ to Activ across a well or oxide edge
+WELL_GAP     = 3.0      # Activ to Activ across a well or oxide edge
 PIN_Y        = 3.8      # drain vias, above the widest device
 TAP_Y0       = 4.6      # tap Activ, 1 um tall for NBL.a
 TAP_Y1       = 5.6
