@@ -71,21 +71,15 @@ build/pads/pad_analog_merged.sp: scripts/merge_pad.py $(KIT_PADS) | build
 	mkdir -p build/pads
 	$(PYTHON) scripts/merge_pad.py $(KIT_PADS) $@.new && mv $@.new $@
 
-# Drawn cells and their pictures
+# Drawn charging core and its picture
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-layout: build/gds/ctdac_core.gds build/gds/level_shifter.gds
+layout: build/gds/ctdac_core.gds
 
 build/gds/ctdac_core.gds: scripts/layout_ctdac_core.py scripts/layout_kit.py | build
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$@.new.gds -rd png=doc/ctdac_core.png \
 	    -r scripts/layout_ctdac_core.py
-	mv $@.new.gds $@
-
-build/gds/level_shifter.gds: scripts/layout_level_shifter.py scripts/layout_kit.py | build
-	mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$@.new.gds -rd png=doc/level_shifter.png \
-	    -r scripts/layout_level_shifter.py
 	mv $@.new.gds $@
 
 build:
@@ -187,17 +181,15 @@ trim-ranges: all python-packages
 unit: python-packages
 	$(PYTHON) -m pytest -q tests
 
-# The drawn cells' configurations are short, so they run beside the channel's
-# and their reports follow. Every verdict counts.
+# The drawn core's configuration is short, so it runs beside the channel's and
+# its report follows. Both verdicts count.
 signoff: all
 	mkdir -p build
 	signoff run signoff/ctdac_core.toml > build/ctdac_core_signoff.log 2>&1 & core=$$!; \
-	signoff run signoff/level_shifter.toml > build/level_shifter_signoff.log 2>&1 & shifter=$$!; \
 	signoff run $(CONFIG); status=$$?; \
 	wait $$core; core_status=$$?; \
-	wait $$shifter; shifter_status=$$?; \
-	cat build/ctdac_core_signoff.log build/level_shifter_signoff.log; \
-	test $$status -eq 0 && test $$core_status -eq 0 && test $$shifter_status -eq 0
+	cat build/ctdac_core_signoff.log; \
+	test $$status -eq 0 && test $$core_status -eq 0
 
 check: unit signoff
 

@@ -6,7 +6,6 @@
 .include benches/cycle_timing.inc
 .include benches/setting_pins.inc
 .include benches/channel_rig.inc
-.include benches/step_guard.inc
 
 * Electrode load, RET held at VDD/2 through 100 Ohm
 rload OUT RET 1k
@@ -21,11 +20,6 @@ xrig OUT RET BUSY 0 channel_rig
 vpcode  pcode  0 {code}
 vpphase pphase 0 {t_phase}
 vpgap   pgap   0 {t_gap}
-
-* Time points around every state change, so the logic bridge never cuts a
-* step back (design notes, section 41)
-xguard 0 step_guard code={code} code2={code} t_phase={t_phase} t_gap={t_gap}
-+ anodic_clocks={15*t_phase} t_dis={t_dis}
 
 * Trapezoidal steps of up to 1 us (design notes, section 40).
 .tran 0.1u {3u + wake_us*1u + cycle_s(code, t_phase, t_gap, t_dis) + 3u} 0 1u

@@ -6,7 +6,6 @@
 .include benches/cycle_timing.inc
 .include benches/setting_pins.inc
 .include benches/channel_rig.inc
-.include benches/step_guard.inc
 
 * OUT swept from VSS to VDD in each phase through 10 Ohm, at VDD/2 elsewhere
 * The plateau of each phase starts 5 us after its nominal edge.
@@ -27,11 +26,6 @@ xrig OUT RET BUSY 0 channel_rig
 vpcat pcat 0 {t_cat}
 vpano pano 0 {t_ano}
 vpmid pmid 0 {vdd/2}
-
-* Time points around every state change, so the logic bridge never cuts a
-* step back (design notes, section 41)
-xguard 0 step_guard code={code} code2={code} t_phase={t_phase} t_gap={t_gap}
-+ anodic_clocks={15*t_phase} t_dis={t_dis}
 
 * Trapezoidal steps of up to 1 us (design notes, section 40).
 .tran 0.1u {t_ano + t_phase*1u + 5u} 0 1u

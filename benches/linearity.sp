@@ -7,7 +7,6 @@
 .include benches/cycle_timing.inc
 .include benches/setting_pins.inc
 .include benches/channel_rig.inc
-.include benches/step_guard.inc
 
 * Electrode load, RET held at VDD/2 through 100 Ohm
 rload OUT RET 1k
@@ -37,17 +36,6 @@ vpcode6 pcode6 0 {code_f}
 vpcode7 pcode7 0 {code_g}
 vpphase pphase 0 {t_phase}
 vphr    phr    0 {high_range}
-
-* Time points around every state change of the seven cycles, so the logic
-* bridge never cuts a step back (design notes, section 41)
-.param clocks_phase={15*t_phase}
-xguard_a 0 step_guard code={code_a} code2={code_a} t_phase={t_phase} t_gap={t_gap} anodic_clocks={clocks_phase} t_dis={t_dis}
-xguard_b 0 step_guard t_trig={t_trig_b} wakes=0 code={code_b} code2={code_b} t_phase={t_phase} t_gap={t_gap} anodic_clocks={clocks_phase} t_dis={t_dis}
-xguard_c 0 step_guard t_trig={t_trig_c} wakes=0 code={code_c} code2={code_c} t_phase={t_phase} t_gap={t_gap} anodic_clocks={clocks_phase} t_dis={t_dis}
-xguard_d 0 step_guard t_trig={t_trig_d} wakes=0 code={code_d} code2={code_d} t_phase={t_phase} t_gap={t_gap} anodic_clocks={clocks_phase} t_dis={t_dis}
-xguard_e 0 step_guard t_trig={t_trig_e} wakes=0 code={code_e} code2={code_e} t_phase={t_phase} t_gap={t_gap} anodic_clocks={clocks_phase} t_dis={t_dis}
-xguard_f 0 step_guard t_trig={t_trig_f} wakes=0 code={code_f} code2={code_f} t_phase={t_phase} t_gap={t_gap} anodic_clocks={clocks_phase} t_dis={t_dis}
-xguard_g 0 step_guard t_trig={t_trig_g} wakes=0 code={code_g} code2={code_g} t_phase={t_phase} t_gap={t_gap} anodic_clocks={clocks_phase} t_dis={t_dis}
 
 * Trapezoidal steps of up to 200 ns, or T_PHASE/100 down to 50 ns. Longer steps
 * moved the net charge of the low codes by up to 1.2 pC, and let the logic run

@@ -24,4 +24,10 @@ xno out n1 VSS VSS sg13_hv_nmos w=1.5u l=0.45u as=0.75p ad=0.75p ps=4u pd=4u
 xpb out_b n2 VDD VDD sg13_hv_pmos w=3u l=0.45u as=1.5p ad=1.5p ps=7u pd=7u         ; as xpo
 xnb out_b n2 VSS VSS sg13_hv_nmos w=1.5u l=0.45u as=0.75p ad=0.75p ps=4u pd=4u
 
+* Wire loads
+xcw1 n1  VSS cparasitic c=2f
+xcw2 n2  VSS cparasitic c=2f
+xcw3 out VSS cparasitic c=10f
+xcw4 out_b VSS cparasitic c=10f
+
 .ends level_shifter

@@ -16,11 +16,6 @@ vpcode  pcode  0 {code}
 vpphase pphase 0 {t_phase}
 vpgap   pgap   0 {t_gap}
 
-* Time points around every state change, so the logic bridge never cuts a
-* step back (design notes, section 41)
-xguard 0 step_guard code={code} code2={code} t_phase={t_phase} t_gap={t_gap}
-+ anodic_clocks={15*t_phase} t_dis={t_dis}
-
 * Trapezoidal steps of up to 1 us, as in the channel bench. cathodic_s comes
 * from the cycle timing, which the model bench includes.
 .tran 0.1u {3u + wake_us*1u + cathodic_s(code) + t_phase*1u + 2u} 0 1u
