@@ -1027,3 +1027,44 @@ of low-power idle (section 47).
 The analog part that remains is the reference diode (250 nA), the charging
 source's cascode bias (250 nA, inside the drawn core), the supply monitor
 (about 250 nA) and the replica with the bleed and its copies (about 60 nA).
+
+50. A first drawing of the level shifter
+========================================
+
+The level shifter was drawn by a script on the shared layout module in one
+row of single-finger PCells: the VDDL inverter in its own well, then the HV
+pull-downs, the VDD well with the output inverters and the latch PMOS, and the
+force device last, with the latch mirrored about the cell's centre line. The
+cell measured 42.5 um by 16.5 um (700.9 um2) with 66.6 fF of wiring, passed
+the kit's DRC deck and matched its schematic in LVS, and its own
+configuration, with a planted LVS fault, ended SIGNOFF PASS (commits b932948
+to af3c9dd). The first drawing failed V1.c1, the Metal1 enclosure of Via1,
+three times, where a group of one device had no gap for its rail via. The tap
+strip's Metal1 then ran 0.8 um further left to hold it.
+
+Loaded with the heaviest switch gates of the channel at ss (0 C, VDD 3.0 V,
+VDDL 1.08 V), the extracted cell switched in 3.32 ns rising and 6.63 ns
+falling, against 2.29 and 3.43 ns for the schematic without wire loads. The
+falling edge passes through inb, which the minimum VDDL inverter drives into
+about 15 fF of track and column.
+
+With every channel bench on that extraction (clean-clone CI of 0407bd9), the
+low range's lowest codes moved. The linearity run at ff in the low range
+stopped its measurement, because code 1's anodic phase delivered -0.00013 uA
+against an ideal -0.047 uA, so none of the linearity rows had a figure, and
+asym_balance_low_code_low_range rose from 1.06 to 1.49 LSB at tt (1.45 at ss,
+1.32 at ff). At tt on the linearity bench alone, low_code_balance in the low
+range was 0.531 LSB against 0.218 LSB with the schematic shifter, and the net
+charge of code 1 was 0.320 pC against 0.027 pC. Other rows improved, for
+example edge_peak from 1.27 to 1.13 at tt. The steering lines' edges are
+slower and less alike on the extracted cell, and at the low range's few
+nanoamperes the charge of each phase edge is a large part of a low code's
+phase charge. The channel bench at tt also lost a step of the logic bridge
+once the edges had moved, until the channel, compliance, linearity and the
+model's full-scale decks were given the step guard of section 41.
+
+The drawing was taken out of the channel and of CI again (commit 5d8ab97), so
+the channel is as at d4d5757. Drawing the level shifter needs its edges made
+fast and alike first, for example a larger VDDL inverter and a shorter inb,
+and the low range's edge charge checked on the extraction before the other
+blocks are drawn.

@@ -758,6 +758,11 @@ commit 275d0d6 is not run again as such. Its T_PHASE, range and corner are in
 A reset in the middle of CATHODIC with a series capacitor on the electrode is
 simulated outside CI by `make reset-discharge` (design review, R11).
 
+The output path is not drawn yet. A first drawing of the level shifter, with
+its own configuration at SIGNOFF PASS, moved the low range's lowest codes when
+the channel ran on its extraction, so it is not in the channel or in CI
+(design notes, section 50).
+
 The low-power idle has no open row. In the idle bench, the gate-level
 sequencer raises its power-down line 0.86 us after the reset release, where
 the RTL and the same netlist simulated alone take five clocks, and the cause
