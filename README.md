@@ -45,7 +45,12 @@ the commit before it, f17968a, which the other sections cite, gave the same
 figure for every row, but one run of a stretch row, the settle bench at ss,
 gave none there, because the logic bridge cut a step back at its first
 ANODIC edge. That bench now places time points around every state change, as
-the balance bench does (section 7), and measured 0.0065 us at ss in 0ce9456. The transistor rows are from the schematic with ctdac_core
+the balance bench does (section 7), and measured 0.0065 us at ss in 0ce9456.
+A clean-clone CI of a968fdc, with the same circuits, benches and RTL and the
+layout script's helpers moved into scripts/layout_kit.py, gave the same value
+in every line of spec/values.csv. It took 1525 s and 7640 core-seconds (2.12
+core-hours), each bench about 40 % longer than in the run of 0ce9456, and its
+first three minutes ran beside the end of another CI on the same machine. The transistor rows are from the schematic with ctdac_core
 simulated from its C-only extraction, the idle bench runs the synthesised
 sequencer as kit-cell transistors, the linearity rows come from the real-number
 model, and the slack rows from the routed sequencer.
