@@ -34,16 +34,15 @@ rtrig TRIG 0 1k
 * analog side would start awake and need about 50 us to drift to its
 * low-power levels. OR gates hold the channel's pd and cs_run high from the
 * operating point to 2.5 us, after the sequencer has raised its own (about
-* 1.9 us), so the analog side starts from the DC point of low-power idle. Power is averaged over the fourth
-* microsecond, after the reset release has settled, with lp set or not.
+* 1.9 us), so the analog side starts from the DC point of low-power idle.
+* Power is averaged over the fourth microsecond, after the reset release has
+* settled, with lp set or not.
 vlp     lp_s     0 {lp*vdd_logic}
 rlp     lp_s     LP 1k
 vpdhold pdhold_s 0 pwl(0 {lp*vdd_logic} 2.5u {lp*vdd_logic} 2.505u 0)
 rpdhold pdhold_s pdhold 1k
 xpdhold pd_channel pd pdhold VDDL 0 sg13g2_or2_1
 xcshold cs_run_channel cs_run pdhold VDDL 0 sg13g2_or2_1
-.param t_from = 3u
-.param t_stop = 4u
 
 * Static settings
 xpins 0 RANGE
@@ -78,22 +77,18 @@ xana VDD VDDL 0 IREF OUT RET
 * Supplies as nodes for the measurement
 vpvdd  pvdd  0 {vdd}
 vpvddl pvddl 0 {vdd_logic}
-vpfrom pfrom 0 {t_from}
 vplp   plp   0 {lp}
-vpstop pstop 0 {t_stop}
 
-.tran 5n {t_stop}
+.tran 5n 4u
 
 .control
-save vdd#branch vddl#branch v(pvdd) v(pvddl) v(pfrom) v(plp) v(pstop) v(out) v(ret) v(pd)
+save vdd#branch vddl#branch v(pvdd) v(pvddl) v(plp) v(out) v(ret) v(pd)
 run
 let p_analog = -v(pvdd)*vdd#branch
 let p_logic = -v(pvddl)*vddl#branch
-let t_from = v(pfrom)[0]
-let t_stop = v(pstop)[0]
-meas tran pa avg p_analog from=$&t_from to=$&t_stop
-meas tran pl avg p_logic from=$&t_from to=$&t_stop
-meas tran pd_level avg v(pd) from=$&t_from to=$&t_stop
+meas tran pa avg p_analog from=3u to=4u
+meas tran pl avg p_logic from=3u to=4u
+meas tran pd_level avg v(pd) from=3u to=4u
 let power_uw = 1e6*(pa + pl)
 let analog_uw = 1e6*pa
 let logic_uw = 1e6*pl
