@@ -112,14 +112,21 @@ Process                MOS tt, ss, ff                         tt, ss, ff
 Resistors, capacitors  typical, worst and best case           typ, wcs, bcs
 CLK                    15 MHz                                 15 MHz
 IREF                   250 nA                                 250 nA
-Electrode load         1 kOhm from OUT to RET, RET at VDD/2   through the kit's
-                                                              analog pad cells
+Electrode load         1 kOhm from OUT to RET, RET at VDD/2,  the same at every
+                       OUT and RET on the pad terminal of     corner
+                       sg13g2_IOPadAnalog, not on padres
 =====================  =====================================  =====================
 
-Every bench feeds IREF from a cascoded NMOS sink with 2 pF on the pin, holds
-RET at VDD/2 through 100 Ohm, and loads OUT and RET with the kit's
-sg13g2_IOPadAnalog, its parallel clamp fingers merged into four devices of the
-same total size.
+Every bench that runs a pulse on the whole channel (in sign-off the channel,
+balance, linearity, compliance, settle and wake_cycle benches) feeds IREF from a cascoded NMOS
+sink with 2 pF on the pin, holds RET at VDD/2 through 100 Ohm, and joins OUT
+and RET each to the pad terminal of the kit's sg13g2_IOPadAnalog, its parallel
+clamp fingers merged into four devices of the same total size, with padres left
+open. padres is the core side of the cell's secondary protection, behind a 2 um
+by 1 um rppd resistor in series: OUT or RET joined there would pass the whole
+output current through that resistor, and the compliance would be lower than
+the figures of section 4. The idle and start-up benches load OUT and RET with
+the 1 kOhm alone and feed IREF from a current source.
 
 4. Electrical characteristics
 =============================
@@ -162,7 +169,7 @@ setup_slack_fast                 Routed sequencer, fast corner, 5% derate       
 hold_slack_slow                  Routed sequencer, slow corner, 5% derate                                                                                                                                             at least 0      ns    0.3503                           routed layout                              sequencer_flow
 hold_slack_fast                  Routed sequencer, fast corner, 5% derate                                                                                                                                             at least 0      ns    0.118                            routed layout                              sequencer_flow
 route_violations                 Routed sequencer, detailed-route violations                                                                                                                                          at most 0             0                                routed layout                              sequencer_flow
-edge_peak                        Largest OUT current near a phase edge, over the phase current                                                                                                                        at most 1.5           1.268      1.261      1.215      schematic, extracted core                  channel
+edge_peak                        Largest OUT current near a phase edge, over the phase current, high range, code 1023                                                                                                 at most 1.5           1.268      1.261      1.215      schematic, extracted core                  channel
 edge_charge                      Net edge charge of each phase, over the phase charge                                                                                                                                 at most 0.05    %     0.001267   0.0007476  0.002181   schematic, extracted core                  channel
 balance_low_code                 Anodic-to-cathodic charge mismatch at code 16, before discharge                                                                                                                      at most 2.0     %     0.5097     0.2956     1.066      schematic, extracted core                  balance
 low_code_linearity               Cathodic current over the phase at codes 1, 2, 4 and 8, against the line through codes 16 and 1023, T_PHASE = 20                                                                     at most 1.0     LSB   0.2506     0.2926     0.2695     schematic, extracted core                  linearity

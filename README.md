@@ -208,13 +208,18 @@ TRIG held high through reset does not start a cycle.
 
 Each bench is a plain ngspice deck in benches/, and the whole-channel decks write
 their waveforms for scripts/measure.py, which has its own tests. The
-whole-channel decks load OUT and RET with the kit's analog pad, its parallel
-clamp fingers merged into four devices (`make pads`, held to the kit's cell by
-tests/test_pad_merge.py), and feed IREF from a cascoded reference sink through
-2 pF. The logic bridge gives every control one 60 ns clock-to-output latency
-and a skew of 20 ps from the next (design notes, sections 15 and 21). Every
-phase window is taken from the sequencer's own steering lines (sk_out for the
-sink, rm_out for the range mirror), and every deck takes the length of a
+decks built on benches/channel_rig.inc (channel, balance, linearity,
+compliance, settle, wake_cycle, reset_discharge and transfer_low) join OUT and
+RET each to the pad terminal of the kit's analog pad, sg13g2_IOPadAnalog, not to
+padres, whose series resistor would carry the output current and lower the
+compliance. The pad's parallel clamp fingers are merged into four devices
+(`make pads`, held to the kit's cell by tests/test_pad_merge.py). These decks
+feed IREF from a cascoded reference sink through 2 pF; the idle and start-up
+decks load OUT and RET with the 1 kOhm alone and feed IREF from a current
+source. The logic bridge gives every control one 60 ns clock-to-output
+latency and a skew of 20 ps from the next (design notes, sections 15 and 21).
+Every phase window is taken from the sequencer's own steering lines (sk_out for
+the sink, rm_out for the range mirror), and every deck takes the length of a
 cycle from benches/cycle_timing.inc.
 
 The whole-channel decks use trapezoidal integration, with steps of up to 2 us
@@ -476,7 +481,7 @@ the low-power idle are listed in section 11.
 | hold_slack_slow | at least 0 ns | 0.3787 (tt) | 0.3787 (tt) | 0.3636 (tt) | 0.3503 (tt) |
 | hold_slack_fast | at least 0 ns | 0.1261 (tt) | 0.1261 (tt) | 0.1201 (tt) | 0.118 (tt) |
 | route_violations | at most 0 | 0 (tt) | 0 (tt) | 0 (tt) | 0 (tt) |
-| edge_peak | at most 1.5 | 1.272 (tt) | 1.27 (tt) | 1.271 (tt) | 1.268 (tt) |
+| edge_peak, high range, code 1023 | at most 1.5 | 1.272 (tt) | 1.27 (tt) | 1.271 (tt) | 1.268 (tt) |
 | edge_charge | at most 0.05 % | 0.002151 (ff) | 0.002178 (ff) | 0.002182 (ff) | 0.002181 (ff) |
 | balance_low_code | at most 2.0 % | 1.4 (ff code=16 high_range=0) | 1.415 (ff code=16 high_range=0) | 1.037 (ff code=16 high_range=0) | 1.066 (ff code=16 high_range=0) |
 | low_code_linearity | at most 1.0 LSB | 0.1483 (ss high_range=0) | 0.1528 (ss high_range=0) | 0.1469 (ss high_range=0) | 0.2926 (ss high_range=0) |
