@@ -118,15 +118,15 @@ Electrode load         1 kOhm from OUT to RET, RET at VDD/2,  the same at every
 =====================  =====================================  =====================
 
 Every bench that runs a pulse on the whole channel (in sign-off the channel,
-balance, linearity, compliance, settle and wake_cycle benches) feeds IREF from a cascoded NMOS
-sink with 2 pF on the pin, holds RET at VDD/2 through 100 Ohm, and joins OUT
-and RET each to the pad terminal of the kit's sg13g2_IOPadAnalog, its parallel
-clamp fingers merged into four devices of the same total size, with padres left
-open. padres is the core side of the cell's secondary protection, behind a 2 um
-by 1 um rppd resistor in series: OUT or RET joined there would pass the whole
-output current through that resistor, and the compliance would be lower than
-the figures of section 4. The idle and start-up benches load OUT and RET with
-the 1 kOhm alone and feed IREF from a current source.
+balance, linearity, compliance, settle and wake_cycle benches) feeds IREF from a
+cascoded NMOS sink with 2 pF on the pin, holds RET at VDD/2 through 100 Ohm, and
+joins OUT and RET each to the pad terminal of the kit's sg13g2_IOPadAnalog, its
+parallel clamp fingers merged into four devices of the same total size, with
+padres left open. padres is the core side of the cell's secondary protection,
+behind a 2 um by 1 um rppd resistor in series: OUT or RET joined there would
+pass the whole output current through that resistor, and the compliance would be
+lower than the figures of section 4. The idle and start-up benches load OUT and
+RET with the 1 kOhm alone and feed IREF from a current source.
 
 4. Electrical characteristics
 =============================
